@@ -1,0 +1,64 @@
+PYTHON ?= python3.11
+SIGNOFF ?= signoff
+
+CELLS := inv_1 tap_1
+LIBRARIES := gt9 gt12
+
+VENV := build/venv
+GLIDETRACK := $(VENV)/bin/glidetrack
+INSTALLED := $(VENV)/.installed
+SOURCES := $(wildcard glidetrack/*.py glidetrack/*/*.py) rules/sky130.toml
+
+cell_name = sky130_gt_sc_$(1)__$(2)
+LAYOUTS := $(foreach library,$(LIBRARIES),$(foreach cell,$(CELLS),\
+	build/gds/$(library)/$(call cell_name,$(library),$(cell)).gds \
+	build/mag/$(library)/$(call cell_name,$(library),$(cell)).mag))
+LEFS := $(LIBRARIES:%=build/lef/%.lef)
+
+.PHONY: all venv views test check clean
+.DELETE_ON_ERROR:
+
+all: $(LAYOUTS) $(LEFS)
+
+venv: $(INSTALLED)
+
+$(INSTALLED): pyproject.toml
+	@command -v $(PYTHON) >/dev/null 2>&1 || { \
+		echo "make: $(PYTHON) is not on PATH; glidetrack needs Python 3.11 (set PYTHON=... to use another)" >&2; exit 1; }
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check --editable '.[test]'
+	touch $@
+
+# one command writes the GDS and the .mag of a cell
+define library_rules
+build/gds/$(1)/$(call cell_name,$(1),%).gds build/mag/$(1)/$(call cell_name,$(1),%).mag: \
+		cells/%/plan.toml cells/%/$(1).spice templates/$(1).toml $(SOURCES) $(INSTALLED)
+	$(GLIDETRACK) build $$* --template $(1)
+
+build/lef/$(1).lef: $(foreach cell,$(CELLS),build/gds/$(1)/$(call cell_name,$(1),$(cell)).gds)
+	$(GLIDETRACK) lef --template $(1) $(CELLS)
+endef
+$(foreach library,$(LIBRARIES),$(eval $(call library_rules,$(library))))
+
+# refresh the committed LEF from the build; signoff's rebuilt check compares the two
+views: $(LEFS)
+	cp $(LEFS) lef/
+
+test: $(INSTALLED)
+	$(VENV)/bin/python -m pytest -q tests
+
+# run every stage even after a failure, so one check shows all that is open
+check: all
+	@status=0; \
+	$(VENV)/bin/python -m pytest -q tests || { \
+		code=$$?; status=1; \
+		if [ $$code -eq 5 ]; then echo "make: pytest collected no test under tests/" >&2; fi; }; \
+	for library in $(LIBRARIES); do \
+		echo "$(SIGNOFF) run signoff/$$library.toml"; \
+		$(SIGNOFF) run signoff/$$library.toml || status=1; \
+	done; \
+	exit $$status
+
+clean:
+	rm -rf build

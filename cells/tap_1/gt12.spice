@@ -1,0 +1,2 @@
+.subckt sky130_gt_sc_gt12__tap_1 VGND VPWR
+.ends

@@ -1,0 +1,111 @@
+import math
+
+from .rules import GRID
+
+
+class CompactionError(Exception):
+    pass
+
+
+def separation(rules, a, b):
+    """The least x distance in nm between shape a, left, and shape b, right, or None where they need none."""
+    if a.group and a.group == b.group or b.group in a.exempt or a.group in b.exempt:
+        return None
+    if a.net is not None and a.net == b.net and (a.joins or b.joins):
+        return None
+    needed = rules.spacing(a.names, b.names)
+    if needed is None:
+        if a.layer != b.layer:
+            return None
+        needed = GRID  # keep shapes of different nets or devices apart whatever the table holds
+    if max(a.bottom, b.bottom) - min(a.top, b.top) >= needed:
+        return None  # apart in y already
+    return needed
+
+
+def constraints(items, rules):
+    """(left item, right item, least distance between their positions) for every pair that must keep apart."""
+    found = {}
+    ranked = sorted(items, key=lambda item: item.order)
+    for i, first in enumerate(ranked):
+        for second in ranked[i + 1:]:
+            if second.order == first.order:
+                continue
+            for a in first.shapes:
+                for b in second.shapes:
+                    needed = separation(rules, a, b)
+                    if needed is not None:
+                        distance = a.right + needed - b.left
+                        key = (first.name, second.name)
+                        if distance > found.get(key, (-math.inf,))[0]:
+                            found[key] = (distance, a, b)
+    return found
+
+
+def edge_distance(rules, shape):
+    return max(rules.half_spacing([name]) for name in shape.names)
+
+
+def compact(items, rules, site_width, extra=(), passes=None):
+    """Place the items from x = 0 by the longest path of the constraint graph; return the cell width in nm.
+
+    extra holds (left item name, right item name, least distance) constraints. A negative distance bounds how far
+    apart two items may be. A positive cycle, or a bound that can't be met, is an error that names the items.
+    """
+    names = {item.name: item for item in items}
+    if len(names) != len(items):
+        raise CompactionError("two items share a name")
+    edges = [(a, b, distance) for (a, b), (distance, *_) in constraints(items, rules).items()]
+    for a, b, distance in extra:
+        if a not in names or b not in names:
+            raise CompactionError(f"a constraint names an unknown item, {a if a not in names else b}")
+        edges.append((a, b, distance))
+    start = {item.name: max(edge_distance(rules, shape) - shape.left for shape in item.shapes) if item.shapes else 0
+             for item in items}
+    x = {name: _snap(names[name], value) for name, value in start.items()}
+    limit = passes if passes is not None else len(items) + 1
+    for _ in range(limit):
+        changed = False
+        for a, b, distance in edges:
+            wanted = _snap(names[b], x[a] + distance)
+            if wanted > x[b]:
+                x[b], changed = wanted, True
+        if not changed:
+            break
+    else:
+        raise CompactionError("the constraints hold a positive cycle through " + ", ".join(_cycle(edges, x, names)))
+    for a, b, distance in edges:
+        if x[b] - x[a] < distance:
+            raise CompactionError(f"{a} and {b} cannot be placed {distance / 1000:g} um apart with the pin grid")
+    for item in items:
+        item.x = x[item.name]
+    right = max((item.x + shape.right + edge_distance(rules, shape) for item in items for shape in item.shapes), default=0)
+    return math.ceil(right / site_width) * site_width
+
+
+def _snap(item, value):
+    value = math.ceil(value / GRID) * GRID
+    if item.snap:
+        pitch, offset = item.snap
+        value = offset + math.ceil((value - offset) / pitch) * pitch
+    return value
+
+
+def _cycle(edges, x, names):
+    """The items whose positions still grow after as many passes as there are items."""
+    after = dict(x)
+    for a, b, distance in edges:
+        after[b] = max(after[b], _snap(names[b], after[a] + distance))
+    return sorted(name for name in x if after[name] > x[name]) or sorted(x)
+
+
+def violations(items, rules):
+    """Pairs of placed items closer than the table allows, as sentences; empty when the placement holds."""
+    found = []
+    for (first, second), (distance, a, b) in constraints(items, rules).items():
+        left, right = (next(item for item in items if item.name == name) for name in (first, second))
+        if right.x - left.x < distance:
+            gap = (right.x + b.left) - (left.x + a.right)
+            found.append(f"{a.layer} of {first} and {b.layer} of {second} are {gap / 1000:g} um apart, "
+                         f"{(distance - (right.x - left.x)) / 1000:g} um too close")
+    return found

@@ -1,0 +1,106 @@
+# glidetrack lef --template gt12 inv_1 tap_1
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO sky130_gt_sc_gt12__inv_1
+  CLASS CORE ;
+  FOREIGN sky130_gt_sc_gt12__inv_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 2.300 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE gt12site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.985 1.425 1.315 1.635 ;
+    END
+  END A
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 1.035 0.000 1.205 1.190 ;
+        RECT 0.000 -0.085 2.300 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 2.300 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 -0.190 2.300 0.190 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.765 2.490 4.270 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.175 1.940 0.345 4.080 ;
+        RECT 1.035 1.940 1.205 4.080 ;
+        RECT 1.895 1.940 2.065 4.080 ;
+        RECT 0.000 3.995 2.300 4.165 ;
+      LAYER met1 ;
+        RECT 0.000 3.840 2.300 4.320 ;
+    END
+  END VPWR
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 1.455 0.775 2.950 ;
+        RECT 0.605 0.860 0.775 1.605 ;
+        RECT 1.465 1.940 1.635 2.950 ;
+      LAYER met1 ;
+        RECT 0.545 2.095 1.695 2.325 ;
+    END
+  END Y
+END sky130_gt_sc_gt12__inv_1
+
+MACRO sky130_gt_sc_gt12__tap_1
+  CLASS CORE WELLTAP ;
+  FOREIGN sky130_gt_sc_gt12__tap_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.460 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE gt12site ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 0.000 0.315 1.150 ;
+        RECT 0.000 -0.085 0.460 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.460 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 2.010 0.315 4.080 ;
+        RECT 0.000 3.995 0.460 4.165 ;
+      LAYER met1 ;
+        RECT 0.000 3.840 0.460 4.320 ;
+    END
+  END VPWR
+END sky130_gt_sc_gt12__tap_1
+
+END LIBRARY

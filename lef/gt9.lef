@@ -1,0 +1,106 @@
+# glidetrack lef --template gt9 inv_1 tap_1
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO sky130_gt_sc_gt9__inv_1
+  CLASS CORE ;
+  FOREIGN sky130_gt_sc_gt9__inv_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 2.300 BY 2.720 ;
+  SYMMETRY X Y ;
+  SITE unithd ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.985 1.055 1.315 1.265 ;
+    END
+  END A
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 1.035 0.000 1.205 0.840 ;
+        RECT 0.000 -0.085 2.300 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 2.300 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 -0.190 2.300 0.190 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 2.490 2.910 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.175 1.480 0.345 2.720 ;
+        RECT 1.035 1.480 1.205 2.720 ;
+        RECT 1.895 1.480 2.065 2.720 ;
+        RECT 0.000 2.635 2.300 2.805 ;
+      LAYER met1 ;
+        RECT 0.000 2.480 2.300 2.960 ;
+    END
+  END VPWR
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 1.085 0.775 2.300 ;
+        RECT 0.605 0.510 0.775 1.235 ;
+        RECT 1.465 1.630 1.635 2.300 ;
+      LAYER met1 ;
+        RECT 0.545 1.755 1.695 1.985 ;
+    END
+  END Y
+END sky130_gt_sc_gt9__inv_1
+
+MACRO sky130_gt_sc_gt9__tap_1
+  CLASS CORE WELLTAP ;
+  FOREIGN sky130_gt_sc_gt9__tap_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.460 BY 2.720 ;
+  SYMMETRY X Y ;
+  SITE unithd ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 0.000 0.315 0.745 ;
+        RECT 0.000 -0.085 0.460 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.460 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 1.625 0.315 2.720 ;
+        RECT 0.000 2.635 0.460 2.805 ;
+      LAYER met1 ;
+        RECT 0.000 2.480 0.460 2.960 ;
+    END
+  END VPWR
+END sky130_gt_sc_gt9__tap_1
+
+END LIBRARY

@@ -1,0 +1,47 @@
+`timescale 1ns / 1ps
+`default_nettype none
+
+`celldefine
+module sky130_gt_sc_gt12__inv_1 (
+    A,
+`ifdef USE_POWER_PINS
+    VGND,
+    VNB,
+    VPB,
+    VPWR,
+`endif
+    Y
+);
+    input  A;
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+`endif
+    output Y;
+
+`ifdef USE_POWER_PINS
+    // unknown while the virtual rail is switched off
+    assign Y = (VPWR === 1'b1 && VGND === 1'b0) ? ~A : 1'bx;
+`else
+    assign Y = ~A;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module sky130_gt_sc_gt12__tap_1 (
+`ifdef USE_POWER_PINS
+    VGND,
+    VPWR
+`endif
+);
+`ifdef USE_POWER_PINS
+    input VGND;
+    input VPWR;
+`endif
+endmodule
+`endcelldefine
+
+`default_nettype wire

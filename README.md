@@ -1,0 +1,88 @@
+# glidetrack
+
+glidetrack is a standard-cell library for power gating in SKY130, and the Python tool that draws it. The library is built around a tri-modal header switch, whose active, sleep and drowsy modes let a gated block keep its state on a lowered rail. Every cell exists in two templates. Library `gt9` is the source template, 2.72 um high, and abuts the kit's sky130_fd_sc_hd cells. Library `gt12` is the target template, with 12 tracks and 4.08 um high. Cell names follow the kit's pattern, so the 12-track inverter is `sky130_gt_sc_gt12__inv_1`.
+
+The tool draws each cell in a template from its device plan and writes GDS, Magic and LEF views. The design of the library and of the tool is given in the glidetrack architecture document, and the project's record of its design review is `doc/design_review.rst`.
+
+## Cells
+
+The following cells are built in both libraries.
+
+| cell | function | ports |
+| --- | --- | --- |
+| inv_1 | inverter in the gated domain, with its n-well on VPB | A, VGND, VNB, VPB, VPWR, Y |
+| tap_1 | well tap of gated rows, tying the n-well to VPWR and the p-well to VGND | VGND, VPWR |
+
+The other cells of the plan, with the benches, faults, the routed block and the characterisation, are not built yet. Each is listed with its reason in `signoff/pending`.
+
+## Set-up
+
+The project is built and checked with two commands from the root of the repository.
+
+```
+make
+make check
+```
+
+`make` creates a virtual environment in `build/venv` with Python 3.11, installs the package into it, draws every cell in both libraries and writes the LEF of each library. `make check` builds what is missing, runs the unit tests and then runs `signoff run` on each library's configuration. The tests and both runs go on after a failure, and the target fails if any of them failed.
+
+| target | what it does |
+| --- | --- |
+| `make` | installs the package and draws every cell and view |
+| `make venv` | installs the package and its test tools only |
+| `make test` | runs the unit tests |
+| `make check` | runs the unit tests and both sign-off runs |
+| `make clean` | removes `build/` |
+
+The cell list is the variable `CELLS` in the Makefile. A new cell is added there and in both configurations under `signoff/`.
+
+## Tools
+
+| tool | used for |
+| --- | --- |
+| `signoff` | the sign-off command, which judges the library and builds nothing |
+| python3.11 | the glidetrack package, which installs gdstk and klayout from PyPI |
+| magic | extraction and design rule checks, run by `signoff` |
+| netgen | layout against schematic, run by `signoff` |
+| klayout | the kit's design rule deck, run by `signoff` |
+| ngspice | simulation of cells and benches |
+
+The SKY130 kit is found through `$PDK_ROOT`. `.ci/run` checks that each of these tools exists, installs `make` when it is missing, runs `make check` and prints `signoff/pending`.
+
+## Sign-off
+
+Each library has one configuration, `signoff/gt9.toml` and `signoff/gt12.toml`. Each includes its limits file, `signoff/gt9.limits.toml` or `signoff/gt12.limits.toml`, which holds the part that the specification fixes, that is the kit, the corners, the benches and the rows of the specification table.
+
+| corner | process | supply | temperature |
+| --- | --- | --- | --- |
+| tt_025C_1v80 | tt | 1.80 V | 25 C |
+| ss_100C_1v60 | ss | 1.60 V | 100 C |
+
+A run ends with one verdict line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`, which gives the reason for each. The list also holds, under the project's own keys starting with `glidetrack:`, every cell, bench and fault of the plan that is not built yet.
+
+## Views
+
+| view | path | made by |
+| --- | --- | --- |
+| schematic | `cells/CELL/gt9.spice`, `cells/CELL/gt12.spice` | written as SPICE from the circuit, one per library |
+| plan | `cells/CELL/plan.toml` | written for the source template |
+| layout | `build/gds/LIB/sky130_gt_sc_LIB__CELL.gds` and `.mag` under `build/mag/LIB/` | `glidetrack build CELL --template LIB`, not committed |
+| LEF | `lef/LIB.lef`, `lef/gt12_site.lef` | `glidetrack lef --template LIB`, committed |
+| Verilog | `verilog/LIB.v` | functional models, committed |
+
+The Verilog models keep their supply ports inside `USE_POWER_PINS`, as the kit's models do. With the supply ports present, the output of a gated cell is unknown while VPWR is low.
+
+## Repository
+
+| path | holds |
+| --- | --- |
+| `glidetrack/` | the package |
+| `rules/`, `templates/` | the rule table and the templates |
+| `cells/CELL/` | schematics and plan of each cell |
+| `benches/` | ngspice benches |
+| `block/johnson/` | the routed block's netlist, constraints and flow |
+| `lef/`, `lib/`, `verilog/` | committed views |
+| `signoff/` | configurations, limits and the pending list |
+| `tests/` | unit tests, `tests/cases/` (inputs written here), `tests/fixtures/` (inputs from elsewhere), `tests/faults/` |
+| `doc/` | datasheet, templates, design review and reports |
+| `build/` | everything that `make` and `signoff` write, never committed |
