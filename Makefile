@@ -5,7 +5,8 @@ CELLS := inv_1 tap_1
 LIBRARIES := gt9 gt12
 
 VENV := build/venv
-GLIDETRACK := $(VENV)/bin/glidetrack
+# run the package from this tree, so that a fault planted in a copy of it is what runs
+GLIDETRACK := PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m glidetrack
 INSTALLED := $(VENV)/.installed
 SOURCES := $(wildcard glidetrack/*.py glidetrack/*/*.py) rules/sky130.toml
 

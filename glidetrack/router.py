@@ -2,6 +2,7 @@ import dataclasses
 
 from . import primitives
 from .geometry import Label, Shape
+from .rules import GRID
 
 
 class RouteError(Exception):
@@ -71,7 +72,7 @@ def poly_bars(rules, template, items, gates, pads):
         for name, other in gates.items():
             if other != net and low <= by_name[name].x <= high:
                 raise RouteError(f"net {net} can't be routed: its poly bar would cross the gate {name} of net {other}")
-    space = rules.need("spacing", "poly", "poly")
+    space = rules.spacing(["poly"], ["poly"]) or GRID
     for bar in bars:
         for other in bars:
             if other.net != bar.net and bar.left - space < other.right and other.left - space < bar.right:

@@ -1,0 +1,2 @@
+[[rule]
+name = "poly.2"

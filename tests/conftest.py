@@ -1,0 +1,37 @@
+from pathlib import Path
+
+import pytest
+
+from glidetrack import plan, rules, template
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.fixture(scope="session")
+def table():
+    return rules.load(ROOT / "rules" / "sky130.toml")
+
+
+@pytest.fixture(scope="session")
+def gt9(table):
+    return template.load(ROOT / "templates" / "gt9.toml", table)
+
+
+@pytest.fixture(scope="session")
+def gt12(table):
+    return template.load(ROOT / "templates" / "gt12.toml", table)
+
+
+def cell_plan(name):
+    return plan.load(ROOT / "cells" / name / "plan.toml")
+
+
+def table_without(folder, name):
+    """A copy of the kit's rule table with one row left out."""
+    blocks = (ROOT / "rules" / "sky130.toml").read_text().split("[[rule]]")
+    kept = [block for block in blocks if f'name = "{name}"\n' not in block]
+    assert len(kept) == len(blocks) - 1
+    path = folder / f"without_{name}.toml"
+    path.write_text("[[rule]]".join(kept))
+    return rules.load(path)

@@ -1,0 +1,98 @@
+import dataclasses
+import subprocess
+import sys
+
+import pytest
+
+from glidetrack import cell, plan, router, wells, writers
+from glidetrack.geometry import Shape
+
+from conftest import CASES, ROOT, cell_plan
+
+
+def test_inv_1_width_in_gt9_matches_the_hand_calculation(table, gt9):
+    # edge to diffusion difftap.3 / 2, diffusion around a contact licon.5a, contact licon.1, contact to gate licon.11,
+    # four gates of 0.15 and three inner contacts, then the same back to the far edge
+    edge, enclosure, contact, to_gate, length = 0.135, 0.04, 0.17, 0.055, 0.15
+    content = 2 * (edge + enclosure + contact + to_gate) + 4 * length + 3 * (to_gate + contact + to_gate)
+    assert content == pytest.approx(2.24)
+    drawn = cell.build(cell_plan("inv_1"), gt9, table)
+    diffusion = [shape for shape in drawn.shapes if shape.layer == "diff"]
+    assert abs(max(shape.right for shape in diffusion) + 135 - content * 1000) <= 5
+    assert drawn.width == 2300  # five sites of 0.46 um
+
+
+@pytest.mark.parametrize("library", ["gt9", "gt12"])
+def test_inv_1_devices(table, library, request):
+    row = request.getfixturevalue(library)
+    drawn = cell.build(cell_plan("inv_1"), row, table)
+    poly = [shape for shape in drawn.shapes if shape.layer == "poly"]
+    diffusion = [shape for shape in drawn.shapes if shape.layer == "diff"]
+    gates = {(p.left, d.bottom, d.top) for p in poly for d in diffusion
+             if p.left < d.right and d.left < p.right and p.bottom <= d.bottom and p.top >= d.top}
+    widths = sorted(top - bottom for _, bottom, top in gates)
+    assert widths == [420, 1000, 1000, 1000, 1000]
+
+
+@pytest.mark.parametrize("name", ["inv_1", "tap_1"])
+@pytest.mark.parametrize("library", ["gt9", "gt12"])
+def test_no_gated_well_touches_vdd(table, library, name, request):
+    drawn = cell.build(cell_plan(name), request.getfixturevalue(library), table)
+    assert wells.gated_well_faults(drawn) == []
+
+
+def test_well_check_catches_a_tap_on_vdd(table, gt9):
+    drawn = cell.build(cell_plan("tap_1"), gt9, table)
+    shapes = [dataclasses.replace(shape, net="VDD") if shape.layer == "tap" and shape.net == "VPWR" else shape for shape in drawn.shapes]
+    faults = wells.gated_well_faults(dataclasses.replace(drawn, shapes=shapes))
+    assert any("tapped to VDD" in fault for fault in faults)
+
+
+def test_well_check_catches_a_vdd_wire_over_the_well(table, gt9):
+    drawn = cell.build(cell_plan("inv_1"), gt9, table)
+    shapes = drawn.shapes + [Shape("met2", 500, 1500, 1500, 1800, "VDD", "planted")]
+    assert wells.gated_well_faults(dataclasses.replace(drawn, shapes=shapes))
+
+
+@pytest.mark.parametrize("library", ["gt9", "gt12"])
+def test_tap_1_is_one_site(table, library, request):
+    drawn = cell.build(cell_plan("tap_1"), request.getfixturevalue(library), table)
+    assert drawn.width == 460 and drawn.ports == ["VGND", "VPWR"]
+    assert not [label for label in drawn.labels if label.text in ("VPB", "VNB")]
+
+
+def test_router_refuses_a_net_it_cannot_route(table, gt9):
+    interleaved = plan.load(CASES / "router_interleaved" / "plan.toml")
+    with pytest.raises(router.RouteError, match="net A can't be routed"):
+        cell.build(interleaved, gt9, table)
+
+
+def test_pins_sit_on_pin_tracks(table, gt9):
+    drawn = cell.build(cell_plan("inv_1"), gt9, table)
+    pins = {label.text: label for label in drawn.labels if label.layer == "li1"}
+    assert set(pins) == {"A", "Y"}
+    for label in pins.values():
+        assert (label.x - 230) % 460 == 0 and (label.y - 170) % 340 == 0
+
+
+def test_lef_lists_pins_in_port_order(table, gt9, tmp_path):
+    drawn = cell.build(cell_plan("inv_1"), gt9, table)
+    text = writers.lef([drawn], tmp_path / "gt9.lef", "glidetrack lef --template gt9 inv_1").read_text()
+    assert text.splitlines()[0] == "# glidetrack lef --template gt9 inv_1"
+    order = [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")]
+    assert order == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert "SITE unithd ;" in text and "SIZE 2.300 BY 2.720 ;" in text
+
+
+def test_missing_plan_is_a_one_line_error(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "glidetrack", "build", "nokit_cell", "--template", "gt9", "--no-mag"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stderr.count("\n") == 1 and "no such plan" in result.stderr
+
+
+def test_garbled_plan_fails(tmp_path):
+    path = tmp_path / "plan.toml"
+    path.write_text((ROOT / "cells" / "inv_1" / "plan.toml").read_text().replace('band = "n"', 'band = "q"'))
+    with pytest.raises(plan.PlanError, match="band 'q'"):
+        plan.load(path)

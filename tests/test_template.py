@@ -1,0 +1,54 @@
+import pytest
+
+from glidetrack import template
+
+from conftest import ROOT
+
+
+def shorter(folder, name, tracks):
+    text = (ROOT / "templates" / f"{name}.toml").read_text()
+    height = float(text.split("height = ")[1].split("\n")[0])
+    path = folder / f"{name}_short.toml"
+    path.write_text(text.replace(f"height = {height}", f"height = {round(height - 0.34 * tracks, 2)}"))
+    return path
+
+
+def test_gt9_bands_match_the_kit_edges(gt9):
+    assert (gt9.bands["n"].bottom, gt9.bands["n"].top) == (235, 885)
+    assert (gt9.bands["p"].bottom, gt9.bands["p"].top) == (1485, 2485)
+
+
+def test_gt12_bands(gt12):
+    assert (gt12.bands["n"].bottom, gt12.bands["n"].top) == (235, 1235)
+    assert (gt12.bands["p"].bottom, gt12.bands["p"].top) == (1945, 3845)
+
+
+@pytest.mark.parametrize("name", ["gt9", "gt12"])
+def test_template_one_track_short_is_refused(tmp_path, table, name):
+    with pytest.raises(template.TemplateError, match="bands: .* need .* and the row is"):
+        template.load(shorter(tmp_path, name, 1), table)
+
+
+def test_well_edge_past_its_budget_is_refused(tmp_path, table):
+    text = (ROOT / "templates" / "gt9.toml").read_text().replace("bottom = 1.305", "bottom = 1.31")
+    path = tmp_path / "late_well.toml"
+    path.write_text(text)
+    with pytest.raises(template.TemplateError, match="difftap.8"):
+        template.load(path, table)
+
+
+def test_missing_field_fails(tmp_path, table):
+    path = tmp_path / "bare.toml"
+    path.write_text('name = "bare"\nheight = 2.72\n')
+    with pytest.raises(template.TemplateError, match="is missing"):
+        template.load(path, table)
+
+
+def test_missing_template_fails(tmp_path, table):
+    with pytest.raises(template.TemplateError, match="no such template"):
+        template.load(tmp_path / "none.toml", table)
+
+
+def test_met1_tracks_clear_the_rails(gt9):
+    assert gt9.met1_tracks["p"] == [1530, 1870, 2210]
+    assert gt9.met1_tracks["n"] == [510, 850]
