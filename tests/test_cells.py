@@ -96,3 +96,19 @@ def test_garbled_plan_fails(tmp_path):
     path.write_text((ROOT / "cells" / "inv_1" / "plan.toml").read_text().replace('band = "n"', 'band = "q"'))
     with pytest.raises(plan.PlanError, match="band 'q'"):
         plan.load(path)
+
+
+def test_gds_reads_back_with_its_labels(table, gt9, tmp_path):
+    from glidetrack import reader
+    drawn = cell.build(cell_plan("inv_1"), gt9, table)
+    regions, labels = reader.read(writers.gds(drawn, tmp_path / "inv_1.gds"), drawn.name)
+    assert regions["boundary"].bbox().right == drawn.width
+    assert {(text, layer) for text, layer, _, _ in labels} >= {("A", "li1"), ("Y", "li1"), ("VPWR", "met1"), ("VGND", "met1"), ("VPB", "nwell"), ("VNB", "pwell")}
+    licon_area = sum(shape.width * shape.height for shape in drawn.shapes if shape.layer == "licon")
+    assert regions["licon"].area() == licon_area
+
+
+def test_reading_a_missing_layout_fails(tmp_path):
+    from glidetrack import reader
+    with pytest.raises(RuntimeError, match="no such layout"):
+        reader.read(tmp_path / "none.gds", "nokit_inv")

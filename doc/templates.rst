@@ -1,0 +1,199 @@
+Row templates
+=============
+
+A template fixes everything that two abutting cells must agree on. The generator reads the row from
+``templates/NAME.toml`` and nothing else, and derives the bands from the rule table in
+``rules/sky130.toml``. Two templates exist. ``gt9`` is the source template, 2.72 um high, whose edges
+match the kit's sky130_fd_sc_hd cells so that its cells abut them. ``gt12`` is the target template,
+12 tracks of 0.34 um and 4.08 um high, on a site of its own.
+
+All heights below are measured from the VGND edge of the row, in um. The row above is flipped, so
+every number also holds mirrored about the VPWR edge.
+
+Row and site
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - gt9
+     - gt12
+   * - Row height
+     - 2.72 (8 tracks)
+     - 4.08 (12 tracks)
+   * - Site
+     - unithd, the kit's, 0.46 x 2.72
+     - gt12site, 0.46 x 4.08, SYMMETRY Y, in ``lef/gt12_site.lef``
+   * - Two-row cell height
+     - 5.44
+     - 8.16
+   * - Rails
+     - met1 0.48 and li1 0.17, centred on each row edge, mcon every 0.46 from x = 0.23
+     - same
+   * - Pin tracks
+     - li1, x = 0.23 + 0.46 k, y = 0.17 + 0.34 k
+     - same
+   * - Tap policy
+     - tap_1 at most every 30 um of row
+     - same
+
+Bands
+-----
+
+Each row holds an N band above the VGND edge, a channel, and a P band below the VPWR edge. A gate's
+poly runs 0.13 past its diffusion (poly.8) and must keep 0.105 from the row edge, half of poly.2, so
+that the flipped row's poly keeps the full spacing. That puts the outer edge of each band 0.235 from
+the row edge. The band heights are the template's own choice. The channel between them must hold a
+poly contact with 0.19 to diffusion on each side (licon.14), which takes 0.55.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Rule or origin
+     - gt9
+     - gt12
+   * - N band
+     - 0.235 from VGND, height from the template
+     - 0.235 to 0.885
+     - 0.235 to 1.235
+   * - Channel contact centre
+     - template, 0.19 from both bands (licon.14)
+     - 1.16
+     - 1.53
+   * - P band
+     - 0.235 from VPWR, height from the template
+     - 1.485 to 2.485
+     - 1.945 to 3.845
+   * - Height budget
+     - 2 x 0.235 + N + 0.55 + P
+     - 2.67 of 2.72
+     - 3.92 of 4.08
+   * - Contacts of other nets than the rail
+     - 0.335 from the rail centre (li1 rail, li.3, li.5)
+     - P contacts up to 2.385
+     - P contacts up to 3.745
+   * - met1 tracks over the N band
+     - 0.495 from the rail centre (half rail, m1.2, half an mcon and m1.4)
+     - 0.51, 0.85
+     - 0.51, 0.85, 1.19
+   * - met1 tracks over the P band
+     - same
+     - 1.53, 1.87, 2.21
+     - 2.21, 2.55, 2.89, 3.23, 3.57
+
+A logic device keeps its width in both templates. A P device sits at the channel side of the P band,
+and an N device at the channel side of the N band, so that drains reach the channel with the least li1.
+
+A sleep device grows to the height of its band. In a two-row always-on cell its finger runs across both
+P bands and the middle VPWR rail, from the lower row's P band bottom to its mirror in the upper row.
+That finger is 2.47 um in gt9 (1.485 to 3.955) and 4.27 um in gt12 (1.945 to 6.215). The gt12
+schematic of each header uses the 4.27 um finger.
+
+Wells and implants
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Rule or origin
+     - gt9
+     - gt12
+   * - Gated n-well
+     - bottom 0.18 below the P band (difftap.8), 0.34 above the N band at least (difftap.9)
+     - 1.305 to 0.19 past VPWR, 0.19 past each side, as the kit's hd cells
+     - 1.765 to 0.19 past VPWR, 0.19 past each side
+   * - Always-on island inset
+     - nwell.2a (1.27) plus the neighbour's overhang (0.19)
+     - 1.46
+     - 1.46
+   * - nsdm
+     - 0.125 past the N band (nsd.5a), to 0.19 past VGND
+     - up to 1.015
+     - up to 1.36
+   * - psdm
+     - 0.125 past the P band (psd.5a), 0.11 from the channel contact (licon.9)
+     - from 1.355
+     - from 1.82
+   * - hvtp
+     - 0.18 past the P band at least (hvtp.4), up to the VPWR edge
+     - from 1.25
+     - from 1.715
+
+The gated n-well is biased at VPWR through tap_1 and never reaches real VDD (Design review of the
+architecture, finding 1). The gt12 well keeps the side and top overhang of gt9, so that a tap at the end
+of a row still encloses its n-tap by 0.18 (difftap.10).
+
+A tap cell keeps the row's implants continuous. It holds a p-tap under psdm and an n-tap under nsdm, and
+the strips of the other implant that remain at each rail are exactly one least width (nsd.1, psd.1)
+tall. Its psdm ends 0.38 below the row's psdm and its nsdm starts 0.38 above the row's nsdm, so that
+each implant keeps its spacing (nsd.2, psd.2) to the same implant in the neighbouring cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tap implant
+     - gt9
+     - gt12
+   * - nsdm at VGND
+     - -0.19 to 0.19
+     - -0.19 to 0.19
+   * - psdm around the p-tap
+     - 0.19 to 0.975
+     - 0.19 to 1.44
+   * - nsdm around the n-tap
+     - 1.395 to 2.53
+     - 1.74 to 3.89
+   * - psdm at VPWR
+     - 2.53 to 2.91
+     - 3.89 to 4.27
+
+Budget check
+------------
+
+The loader refuses a template whose bands, channel, well edge, implants, hvtp or tap implants do not
+fit under the rule table, and names the budget that failed. A row one track shorter than gt9 or gt12,
+with the same bands, is refused by the height budget (``tests/test_template.py``).
+
+inv_1 width in gt9
+------------------
+
+inv_1 has four P fingers of 1.0 um that share one diffusion, contacted between every pair of gates, and
+one N finger of 0.42 um under the second P gate. Across the P diffusion, from the left cell edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Rule
+     - um
+   * - Cell edge to diffusion
+     - difftap.3 / 2
+     - 0.135
+   * - Diffusion around the first contact
+     - licon.5a
+     - 0.04
+   * - Contact
+     - licon.1
+     - 0.17
+   * - Contact to gate
+     - licon.11
+     - 0.055
+   * - Four gates
+     - 4 x 0.15
+     - 0.60
+   * - Three inner contacts
+     - 3 x (0.055 + 0.17 + 0.055)
+     - 0.84
+   * - Last gate to the right cell edge
+     - 0.055 + 0.17 + 0.04 + 0.135
+     - 0.40
+   * - Sum
+     -
+     - 2.24
+
+The output column falls at x = 0.69, already on a pin track, so the pin grid adds nothing. The width
+rounds up to five sites, 2.30 um. ``tests/test_cells.py`` builds inv_1 and compares both numbers with the
+drawn cell to the grid step.

@@ -30,6 +30,7 @@ make check
 | --- | --- |
 | `make` | installs the package and draws every cell and view |
 | `make venv` | installs the package and its test tools only |
+| `make views` | copies the LEF just built over the committed LEF |
 | `make test` | runs the unit tests |
 | `make check` | runs the unit tests and both sign-off runs |
 | `make clean` | removes `build/` |
@@ -51,6 +52,9 @@ The SKY130 kit is found through `$PDK_ROOT`. `.ci/run` checks that each of these
 
 ## Sign-off
 
+Sign-off compares the committed LEF with the one just built, so `make views` is run and its result committed after a change that moves a cell.
+
+
 Each library has one configuration, `signoff/gt9.toml` and `signoff/gt12.toml`. Each includes its limits file, `signoff/gt9.limits.toml` or `signoff/gt12.limits.toml`, which holds the part that the specification fixes, that is the kit, the corners, the benches and the rows of the specification table.
 
 | corner | process | supply | temperature |
@@ -67,7 +71,7 @@ A run ends with one verdict line. Only a last line of `SIGNOFF PASS` is signed o
 | schematic | `cells/CELL/gt9.spice`, `cells/CELL/gt12.spice` | written as SPICE from the circuit, one per library |
 | plan | `cells/CELL/plan.toml` | written for the source template |
 | layout | `build/gds/LIB/sky130_gt_sc_LIB__CELL.gds` and `.mag` under `build/mag/LIB/` | `glidetrack build CELL --template LIB`, not committed |
-| LEF | `lef/LIB.lef`, `lef/gt12_site.lef` | `glidetrack lef --template LIB`, committed |
+| LEF | `lef/LIB.lef`, `lef/gt12_site.lef` | `glidetrack lef --template LIB CELL ...` writes `build/lef/LIB.lef`, and `make views` copies it to `lef/`, committed |
 | Verilog | `verilog/LIB.v` | functional models, committed |
 
 The Verilog models keep their supply ports inside `USE_POWER_PINS`, as the kit's models do. With the supply ports present, the output of a gated cell is unknown while VPWR is low.
