@@ -139,35 +139,38 @@ def _logic(plan, template, rules):
     for net, pad in topology.pads.items():
         orders = [n for n, slot in enumerate(slots) if slot[0] == "g" and slot[1].gate == net]
         choices.append((net, pad, [order + 0.5 for order in range(min(orders) - 1, max(orders) + 1)]))
-    best = None
+    best, refusals = None, []
     for picked in _each_choice(choices):
         trial = [dataclasses.replace(item, shapes=list(item.shapes)) for item in items]
         for (net, pad, _), order in zip(choices, picked):
             trial.append(Item(pad, order, primitives.poly_contact(rules, pad, net, y, li1_height), template.pin_x))
         try:
             width = compactor.compact(trial, rules, template.site_width)
-        except compactor.CompactionError:
+            problems = compactor.violations(trial, rules)
+            if problems:
+                raise compactor.CompactionError("; ".join(problems))
+            wired = _wire(rules, template, trial, gates, topology, plan.pins)
+        except (compactor.CompactionError, router.RouteError) as error:
+            refusals.append(str(error))
             continue
         centre = sum(abs(order - (len(slots) / 2)) for order in picked)
         if best is None or (width, centre) < best[0]:
-            best = ((width, centre), trial)
+            best = ((width, centre), wired)
     if best is None:
-        raise router.RouteError(f"{plan.name}: no place for the poly contacts of {', '.join(topology.pads)}")
-    (width, _), items = best
-    problems = compactor.violations(items, rules)
-    if problems:
-        raise compactor.CompactionError(f"{plan.name}: " + "; ".join(problems))
-
-    shapes = [shape for item in items for shape in item.placed()]
-    shapes = _merge_diffusion(shapes)
-    shapes += router.poly_bars(rules, template, items, gates, topology.pads)
-    shapes += router.channel_wires(rules, template, items, topology, shapes)
-    shapes += router.straps(rules, template, items, topology, shapes)
-    labels = router.pin_labels(template, items, topology, plan.pins, shapes)
+        raise router.RouteError(f"{plan.name}: no place for the poly contacts of {', '.join(topology.pads)} works: {refusals[0]}")
+    (width, _), (shapes, labels) = best
     shapes += _rails(rules, template, width)
     shapes += _wells(template, width, plan.domain)
     labels += _supply_labels(template, width, plan.ports)
     return Drawn(full_name(template, plan.name), plan.name, template, width, template.height, shapes, labels, plan.ports, plan.domain, "core")
+
+
+def _wire(rules, template, items, gates, topology, pins):
+    shapes = _merge_diffusion([shape for item in items for shape in item.placed()])
+    shapes += router.poly_bars(rules, template, items, gates, topology.pads)
+    shapes += router.channel_wires(rules, template, items, topology, shapes)
+    shapes += router.straps(rules, template, items, topology, shapes)
+    return shapes, router.pin_labels(template, items, topology, pins, shapes)
 
 
 def _pad_height(rules):

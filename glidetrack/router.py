@@ -49,7 +49,9 @@ def plan_nets(columns, gates, rail_nets):
                 topology.straps[net, band] = indexes
     for net in sorted(set(gates.values())):
         topology.pads[net] = f"pad_{net}"
-        if net in nets and net not in topology.crossing and net not in topology.channel:
+        if net in topology.crossing:
+            topology.channel[net] = [(topology.crossing[net], "p")]
+        elif net in nets and net not in topology.channel:
             topology.channel[net] = [min(nets[net])]
     return topology
 

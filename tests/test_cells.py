@@ -112,3 +112,12 @@ def test_reading_a_missing_layout_fails(tmp_path):
     from glidetrack import reader
     with pytest.raises(RuntimeError, match="no such layout"):
         reader.read(tmp_path / "none.gds", "nokit_inv")
+
+
+def test_router_joins_an_inner_gate_net_to_its_drains_on_the_channel_track(table, gt9):
+    buffer = plan.load(CASES / "router_buffer" / "plan.toml")
+    drawn = cell.build(buffer, gt9, table)
+    wires = [shape for shape in drawn.shapes if shape.group == "channel_X"]
+    assert len(wires) == 1 and wires[0].layer == "li1"
+    strips = [shape for shape in drawn.shapes if shape.layer == "li1" and shape.net == "X" and shape.bottom < gt9.contact_y < shape.top]
+    assert any(strip.left <= wires[0].left and wires[0].left < strip.right for strip in strips)
