@@ -55,7 +55,8 @@ def compact(items, rules, site_width, extra=(), passes=None):
     names = {item.name: item for item in items}
     if len(names) != len(items):
         raise CompactionError("two items share a name")
-    edges = [(a, b, distance) for (a, b), (distance, *_) in constraints(items, rules).items()]
+    found = constraints(items, rules)
+    edges = [(a, b, distance) for (a, b), (distance, *_) in found.items()]
     for a, b, distance in extra:
         if a not in names or b not in names:
             raise CompactionError(f"a constraint names an unknown item, {a if a not in names else b}")
@@ -73,7 +74,10 @@ def compact(items, rules, site_width, extra=(), passes=None):
         if not changed:
             break
     else:
-        raise CompactionError("the constraints hold a positive cycle through " + ", ".join(_cycle(edges, x, names)))
+        cycle = _cycle(edges, x, names)
+        shapes = [f"{a.layer} {a.group} to {b.layer} {b.group}" for (left, right), (_, a, b) in found.items() if left in cycle and right in cycle]
+        raise CompactionError("the constraints hold a positive cycle through " + ", ".join(cycle)
+                              + (f" ({'; '.join(shapes[:4])})" if shapes else ""))
     for a, b, distance in edges:
         if x[b] - x[a] < distance:
             raise CompactionError(f"{a} and {b} cannot be placed {distance / 1000:g} um apart with the pin grid")

@@ -78,6 +78,12 @@ def test_pin_item_snaps_to_its_track(table):
     assert (items[1].x - 230) % 460 == 0 and items[1].x - items[0].x >= 340
 
 
+def test_cycle_error_names_the_shapes(table):
+    items = [li1_item("a", 0), li1_item("b", 1)]
+    with pytest.raises(compactor.CompactionError, match=r"\(li1 a to li1 b\)"):
+        compactor.compact(items, table, 460, extra=[("b", "a", 0)])
+
+
 def test_unknown_item_in_a_constraint_fails(table):
     with pytest.raises(compactor.CompactionError, match="unknown item, z"):
         compactor.compact([li1_item("a", 0)], table, 460, extra=[("a", "z", 10)])

@@ -1,0 +1,16 @@
+CASES = retention_entry constraint_bracket isolation_load
+CORNERS = tt ss
+RUNS = $(foreach case,$(CASES),$(foreach corner,$(CORNERS),$(case)/$(corner))) simulator_settings/tt
+
+all: $(RUNS)
+
+$(RUNS):
+	$(@D)/run $(@F)
+
+.PHONY: all $(RUNS)
+
+# inv_1 after extraction: run make and signoff extract on both configurations first
+fo4:
+	fo4_inv_1/run
+
+.PHONY: fo4
