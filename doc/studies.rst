@@ -1,0 +1,584 @@
+Studies
+=======
+
+The three cases of "Cases from a second review of the plan" concern parts that are not built yet, so
+each was simulated on stand-ins before the part exists. A fourth study shows the FO4 sizing of inv_1
+after extraction. Each study is a set of ngspice decks under
+``studies/CASE/`` with a ``run`` script that takes the corner, ``tt`` or ``ss``.
+``make -C studies`` runs the three studies at both corners and the check of simulator settings at
+tt. This page gives what each study simulates, its figures and its verdict, and states the rule that
+the part it concerns must follow. The retention bench, the characteriser and the datasheet follow
+the rules given here.
+
+Set-up
+------
+
+Every study runs the kit's combined models,
+``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``, at the two corners of the specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model section
+     - Temperature
+     - VDD
+   * - tt
+     - tt
+     - 25 C
+     - 1.80 V
+   * - ss
+     - ss
+     - 100 C
+     - 1.60 V
+
+The decks name no path of the machine. The run script writes the ``.lib`` line and the include of
+the kit's hd cell netlists into a file ``kit.spice`` of the run folder, from ``$PDK_ROOT``, and
+writes a ``.spiceinit`` that sets ``num_threads=1``. Each run has a folder of its own under
+``build/``, which is never committed, or under ``$STUDY_RUN_DIR`` where that is set. Every figure
+below is a line ``name = value`` that a deck printed, and each table names the deck and the corner
+that made it. Each transient is bounded by its count of accepted steps (ngspice's ``stop after``),
+and a run that stops short of its end time fails. No deck draws a random number, so no seed enters.
+
+The parts that are not built yet are replaced as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Stand-in
+   * - trimode_hdr_1
+     - ``studies/parts/trimode_hdr_1.spice``, written at schematic level from the device table of the
+       plan (glidetrack architecture, Tri-modal header). MS is 7.5 um as three 2.5 um fingers, and
+       every control device is 0.42 um wide.
+   * - rated unit block
+     - ``studies/parts/unit_block.spice``, 64 instances of the library's own inv_1 schematic
+       (``cells/inv_1/gt9.spice``), 32 with the input at VPWR and 32 at VGND, and 0.25 pF of rail
+       capacitance. The rated 100 uA of active current is left out, since it bears only on
+       active_vpwr.
+   * - dff_1
+     - the kit's sky130_fd_sc_hd__dfxtp_1
+   * - always-on receiver
+     - an inverter on VDD, 4 um of pfet_01v8_hvt in four 1 um fingers over 0.42 um of nfet_01v8
+   * - proposed isolation cell
+     - the kit's sky130_fd_sc_hd__lpflow_inputiso0p_1 on VDD, X = A and not SLEEP
+
+Simulator settings
+------------------
+
+Three settings of ngspice change the figures of these studies by more than the effects under study.
+The plan's benches need the same settings. The runs of ``studies/simulator_settings/`` (tt),
+``studies/isolation_load/drowsy.sp`` (both corners, with gmin at 1e-15 and at the default) and
+``studies/isolation_load/sleep.sp`` (tt, gear and trapezoidal) show them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Figure with the default
+     - Figure with the setting
+     - Run
+   * - gmin 1e-15. The default 1e-12 S across each junction carries 1.8 pA at 1.8 V, as much as a
+       device's real leakage.
+     - supply current in active standby 493 pA, MS current in drowsy 241 pA, drowsy level 1.422 V
+     - 198 pA, 21.7 pA and 1.500 V
+     - ``studies/isolation_load/drowsy.sp``, tt
+   * - gmin 1e-15, as above
+     - drowsy_saving 0.219, which fails the limit of 0.3
+     - 0.345
+     - ``studies/isolation_load/drowsy.sp``, ss
+   * - gear integration. The trapezoidal rule rings from step to step at the 100 us steps of a long
+       hold.
+     - header supply current at the end of sleep 2.6 uA
+     - 3.1 pA
+     - ``studies/isolation_load/sleep.sp``, tt
+   * - no ``m=`` on an instance. Once any instance of a cell whose devices carry ``m=`` has an
+       ``m=`` of its own, ngspice 45 replaces the devices' multiplier with the instance's in every
+       instance of that cell and applies none to the devices without one.
+     - PMOS multiplier 1 in an instance without ``m=`` and 2 in one with ``m=2``, NMOS multiplier 1
+       in the latter, where 4, 8 and 2 are written
+     - 4 in a deck where no instance carries ``m=``
+     - ``studies/simulator_settings/multiplier.sp`` and ``multiplier_alone.sp``, tt, on an inverter
+       whose four PMOS fingers are written as ``m=4``
+   * - no ``m=`` on an instance, as above. Where the fingers are written as separate lines, an
+       instance's ``m=`` is ignored.
+     - pull-up current 534.9 uA with ``m=2`` on the instance
+     - 534.9 uA without it
+     - ``studies/simulator_settings/multiplier_lines.sp``, tt, on inv_1's own schematic
+
+The schematics of inv_1 give its four PMOS fingers as four lines, so that no instance changes another.
+
+The plan writes the unit block as instances with m=32. The benches must write out the 64 instances
+instead, as ``studies/parts/unit_block.spice`` does.
+
+Retention entry
+---------------
+
+The case is that the retention bench starts drowsy from its own DC point with ``.nodeset`` on the
+storage nodes taken from the write phase, so the bench puts the written data back after entry and
+cannot see a bit lost while SLEEP rises or VPWR falls (Cases from a second review of the plan,
+case 1).
+
+``studies/retention_entry/continuous.sp`` runs the whole sequence as one transient on the header
+stand-in, its rated unit block and two dfxtp_1. One clock edge at 2 ns writes 0 into XFF0 and 1 into
+XFF1, and CLK then stays low. DROWSY rises at 10 ns and SLEEP at 20 ns. The hold lasts 6 ms at a
+maximum step of 10 us. D of each flop goes to the complement 50 ns before the wake, SLEEP falls, and
+Q is read 30 ns later, before any clock edge. The drowsy DC point is solved afterwards in the same
+session and serves only as the reference for settling. A second run of the same deck with
+``upset=1`` plants an upset, a 1 ns pulse of 100 uA that pulls charge out of the stored 1 of XFF1 50
+ns after SLEEP rises, while VPWR falls. ``studies/retention_entry/restart.sp`` runs the plan's
+scheme. It solves the drowsy DC point with ``.nodeset`` on the four latch nodes of each flop, set
+from the write phase of the continuous run, holds, drives D to the complement, wakes and reads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - Run
+   * - drowsy DC level of VPWR
+     - 1.4957 V
+     - 1.4014 V
+     - ``studies/retention_entry/continuous.sp``
+   * - time from SLEEP rising to VPWR within 10 mV of the DC level
+     - 2.75 ms
+     - 1.40 ms
+     - ``studies/retention_entry/continuous.sp``
+   * - VPWR against the DC level 1 ms after SLEEP rises
+     - 101 mV
+     - 33 mV
+     - ``studies/retention_entry/continuous.sp``
+   * - retention_vpwr_error at the end of the 6 ms hold
+     - 0.28 mV
+     - 0.22 mV
+     - ``studies/retention_entry/continuous.sp``
+   * - retained
+     - 1
+     - 1
+     - ``studies/retention_entry/continuous.sp``
+   * - accepted steps of the transient
+     - 779
+     - 777
+     - ``studies/retention_entry/continuous.sp``
+   * - retained, with the planted upset
+     - 0
+     - 0
+     - ``studies/retention_entry/continuous.sp``, upset=1
+   * - retention_vpwr_error at time zero of the hold
+     - 2 uV
+     - 4 uV
+     - ``studies/retention_entry/restart.sp``
+   * - retained
+     - 1
+     - 1
+     - ``studies/retention_entry/restart.sp``
+
+The continuous run keeps both bits at both corners, so the stand-ins lose no data on entry. The
+plan's scheme meets its hold condition at time zero by construction. The 2 and 4 uV that
+``restart.sp`` prints are only the rounding of the DC level, which the deck carries to six digits.
+Its time line has no entry at all, so an upset during entry cannot appear in it. The planted upset
+shows that the continuous run reports such a loss. The case holds for the plan. The plan's estimate
+of about 1 ms of hold at tt is short, since VPWR is still 101 mV above its DC level at 1 ms and
+comes within 10 mV only after 2.75 ms.
+
+The retention bench follows this rule. It runs the write, the drowsy entry, the hold, the wake and
+the read as one transient, with no ``.nodeset``, ``.ic`` or restart after the write. The hold has a
+fixed length of 6 ms at a maximum step of 10 us, which is about 780 accepted steps. The drowsy DC
+point is solved separately and serves only as the reference for retention_vpwr_error, VPWR at the
+end of the hold against that point. Q is read before any clock edge with D at the complement. The
+bench uses the simulator settings above. The same hold for trimode_hdr_4 was not simulated.
+
+Verdict: not built yet. The retention bench does not exist, its rule is stated above, and the case
+goes on the pending list.
+
+Constraint bracket
+------------------
+
+The case is that each setup and hold search of the characteriser covers only the neighbouring grid
+point's result within 100 ps, and eight halvings of that window leave no step to check its ends. If
+the answer moves by more than 100 ps between neighbouring slews, the search converges on the edge of
+its window (Cases from a second review of the plan, case 2).
+
+``studies/constraint_bracket/setup.sp`` measures the setup time of dfxtp_1 at CLK rising, for D
+rising and D falling, with the clock slew at 0.01 ns and the data slew at each point of the grid. A
+slew is the 20 to 80% time, so a ramp lasts the slew over 0.6. The output load is 0.5 fF. A point
+passes when Q takes the new value and its CLK-to-Q delay is within 10% of the delay with D settled
+long before the edge, as the kit's ``violation_delay_degrade_pct`` of 10 states. Each search follows
+the bracket rule below and bisects to 1 ps or less. At every grid point after the first, the deck
+then replays the plan's search, eight halvings of the plan's own previous result plus or minus
+100 ps with the ends never simulated, and prints what it returns. One session runs all searches of a
+corner, and the run at ss also repeats them on the kit's ss grid of 0.01, 2.5 and 5.0 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Data slew
+     - Setup, D falling
+     - Move from the neighbour
+     - Plan's search returns
+     - Setup, D rising
+     - Move from the neighbour
+     - Plan's search returns
+   * - 0.01 ns, tt
+     - 84.0 ps
+     -
+     -
+     - 34.2 ps
+     -
+     -
+   * - 0.5 ns, tt
+     - 287.1 ps
+     - 203.1 ps
+     - 184.0 ps
+     - 117.8 ps
+     - 83.6 ps
+     - 117.8 ps
+   * - 1.5 ns, tt
+     - 547.3 ps
+     - 260.2 ps
+     - 284.0 ps
+     - 142.8 ps
+     - 25.0 ps
+     - 142.8 ps
+   * - 0.01 ns, ss
+     - 157.2 ps
+     -
+     -
+     - 75.2 ps
+     -
+     -
+   * - 0.5 ns, ss
+     - 395.5 ps
+     - 238.3 ps
+     - 257.2 ps
+     - 222.9 ps
+     - 147.7 ps
+     - 175.2 ps
+   * - 1.5 ns, ss
+     - 766.6 ps
+     - 371.1 ps
+     - 357.2 ps
+     - 373.6 ps
+     - 150.8 ps
+     - 275.2 ps
+   * - 2.5 ns, ss
+     - 1048.6 ps
+     - 891.4 ps
+     - 257.2 ps
+     - 462.7 ps
+     - 387.5 ps
+     - 175.2 ps
+   * - 5.0 ns, ss
+     - 1601.0 ps
+     - 552.3 ps
+     - 357.2 ps
+     - 572.9 ps
+     - 110.2 ps
+     - 275.2 ps
+
+All rows come from ``studies/constraint_bracket/setup.sp``, at the corner given, with ``slew2=2.5n
+slew3=5n`` for the last two. The reference CLK-to-Q delay is 153.7 ps for D falling and 172.1 ps for
+D rising at tt, and 245.9 ps and 279.1 ps at ss.
+
+The kit's tt_025C_1v80 Liberty for sky130_fd_sc_hd__dfxtp_1, at a clock slew of 0.01 ns, gives
+103.3, 318.8 and 620.7 ps for D falling, moves of 215.5 and 301.9 ps, so the kit's own
+characterisation shows moves of the same size.
+
+The answer moves by up to 260 ps between neighbours at tt and by up to 891 ps on the kit's ss grid,
+against the 167 ps the case estimated. Wherever the move exceeds 100 ps, the plan's search returns
+the edge of its window. At tt with D falling it returns 184.0 ps where the setup is 287.1 ps,
+103 ps short, and 284.0 ps where it is 547.3 ps, 263 ps short, because each search starts from its
+own short result. Every such error is optimistic, a setup time shorter than the flop needs.
+The case holds.
+
+The characteriser follows this bracket rule for every setup, hold and minimum pulse width search.
+
+#. The first grid point of a table starts from the full-range window, -1 to 3 ns. Every later point
+   starts from the neighbouring point's result plus or minus 100 ps.
+#. Both ends are simulated first. While the low end passes, the window moves down by its width, and
+   while the high end fails, it moves up by its width. The width doubles at each move. In all three
+   searches the larger value passes, with hold measured as the time D stays after the clock edge.
+#. A search that has no bracket, one end passing and the other failing, after four moves fails with
+   an error naming the cell, arc, corner and grid point, and writes no value.
+#. The bracket is then halved until it is 1 ps or less wide, and the passing end is the result.
+
+In these runs a search took two end simulations, up to three moves, and 8 to 10 halvings, or 12 from
+the full-range window. That is 10 to 15 transients where the plan counts 8, which the CI budget of
+the characteriser must carry.
+
+Verdict: not built yet. The characteriser does not exist, its rule is stated above, and the case
+goes on the pending list.
+
+Isolation load
+--------------
+
+The case is that a gated output held high sits at VPWR in drowsy, so an always-on receiver on VDD
+has the same source-gate voltage as MS and draws a share of the block's leakage, and that in sleep
+the output decays through mid-rail, drawing crowbar current and then reading as a false 0 (Cases
+from a second review of the plan, case 3).
+
+``studies/isolation_load/drowsy.sp`` solves the DC points of active standby and drowsy for the
+header stand-in and its rated unit block, with one more gated inv_1 whose output OUT is high. OUT
+drives two receivers and the isolation stand-in, each on a VDD source of its own, so that each
+current reads apart. An ammeter carries MS's current into the rail. The receivers add no load to
+VPWR, so the figures with one and two receivers follow from the same DC points.
+``studies/isolation_load/sleep.sp`` then runs the entry to sleep with OUT high, for 200 ms at tt and
+20 ms at ss, where VPWR falls about ten times faster.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - Run
+   * - source-gate voltage of MS in drowsy
+     - 0.300 V
+     - 0.192 V
+     - ``studies/isolation_load/drowsy.sp``
+   * - MS current in drowsy
+     - 21.7 pA
+     - 61.0 pA
+     - ``studies/isolation_load/drowsy.sp``
+   * - receiver current in drowsy
+     - 131.4 pA
+     - 169.7 pA
+     - ``studies/isolation_load/drowsy.sp``
+   * - receiver share, receiver current over MS current
+     - 6.05
+     - 2.78
+     - ``studies/isolation_load/drowsy.sp``
+   * - drowsy supply current with two receivers over that with none
+     - 11.0
+     - 6.4
+     - ``studies/isolation_load/drowsy.sp``
+   * - drowsy_saving without receivers (limit at least 0.3)
+     - 0.867
+     - 0.345
+     - ``studies/isolation_load/drowsy.sp``
+   * - drowsy_saving with one receiver
+     - 0.227
+     - -1.37
+     - ``studies/isolation_load/drowsy.sp``
+   * - drowsy_saving with two receivers
+     - -0.376
+     - -2.98
+     - ``studies/isolation_load/drowsy.sp``
+   * - drowsy_saving with the isolation stand-in in place of the receivers
+     - 0.851
+     - 0.358
+     - ``studies/isolation_load/drowsy.sp``
+   * - isolation stand-in current, active standby and drowsy
+     - 4.7 and 3.8 pA
+     - 4.3 and 1.5 pA
+     - ``studies/isolation_load/drowsy.sp``
+   * - time from SLEEP rising to OUT at mid-rail
+     - 74.5 ms
+     - 7.74 ms
+     - ``studies/isolation_load/sleep.sp``
+   * - time at which the receiver reads 0, and OUT then
+     - 77.9 ms, 0.882 V
+     - 7.42 ms, 0.825 V
+     - ``studies/isolation_load/sleep.sp``
+   * - peak crowbar current of the receiver
+     - 11.0 uA
+     - 3.78 uA
+     - ``studies/isolation_load/sleep.sp``
+   * - time the receiver draws more than a tenth of its peak
+     - 75.5 ms
+     - 4.86 ms
+     - ``studies/isolation_load/sleep.sp``
+   * - charge drawn by the receiver from 1 ms to the end
+     - 462 nC
+     - 9.79 nC
+     - ``studies/isolation_load/sleep.sp``
+   * - charge that leaves the rail capacitance over the same run
+     - 0.38 pC
+     - 0.37 pC
+     - ``studies/isolation_load/sleep.sp``
+   * - isolation stand-in, peak current and output after 1 ms
+     - 3.8 pA, 0 V
+     - 1.5 pA, 0 V
+     - ``studies/isolation_load/sleep.sp``
+
+One receiver draws six times MS's current at tt, not half of it, and drowsy_saving falls from 0.867
+to 0.227, below its limit, with one receiver on one high output. At ss the saving is negative with a
+single receiver. In sleep OUT takes about 75 ms, not 1 ms, to reach mid-rail at tt, and the receiver
+then draws 462 nC in the first 200 ms of one entry, as much charge as the rated block leaks in about
+39 minutes of active standby. The isolation stand-in holds its output at 0 and draws no more than
+its own leakage in both modes.
+The case holds, more strongly than it was stated.
+
+The share was checked against a hand figure. The case's figure is the width ratio, 4/7.5 = 0.53,
+which is 11 times too small. ``studies/isolation_load/drain_bias.sp`` measures single fingers at
+the drowsy source-gate voltage that ``drowsy.sp`` printed, a 2.5 um finger of MS as a diode and a
+1 um finger of the receiver both as a diode and with its drain at 0 V, as it is in the receiver.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss
+     - Run
+   * - width ratio, 4 um over 7.5 um
+     - 0.533
+     - 0.533
+     -
+   * - drain factor, 1 um finger with its drain at 0 V over the same as a diode
+     - 5.48
+     - 2.86
+     - ``studies/isolation_load/drain_bias.sp``
+   * - width factor, current per um of a 1 um finger over that of a 2.5 um finger, both as diodes
+     - 2.08
+     - 1.82
+     - ``studies/isolation_load/drain_bias.sp``
+   * - hand figure, width ratio times drain factor times width factor
+     - 6.06
+     - 2.78
+     -
+   * - receiver share
+     - 6.05
+     - 2.78
+     - ``studies/isolation_load/drowsy.sp``
+
+The hand figure agrees with the bench within 0.3%, so a finger count lost from either device, a
+factor of 3 or 4, would show. The width ratio alone misses because MS conducts at a drain-source
+voltage of only 0.30 V while the receiver sees the full supply, and because the narrower fingers of
+the receiver carry twice the current per um.
+
+The library needs an isolation cell on real VDD whose clamp cuts the input's path from VDD, as in
+the kit's clamp-low cell, where the input's NMOS stands in series with a device that SLEEP turns off
+and the input's PMOS then has no drain-source voltage. The proposed row of the library table is
+this.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - function
+     - domain
+     - height
+     - first release
+   * - aoniso_2
+     - isolation, X = A and not SLEEP, clamps a gated output low while SLEEP is high
+     - always-on
+     - two rows
+     - yes
+
+Like the other always-on cells it sits on the rails VGND, VPWR, VGND with its PMOS in the VDD
+island, takes VDD on a met2 pin, and has no VPB or VNB pin. The drowsy bench loads the rated block's
+high outputs with always-on receivers through aoniso_2, and the routed block passes its outputs
+through it.
+
+Verdict: still open, and listed. The library table has no isolation cell yet. The proposed row is
+above, and the cell, the drowsy bench's receivers and the block's isolation go on the pending list.
+
+FO4 of inv_1
+------------
+
+inv_1 is sized for the FO4 bound of the specification, fo4_skew of at most 0.20 at tt and ss, with
+four 1.0 um PMOS fingers over one 0.42 um NMOS finger (Design review of the architecture, finding
+12). The fo4 bench covers inv_1 and aonbuf_2 together and waits for aonbuf_2, so this study shows
+the sizing of inv_1 alone.
+
+``studies/fo4_inv_1/fo4.sp`` has an inv_1 drive four inv_1 inputs. Its input comes from an inv_1
+fed by a 100 ps ramp, which also drives three more inputs, so the input edge is that of an FO4 stage
+too. Delays are taken at 50% of VDD and slews from 20% to 80%. Rise is the delay to the rising
+output and fall to the falling one, and fo4_skew is abs(rise - fall) over their mean.
+``studies/fo4_inv_1/run`` runs the deck for both libraries at tt and ss, once on the netlist that
+``signoff extract`` writes and once on the schematic, so ``make`` and ``signoff extract`` on both
+configurations come first (``make -C studies fo4``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Library
+     - Corner
+     - Netlist
+     - Rise (ps)
+     - Fall (ps)
+     - fo4_skew
+     - Rise slew (ps)
+     - Fall slew (ps)
+   * - gt9
+     - tt
+     - extracted
+     - 154.9
+     - 140.5
+     - 0.098
+     - 100.0
+     - 187.3
+   * - gt9
+     - ss
+     - extracted
+     - 250.2
+     - 231.5
+     - 0.078
+     - 146.1
+     - 310.9
+   * - gt12
+     - tt
+     - extracted
+     - 155.5
+     - 140.9
+     - 0.099
+     - 100.4
+     - 188.2
+   * - gt12
+     - ss
+     - extracted
+     - 251.2
+     - 232.1
+     - 0.079
+     - 146.7
+     - 312.5
+   * - both
+     - tt
+     - schematic
+     - 133.7
+     - 115.2
+     - 0.149
+     - 87.1
+     - 156.7
+   * - both
+     - ss
+     - schematic
+     - 214.4
+     - 188.9
+     - 0.126
+     - 123.0
+     - 258.5
+
+Every row comes from ``studies/fo4_inv_1/fo4.sp`` at the corner and on the netlist given. The
+schematics of the two libraries hold the same devices, so their rows are one. The schematic reads
+14% to 19% fast, because it gives no diffusion areas and so carries no junction capacitance, and the
+extracted rows are the ones that stand. inv_1 meets the bound at both corners with margin, at 0.099
+or less after extraction.
+
+The skew is small partly because each rise waits on the slow fall of the inv_1 before it. The four
+hvt fingers give 2.9 times the NMOS on-current at tt, so the output rises in 100 ps and falls in
+187 ps. The characterised tables will show that asymmetry in the slews. The fo4 bench therefore
+states its input chain, since a second shaping stage lowers the skew (0.062 in a trial at gt9, tt,
+on the extracted netlist, which is not part of the study).
+
+The load was checked against a hand figure from gate area. With the models' oxide thickness (4.148
+nm for nfet_01v8 and 4.23 nm for pfet_01v8_hvt, so 8.32 and 8.16 fF/um2), one input is 4 x 1.0 x
+0.15 x 8.16 + 0.42 x 0.15 x 8.32 = 5.42 fF and four are 21.7 fF. The charge that the device under
+test delivers to its four loads, over VDD, is 19.8 fF at tt and 19.4 fF at ss on the schematic, 10%
+to 12% under the hand figure, and 22.7 fF on the extracted netlists, whose 2.5 fF more matches the
+extracted wiring on the four inputs within 0.4 fF. A load off by a factor of two, or a finger lost,
+would show. The fall delay was also set against 0.69 R C with R = 0.75 VDD over the NMOS on-current
+(185.4 uA at tt, 99.6 uA at ss). With C the fanout alone it gives 114 and 185 ps, and with all the
+charge drawn from the supply of the device under test 141 and 229 ps, which bracket the simulated
+140.5 and 231.5 ps.
+
+Runs
+----
+
+One pass of ``make -C studies -j7`` runs 21 ngspice sessions, each on one thread. Two passes on
+eight cores took 58.6 and 59.4 s and printed the same figures. The constraint searches took 108
+transients at tt, 112 at ss and 118 on the kit's ss grid, counting the reference runs and the
+replays of the plan's search. The target ``fo4`` is not part of a pass and was not run with them,
+so the figures of FO4 of inv_1 come from its earlier run. The runs were not repeated on two cores.
