@@ -1,6 +1,7 @@
 import dataclasses
-import tomllib
 from pathlib import Path
+
+from .files import read_toml
 
 from .template import nm
 
@@ -48,12 +49,7 @@ class Plan:
 
 def load(path):
     path = Path(path)
-    if not path.is_file():
-        raise PlanError(f"{path}: no such plan")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise PlanError(f"{path}: not TOML: {error}") from None
+    data = read_toml(path, "plan", PlanError)
     try:
         devices = [_device(entry) for entry in data.get("device", [])]
         taps = [Tap(entry["band"], entry["net"]) for entry in data.get("tap", [])]

@@ -1,7 +1,8 @@
 import dataclasses
 import math
-import tomllib
 from pathlib import Path
+
+from .files import read_toml
 
 GRID = 5  # nm, the manufacturing grid
 
@@ -87,12 +88,7 @@ class RuleTable:
 
 def load(path):
     path = Path(path)
-    if not path.is_file():
-        raise RuleError(f"{path}: no such rule table")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise RuleError(f"{path}: not TOML: {error}") from None
+    data = read_toml(path, "rule table", RuleError)
     if set(data) - {"rule"} or not isinstance(data.get("rule", []), list):
         raise RuleError(f"{path}: a rule table holds only [[rule]] rows, found {', '.join(sorted(data))}")
     rules = []

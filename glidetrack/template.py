@@ -1,6 +1,7 @@
 import dataclasses
-import tomllib
 from pathlib import Path
+
+from .files import read_toml
 
 from .rules import GRID
 
@@ -93,12 +94,7 @@ def _fields(data, path):
 
 def load(path, rules):
     path = Path(path)
-    if not path.is_file():
-        raise TemplateError(f"{path}: no such template")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise TemplateError(f"{path}: not TOML: {error}") from None
+    data = read_toml(path, "template", TemplateError)
     field = _fields(data, path)
     value = {key: nm(number) if isinstance(number, float | int) else number for key, number in field.items()}
     edge = rules.half_spacing(["poly"]) + rules.need("extension", "poly", "diff")
