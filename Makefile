@@ -51,13 +51,16 @@ test: $(INSTALLED)
 
 # run every stage even after a failure, so one check shows all that is open
 check: all
-	@status=0; \
+	@status=0; start=$$(date +%s); \
 	$(VENV)/bin/python -m pytest -q tests || { \
 		code=$$?; status=1; \
 		if [ $$code -eq 5 ]; then echo "make: pytest collected no test under tests/" >&2; fi; }; \
+	echo "make: unit tests took $$(( $$(date +%s) - start )) s"; \
 	for library in $(LIBRARIES); do \
+		start=$$(date +%s); \
 		echo "$(SIGNOFF) run signoff/$$library.toml"; \
 		$(SIGNOFF) run signoff/$$library.toml || status=1; \
+		echo "make: signoff run signoff/$$library.toml took $$(( $$(date +%s) - start )) s"; \
 	done; \
 	exit $$status
 

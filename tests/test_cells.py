@@ -121,3 +121,13 @@ def test_router_joins_an_inner_gate_net_to_its_drains_on_the_channel_track(table
     assert len(wires) == 1 and wires[0].layer == "li1"
     strips = [shape for shape in drawn.shapes if shape.layer == "li1" and shape.net == "X" and shape.bottom < gt9.contact_y < shape.top]
     assert any(strip.left <= wires[0].left and wires[0].left < strip.right for strip in strips)
+
+
+def test_mag_is_written_in_the_kits_magic_layers(table, gt9, tmp_path):
+    drawn = cell.build(cell_plan("inv_1"), gt9, table)
+    gds = writers.gds(drawn, tmp_path / f"{drawn.name}.gds")
+    text = writers.mag(drawn, gds, tmp_path / f"{drawn.name}.mag").read_text()
+    assert text.splitlines()[1] == "tech sky130A"
+    for layer in ("scpmoshvt", "scnmos", "pdiffc", "ndiffc", "polycont", "locali", "metal1"):
+        assert f"<< {layer} >>" in text
+    assert text.rstrip().endswith("<< end >>")
