@@ -76,6 +76,15 @@ A run ends with one verdict line. Only a last line of `SIGNOFF PASS` is signed o
 
 The Verilog models keep their supply ports inside `USE_POWER_PINS`, as the kit's models do. With the supply ports present, the output of a gated cell is unknown while VPWR is low.
 
+## Documents
+
+| document | what it holds |
+| --- | --- |
+| `doc/templates.rst` | the two row templates, each band and the rules behind it, and the width of inv_1 worked from the rule table |
+| `doc/design_review.rst` | the project's table of the design review's findings and of the second review's cases |
+| `doc/studies.rst` | the studies of the second review's cases and the FO4 study of inv_1 |
+| `doc/ci_report.rst` | the time and counts of a CI run on two cores |
+
 ## Repository
 
 | path | holds |
@@ -83,10 +92,11 @@ The Verilog models keep their supply ports inside `USE_POWER_PINS`, as the kit's
 | `glidetrack/` | the package |
 | `rules/`, `templates/` | the rule table and the templates |
 | `cells/CELL/` | schematics and plan of each cell |
-| `benches/` | ngspice benches |
-| `block/johnson/` | the routed block's netlist, constraints and flow |
-| `lef/`, `lib/`, `verilog/` | committed views |
+| `benches/` | ngspice benches, not written yet |
+| `block/johnson/` | the routed block's netlist, constraints and flow, not written yet |
+| `lef/`, `lib/`, `verilog/` | committed views (`lib/` waits for the characteriser) |
 | `signoff/` | configurations, limits and the pending list |
 | `tests/` | unit tests, `tests/cases/` (inputs written here), `tests/fixtures/` (inputs from elsewhere), `tests/faults/` |
-| `doc/` | datasheet, templates, design review and reports |
+| `studies/` | ngspice studies, run by `make -C studies` |
+| `doc/` | templates, design review, studies and reports |
 | `build/` | everything that `make` and `signoff` write, never committed |
