@@ -16,7 +16,6 @@ class Drawn:
     """A finished cell in nm: shapes on drawn layers, labels, and its size."""
 
     name: str
-    short: str
     template: object
     width: int
     height: int
@@ -28,6 +27,8 @@ class Drawn:
 
 
 def build(plan, template, rules):
+    if plan.domain != "gated":
+        raise PlanError(f"{plan.name}: always-on cells need the VDD island, which the generator does not draw yet")
     if plan.taps:
         return _tap(plan, template, rules)
     return _logic(plan, template, rules)
@@ -160,9 +161,9 @@ def _logic(plan, template, rules):
         raise router.RouteError(f"{plan.name}: no place for the poly contacts of {', '.join(topology.pads)} works: {refusals[0]}")
     (width, _), (shapes, labels) = best
     shapes += _rails(rules, template, width)
-    shapes += _wells(template, width, plan.domain)
+    shapes += _wells(template, width)
     labels += _supply_labels(template, width, plan.ports)
-    return Drawn(full_name(template, plan.name), plan.name, template, width, template.height, shapes, labels, plan.ports, plan.domain, "core")
+    return Drawn(full_name(template, plan.name), template, width, template.height, shapes, labels, plan.ports, plan.domain, "core")
 
 
 def _wire(rules, template, items, gates, topology, pins):
@@ -219,7 +220,7 @@ def _rails(rules, template, width):
     return shapes
 
 
-def _wells(template, width, domain, tap=None):
+def _wells(template, width, tap=None):
     t = template
     over = t.implant_overhang
     shapes = [Shape("nwell", -t.well_overhang, t.well_bottom, width + t.well_overhang, t.height + t.well_overhang, "VPB" if not tap else "VPWR", "nwell"),
@@ -265,6 +266,6 @@ def _tap(plan, template, rules):
         shapes += primitives.well_tap(rules, f"t_{tap.band}", tap.band, tap.net, region, reach)
     items = [Item("tap", 0, shapes, template.pin_x)]
     width = compactor.compact(items, rules, template.site_width)
-    placed = items[0].placed() + _rails(rules, template, width) + _wells(template, width, plan.domain, implants)
+    placed = items[0].placed() + _rails(rules, template, width) + _wells(template, width, implants)
     labels = _supply_labels(template, width, plan.ports)
-    return Drawn(full_name(template, plan.name), plan.name, template, width, template.height, placed, labels, plan.ports, plan.domain, "welltap")
+    return Drawn(full_name(template, plan.name), template, width, template.height, placed, labels, plan.ports, plan.domain, "welltap")

@@ -46,7 +46,7 @@ def edge_distance(rules, shape):
     return max(rules.half_spacing([name]) for name in shape.names)
 
 
-def compact(items, rules, site_width, extra=(), passes=None):
+def compact(items, rules, site_width, extra=()):
     """Place the items from x = 0 by the longest path of the constraint graph; return the cell width in nm.
 
     extra holds (left item name, right item name, least distance) constraints. A negative distance bounds how far
@@ -64,8 +64,7 @@ def compact(items, rules, site_width, extra=(), passes=None):
     start = {item.name: max(edge_distance(rules, shape) - shape.left for shape in item.shapes) if item.shapes else 0
              for item in items}
     x = {name: _snap(names[name], value) for name, value in start.items()}
-    limit = passes if passes is not None else len(items) + 1
-    for _ in range(limit):
+    for _ in range(len(items) + 1):
         changed = False
         for a, b, distance in edges:
             wanted = _snap(names[b], x[a] + distance)

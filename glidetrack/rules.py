@@ -11,23 +11,17 @@ LAYERS = frozenset({"diff", "ndiff", "pdiff", "tap", "ntap", "ptap", "gate_diff"
                     "li1", "mcon", "met1", "via", "met2", "nwell", "nsdm", "psdm", "hvtp"})
 
 # rule names of the SkyWater SKY130 design rule manual, section "Periphery Rules", for the layers above
-KNOWN = frozenset(
-    [f"difftap.{n}" for n in (1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13)]
-    + ["poly.1a", "poly.1b", *(f"poly.{n}" for n in range(2, 12))]
-    + ["licon.1", "licon.1b", "licon.1c", "licon.2", "licon.2b", "licon.2c", "licon.2d", "licon.3", "licon.4",
-       "licon.5a", "licon.5b", "licon.5c", "licon.6", "licon.7", "licon.8", "licon.8a", "licon.9", "licon.10",
-       "licon.11", "licon.11a", "licon.11b", "licon.11c", "licon.11d", "licon.12", "licon.13", "licon.14",
-       "licon.15", "licon.16", "licon.17", "licon.18", "licon.19"]
-    + [f"npc.{n}" for n in (1, 2, 4, 5)]
-    + ["li.1", "li.1a", "li.2", "li.3", "li.3a", "li.4", "li.5", "li.6", "li.7", "li.8"]
-    + ["ct.1", "ct.2", "ct.3", "ct.4"]
-    + ["m1.1", "m1.2", "m1.3a", "m1.3b", "m1.4", "m1.4a", "m1.5", "m1.6", "m1.7"]
-    + ["via.1a", "via.1b", "via.2", "via.3", "via.4a", "via.4b", "via.5a", "via.5b"]
-    + ["m2.1", "m2.2", "m2.3a", "m2.3b", "m2.4", "m2.5", "m2.6", "m2.7"]
-    + ["nwell.1", "nwell.2a", "nwell.2b", "nwell.4", "nwell.5", "nwell.6", "nwell.7"]
-    + [f"nsd.{n}" for n in ("1", "2", "3", "5a", "5b", "7", "8", "9", "10a", "10b", "11")]
-    + [f"psd.{n}" for n in ("1", "2", "3", "5a", "5b", "7", "8", "9", "10a", "10b", "11")]
-    + ["hvtp.1", "hvtp.2", "hvtp.3", "hvtp.4", "hvtp.5"])
+KNOWN = frozenset("""
+    difftap.1 difftap.2 difftap.3 difftap.8 difftap.9 difftap.10 difftap.11
+    poly.1a poly.1b poly.2 poly.3 poly.4 poly.5 poly.6 poly.7 poly.8 poly.9 poly.11 poly.13
+    licon.1 licon.1b licon.1c licon.2 licon.3 licon.4 licon.5 licon.5a licon.5b licon.5c licon.6 licon.7 licon.8
+    licon.8a licon.9 licon.10 licon.11 licon.14 licon.15 licon.16
+    npc.1 npc.2 li.1 li.3 li.5 li.6 li.7 li.8 ct.1 ct.2 ct.3 ct.4
+    m1.1 m1.2 m1.3ab m1.4 m1.4a m1.5 m1.6 m1.7 via.1a via.2 via.3 via.4a via.5a
+    m2.1 m2.2 m2.3ab m2.4 m2.5 m2.6 m2.7
+    nwell.1 nwell.2a nwell.4 nwell.5a nwell.6 nwell.7 nwell.8 nwell.9
+    nsd.1 nsd.2 nsd.5a nsd.5b nsd.10b psd.1 psd.2 psd.5 psd.5a psd.5b psd.10b hvtp.1 hvtp.2 hvtp.4
+""".split())
 
 
 class RuleError(Exception):

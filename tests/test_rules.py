@@ -49,3 +49,20 @@ def test_table_builds_from_the_rows_present(tmp_path):
 def test_values_round_up_to_the_grid():
     rule = rules.Rule("li.3", "spacing", ("li1", "li1"), 0.1701)
     assert rule.nm == 175
+
+
+@pytest.mark.parametrize("values", [(0.21, 0.3), (0.3, 0.21)])
+def test_two_rows_on_one_pair_give_the_larger_in_either_order(tmp_path, values):
+    names = ("poly.2", "poly.3")
+    rows = [f'[[rule]]\nname = "{name}"\nkind = "spacing"\nlayers = ["poly", "poly"]\nvalue = {value}\n'
+            for name, value in zip(names, values)]
+    path = tmp_path / "two.toml"
+    path.write_text("\n".join(rows))
+    assert rules.load(path).get("spacing", "poly", "poly") == 300
+
+
+def test_value_just_past_its_bound_fails(tmp_path):
+    path = tmp_path / "zero.toml"
+    path.write_text('[[rule]]\nname = "poly.2"\nkind = "spacing"\nlayers = ["poly", "poly"]\nvalue = 0\n')
+    with pytest.raises(rules.RuleError, match="value must be a positive number"):
+        rules.load(path)
