@@ -1,4 +1,5 @@
 import dataclasses
+import itertools
 
 from . import compactor, primitives, router, template as templates
 from .geometry import Item, Label, Shape
@@ -141,7 +142,7 @@ def _logic(plan, template, rules):
         orders = [n for n, slot in enumerate(slots) if slot[0] == "g" and slot[1].gate == net]
         choices.append((net, pad, [order + 0.5 for order in range(min(orders) - 1, max(orders) + 1)]))
     best, refusals = None, []
-    for picked in _each_choice(choices):
+    for picked in itertools.product(*(orders for _, _, orders in choices)):
         trial = [dataclasses.replace(item, shapes=list(item.shapes)) for item in items]
         for (net, pad, _), order in zip(choices, picked):
             trial.append(Item(pad, order, primitives.poly_contact(rules, pad, net, y, li1_height), template.pin_x))
@@ -178,18 +179,9 @@ def _pad_height(rules):
     """li1 over a poly contact, tall enough for the least li1 area."""
     width = rules.need("width", "licon") + 2 * rules.need("enclosure_end", "li1", "licon")
     area = next((rule.value for rule in rules.find("area", "li1")), 0) * 1e6
+    # keep 20% over li.6, so that the area never rests on rounding
     height = max(rules.need("width", "li1"), -(-int(area * 1.2) // width))
     return -(-height // 10) * 10
-
-
-def _each_choice(choices):
-    if not choices:
-        yield ()
-        return
-    (_, _, orders), rest = choices[0], choices[1:]
-    for order in orders:
-        for more in _each_choice(rest):
-            yield (order, *more)
 
 
 def _merge_diffusion(shapes):
