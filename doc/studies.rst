@@ -580,5 +580,6 @@ Runs
 One pass of ``make -C studies -j7`` runs 21 ngspice sessions, each on one thread. Two passes on
 eight cores took 58.6 and 59.4 s and printed the same figures. The constraint searches took 108
 transients at tt, 112 at ss and 118 on the kit's ss grid, counting the reference runs and the
-replays of the plan's search. The target ``fo4`` is not part of a pass and was not run with them,
-so the figures of FO4 of inv_1 come from its earlier run. The runs were not repeated on two cores.
+replays of the plan's search. The target ``fo4`` is not part of a pass. It runs eight ngspice sessions, and a run on the
+schematics with four PMOS lines printed the figures of FO4 of inv_1 to the digits given there. The
+runs were not repeated on two cores.
