@@ -58,7 +58,7 @@ def _logic(plan, template, rules):
     slots = _sequence(plan)
     gate_slot = {(slot[1].name, slot[2]): n for n, slot in enumerate(slots) if slot[0] == "g"}
     under_n = {}  # P slot of a gate -> (N device, finger)
-    n_strips = {}
+    n_strips, places = {}, []
     for device in plan.band("n"):
         if not device.under:
             raise PlanError(f"{plan.name}: {device.name} stands under no P gate, which the generator does not place yet")
@@ -66,17 +66,35 @@ def _logic(plan, template, rules):
         for finger in range(device.fingers):
             under_n[first + 2 * finger] = (device, finger)
         n_strips[device.name] = f"n{device.name}"
-        slots_here = [first - 1 + 2 * k for k in range(device.fingers + 1)]
-        ends = [device.source, device.drain]
-        matches = sum(slots[s][1].get("p") == ends[k % 2] for k, s in enumerate(slots_here))
-        flipped = sum(slots[s][1].get("p") == ends[(k + 1) % 2] for k, s in enumerate(slots_here))
-        if flipped > matches:
-            ends.reverse()
-        for k, s in enumerate(slots_here):
-            if "n" in slots[s][1] and slots[s][1]["n"] != ends[k % 2]:
-                raise PlanError(f"{plan.name}: two N devices put different nets on one column")
-            slots[s][1]["n"] = ends[k % 2]
-            slots[s].append(device.name)
+        places.append((device, [first - 1 + 2 * k for k in range(device.fingers + 1)]))
+    # orient the N devices together, so that neighbours agree on the columns they share
+    best = None
+    for flips in itertools.product((False, True), repeat=len(places)):
+        chosen, score = {}, 0
+        for (device, columns), flip in zip(places, flips):
+            ends = [device.drain, device.source] if flip else [device.source, device.drain]
+            for k, column in enumerate(columns):
+                net = ends[k % 2]
+                if chosen.setdefault(column, net) != net:
+                    break
+                score += slots[column][1].get("p") == net
+            else:
+                continue
+            break
+        else:
+            if best is None or score > best[0]:
+                best = (score, chosen, flips)
+    if best is None and places:
+        raise PlanError(f"{plan.name}: no orientation of the N devices agrees on the columns they share")
+    for device, columns in places:
+        for column in columns:
+            slots[column][1]["n"] = best[1][column]
+            if len(slots[column]) > 3:
+                # devices that meet on a column share one diffusion
+                joined, kept = n_strips[device.name], n_strips[slots[column][3]]
+                n_strips.update({name: kept for name, strip in n_strips.items() if strip == joined})
+            else:
+                slots[column].append(device.name)
     columns = {n: slot[1] for n, slot in enumerate(slots) if slot[0] == "c"}
     gates = {f"g{n}": slot[1].gate for n, slot in enumerate(slots) if slot[0] == "g"}
     topology = router.plan_nets(columns, gates, RAILS)
@@ -140,7 +158,7 @@ def _logic(plan, template, rules):
     choices = []
     for net, pad in topology.pads.items():
         orders = [n for n, slot in enumerate(slots) if slot[0] == "g" and slot[1].gate == net]
-        choices.append((net, pad, [order + 0.5 for order in range(min(orders) - 1, max(orders) + 1)]))
+        choices.append((net, pad, [order + 0.5 for order in range(min(orders) - 2, max(orders) + 2)]))
     best, refusals = None, []
     for picked in itertools.product(*(orders for _, _, orders in choices)):
         trial = [dataclasses.replace(item, shapes=list(item.shapes)) for item in items]

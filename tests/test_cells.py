@@ -137,3 +137,16 @@ def test_always_on_plan_is_refused_until_the_island_is_drawn(table, gt9):
     always_on = dataclasses.replace(cell_plan("inv_1"), domain="always-on")
     with pytest.raises(plan.PlanError, match="VDD island"):
         cell.build(always_on, gt9, table)
+
+
+@pytest.mark.parametrize("library", ["gt9", "gt12"])
+def test_series_n_devices_share_one_diffusion_and_the_output_takes_the_channel(table, library, request):
+    row = request.getfixturevalue(library)
+    nand2 = plan.load(CASES / "router_nand2" / "plan.toml")
+    drawn = cell.build(nand2, row, table)
+    band = row.bands["n"]
+    n_diffusion = [shape for shape in drawn.shapes if shape.layer == "diff" and shape.top <= band.top]
+    n_contacts = [shape for shape in drawn.shapes if shape.layer == "licon" and shape.top <= band.top]
+    assert len(n_diffusion) == 1 and len({contact.left for contact in n_contacts}) == 3
+    assert all(n_diffusion[0].left < contact.left and contact.right < n_diffusion[0].right for contact in n_contacts)
+    assert [shape.layer for shape in drawn.shapes if shape.group == "channel_Y"] == ["li1"]
