@@ -36,7 +36,7 @@ def build(plan, template, rules):
 
 
 def _sequence(plan):
-    """Columns and gates of the P band, left to right: [("c", {band: net}, strip) or ("g", device, index)]."""
+    """Columns and gates of the P band, left to right: ["c", {band: net}, strip] or ["g", device, finger, strip]."""
     slots, strip, last = [], 0, None
     for device in plan.band("p"):
         ends = [device.source, device.drain]
@@ -67,28 +67,12 @@ def _logic(plan, template, rules):
             under_n[first + 2 * finger] = (device, finger)
         n_strips[device.name] = f"n{device.name}"
         places.append((device, [first - 1 + 2 * k for k in range(device.fingers + 1)]))
-    # orient the N devices together, so that neighbours agree on the columns they share
-    best = None
-    for flips in itertools.product((False, True), repeat=len(places)):
-        chosen, score = {}, 0
-        for (device, columns), flip in zip(places, flips):
-            ends = [device.drain, device.source] if flip else [device.source, device.drain]
-            for k, column in enumerate(columns):
-                net = ends[k % 2]
-                if chosen.setdefault(column, net) != net:
-                    break
-                score += slots[column][1].get("p") == net
-            else:
-                continue
-            break
-        else:
-            if best is None or score > best[0]:
-                best = (score, chosen, flips)
-    if best is None and places:
+    chosen = _orient(places, slots)
+    if chosen is None:
         raise PlanError(f"{plan.name}: no orientation of the N devices agrees on the columns they share")
     for device, columns in places:
         for column in columns:
-            slots[column][1]["n"] = best[1][column]
+            slots[column][1]["n"] = chosen[column]
             if len(slots[column]) > 3:
                 # devices that meet on a column share one diffusion
                 joined, kept = n_strips[device.name], n_strips[slots[column][3]]
@@ -185,6 +169,24 @@ def _logic(plan, template, rules):
     return Drawn(full_name(template, plan.name), template, width, template.height, shapes, labels, plan.ports, plan.domain, "core")
 
 
+def _orient(places, slots):
+    """{column: N net} for the orientation of the N devices that agrees on shared columns and meets most P nets."""
+    best = None
+    for flips in itertools.product((False, True), repeat=len(places)):
+        chosen = {}
+        for (device, columns), flip in zip(places, flips):
+            ends = [device.drain, device.source] if flip else [device.source, device.drain]
+            for k, column in enumerate(columns):
+                chosen.setdefault(column, set()).add(ends[k % 2])
+        if any(len(nets) > 1 for nets in chosen.values()):
+            continue
+        chosen = {column: nets.pop() for column, nets in chosen.items()}
+        score = sum(slots[column][1].get("p") == net for column, net in chosen.items())
+        if best is None or score > best[0]:
+            best = (score, chosen)
+    return best[1] if best else None
+
+
 def _wire(rules, template, items, gates, topology, pins):
     shapes = _merge_diffusion([shape for item in items for shape in item.placed()])
     shapes += router.poly_bars(rules, template, items, gates, topology.pads)
@@ -203,16 +205,36 @@ def _pad_height(rules):
 
 
 def _merge_diffusion(shapes):
-    """One diffusion rectangle for each strip, from its pieces."""
-    pieces, kept = {}, []
+    """The diffusion of each strip, continuous from its first piece to its last.
+
+    A gap between two pieces is filled at the height the two share, and touching pieces of one height become
+    one rectangle, so that each device of a strip keeps its own width where devices of different widths meet.
+    """
+    strips, kept = {}, []
     for shape in shapes:
         if shape.layer == "diff":
-            pieces.setdefault(shape.group, []).append(shape)
+            strips.setdefault(shape.group, []).append(shape)
         else:
             kept.append(shape)
-    for group, found in pieces.items():
-        kept.append(Shape("diff", min(s.left for s in found), min(s.bottom for s in found), max(s.right for s in found),
-                          max(s.top for s in found), None, group, found[0].names))
+    for found in strips.values():
+        found.sort(key=lambda shape: shape.left)
+        filled = list(found)
+        for before, after in zip(found, found[1:]):
+            if before.right < after.left:
+                filled.append(dataclasses.replace(before, left=before.right, right=after.left,
+                                                  bottom=max(before.bottom, after.bottom), top=min(before.top, after.top)))
+        heights = {}
+        for shape in sorted(filled, key=lambda shape: shape.left):
+            heights.setdefault((shape.bottom, shape.top), []).append(shape)
+        for runs in heights.values():
+            run = runs[0]
+            for shape in runs[1:]:
+                if shape.left <= run.right:
+                    run = dataclasses.replace(run, right=max(run.right, shape.right))
+                else:
+                    kept.append(dataclasses.replace(run, net=None))
+                    run = shape
+            kept.append(dataclasses.replace(run, net=None))
     return kept
 
 

@@ -150,3 +150,18 @@ def test_series_n_devices_share_one_diffusion_and_the_output_takes_the_channel(t
     assert len(n_diffusion) == 1 and len({contact.left for contact in n_contacts}) == 3
     assert all(n_diffusion[0].left < contact.left and contact.right < n_diffusion[0].right for contact in n_contacts)
     assert [shape.layer for shape in drawn.shapes if shape.group == "channel_Y"] == ["li1"]
+
+
+def test_diffusion_of_devices_of_two_widths_keeps_each_width():
+    from glidetrack.cell import _merge_diffusion
+    wide = [Shape("diff", left, 235, left + 400, 885, None, "n1") for left in (0, 300)]
+    narrow = [Shape("diff", left, 465, left + 400, 885, None, "n1") for left in (900, 1200)]
+    merged = _merge_diffusion(wide + narrow)
+    assert sorted((shape.left, shape.right, shape.bottom) for shape in merged) == [(0, 700, 235), (700, 1600, 465)]
+
+
+def test_n_devices_that_disagree_on_a_shared_column_are_refused(table, gt9):
+    nand2 = plan.load(CASES / "router_nand2" / "plan.toml")
+    devices = [dataclasses.replace(device, source="Q", drain="R") if device.name == "MNB" else device for device in nand2.devices]
+    with pytest.raises(plan.PlanError, match="no orientation of the N devices"):
+        cell.build(dataclasses.replace(nand2, devices=devices), gt9, table)
