@@ -42,6 +42,8 @@ class Plan:
     pins: list
     devices: list
     taps: list
+    uncontacted: list = dataclasses.field(default_factory=list)  # nets drawn with no diffusion contact
+    labels: list = dataclasses.field(default_factory=list)  # inner nets labelled in the layout
 
     def band(self, kind):
         return [device for device in self.devices if device.band == kind]
