@@ -110,7 +110,7 @@ def test_gds_reads_back_with_its_labels(table, gt9, tmp_path):
 
 def test_reading_a_missing_layout_fails(tmp_path):
     from glidetrack import reader
-    with pytest.raises(RuntimeError, match="no such layout"):
+    with pytest.raises(reader.ReadError, match="no such layout"):
         reader.read(tmp_path / "none.gds", "nokit_inv")
 
 
