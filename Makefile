@@ -32,11 +32,16 @@ $(INSTALLED): pyproject.toml
 	touch $@
 
 # one command writes the GDS and the .mag of a cell
-define library_rules
-build/gds/$(1)/$(call cell_name,$(1),%).gds build/mag/$(1)/$(call cell_name,$(1),%).mag: \
-		cells/%/plan.toml cells/%/$(1).spice templates/$(1).toml $(SOURCES) $(INSTALLED)
-	$(GLIDETRACK) build $$* --template $(1)
+build/gds/gt9/$(call cell_name,gt9,%).gds build/mag/gt9/$(call cell_name,gt9,%).mag: \
+		cells/%/plan.toml cells/%/gt9.spice templates/gt9.toml $(SOURCES) $(INSTALLED)
+	$(GLIDETRACK) build $* --template gt9
 
+# gt12 has no plans: each cell is read back from its gt9 layout and drawn again
+build/gds/gt12/$(call cell_name,gt12,%).gds build/mag/gt12/$(call cell_name,gt12,%).mag: \
+		build/gds/gt9/$(call cell_name,gt9,%).gds cells/%/gt9.spice templates/gt12.toml $(SOURCES) $(INSTALLED)
+	$(GLIDETRACK) retarget $< --to gt12
+
+define library_rules
 build/lef/$(1).lef: $(foreach cell,$(CELLS),build/gds/$(1)/$(call cell_name,$(1),$(cell)).gds)
 	$(GLIDETRACK) lef --template $(1) $(CELLS)
 endef

@@ -124,8 +124,9 @@ def _logic(plan, template, rules):
         elif topology.crossing.get(nets["p"]) == n or (n, "p") in topology.channel.get(nets["p"], []):
             reach = (y - length // 2, y + length // 2)
         span = templates.contact_span(template, rules, dataclasses.replace(p_band, bottom=p_diff[0], top=p_diff[1]), nets["p"] == RAILS["p"])
-        shapes += primitives.diffusion_contact(rules, f"c{n}", "p", f"p{strip}", nets["p"], p_diff, span, reach)
-        if "n" in nets:
+        if nets["p"] not in plan.uncontacted:
+            shapes += primitives.diffusion_contact(rules, f"c{n}", "p", f"p{strip}", nets["p"], p_diff, span, reach)
+        if "n" in nets and nets["n"] not in plan.uncontacted:
             n_device = devices_of[slot[3]]
             n_diff = diff_of(n_device)
             reach = None
@@ -166,7 +167,20 @@ def _logic(plan, template, rules):
     shapes += _rails(rules, template, width)
     shapes += _wells(template, width)
     labels += _supply_labels(template, width, plan.ports)
+    labels += _inner_labels(plan, shapes)
     return Drawn(full_name(template, plan.name), template, width, template.height, shapes, labels, plan.ports, plan.domain, "core")
+
+
+def _inner_labels(plan, shapes):
+    """A label with no pin shape on the first li1 of each inner net that the plan labels, so that benches can probe it."""
+    labels = []
+    for net in plan.labels:
+        found = sorted((shape for shape in shapes if shape.layer == "li1" and shape.net == net), key=lambda shape: (shape.left, shape.bottom))
+        if not found:
+            raise PlanError(f"{plan.name}: the labelled net {net} has no li1 to carry its label")
+        shape = found[0]
+        labels.append(Label(net, "li1", (shape.left + shape.right) // 2, (shape.bottom + shape.top) // 2))
+    return labels
 
 
 def _orient(places, slots):

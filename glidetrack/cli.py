@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import cell, compactor, plan, router, rules, template, writers
+from . import cell, compactor, plan, reader, retarget, router, rules, template, writers
 
 ROOT = Path.cwd()
 
@@ -20,6 +20,25 @@ def build(args):
     if not args.no_mag:
         writers.mag(drawn, gds, ROOT / "build" / "mag" / row.name / f"{drawn.name}.mag")
     print(f"{drawn.name}: {drawn.width / 1000:g} x {drawn.height / 1000:g} um, {gds.relative_to(ROOT)}")
+
+
+def retarget_cell(args):
+    source = Path(args.layout)
+    read_back = reader.Layout(source)
+    schematic = Path(args.schematic) if args.schematic else ROOT / "cells" / read_back.short / f"{read_back.library}.spice"
+    found = reader.recover(source, schematic if args.schematic or schematic.is_file() else None)
+    table = rules.load(ROOT / "rules" / "sky130.toml")
+    row = template.load(ROOT / "templates" / f"{args.to}.toml", table)
+    drawn = retarget.retarget(found, row, table)
+    _write(drawn, row, args)
+    print(f"{found.cell} ({found.width / 1000:g} um) -> {drawn.name}: {drawn.width / 1000:g} x {drawn.height / 1000:g} um")
+
+
+def _write(drawn, row, args):
+    gds = writers.gds(drawn, ROOT / "build" / "gds" / row.name / f"{drawn.name}.gds")
+    if not args.no_mag:
+        writers.mag(drawn, gds, ROOT / "build" / "mag" / row.name / f"{drawn.name}.mag")
+    return gds
 
 
 def lef(args):
@@ -40,6 +59,12 @@ def main(argv=None):
     one.add_argument("--template", required=True, choices=["gt9", "gt12"])
     one.add_argument("--no-mag", action="store_true", help="write the GDS only")
     one.set_defaults(run=build)
+    again = commands.add_parser("retarget", help="read a layout back and draw the same cell in another template")
+    again.add_argument("layout", help="the source GDS, such as build/gds/gt9/sky130_gt_sc_gt9__inv_1.gds")
+    again.add_argument("--to", required=True, choices=["gt9", "gt12"])
+    again.add_argument("--schematic", help="read for sleep roles only; default cells/CELL/SOURCE.spice where it exists")
+    again.add_argument("--no-mag", action="store_true", help="write the GDS only")
+    again.set_defaults(run=retarget_cell)
     views = commands.add_parser("lef", help="write the LEF of a library's cells")
     views.add_argument("cells", nargs="+", help="short names of the cells")
     views.add_argument("--template", required=True, choices=["gt9", "gt12"])
@@ -49,7 +74,7 @@ def main(argv=None):
     try:
         args.run(args)
     except (rules.RuleError, template.TemplateError, plan.PlanError, compactor.CompactionError, router.RouteError,
-            RuntimeError, ValueError) as error:
+            reader.ReadError, RuntimeError, ValueError) as error:
         print(f"glidetrack: {error}", file=sys.stderr)
         return 1
     return 0

@@ -55,7 +55,8 @@ def load(path):
     try:
         devices = [_device(entry) for entry in data.get("device", [])]
         taps = [Tap(entry["band"], entry["net"]) for entry in data.get("tap", [])]
-        plan = Plan(data["name"], data["domain"], list(data["ports"]), list(data.get("pins", [])), devices, taps)
+        plan = Plan(data["name"], data["domain"], list(data["ports"]), list(data.get("pins", [])), devices, taps,
+                    list(data.get("uncontacted", [])), list(data.get("labels", [])))
     except (KeyError, TypeError, ValueError) as error:
         raise PlanError(f"{path}: {error.__class__.__name__} {error}") from None
     problems = list(_problems(plan))
@@ -96,3 +97,10 @@ def _problems(plan):
     for pin in plan.pins:
         if pin not in plan.ports:
             yield f"pin {pin} is no port"
+    gates = {device.gate for device in plan.devices}
+    for net in plan.uncontacted:
+        if net in plan.ports or net in gates or net in plan.labels:
+            yield f"net {net} is a port, a gate or a label, and can't be drawn with no contact"
+    for net in plan.labels:
+        if net in plan.ports:
+            yield f"net {net} is a port, so it is labelled as a pin already"

@@ -140,7 +140,7 @@ def recover(path, schematic=None):
     devices, named = _devices(gates, nets, where)
     _bodies(devices, layers, labels, where)
     if schematic is not None:
-        _sleep_roles(devices, schematic, where)
+        _sleep_roles(devices, schematic, {text for text, *_ in labels}, where)
 
     pins = sorted({text for text, layer, _, _, pinned in labels if layer == "li1" and pinned})
     supplies = {text for text, layer, _, _, pinned in labels if text in SUPPLIES}
@@ -347,7 +347,7 @@ def _bodies(devices, layers, labels, where):
         device.body = next(iter(found))
 
 
-def _sleep_roles(devices, schematic, where):
+def _sleep_roles(devices, schematic, named, where):
     """Mark the devices that the schematic calls sleep devices (a role=sleep comment on the device's line)."""
     schematic = Path(schematic)
     if not schematic.is_file():
@@ -361,11 +361,17 @@ def _sleep_roles(devices, schematic, where):
         if len(words) < 5 or words[0][0].upper() not in "XM":
             raise ReadError(f"{schematic}: role=sleep stands on a line that is no transistor: {line.strip()}")
         drain, gate, source = words[1:4]
-        matches = [device for device in devices if device.gate == gate and {device.source, device.drain} == {source, drain}]
-        if not matches:
-            raise ReadError(f"{where}: the sleep device {words[0]} of {schematic.name} matches no device of the layout")
-        for device in matches:
-            device.role = "sleep"
+        matches = [device for device in devices if _same(device.gate, gate, named)
+                   and any(_same(device.source, a, named) and _same(device.drain, b, named) for a, b in ((source, drain), (drain, source)))]
+        if len(matches) != 1:
+            raise ReadError(f"{where}: the sleep device {words[0]} of {schematic.name} matches "
+                            f"{'no device' if not matches else f'{len(matches)} devices'} of the layout")
+        matches[0].role = "sleep"
+
+
+def _same(found, wanted, named):
+    """A labelled net matches its own name; a net with no label matches any net that the layout does not label."""
+    return found == wanted if found in named else wanted not in named
 
 
 def _port_order(pins, supplies, devices):

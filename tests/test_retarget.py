@@ -1,0 +1,214 @@
+import dataclasses
+
+import gdstk
+import pytest
+
+from glidetrack import cell, plan, reader, retarget, writers
+
+from conftest import CASES, ROOT, cell_plan
+
+CELLS = ["inv_1", "tap_1"]
+DRAWABLE = sorted(path.parent.name for path in CASES.glob("*/plan.toml") if path.parent.name != "router_interleaved")
+
+
+def case_plan(name):
+    return cell_plan(name) if name in CELLS else plan.load(CASES / name / "plan.toml")
+
+
+def drawn_gds(name, row, table, folder):
+    drawn = cell.build(case_plan(name), row, table)
+    return drawn, writers.gds(drawn, folder / f"{drawn.name}.gds")
+
+
+def signature(device):
+    return (device.model, device.band, device.fingers, device.width, device.length, device.body)
+
+
+def ordered(devices):
+    """P devices in their drawn order, then N devices in the order of the P gates they stand under."""
+    p = [device for device in devices if device.band == "p"]
+    place = {device.name: n for n, device in enumerate(p)}
+    n = sorted((device for device in devices if device.band == "n"), key=lambda device: (place[device.under[0]], device.under[1]))
+    return p + n
+
+
+def differences(expected, found):
+    """How the recovered plan differs from the plan it was drawn from, with inner nets matched by their place."""
+    problems = []
+    for key in ("ports", "pins", "labels", "uncontacted"):
+        if sorted(getattr(expected, key)) != sorted(getattr(found, key)):
+            problems.append(f"{key}: {getattr(expected, key)} against {getattr(found, key)}")
+    first, second = ordered(expected.devices), ordered(found.devices)
+    if [signature(device) for device in first] != [signature(device) for device in second]:
+        return problems + [f"devices: {[signature(d) for d in first]} against {[signature(d) for d in second]}"]
+    names = {net: net for net in expected.ports + expected.labels}
+    for _ in range(len(first) + 1):
+        for a, b in zip(first, second):
+            names.setdefault(a.gate, b.gate)
+            for ends, others in (((a.source, a.drain), (b.source, b.drain)), ((a.drain, a.source), (b.source, b.drain))):
+                if names.get(ends[0]) == others[0] or names.get(ends[1]) == others[1]:
+                    names.setdefault(ends[0], others[0])
+                    names.setdefault(ends[1], others[1])
+    for a, b in zip(first, second):
+        mapped = (names.get(a.gate), {names.get(a.source), names.get(a.drain)})
+        if mapped != (b.gate, {b.source, b.drain}):
+            problems.append(f"{a.name}: nets {a.gate}, {a.source}, {a.drain} read back as {b.gate}, {b.source}, {b.drain}")
+        if a.under:
+            owner = next(n for n, device in enumerate(first) if device.name == a.under[0])
+            if (second[owner].name, a.under[1]) != b.under:
+                problems.append(f"{a.name}: under {a.under} read back as {b.under}")
+    if len(set(names.values())) != len(names):
+        problems.append("two nets of the plan read back as one")
+    return problems
+
+
+@pytest.mark.parametrize("name", CELLS + DRAWABLE)
+def test_reading_a_gt9_layout_gives_its_plan(table, gt9, tmp_path, name):
+    _, path = drawn_gds(name, gt9, table, tmp_path)
+    found = reader.recover(path)
+    assert differences(case_plan(name), found.plan) == []
+
+
+def regions_and_labels(path, name):
+    regions, labels = reader.read(path, name)
+    return regions, sorted(labels)
+
+
+@pytest.mark.parametrize("name", CELLS + DRAWABLE)
+def test_retargeting_gt9_to_gt9_gives_the_same_geometry(table, gt9, tmp_path, name):
+    drawn, path = drawn_gds(name, gt9, table, tmp_path / "source")
+    again = retarget.retarget(reader.recover(path), gt9, table)
+    copy = writers.gds(again, tmp_path / "again" / f"{again.name}.gds")
+    first, first_labels = regions_and_labels(path, drawn.name)
+    second, second_labels = regions_and_labels(copy, again.name)
+    assert sorted(first) == sorted(second)
+    for layer in first:
+        assert (first[layer] ^ second[layer]).is_empty(), layer
+    assert first_labels == second_labels
+
+
+def test_retarget_keeps_logic_widths_and_grows_sleep_devices(table, gt9, gt12, tmp_path):
+    _, path = drawn_gds("router_buffer", gt9, table, tmp_path)
+    found = reader.recover(path)
+    found.plan.devices[0].role = "sleep"
+    target = retarget.plan_for(found, gt12)
+    assert target.devices[0].width == gt12.bands[target.devices[0].band].height
+    assert [device.width for device in target.devices[1:]] == [device.width for device in found.plan.devices[1:]]
+
+
+def test_a_logic_device_wider_than_the_target_band_is_refused(table, gt9, gt12, tmp_path):
+    _, path = drawn_gds("router_buffer", gt12, table, tmp_path)
+    wide = [dataclasses.replace(device, width=1900) if device.band == "p" else device for device in case_plan("router_buffer").devices]
+    found = reader.Found(dataclasses.replace(case_plan("router_buffer"), devices=wide), "buffer", "gt12", 0, 0)
+    with pytest.raises(plan.PlanError, match="more than the 1 um p band of gt9"):
+        retarget.plan_for(found, gt9)
+
+
+def test_sleep_role_is_read_from_the_schematic(table, gt9, tmp_path):
+    _, path = drawn_gds("router_buffer", gt9, table, tmp_path)
+    schematic = tmp_path / "buffer.spice"
+    schematic.write_text(".subckt buffer A VGND VNB VPB VPWR Y\nXMP2 Y X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 $ role=sleep\n.ends\n")
+    devices = reader.recover(path, schematic).plan.devices
+    roles = {(device.band, device.gate in ("A", "Y")): device.role for device in devices}
+    assert roles == {("p", True): "", ("p", False): "sleep", ("n", True): "", ("n", False): ""}
+
+
+def test_a_sleep_device_that_the_layout_lacks_is_refused(table, gt9, tmp_path):
+    _, path = drawn_gds("router_buffer", gt9, table, tmp_path)
+    schematic = tmp_path / "buffer.spice"
+    schematic.write_text("XMS Y GS VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ; role=sleep\n")
+    with pytest.raises(reader.ReadError, match="sleep device XMS .* matches no device"):
+        reader.recover(path, schematic)
+
+
+def test_an_uncontacted_terminal_survives_the_round_trip(table, gt9, gt12, tmp_path):
+    # the middle node of the N stack of the two-input NAND, drawn with no contact
+    nand2 = dataclasses.replace(case_plan("router_nand2"), uncontacted=["MID"], name="nand2")
+    drawn = cell.build(nand2, gt9, table)
+    assert not [shape for shape in drawn.shapes if shape.layer == "licon" and shape.net == "MID"]
+    found = reader.recover(writers.gds(drawn, tmp_path / f"{drawn.name}.gds"))
+    assert len(found.plan.uncontacted) == 1
+    again = retarget.retarget(found, gt12, table)
+    assert not [shape for shape in again.shapes if shape.layer == "licon" and shape.net == found.plan.uncontacted[0]]
+
+
+def test_an_inner_label_survives_the_round_trip(table, gt9, gt12, tmp_path):
+    buffer = dataclasses.replace(case_plan("router_buffer"), labels=["X"])
+    drawn = cell.build(buffer, gt9, table)
+    found = reader.recover(writers.gds(drawn, tmp_path / f"{drawn.name}.gds"))
+    assert found.plan.labels == ["X"]
+    again = retarget.retarget(found, gt12, table)
+    assert [(label.text, label.box) for label in again.labels if label.text == "X"] == [("X", None)]
+
+
+def damaged(drawn, tmp_path, change):
+    """The drawn cell written as GDS after change(cell) has edited it."""
+    library = gdstk.read_gds(writers.gds(drawn, tmp_path / "clean.gds"))
+    change(library.cells[0])
+    path = tmp_path / "damaged.gds"
+    library.write_gds(path)
+    return path
+
+
+@pytest.fixture(scope="module")
+def buffer_gt9(table, gt9):
+    return cell.build(case_plan("router_buffer"), gt9, table)
+
+
+def test_a_layout_with_no_top_cell_is_refused(tmp_path):
+    path = tmp_path / "empty.gds"
+    gdstk.Library().write_gds(path)
+    with pytest.raises(reader.ReadError, match="holds no top cell$"):
+        reader.recover(path)
+
+
+def test_a_file_that_is_no_layout_is_refused(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"\x00\x06\x00\x02garbled")
+    with pytest.raises(reader.ReadError, match="not a readable layout"):
+        reader.recover(path)
+
+
+def test_a_gate_with_no_diffusion_on_one_side_is_refused(buffer_gt9, tmp_path):
+    gate = min((shape for shape in buffer_gt9.shapes if "gate" in shape.names), key=lambda shape: shape.left)
+
+    def cut(top):
+        for polygon in list(top.polygons):
+            if (polygon.layer, polygon.datatype) == writers.GDS["diff"]:
+                (left, bottom), (right, high) = polygon.bounding_box()
+                if left * 1000 < gate.left < right * 1000 and bottom * 1000 <= gate.bottom:
+                    top.remove(polygon)
+                    top.add(gdstk.rectangle((gate.left / 1000, bottom), (right, high), layer=polygon.layer, datatype=polygon.datatype))
+        for polygon in list(top.polygons):
+            if (polygon.layer, polygon.datatype) == writers.GDS["licon"] and polygon.bounding_box()[1][0] * 1000 <= gate.left:
+                top.remove(polygon)
+    with pytest.raises(reader.ReadError, match="has no diffusion on its left"):
+        reader.recover(damaged(buffer_gt9, tmp_path, cut))
+
+
+def test_one_shape_with_labels_of_two_nets_is_refused(buffer_gt9, tmp_path):
+    pin = next(label for label in buffer_gt9.labels if label.text == "Y")
+
+    def relabel(top):
+        top.add(gdstk.Label("B", (pin.x / 1000, pin.y / 1000 + 0.01), layer=67, texttype=5))
+    with pytest.raises(reader.ReadError, match="one li1 shape carries labels of two nets, B and Y"):
+        reader.recover(damaged(buffer_gt9, tmp_path, relabel))
+
+
+def test_a_shape_on_an_unknown_layer_is_refused(buffer_gt9, tmp_path):
+    def add_lvt(top):
+        top.add(gdstk.rectangle((0, 0), (0.5, 0.5), layer=125, datatype=44))
+    with pytest.raises(reader.ReadError, match="layer 125/44, which the reader does not know"):
+        reader.recover(damaged(buffer_gt9, tmp_path, add_lvt))
+
+
+def test_each_refusal_is_one_line_from_the_command(buffer_gt9, tmp_path):
+    import subprocess
+    import sys
+
+    def add_lvt(top):
+        top.add(gdstk.rectangle((0, 0), (0.5, 0.5), layer=125, datatype=44))
+    path = damaged(buffer_gt9, tmp_path, add_lvt)
+    result = subprocess.run([sys.executable, "-m", "glidetrack", "retarget", str(path), "--to", "gt12", "--no-mag"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1 and result.stderr.count("\n") == 1 and "125/44" in result.stderr
