@@ -16,7 +16,7 @@ LAYOUTS := $(foreach library,$(LIBRARIES),$(foreach cell,$(CELLS),\
 	build/mag/$(library)/$(call cell_name,$(library),$(cell)).mag))
 LEFS := $(LIBRARIES:%=build/lef/%.lef)
 
-.PHONY: all venv views test check clean
+.PHONY: all venv views report test check clean
 .DELETE_ON_ERROR:
 
 all: $(LAYOUTS) $(LEFS)
@@ -50,6 +50,10 @@ $(foreach library,$(LIBRARIES),$(eval $(call library_rules,$(library))))
 # refresh the committed LEF from the build; signoff's rebuilt check compares the two
 views: $(LEFS)
 	cp $(LEFS) lef/
+
+# the width report of retargeting, committed as doc/width_report.rst
+report: $(LAYOUTS)
+	$(GLIDETRACK) widths $(CELLS) --output doc/width_report.rst
 
 test: $(INSTALLED)
 	$(VENV)/bin/python -m pytest -q tests

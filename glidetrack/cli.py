@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import cell, compactor, plan, reader, retarget, router, rules, template, writers
+from . import cell, compactor, plan, reader, report, retarget, router, rules, template, writers
 
 ROOT = Path.cwd()
 
@@ -41,6 +41,25 @@ def _write(drawn, row, args):
     return gds
 
 
+def widths(args):
+    table = rules.load(ROOT / "rules" / "sky130.toml")
+    source = template.load(ROOT / "templates" / f"{args.source}.toml", table)
+    target = template.load(ROOT / "templates" / f"{args.target}.toml", table)
+    library = []
+    for name in args.cells:
+        gds = ROOT / "build" / "gds" / source.name / f"{cell.full_name(source, name)}.gds"
+        schematic = ROOT / "cells" / name / f"{source.name}.spice"
+        library.append(report.measure(name, gds, target, table, schematic if schematic.is_file() else None))
+    cases = [report.measure_plan(path.parent.name, path, source, target, table)
+             for path in sorted((ROOT / "tests" / "cases").glob("*/plan.toml"))]
+    command = f"glidetrack widths --source {args.source} --target {args.target} {' '.join(args.cells)}"
+    text = report.document(command, library, cases, source, target)
+    if args.output:
+        Path(args.output).write_text(text)
+    else:
+        print(text, end="")
+
+
 def lef(args):
     drawn = []
     for name in args.cells:
@@ -65,6 +84,12 @@ def main(argv=None):
     again.add_argument("--schematic", help="read for sleep roles only; default cells/CELL/SOURCE.spice where it exists")
     again.add_argument("--no-mag", action="store_true", help="write the GDS only")
     again.set_defaults(run=retarget_cell)
+    report_parser = commands.add_parser("widths", help="write the width report of retargeting")
+    report_parser.add_argument("cells", nargs="+", help="short names of the library's cells")
+    report_parser.add_argument("--source", default="gt9", choices=["gt9", "gt12"])
+    report_parser.add_argument("--target", default="gt12", choices=["gt9", "gt12"])
+    report_parser.add_argument("--output", help="default: standard output")
+    report_parser.set_defaults(run=widths)
     views = commands.add_parser("lef", help="write the LEF of a library's cells")
     views.add_argument("cells", nargs="+", help="short names of the cells")
     views.add_argument("--template", required=True, choices=["gt9", "gt12"])

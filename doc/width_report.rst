@@ -1,0 +1,58 @@
+.. glidetrack widths --source gt9 --target gt12 inv_1 tap_1
+
+Width report
+============
+
+Each cell is drawn in gt9 and read back from its layout, then drawn again in gt12 by retarget. The widths are those of the two layouts, and the ratio is the target's over the source's. A cell whose target is wider than its source, or that fails to retarget, is a miss.
+
+Library cells
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Source (um)
+     - Target (um)
+     - Ratio
+   * - inv_1
+     - 2.30
+     - 2.30
+     - 1.00
+   * - tap_1
+     - 0.46
+     - 0.46
+     - 1.00
+
+Misses among the library cells:
+
+None of these cells is a miss.
+
+Test cases
+----------
+
+The plans under ``tests/cases`` are cells that the library does not hold. They are measured the same way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Source (um)
+     - Target (um)
+     - Ratio
+   * - router_buffer
+     - 2.76
+     - 2.76
+     - 1.00
+   * - router_interleaved
+     - none
+     - none
+     - none
+   * - router_nand2
+     - 2.76
+     - 2.76
+     - 1.00
+
+Misses among the test cases:
+
+- router_interleaved is not drawn in gt9: interleaved: no place for the poly contacts of A, B works: net A can't be routed: its poly bar would cross the gate g3 of net B.

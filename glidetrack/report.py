@@ -1,0 +1,82 @@
+import dataclasses
+import tempfile
+from pathlib import Path
+
+from . import cell, compactor, plan, reader, retarget, router, writers
+from .template import TemplateError
+
+
+@dataclasses.dataclass
+class Row:
+    cell: str
+    source: int | None
+    target: int | None
+    reason: str = ""
+
+    @property
+    def ratio(self):
+        return self.target / self.source if self.source and self.target else None
+
+    @property
+    def miss(self):
+        if self.reason:
+            return self.reason
+        if self.target > self.source:
+            return f"the target is {(self.target - self.source) / 1000:g} um wider than the source"
+        return ""
+
+
+FAILURES = (reader.ReadError, plan.PlanError, compactor.CompactionError, router.RouteError, TemplateError, ValueError)
+
+
+def measure(name, source_gds, target, rules, schematic=None):
+    """The width row of one cell: its source layout's width and that of its retargeted layout."""
+    read_back = reader.Layout(source_gds)
+    try:
+        found = reader.recover(source_gds, schematic)
+        drawn = retarget.retarget(found, target, rules)
+    except FAILURES as error:
+        return Row(name, read_back.width, None, f"fails to retarget: {error}")
+    return Row(name, read_back.width, drawn.width)
+
+
+def measure_plan(name, path, source, target, rules):
+    """The width row of a plan drawn in the source template and retargeted."""
+    try:
+        drawn = cell.build(plan.load(path), source, rules)
+    except FAILURES as error:
+        return Row(name, None, None, f"is not drawn in {source.name}: {error}")
+    with tempfile.TemporaryDirectory() as folder:
+        return measure(name, writers.gds(drawn, Path(folder) / f"{drawn.name}.gds"), target, rules)
+
+
+def table(rows):
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Cell", "     - Source (um)", "     - Target (um)", "     - Ratio"]
+    for row in rows:
+        lines += [f"   * - {row.cell}", f"     - {_um(row.source)}", f"     - {_um(row.target)}",
+                  f"     - {row.ratio:.2f}" if row.ratio else "     - none"]
+    return lines
+
+
+def misses(rows):
+    found = [row for row in rows if row.miss]
+    if not found:
+        return ["None of these cells is a miss."]
+    return [f"- {row.cell} {row.miss}." for row in found]
+
+
+def _um(value):
+    return f"{value / 1000:.2f}" if value is not None else "none"
+
+
+def document(command, library, cases, source, target):
+    lines = [f".. {command}", "", "Width report", "============", "",
+             f"Each cell is drawn in {source.name} and read back from its layout, then drawn again in {target.name} by "
+             f"retarget. The widths are those of the two layouts, and the ratio is the target's over the source's. A cell "
+             f"whose target is wider than its source, or that fails to retarget, is a miss.", "",
+             "Library cells", "-------------", ""]
+    lines += table(library) + ["", "Misses among the library cells:", ""] + misses(library)
+    lines += ["", "Test cases", "----------", "",
+              "The plans under ``tests/cases`` are cells that the library does not hold. They are measured the same way.", ""]
+    lines += table(cases) + ["", "Misses among the test cases:", ""] + misses(cases)
+    return "\n".join(lines) + "\n"

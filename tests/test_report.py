@@ -1,0 +1,40 @@
+import pytest
+
+from glidetrack import cell, reader, report, writers
+
+from conftest import cell_plan
+
+
+@pytest.mark.parametrize("target,missed", [(2300, False), (2305, True), (1840, False)])
+def test_a_target_one_step_wider_than_its_source_is_a_miss(target, missed):
+    row = report.Row("inv_1", 2300, target)
+    assert bool(row.miss) == missed
+
+
+def test_a_cell_that_fails_to_retarget_is_a_miss_with_its_reason():
+    row = report.Row("nokit_cell", 2300, None, "fails to retarget: no diffusion")
+    assert row.miss == "fails to retarget: no diffusion" and row.ratio is None
+
+
+def test_misses_are_listed_whichever_row_comes_first():
+    rows = [report.Row("wide", 460, 920), report.Row("narrow", 920, 460)]
+    for order in (rows, rows[::-1]):
+        assert report.misses(order) == ["- wide the target is 0.46 um wider than the source."]
+
+
+def test_measure_reads_both_widths(table, gt9, gt12, tmp_path):
+    drawn = cell.build(cell_plan("inv_1"), gt9, table)
+    row = report.measure("inv_1", writers.gds(drawn, tmp_path / f"{drawn.name}.gds"), gt12, table)
+    assert (row.source, row.target, row.miss) == (drawn.width, cell.build(cell_plan("inv_1"), gt12, table).width, "")
+
+
+def test_measure_of_a_missing_layout_fails(gt12, table, tmp_path):
+    with pytest.raises(reader.ReadError, match="no such layout"):
+        report.measure("inv_1", tmp_path / "none.gds", gt12, table)
+
+
+def test_a_layout_that_fails_to_retarget_is_a_miss(table, gt9, gt12, tmp_path):
+    drawn = cell.build(cell_plan("inv_1"), gt9, table)
+    path = writers.gds(drawn, tmp_path / f"{drawn.name}.gds")
+    row = report.measure("inv_1", path, gt12, table, schematic=tmp_path / "missing.spice")
+    assert row.target is None and "no schematic" in row.miss
