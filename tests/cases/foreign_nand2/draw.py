@@ -1,0 +1,111 @@
+import sys
+
+import gdstk
+
+NAME = "sky130_gt_sc_gt9__foreign_nand2"
+WIDTH = 1840
+HEIGHT = 2720
+
+LAYERS = {"nwell": (64, 20), "diff": (65, 20), "poly": (66, 20), "licon": (66, 44), "li1": (67, 20),
+          "mcon": (67, 44), "met1": (68, 20), "hvtp": (78, 44), "areaid_sc": (81, 4), "nsdm": (93, 44),
+          "psdm": (94, 20), "npc": (95, 20), "boundary": (235, 4)}
+LABELS = {"li1": (67, 5), "met1": (68, 5), "nwell": (64, 5), "pwell": (64, 59)}
+PINS = {"li1": (67, 16), "met1": (68, 16), "nwell": (64, 16), "pwell": (122, 16)}
+
+# columns in nm: contact, gate B, middle, gate A, contact
+CONTACT_LEFT = (345, 515)
+GATE_B = (570, 720)
+MIDDLE = (905, 1075)
+GATE_A = (1260, 1410)
+CONTACT_RIGHT = (1465, 1635)
+DIFFUSION = (305, 1695)
+N_BAND = (235, 885)
+P_BAND = (1485, 2485)
+
+
+def rectangle(cell, layer, left, bottom, right, top, table=LAYERS):
+    number, datatype = table[layer]
+    cell.add(gdstk.rectangle((left / 1000, bottom / 1000), (right / 1000, top / 1000), layer=number, datatype=datatype))
+
+
+def pin(cell, net, layer, x, y, box):
+    number, texttype = LABELS[layer]
+    cell.add(gdstk.Label(net, (x / 1000, y / 1000), layer=number, texttype=texttype))
+    rectangle(cell, layer, *box, table=PINS)
+
+
+def contacts(cell, left, bottoms):
+    for bottom in bottoms:
+        rectangle(cell, "licon", left, bottom, left + 170, bottom + 170)
+
+
+def draw(path):
+    """A two-input NAND in the gt9 row in an arrangement that glidetrack would not choose.
+
+    The P devices run B then A, the series N stack has no contact on its middle node, both gates are straight
+    poly lines through both bands with their contacts on the left of each line, and a met1 strap joins the
+    outer P contacts to the output.
+    """
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell(NAME)
+
+    # row
+    rectangle(cell, "boundary", 0, 0, WIDTH, HEIGHT)
+    rectangle(cell, "areaid_sc", 0, 0, WIDTH, HEIGHT)
+    rectangle(cell, "nwell", -190, 1305, WIDTH + 190, 2910)
+    rectangle(cell, "nsdm", 0, -190, WIDTH, 1015)
+    rectangle(cell, "psdm", 0, 1355, WIDTH, 2910)
+    rectangle(cell, "hvtp", 0, 1250, WIDTH, HEIGHT)
+
+    # rails
+    for y in (0, HEIGHT):
+        rectangle(cell, "met1", 0, y - 240, WIDTH, y + 240)
+        rectangle(cell, "li1", 0, y - 85, WIDTH, y + 85)
+        for x in range(230, WIDTH, 460):
+            rectangle(cell, "mcon", x - 85, y - 85, x + 85, y + 85)
+
+    # diffusion
+    rectangle(cell, "diff", DIFFUSION[0], N_BAND[0], DIFFUSION[1], N_BAND[1])
+    rectangle(cell, "diff", DIFFUSION[0], P_BAND[0], DIFFUSION[1], P_BAND[1])
+
+    # gates, each with its pad on its left in the channel
+    for gate, pad_left in ((GATE_B, 120), (GATE_A, 960)):
+        rectangle(cell, "poly", gate[0], N_BAND[0] - 130, gate[1], P_BAND[1] + 130)
+        rectangle(cell, "poly", pad_left, 995, gate[0], 1325)
+    rectangle(cell, "npc", 0, 975, WIDTH, 1345)
+    contacts(cell, 170, [1075])
+    contacts(cell, 1040, [1075])
+    rectangle(cell, "li1", 140, 995, 340, 1325)
+    rectangle(cell, "li1", 1010, 995, 1210, 1325)
+
+    # VGND to the left N contact, VPWR to the middle P contact
+    contacts(cell, CONTACT_LEFT[0], [295])
+    rectangle(cell, "li1", CONTACT_LEFT[0], 0, CONTACT_LEFT[1], 545)
+    contacts(cell, MIDDLE[0], [1575, 1915, 2255])
+    rectangle(cell, "li1", MIDDLE[0], 1495, MIDDLE[1], HEIGHT)
+
+    # Y on both outer P contacts and the right N contact
+    contacts(cell, CONTACT_LEFT[0], [1575, 2215])
+    rectangle(cell, "li1", CONTACT_LEFT[0], 1495, CONTACT_LEFT[1], 2465)
+    contacts(cell, CONTACT_RIGHT[0], [335, 675, 1575, 2215])
+    rectangle(cell, "li1", CONTACT_RIGHT[0], 255, CONTACT_RIGHT[1], 2465)
+    for left, right in (CONTACT_LEFT, CONTACT_RIGHT):
+        rectangle(cell, "mcon", left, 1785, right, 1955)
+    rectangle(cell, "met1", CONTACT_LEFT[0] - 60, 1755, CONTACT_RIGHT[1] + 60, 1985)
+
+    # pins
+    pin(cell, "A", "li1", 1150, 1190, (1010, 995, 1210, 1325))
+    pin(cell, "B", "li1", 230, 1190, (140, 995, 340, 1325))
+    pin(cell, "Y", "li1", 1610, 1190, (CONTACT_RIGHT[0], 255, CONTACT_RIGHT[1], 2465))
+    pin(cell, "VGND", "met1", 230, 0, (0, -240, WIDTH, 240))
+    pin(cell, "VPWR", "met1", 230, HEIGHT, (0, HEIGHT - 240, WIDTH, HEIGHT + 240))
+    pin(cell, "VPB", "nwell", 230, HEIGHT, (-190, 1305, WIDTH + 190, 2910))
+    pin(cell, "VNB", "pwell", 230, 0, (0, -190, WIDTH, 190))
+
+    library.write_gds(path)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: draw.py OUTPUT.gds")
+    draw(sys.argv[1])

@@ -1,0 +1,67 @@
+import subprocess
+import sys
+
+import gdstk
+import pytest
+
+from conftest import CASES
+
+NAME = "sky130_gt_sc_gt9__foreign_nand2"
+SCRIPT = CASES / "foreign_nand2" / "draw.py"
+
+
+def boxes(cell, layer, datatype):
+    found = []
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == (layer, datatype):
+            (left, bottom), (right, top) = polygon.bounding_box()
+            found.append(tuple(round(value * 1000) for value in (left, bottom, right, top)))
+    return found
+
+
+def overlaps(a, b):
+    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    path = tmp_path_factory.mktemp("foreign") / f"{NAME}.gds"
+    subprocess.run([sys.executable, str(SCRIPT), str(path)], check=True, capture_output=True, text=True)
+    library = gdstk.read_gds(path)
+    (top,) = library.top_level()
+    return top
+
+
+def test_top_cell_is_the_nand2(drawn):
+    assert drawn.name == NAME
+
+
+def test_cell_fills_whole_sites_of_the_gt9_row(drawn):
+    (boundary,) = boxes(drawn, 235, 4)
+    assert boundary[:2] == (0, 0) and boundary[3] == 2720
+    assert boundary[2] % 460 == 0
+    assert boxes(drawn, 81, 4) == [boundary]
+
+
+@pytest.mark.parametrize("layer", [(64, 20), (65, 20), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (95, 20)])
+def test_layer_is_drawn(drawn, layer):
+    assert boxes(drawn, *layer)
+
+
+def test_ports_are_labelled_as_in_the_schematic(drawn):
+    header = (CASES / "foreign_nand2" / "schematic.spice").read_text().splitlines()[0].split()
+    assert header[:2] == [".subckt", NAME]
+    assert sorted(label.text for label in drawn.labels) == sorted(header[2:])
+
+
+def test_gates_cross_both_bands_and_the_stack_middle_has_no_contact(drawn):
+    n_band, p_band = sorted(boxes(drawn, 65, 20), key=lambda box: box[1])
+    gates = sorted(box for box in boxes(drawn, 66, 20) if box[1] < n_band[1] and box[3] > p_band[3])
+    assert len(gates) == 2
+    between = (gates[0][2], n_band[1], gates[1][0], n_band[3])
+    assert not [licon for licon in boxes(drawn, 66, 44) if overlaps(licon, between)]
+
+
+def test_draw_without_an_output_path_fails():
+    result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True)
+    assert result.returncode != 0 and "usage" in result.stderr
