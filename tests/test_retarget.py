@@ -212,3 +212,19 @@ def test_each_refusal_is_one_line_from_the_command(buffer_gt9, tmp_path):
     result = subprocess.run([sys.executable, "-m", "glidetrack", "retarget", str(path), "--to", "gt12", "--no-mag"],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1 and result.stderr.count("\n") == 1 and "125/44" in result.stderr
+
+
+def test_two_labels_on_one_net_are_refused(buffer_gt9, tmp_path):
+    strap = next(shape for shape in buffer_gt9.shapes if shape.layer == "met1" and shape.net == "Y")
+
+    def relabel(top):
+        top.add(gdstk.Label("B", ((strap.left + strap.right) / 2000, (strap.bottom + strap.top) / 2000), layer=68, texttype=5))
+    with pytest.raises(reader.ReadError, match="labels (B and Y|Y and B) name one net"):
+        reader.recover(damaged(buffer_gt9, tmp_path, relabel))
+
+
+def test_a_contact_on_nothing_is_refused(buffer_gt9, tmp_path):
+    def stray(top):
+        top.add(gdstk.rectangle((0.0, 1.3), (0.17, 1.47), layer=66, datatype=44))
+    with pytest.raises(reader.ReadError, match=r"the licon at \(0.085, 1.385\) joins 0 shapes below"):
+        reader.recover(damaged(buffer_gt9, tmp_path, stray))

@@ -1,0 +1,115 @@
+Reader and retargeter
+=====================
+
+Every gt12 cell is made from its gt9 layout. ``glidetrack retarget`` reads the gt9 GDS back into a
+device plan, and the generator draws that plan again in the gt12 template. The reader never opens the
+plan that the layout was drawn from, so the same command serves layouts that glidetrack did not draw.
+
+.. code-block:: none
+
+   build/venv/bin/glidetrack retarget build/gds/gt9/sky130_gt_sc_gt9__inv_1.gds --to gt12
+
+The command writes ``build/gds/gt12/sky130_gt_sc_gt12__inv_1.gds`` and its ``.mag``. The Makefile
+makes every gt12 layout this way, so gt12 has no plans. The gt12 schematics are written from the
+circuit, as before, and LVS compares each retargeted layout with its own schematic.
+
+Reading a layout
+----------------
+
+The reader opens the GDS with klayout.db and takes its one top cell. The cell name gives the library and
+the short name (``sky130_gt_sc_LIBRARY__CELL``), and the boundary layer gives the size. Nets are traced
+through diffusion, poly and tap, licon, li1, mcon, met1, via and met2, and take their names from the
+labels on li1, met1 and met2. A net with no label is named ``net1``, ``net2`` and so on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plan item
+     - Recovered from
+   * - Gate
+     - each rectangle of poly over diffusion
+   * - Device type
+     - psdm or nsdm over the gate, and hvtp for the hvt PMOS
+   * - Width and length
+     - the gate's height and width
+   * - Source and drain
+     - the diffusion on the gate's left and right, and the nets that reach it
+   * - Fingers
+     - neighbouring gates of one diffusion with the same net, size and type, whose terminals alternate
+   * - Device order
+     - x, within each band
+   * - N device position
+     - the P gate on the same poly line, or else the nearest free P gate of the same net
+   * - Body
+     - the label on the n-well (VPB) or the p-well (VNB)
+   * - Pins
+     - li1 labels with a pin shape under them
+   * - Ports
+     - the pins and the supply labels, in the kit's order: inputs, supplies, outputs, each by name
+   * - Inner labels
+     - labels of nets that are not ports, kept under ``labels`` in the plan
+   * - Terminals without a contact
+     - diffusion that no licon reaches, kept under ``uncontacted`` in the plan
+   * - Taps
+     - tap under psdm (tied to VGND) or nsdm (tied to VPWR)
+
+The schematic is read for one thing only, the sleep role. A device whose line carries a comment
+``role=sleep`` (after ``$`` or ``;``) is matched to a recovered device by its gate, source and drain.
+A net that the layout labels must match by name, and a net that it does not label matches any net
+without a label. A sleep device that matches no device, or more than one, is refused. By default
+``retarget`` reads ``cells/CELL/SOURCE.spice`` where it exists, and ``--schematic`` names another file.
+
+Inner labels and uncontacted terminals are written back by the generator. A plan's ``labels`` puts a
+label with no pin shape on the first li1 of each net it lists, and its ``uncontacted`` draws the
+diffusion of each net it lists with no contact. A bench can then probe a retargeted cell at the same
+names, and a layout fault that removes a contact survives retargeting (Design review of the
+architecture, finding 16).
+
+Refusals
+--------
+
+The reader refuses a layout with one line that names the file and the cause. The command exits 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cause
+     - Test in ``tests/test_retarget.py``
+   * - No such file, or a file that is no layout
+     - ``test_reading_a_missing_layout_fails``, ``test_a_file_that_is_no_layout_is_refused``
+   * - No top cell, or more than one
+     - ``test_a_layout_with_no_top_cell_is_refused``
+   * - A gate with no diffusion on one side
+     - ``test_a_gate_with_no_diffusion_on_one_side_is_refused``
+   * - One shape with labels of two nets
+     - ``test_one_shape_with_labels_of_two_nets_is_refused``
+   * - A shape on a layer that the reader does not know
+     - ``test_a_shape_on_an_unknown_layer_is_refused``
+   * - Two labels of different nets on one net
+     - ``test_two_labels_on_one_net_are_refused``
+   * - A contact that does not join one shape below to one above
+     - ``test_a_contact_on_nothing_is_refused``
+   * - A gate that is not a rectangle, or lies in both implants or none
+     - none yet
+   * - An N gate with no free P gate of its net to stand under
+     - none yet
+
+A gate whose diffusion stops at its poly has no terminal on that side, and is refused as garbled. A
+terminal that has diffusion but no contact is a legal layout (a series stack, or the contact removed by a
+fault), and is kept as an uncontacted net.
+
+Drawing in the target template
+------------------------------
+
+The recovered plan is drawn by the same generator as a gt9 plan. Each device keeps its order and finger
+count. A logic device keeps its width, and one wider than its band in the target template is refused. A
+sleep device grows to the height of its band, so the switch devices get wider.
+
+Round trip
+----------
+
+``tests/test_retarget.py`` draws inv_1, tap_1 and every plan under ``tests/cases`` in gt9, reads each
+layout back and compares the recovered plan with the plan it was drawn from. Devices are compared in
+order with their type, fingers, width, length and body, N devices with the P gate they stand under, and
+nets by name where the plan names them as ports or labels and by place elsewhere. The same test retargets
+each gt9 layout to gt9 and requires the same geometry on every layer and the same labels.
