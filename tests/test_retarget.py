@@ -215,11 +215,10 @@ def test_each_refusal_is_one_line_from_the_command(buffer_gt9, tmp_path):
 
 
 def test_two_labels_on_one_net_are_refused(buffer_gt9, tmp_path):
-    strap = next(shape for shape in buffer_gt9.shapes if shape.layer == "met1" and shape.net == "Y")
-
+    # the li1 rail carries no label of its own, and joins the labelled met1 rail through its mcons
     def relabel(top):
-        top.add(gdstk.Label("B", ((strap.left + strap.right) / 2000, (strap.bottom + strap.top) / 2000), layer=68, texttype=5))
-    with pytest.raises(reader.ReadError, match="labels (B and Y|Y and B) name one net"):
+        top.add(gdstk.Label("B", (0.1, 0.0), layer=67, texttype=5))
+    with pytest.raises(reader.ReadError, match="labels (B and VGND|VGND and B) name one net"):
         reader.recover(damaged(buffer_gt9, tmp_path, relabel))
 
 
