@@ -31,7 +31,7 @@ None of these cells is a miss.
 Test cases
 ----------
 
-The plans under ``tests/cases`` are cells that the library does not hold. They are measured the same way.
+The plans under ``tests/cases`` are cells that the library does not hold, and are measured the same way. A case with a script ``draw.py`` in place of a plan is a layout that the generator did not draw, and is read from the layout that its script writes.
 
 .. list-table::
    :header-rows: 1
@@ -40,6 +40,10 @@ The plans under ``tests/cases`` are cells that the library does not hold. They a
      - Source (um)
      - Target (um)
      - Ratio
+   * - foreign_nand2
+     - 1.84
+     - 2.30
+     - 1.25
    * - router_buffer
      - 2.76
      - 2.76
@@ -55,4 +59,5 @@ The plans under ``tests/cases`` are cells that the library does not hold. They a
 
 Misses among the test cases:
 
+- foreign_nand2 the target is 0.46 um wider than the source.
 - router_interleaved is not drawn in gt9: interleaved: no place for the poly contacts of A, B works: net A can't be routed: its poly bar would cross the gate g3 of net B.

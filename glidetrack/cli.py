@@ -50,8 +50,12 @@ def widths(args):
         gds = ROOT / "build" / "gds" / source.name / f"{cell.full_name(source, name)}.gds"
         schematic = ROOT / "cells" / name / f"{source.name}.spice"
         library.append(report.measure(name, gds, target, table, schematic if schematic.is_file() else None))
-    cases = [report.measure_plan(path.parent.name, path, source, target, table)
-             for path in sorted((ROOT / "tests" / "cases").glob("*/plan.toml"))]
+    cases = []
+    for folder in sorted(path for path in (ROOT / "tests" / "cases").iterdir() if path.is_dir()):
+        if (folder / "plan.toml").is_file():
+            cases.append(report.measure_plan(folder.name, folder / "plan.toml", source, target, table))
+        elif (folder / "draw.py").is_file():
+            cases.append(report.measure_drawing(folder.name, folder / "draw.py", target, table, sys.executable))
     command = f"glidetrack widths --source {args.source} --target {args.target} {' '.join(args.cells)}"
     text = report.document(command, library, cases, source, target)
     if args.output:

@@ -1,4 +1,5 @@
 import dataclasses
+import subprocess
 import tempfile
 from pathlib import Path
 
@@ -50,6 +51,16 @@ def measure_plan(name, path, source, target, rules):
         return measure(name, writers.gds(drawn, Path(folder) / f"{drawn.name}.gds"), target, rules)
 
 
+def measure_drawing(name, script, target, rules, python):
+    """The width row of a layout that a script under tests/cases draws without the generator."""
+    with tempfile.TemporaryDirectory() as folder:
+        gds = Path(folder) / f"{name}.gds"
+        result = subprocess.run([python, str(script), str(gds)], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        if result.returncode or not gds.is_file():
+            raise reader.ReadError(f"{script} wrote no layout: {(result.stderr or result.stdout).strip()[-300:]}")
+        return measure(name, gds, target, rules)
+
+
 def table(rows):
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Cell", "     - Source (um)", "     - Target (um)", "     - Ratio"]
     for row in rows:
@@ -77,6 +88,8 @@ def document(command, library, cases, source, target):
              "Library cells", "-------------", ""]
     lines += table(library) + ["", "Misses among the library cells:", ""] + misses(library)
     lines += ["", "Test cases", "----------", "",
-              "The plans under ``tests/cases`` are cells that the library does not hold. They are measured the same way.", ""]
+              "The plans under ``tests/cases`` are cells that the library does not hold, and are measured the same way. A case "
+              "with a script ``draw.py`` in place of a plan is a layout that the generator did not draw, and is read from the "
+              "layout that its script writes.", ""]
     lines += table(cases) + ["", "Misses among the test cases:", ""] + misses(cases)
     return "\n".join(lines) + "\n"
