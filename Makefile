@@ -31,16 +31,20 @@ $(INSTALLED): pyproject.toml
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check --editable '.[test]'
 	touch $@
 
-# one command writes the GDS and the .mag of a cell
-define library_rules
-build/gds/$(1)/$(call cell_name,$(1),%).gds build/mag/$(1)/$(call cell_name,$(1),%).mag: \
-		cells/%/plan.toml cells/%/$(1).spice templates/$(1).toml $(SOURCES) $(INSTALLED)
-	$(GLIDETRACK) build $$* --template $(1)
+# one rule for each cell, not a pattern rule, so that a missing plan, schematic or template stops make with its name
+# instead of leaving the old layout standing as up to date
+define drawn_rules
+build/gds/$(1)/$(call cell_name,$(1),$(2)).gds build/mag/$(1)/$(call cell_name,$(1),$(2)).mag &: \
+		cells/$(2)/plan.toml cells/$(2)/$(1).spice templates/$(1).toml $(SOURCES) $(INSTALLED)
+	$(GLIDETRACK) build $(2) --template $(1)
+endef
+$(foreach library,$(LIBRARIES),$(foreach cell,$(CELLS),$(eval $(call drawn_rules,$(library),$(cell)))))
 
-build/lef/$(1).lef: $(foreach cell,$(CELLS),build/gds/$(1)/$(call cell_name,$(1),$(cell)).gds)
+define lef_rules
+build/lef/$(1).lef: $(foreach cell,$(CELLS),build/gds/$(1)/$(call cell_name,$(1),$(cell)).gds) templates/$(1).toml $(SOURCES) $(INSTALLED)
 	$(GLIDETRACK) lef --template $(1) $(CELLS)
 endef
-$(foreach library,$(LIBRARIES),$(eval $(call library_rules,$(library))))
+$(foreach library,$(LIBRARIES),$(eval $(call lef_rules,$(library))))
 
 # refresh the committed LEF from the build; signoff's rebuilt check compares the two
 views: $(LEFS)

@@ -16,9 +16,9 @@ def _load(name, template_name):
 def build(args):
     drawn_plan, row, table = _load(args.cell, args.template)
     drawn = cell.build(drawn_plan, row, table)
-    gds = writers.gds(drawn, ROOT / "build" / "gds" / row.name / f"{drawn.name}.gds")
-    if not args.no_mag:
-        writers.mag(drawn, gds, ROOT / "build" / "mag" / row.name / f"{drawn.name}.mag")
+    gds = ROOT / "build" / "gds" / row.name / f"{drawn.name}.gds"
+    mag = None if args.no_mag else ROOT / "build" / "mag" / row.name / f"{drawn.name}.mag"
+    writers.views(drawn, gds, mag)
     print(f"{drawn.name}: {drawn.width / 1000:g} x {drawn.height / 1000:g} um, {gds.relative_to(ROOT)}")
 
 

@@ -1,3 +1,4 @@
+import datetime
 import os
 import shutil
 import subprocess
@@ -13,6 +14,8 @@ GDS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "
 LABEL = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "nwell": (64, 5), "pwell": (64, 59)}
 PIN = {"li1": (67, 16), "met1": (68, 16), "met2": (69, 16), "nwell": (64, 16), "pwell": (122, 16)}
 LEF_LAYERS = ("li1", "met1", "met2")
+# gdstk stamps the time of writing unless given one; a fixed stamp makes two builds of one source the same bytes
+STAMP = datetime.datetime(1970, 1, 1)
 
 
 def um(value):
@@ -34,7 +37,7 @@ def gds(drawn, path):
             cell.add(gdstk.rectangle((um(left), um(bottom)), (um(right), um(top)), layer=layer, datatype=datatype))
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(path)
+    library.write_gds(path, timestamp=STAMP)
     return path
 
 
@@ -55,6 +58,26 @@ def mag(drawn, gds_path, path):
     if result.returncode or not path.is_file():
         raise RuntimeError(f"magic did not write {path}: {(result.stderr or result.stdout)[-400:]}")
     return path
+
+
+def views(drawn, gds_path, mag_path=None):
+    """The GDS and, where mag_path is given, the .mag, moved into place together once both are written."""
+    targets = [Path(gds_path)] + ([Path(mag_path)] if mag_path else [])
+    folders = []
+    try:
+        # write beside each target, so that the move is a rename on one file system
+        for target in targets:
+            target.parent.mkdir(parents=True, exist_ok=True)
+            folders.append(Path(tempfile.mkdtemp(prefix=f".{target.name}.", dir=target.parent)))
+        written = [gds(drawn, folders[0] / targets[0].name)]
+        if mag_path:
+            written.append(mag(drawn, written[0], folders[1] / targets[1].name))
+        for source, target in zip(written, targets):
+            os.replace(source, target)
+    finally:
+        for folder in folders:
+            shutil.rmtree(folder, ignore_errors=True)
+    return targets
 
 
 def lef(cells, path, command):
