@@ -40,8 +40,10 @@ build/gds/$(1)/$(call cell_name,$(1),$(2)).gds build/mag/$(1)/$(call cell_name,$
 endef
 $(foreach library,$(LIBRARIES),$(foreach cell,$(CELLS),$(eval $(call drawn_rules,$(library),$(cell)))))
 
+# the LEF is read from each cell's GDS, with port order and directions from its schematic
 define lef_rules
-build/lef/$(1).lef: $(foreach cell,$(CELLS),build/gds/$(1)/$(call cell_name,$(1),$(cell)).gds) templates/$(1).toml $(SOURCES) $(INSTALLED)
+build/lef/$(1).lef: $(foreach cell,$(CELLS),build/gds/$(1)/$(call cell_name,$(1),$(cell)).gds cells/$(cell)/$(1).spice) \
+		templates/$(1).toml $(SOURCES) $(INSTALLED)
 	$(GLIDETRACK) lef --template $(1) $(CELLS)
 endef
 $(foreach library,$(LIBRARIES),$(eval $(call lef_rules,$(library))))

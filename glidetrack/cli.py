@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import cell, compactor, plan, router, rules, template, writers
+from . import cell, compactor, plan, reader, router, rules, schematic, template, writers
 
 ROOT = Path.cwd()
 
@@ -23,12 +23,16 @@ def build(args):
 
 
 def lef(args):
-    drawn = []
+    row = template.load(ROOT / "templates" / f"{args.template}.toml", rules.load(ROOT / "rules" / "sky130.toml"))
+    cells = []
     for name in args.cells:
-        drawn_plan, row, table = _load(name, args.template)
-        drawn.append(cell.build(drawn_plan, row, table))
+        full = cell.full_name(row, name)
+        layout = reader.Layout(ROOT / "build" / "gds" / row.name / f"{full}.gds")
+        if layout.cell != full:
+            raise reader.ReadError(f"{layout.where}: holds {layout.cell}, where {full} is expected")
+        cells.append((layout, schematic.pins(ROOT / "cells" / name / f"{row.name}.spice", full)))
     command = f"glidetrack lef --template {args.template} {' '.join(args.cells)}"
-    path = writers.lef(drawn, Path(args.output) if args.output else ROOT / "build" / "lef" / f"{args.template}.lef", command)
+    path = writers.lef(cells, row.site, Path(args.output) if args.output else ROOT / "build" / "lef" / f"{args.template}.lef", command)
     print(f"wrote {path}")
 
 
@@ -40,7 +44,7 @@ def main(argv=None):
     one.add_argument("--template", required=True, choices=["gt9", "gt12"])
     one.add_argument("--no-mag", action="store_true", help="write the GDS only")
     one.set_defaults(run=build)
-    views = commands.add_parser("lef", help="write the LEF of a library's cells")
+    views = commands.add_parser("lef", help="write the LEF of a library's cells from their GDS and schematics")
     views.add_argument("cells", nargs="+", help="short names of the cells")
     views.add_argument("--template", required=True, choices=["gt9", "gt12"])
     views.add_argument("--output", help="default build/lef/TEMPLATE.lef")
@@ -49,7 +53,7 @@ def main(argv=None):
     try:
         args.run(args)
     except (rules.RuleError, template.TemplateError, plan.PlanError, compactor.CompactionError, router.RouteError,
-            RuntimeError, ValueError) as error:
+            reader.ReadError, schematic.SchematicError, writers.LefError, RuntimeError, ValueError) as error:
         print(f"glidetrack: {error}", file=sys.stderr)
         return 1
     return 0

@@ -6,6 +6,9 @@ import tempfile
 from pathlib import Path
 
 import gdstk
+import klayout.db as db
+
+from .schematic import DIRECTIONS
 
 # the kit's GDS layers and purposes
 GDS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20), "li1": (67, 20),
@@ -14,6 +17,7 @@ GDS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "
 LABEL = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "nwell": (64, 5), "pwell": (64, 59)}
 PIN = {"li1": (67, 16), "met1": (68, 16), "met2": (69, 16), "nwell": (64, 16), "pwell": (122, 16)}
 LEF_LAYERS = ("li1", "met1", "met2")
+SUPPLIES = {"VPWR": "POWER", "VPB": "POWER", "VDD": "POWER", "VGND": "GROUND", "VNB": "GROUND"}
 # gdstk stamps the time of writing unless given one; a fixed stamp makes two builds of one source the same bytes
 STAMP = datetime.datetime(1970, 1, 1)
 
@@ -80,11 +84,15 @@ def views(drawn, gds_path, mag_path=None):
     return targets
 
 
-def lef(cells, path, command):
-    """One LEF for a library's cells, pins in each cell's port order, every other metal under OBS."""
+class LefError(Exception):
+    pass
+
+
+def lef(cells, site, path, command):
+    """One LEF for a library's cells, each given as (reader.Layout, schematic.pins of its schematic)."""
     lines = [f"# {command}", "VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
-    for drawn in cells:
-        lines += _macro(drawn)
+    for layout, pins in cells:
+        lines += _macro(layout, pins, site)
     lines += ["END LIBRARY", ""]
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -92,47 +100,85 @@ def lef(cells, path, command):
     return path
 
 
-def _rect(shape):
-    return f"RECT {um(shape.left):.3f} {um(shape.bottom):.3f} {um(shape.right):.3f} {um(shape.top):.3f} ;"
-
-
-def _macro(drawn):
-    t = drawn.template
-    lines = [f"MACRO {drawn.name}", "  CLASS CORE WELLTAP ;" if drawn.kind == "welltap" else "  CLASS CORE ;",
-             f"  FOREIGN {drawn.name} ;", "  ORIGIN 0.000 0.000 ;", f"  SIZE {um(drawn.width):.3f} BY {um(drawn.height):.3f} ;",
-             "  SYMMETRY X Y ;", f"  SITE {t.site} ;"]
-    metal = [shape for shape in drawn.shapes if shape.layer in LEF_LAYERS]
-    for port in drawn.ports:
-        use = {"VPWR": "POWER", "VPB": "POWER", "VGND": "GROUND", "VNB": "GROUND"}.get(port, "SIGNAL")
-        direction = "INOUT" if use != "SIGNAL" else _direction(drawn, port)
-        lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
-        if port == "VPB":
-            well = next(shape for shape in drawn.shapes if shape.layer == "nwell")
-            lines += ["    PORT", "      LAYER nwell ;", f"        {_rect(well)}", "    END"]
-        elif port == "VNB":
-            lines += ["    PORT", "      LAYER pwell ;", f"        RECT 0.000 -0.190 {um(drawn.width):.3f} 0.190 ;", "    END"]
-        else:
-            lines.append("    PORT")
-            for layer in LEF_LAYERS:
-                own = [shape for shape in metal if shape.net == port and shape.layer == layer]
-                if own:
-                    lines.append(f"      LAYER {layer} ;")
-                    lines += [f"        {_rect(shape)}" for shape in own]
-            lines.append("    END")
-        lines.append(f"  END {port}")
-    inner = [shape for shape in metal if shape.net not in drawn.ports]
-    if inner:
+def _macro(layout, pins, site):
+    ports = [name for name, _ in pins]
+    _check_pins(layout, ports)
+    welltap = (layout.layers["poly"] & layout.layers["diff"]).is_empty() and not layout.layers["tap"].is_empty()
+    lines = [f"MACRO {layout.cell}", "  CLASS CORE WELLTAP ;" if welltap else "  CLASS CORE ;", f"  FOREIGN {layout.cell} ;",
+             "  ORIGIN 0.000 0.000 ;", f"  SIZE {um(layout.width):.3f} BY {um(layout.height):.3f} ;", "  SYMMETRY X Y ;", f"  SITE {site} ;"]
+    obstruction = {layer: db.Region() for layer in LEF_LAYERS}
+    for layer in LEF_LAYERS:
+        for net in layout.net_names(layer):
+            if net not in ports or (layer == "li1" and net in SUPPLIES):
+                obstruction[layer].insert(layout.shapes(net, layer))
+    for port, letter in pins:
+        use = SUPPLIES.get(port, "SIGNAL")
+        # the kit marks its supplies :I in CDL and INOUT in LEF
+        lines += [f"  PIN {port}", f"    DIRECTION {'INOUT' if use != 'SIGNAL' else DIRECTIONS[letter]} ;", f"    USE {use} ;"]
+        if use == "SIGNAL":
+            gate, diffusion = layout.gate_area(port), layout.diffusion_area(port)
+            if gate:
+                lines.append(f"    ANTENNAGATEAREA {gate / 1e6:.6f} ;")
+            if diffusion:
+                lines.append(f"    ANTENNADIFFAREA {diffusion / 1e6:.6f} ;")
+        geometry = _port_geometry(layout, port, use)
+        if not any(not region.is_empty() for region in geometry.values()):
+            raise LefError(f"{layout.where}: port {port} of the schematic has no metal or well labelled {port} in the layout")
+        if use != "SIGNAL" and _abuts(layout, geometry.get("met1")):
+            lines.append("    SHAPE ABUTMENT ;")
+        lines.append("    PORT")
+        for layer, region in geometry.items():
+            if not region.is_empty():
+                lines.append(f"      LAYER {layer} ;")
+                lines += [f"        {_rect(box)}" for box in _boxes(region, layout.where)]
+        lines += ["    END", f"  END {port}"]
+    if any(not region.is_empty() for region in obstruction.values()):
         lines.append("  OBS")
-        for layer in LEF_LAYERS:
-            own = [shape for shape in inner if shape.layer == layer]
-            if own:
+        for layer, region in obstruction.items():
+            if not region.is_empty():
                 lines.append(f"    LAYER {layer} ;")
-                lines += [f"      {_rect(shape)}" for shape in own]
+                lines += [f"      {_rect(box)}" for box in _boxes(region, layout.where)]
         lines.append("  END")
-    lines += [f"END {drawn.name}", ""]
+    lines += [f"END {layout.cell}", ""]
     return lines
 
 
-def _direction(drawn, port):
-    gates = {shape.net for shape in drawn.shapes if shape.layer == "poly"}
-    return "INPUT" if port in gates else "OUTPUT"
+def _check_pins(layout, ports):
+    pinned = sorted({text for text, layer, _, _, pin in layout.labels if pin and layer in LEF_LAYERS and text not in ports})
+    if pinned:
+        raise LefError(f"{layout.where}: the layout pins {', '.join(pinned)}, which its schematic's .subckt line does not list")
+
+
+def _port_geometry(layout, port, use):
+    """{layer: Region} of a port: its net's metal, or the well that carries its label."""
+    geometry = {}
+    for layer in LEF_LAYERS:
+        # supply li1 goes under OBS, as the kit's rails do
+        if use == "SIGNAL" or layer != "li1":
+            geometry[layer] = db.Region(layout.shapes(port, layer))
+    wells = {"nwell": layout.layers["nwell"], "pwell": layout.layers["boundary"] - layout.layers["nwell"]}
+    for layer, region in wells.items():
+        points = [db.Point(x, y) for text, other, x, y, _ in layout.labels if text == port and other == layer]
+        if points:
+            geometry[layer] = db.Region([polygon for polygon in region.each() if any(polygon.inside(point) for point in points)])
+    return geometry
+
+
+def _abuts(layout, region):
+    """Whether metal of the region runs from the left edge of the cell to the right, as a rail does."""
+    return region is not None and any(polygon.bbox().left <= 0 and polygon.bbox().right >= layout.width for polygon in region.each())
+
+
+def _boxes(region, where):
+    boxes = []
+    for polygon in region.merged().each():
+        for part in polygon.decompose_convex(db.Polygon.PO_horizontal):
+            if not part.is_box():
+                raise LefError(f"{where}: a shape at ({part.bbox().center().x / 1000:g}, {part.bbox().center().y / 1000:g}) "
+                               f"is not made of rectangles")
+            boxes.append(part.bbox())
+    return sorted(boxes, key=lambda box: (box.bottom, box.left, box.top, box.right))
+
+
+def _rect(box):
+    return f"RECT {um(box.left):.3f} {um(box.bottom):.3f} {um(box.right):.3f} {um(box.top):.3f} ;"

@@ -13,6 +13,7 @@ MACRO sky130_gt_sc_gt12__inv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.663000 ;
     PORT
       LAYER li1 ;
         RECT 0.985 1.425 1.315 1.635 ;
@@ -21,10 +22,8 @@ MACRO sky130_gt_sc_gt12__inv_1
   PIN VGND
     DIRECTION INOUT ;
     USE GROUND ;
+    SHAPE ABUTMENT ;
     PORT
-      LAYER li1 ;
-        RECT 1.035 0.000 1.205 1.190 ;
-        RECT 0.000 -0.085 2.300 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 2.300 0.240 ;
     END
@@ -34,7 +33,7 @@ MACRO sky130_gt_sc_gt12__inv_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 -0.190 2.300 0.190 ;
+        RECT 0.000 0.000 2.300 1.765 ;
     END
   END VNB
   PIN VPB
@@ -48,12 +47,8 @@ MACRO sky130_gt_sc_gt12__inv_1
   PIN VPWR
     DIRECTION INOUT ;
     USE POWER ;
+    SHAPE ABUTMENT ;
     PORT
-      LAYER li1 ;
-        RECT 0.175 1.940 0.345 4.080 ;
-        RECT 1.035 1.940 1.205 4.080 ;
-        RECT 1.895 1.940 2.065 4.080 ;
-        RECT 0.000 3.995 2.300 4.165 ;
       LAYER met1 ;
         RECT 0.000 3.840 2.300 4.320 ;
     END
@@ -61,15 +56,24 @@ MACRO sky130_gt_sc_gt12__inv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.671300 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 1.455 0.775 2.950 ;
-        RECT 0.605 0.860 0.775 1.605 ;
+        RECT 0.605 0.860 0.775 2.950 ;
         RECT 1.465 1.940 1.635 2.950 ;
       LAYER met1 ;
         RECT 0.545 2.095 1.695 2.325 ;
     END
   END Y
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 2.300 0.085 ;
+      RECT 1.035 0.085 1.205 1.190 ;
+      RECT 0.175 1.940 0.345 3.995 ;
+      RECT 1.035 1.940 1.205 3.995 ;
+      RECT 1.895 1.940 2.065 3.995 ;
+      RECT 0.000 3.995 2.300 4.165 ;
+  END
 END sky130_gt_sc_gt12__inv_1
 
 MACRO sky130_gt_sc_gt12__tap_1
@@ -82,10 +86,8 @@ MACRO sky130_gt_sc_gt12__tap_1
   PIN VGND
     DIRECTION INOUT ;
     USE GROUND ;
+    SHAPE ABUTMENT ;
     PORT
-      LAYER li1 ;
-        RECT 0.145 0.000 0.315 1.150 ;
-        RECT 0.000 -0.085 0.460 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 0.460 0.240 ;
     END
@@ -93,14 +95,19 @@ MACRO sky130_gt_sc_gt12__tap_1
   PIN VPWR
     DIRECTION INOUT ;
     USE POWER ;
+    SHAPE ABUTMENT ;
     PORT
-      LAYER li1 ;
-        RECT 0.145 2.010 0.315 4.080 ;
-        RECT 0.000 3.995 0.460 4.165 ;
       LAYER met1 ;
         RECT 0.000 3.840 0.460 4.320 ;
     END
   END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 0.460 0.085 ;
+      RECT 0.145 0.085 0.315 1.150 ;
+      RECT 0.145 2.010 0.315 3.995 ;
+      RECT 0.000 3.995 0.460 4.165 ;
+  END
 END sky130_gt_sc_gt12__tap_1
 
 END LIBRARY

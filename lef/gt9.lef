@@ -13,6 +13,7 @@ MACRO sky130_gt_sc_gt9__inv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.663000 ;
     PORT
       LAYER li1 ;
         RECT 0.985 1.055 1.315 1.265 ;
@@ -21,10 +22,8 @@ MACRO sky130_gt_sc_gt9__inv_1
   PIN VGND
     DIRECTION INOUT ;
     USE GROUND ;
+    SHAPE ABUTMENT ;
     PORT
-      LAYER li1 ;
-        RECT 1.035 0.000 1.205 0.840 ;
-        RECT 0.000 -0.085 2.300 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 2.300 0.240 ;
     END
@@ -34,7 +33,7 @@ MACRO sky130_gt_sc_gt9__inv_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 -0.190 2.300 0.190 ;
+        RECT 0.000 0.000 2.300 1.305 ;
     END
   END VNB
   PIN VPB
@@ -48,12 +47,8 @@ MACRO sky130_gt_sc_gt9__inv_1
   PIN VPWR
     DIRECTION INOUT ;
     USE POWER ;
+    SHAPE ABUTMENT ;
     PORT
-      LAYER li1 ;
-        RECT 0.175 1.480 0.345 2.720 ;
-        RECT 1.035 1.480 1.205 2.720 ;
-        RECT 1.895 1.480 2.065 2.720 ;
-        RECT 0.000 2.635 2.300 2.805 ;
       LAYER met1 ;
         RECT 0.000 2.480 2.300 2.960 ;
     END
@@ -61,15 +56,24 @@ MACRO sky130_gt_sc_gt9__inv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.671300 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 1.085 0.775 2.300 ;
-        RECT 0.605 0.510 0.775 1.235 ;
+        RECT 0.605 0.510 0.775 2.300 ;
         RECT 1.465 1.630 1.635 2.300 ;
       LAYER met1 ;
         RECT 0.545 1.755 1.695 1.985 ;
     END
   END Y
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 2.300 0.085 ;
+      RECT 1.035 0.085 1.205 0.840 ;
+      RECT 0.175 1.480 0.345 2.635 ;
+      RECT 1.035 1.480 1.205 2.635 ;
+      RECT 1.895 1.480 2.065 2.635 ;
+      RECT 0.000 2.635 2.300 2.805 ;
+  END
 END sky130_gt_sc_gt9__inv_1
 
 MACRO sky130_gt_sc_gt9__tap_1
@@ -82,10 +86,8 @@ MACRO sky130_gt_sc_gt9__tap_1
   PIN VGND
     DIRECTION INOUT ;
     USE GROUND ;
+    SHAPE ABUTMENT ;
     PORT
-      LAYER li1 ;
-        RECT 0.145 0.000 0.315 0.745 ;
-        RECT 0.000 -0.085 0.460 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 0.460 0.240 ;
     END
@@ -93,14 +95,19 @@ MACRO sky130_gt_sc_gt9__tap_1
   PIN VPWR
     DIRECTION INOUT ;
     USE POWER ;
+    SHAPE ABUTMENT ;
     PORT
-      LAYER li1 ;
-        RECT 0.145 1.625 0.315 2.720 ;
-        RECT 0.000 2.635 0.460 2.805 ;
       LAYER met1 ;
         RECT 0.000 2.480 0.460 2.960 ;
     END
   END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 0.460 0.085 ;
+      RECT 0.145 0.085 0.315 0.745 ;
+      RECT 0.145 1.625 0.315 2.635 ;
+      RECT 0.000 2.635 0.460 2.805 ;
+  END
 END sky130_gt_sc_gt9__tap_1
 
 END LIBRARY

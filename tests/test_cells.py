@@ -76,8 +76,11 @@ def test_pins_sit_on_pin_tracks(table, gt9):
 
 
 def test_lef_lists_pins_in_port_order(table, gt9, tmp_path):
+    from glidetrack import reader, schematic
     drawn = cell.build(cell_plan("inv_1"), gt9, table)
-    text = writers.lef([drawn], tmp_path / "gt9.lef", "glidetrack lef --template gt9 inv_1").read_text()
+    layout = reader.Layout(writers.gds(drawn, tmp_path / f"{drawn.name}.gds"))
+    pins = schematic.pins(ROOT / "cells" / "inv_1" / "gt9.spice", drawn.name)
+    text = writers.lef([(layout, pins)], gt9.site, tmp_path / "gt9.lef", "glidetrack lef --template gt9 inv_1").read_text()
     assert text.splitlines()[0] == "# glidetrack lef --template gt9 inv_1"
     order = [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")]
     assert order == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]

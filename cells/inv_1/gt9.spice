@@ -1,4 +1,5 @@
 .subckt sky130_gt_sc_gt9__inv_1 A VGND VNB VPB VPWR Y
+*.PININFO A:I VGND:I VNB:I VPB:I VPWR:I Y:O
 XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 XMP2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
