@@ -91,6 +91,17 @@ def test_antenna_figures_agree_with_magics_lef_write(buffer_gds, tmp_path):
     assert figures == {(pin, key): theirs[pin][key] for pin, key in figures}
 
 
+def test_buffer_obs_files_the_inner_li1_under_li1_alone(buffer_gds, tmp_path):
+    layout = reader.Layout(buffer_gds)
+    geometry, _ = macro(write_lef(layout, CASES / "router_buffer" / "gt9.spice", tmp_path), BUFFER)
+    ports = {"A", "VGND", "VNB", "VPB", "VPWR", "Y"}
+    inner = [net for net in layout.net_names("li1") if net not in ports]
+    assert inner == ["net1"]
+    expected = db.Region(layout.shapes("net1", "li1") + layout.shapes("VPWR", "li1") + layout.shapes("VGND", "li1"))
+    assert {layer for section, layer in geometry if section == "OBS"} == {"li1"}
+    assert (geometry["OBS", "li1"] ^ expected).is_empty()
+
+
 def test_rails_abut_on_met1_and_their_li1_goes_under_obs(buffer_gds, tmp_path):
     layout = reader.Layout(buffer_gds)
     geometry, properties = macro(write_lef(layout, CASES / "router_buffer" / "gt9.spice", tmp_path), BUFFER)
@@ -169,6 +180,17 @@ def test_tap_1_is_a_welltap_with_rails_only(table, gt9, tmp_path):
     geometry, properties = macro(text, layout.cell)
     assert "  CLASS CORE WELLTAP ;" in text and set(properties) == {"VGND", "VPWR"}
     assert {layer for section, layer in geometry} == {"met1", "li1"} and ("OBS", "li1") in geometry
+
+
+@pytest.mark.parametrize("name, library", [("inv_1", "gt9"), ("inv_1", "gt12"), ("tap_1", "gt9"), ("buffer", "gt9")])
+def test_every_mcon_is_the_kits_square(table, name, library, request, tmp_path):
+    # ct.1: an mcon is exactly 0.17 um square
+    if name == "buffer":
+        layout = reader.Layout(request.getfixturevalue("buffer_gds"))
+    else:
+        layout = read_back(cell.build(cell_plan(name), request.getfixturevalue(library), table), tmp_path)
+    cuts = list(layout.layers["mcon"].each())
+    assert cuts and all(cut.is_box() and (cut.bbox().width(), cut.bbox().height()) == (170, 170) for cut in cuts)
 
 
 def test_lef_of_a_cell_with_no_layout_is_a_one_line_error():
