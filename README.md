@@ -2,7 +2,7 @@
 
 glidetrack is a standard-cell library for power gating in SKY130, and the Python tool that draws it. The library is built around a tri-modal header switch, whose active, sleep and drowsy modes let a gated block keep its state on a lowered rail. Every cell exists in two templates. Library `gt9` is the source template, 2.72 um high, and abuts the kit's sky130_fd_sc_hd cells. Library `gt12` is the target template, with 12 tracks and 4.08 um high. Cell names follow the kit's pattern, so the 12-track inverter is `sky130_gt_sc_gt12__inv_1`.
 
-The tool draws each cell in a template from its device plan and writes GDS, Magic and LEF views. The design of the library and of the tool is given in the glidetrack architecture document, and the project's record of its design review is `doc/design_review.rst`.
+The tool draws each cell in a template from its device plan and writes GDS, Magic and LEF views. The design of the library and of the tool is given in the document titled "glidetrack architecture", which is kept in the folder `shared` beside the repository (`../shared` from its root). The project's record of the design review is `doc/design_review.rst`.
 
 ## Cells
 
@@ -24,7 +24,7 @@ make
 make check
 ```
 
-`make` creates a virtual environment in `build/venv` with Python 3.11, installs the package into it, draws every cell in both libraries and writes the LEF of each library. `make check` builds what is missing, runs the unit tests and then runs `signoff run` on each library's configuration. The tests and both runs go on after a failure, and the target fails if any of them failed.
+`make` creates a virtual environment in `build/venv` with Python 3.11, installs the package into it, draws every cell in both libraries and writes the LEF of each library. The Makefile names the plan, the schematic and the template of each layout as its prerequisites, so `make` stops and names the file when one of them is missing, rather than keeping the old layout as up to date. `make check` builds what is missing, runs the unit tests and then runs `signoff run` on each library's configuration. The tests and both runs go on after a failure, and the target fails if any of them failed. `make check` exits 0 when both runs end in `SIGNOFF OPEN`, and the library is then not signed off (see Sign-off below).
 
 | target | what it does |
 | --- | --- |
@@ -36,6 +36,23 @@ make check
 | `make clean` | removes `build/` |
 
 The cell list is the variable `CELLS` in the Makefile. A new cell is added there and in both configurations under `signoff/`.
+
+## Running the tool
+
+`make` installs the command as `build/venv/bin/glidetrack`. It reads `rules/`, `templates/` and `cells/` and writes under `build/`, all relative to the current folder, so it is run from the root of the repository.
+
+```
+build/venv/bin/glidetrack build inv_1 --template gt9
+build/venv/bin/glidetrack lef --template gt9 inv_1 tap_1
+```
+
+| command | reads | writes |
+| --- | --- | --- |
+| `build CELL --template LIB` | `cells/CELL/plan.toml`, `templates/LIB.toml`, `rules/sky130.toml` | `build/gds/LIB/sky130_gt_sc_LIB__CELL.gds` and `build/mag/LIB/sky130_gt_sc_LIB__CELL.mag` |
+| `build CELL --template LIB --no-mag` | the same | the GDS only |
+| `lef --template LIB CELL ...` | each cell's GDS under `build/gds/LIB/` and its schematic `cells/CELL/LIB.spice` | `build/lef/LIB.lef`, or the file given by `--output` |
+
+`build` writes the GDS and the .mag under temporary names beside their targets and moves both into place only when Magic has written the .mag, so a failed build leaves the old pair as it was. The GDS carries a fixed timestamp, so two builds of the same source give the same GDS byte for byte. Magic stamps the .mag with the time it writes it. A command that fails prints one line naming the cause and exits 1.
 
 ## Tools
 
@@ -52,7 +69,7 @@ The SKY130 kit is found through `$PDK_ROOT`. `.ci/run` checks that each of these
 
 ## Sign-off
 
-Sign-off compares the committed LEF with the one just built, so `make views` is run and its result committed after a change that moves a cell.
+Sign-off compares the committed LEF with the one just built, so `make views` is run and its result committed after a change that moves a cell or changes the LEF writer.
 
 
 Each library has one configuration, `signoff/gt9.toml` and `signoff/gt12.toml`. Each includes its limits file, `signoff/gt9.limits.toml` or `signoff/gt12.limits.toml`, which holds the part that the specification fixes, that is the kit, the corners, the benches and the rows of the specification table.
@@ -62,19 +79,33 @@ Each library has one configuration, `signoff/gt9.toml` and `signoff/gt12.toml`. 
 | tt_025C_1v80 | tt | 1.80 V | 25 C |
 | ss_100C_1v60 | ss | 1.60 V | 100 C |
 
-A run ends with one verdict line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`, which gives the reason for each. The list also holds, under the project's own keys starting with `glidetrack:`, every cell, bench and fault of the plan that is not built yet.
+A run ends with one verdict line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`, which gives the reason for each. A run that ends in `SIGNOFF OPEN` exits 0, and so does `make check`, but the library is not signed off. The list also holds, under the project's own keys starting with `glidetrack:`, every cell, bench and fault of the plan that is not built yet.
 
 ## Views
 
 | view | path | made by |
 | --- | --- | --- |
-| schematic | `cells/CELL/gt9.spice`, `cells/CELL/gt12.spice` | written as SPICE from the circuit, one per library |
+| schematic | `cells/CELL/gt9.spice`, `cells/CELL/gt12.spice` | written as SPICE from the circuit, one per library, with the kit's `*.PININFO` line |
 | plan | `cells/CELL/plan.toml` | written for the source template |
 | layout | `build/gds/LIB/sky130_gt_sc_LIB__CELL.gds` and `.mag` under `build/mag/LIB/` | `glidetrack build CELL --template LIB`, not committed |
-| LEF | `lef/LIB.lef`, `lef/gt12_site.lef` | `glidetrack lef --template LIB CELL ...` writes `build/lef/LIB.lef`, and `make views` copies it to `lef/`, committed |
+| LEF | `lef/LIB.lef`, `lef/gt12_site.lef` | `glidetrack lef --template LIB CELL ...` writes `build/lef/LIB.lef` from the GDS and the schematic, and `make views` copies it to `lef/`, committed |
 | Verilog | `verilog/LIB.v` | functional models, committed |
 
 The Verilog models keep their supply ports inside `USE_POWER_PINS`, as the kit's models do. With the supply ports present, the output of a gated cell is unknown while VPWR is low.
+
+The LEF is written from each cell's GDS, read back with klayout.db, and not from its plan, so a layout that has no plan is written the same way. It follows the kit's sky130_fd_sc_hd LEF. The pins come in the order of the schematic's `.subckt` line, and each takes its direction from the schematic's `*.PININFO` line, in which `I`, `O` and `B` stand for INPUT, OUTPUT and INOUT. The writer refuses a schematic without that line or one whose line names other ports than the `.subckt` line.
+
+| LEF item | written from |
+| --- | --- |
+| DIRECTION of a signal pin | the `*.PININFO` line |
+| DIRECTION of VPWR, VGND, VPB and VNB | always INOUT, as in the kit, although the kit's CDL marks them `I` |
+| ANTENNAGATEAREA | the area of poly over diffusion on the pin's net, on any signal pin that has some |
+| ANTENNADIFFAREA | the area of source and drain diffusion on the pin's net, on any signal pin that has some |
+| PIN VPWR, PIN VGND | the met1 rail, with SHAPE ABUTMENT where the metal runs from edge to edge |
+| PIN VPB | the n-well that carries the VPB label |
+| PIN VNB | the cell's area outside the n-well, as pwell |
+| OBS | the li1 of the supply nets, as in the kit, and the li1, met1 and met2 of every net that is no port |
+| CLASS | CORE WELLTAP for a cell with taps and no gate, CORE otherwise |
 
 ## Documents
 
@@ -92,11 +123,11 @@ The Verilog models keep their supply ports inside `USE_POWER_PINS`, as the kit's
 | `glidetrack/` | the package |
 | `rules/`, `templates/` | the rule table and the templates |
 | `cells/CELL/` | schematics and plan of each cell |
-| `benches/` | ngspice benches, not written yet |
-| `block/johnson/` | the routed block's netlist, constraints and flow, not written yet |
-| `lef/`, `lib/`, `verilog/` | committed views (`lib/` waits for the characteriser) |
+| `lef/`, `verilog/` | committed views |
 | `signoff/` | configurations, limits and the pending list |
-| `tests/` | unit tests, `tests/cases/` (inputs written here), `tests/fixtures/` (inputs from elsewhere), `tests/faults/` |
+| `tests/` | unit tests, with their inputs in `tests/cases/` and the patches of planted faults in `tests/faults/` |
 | `studies/` | ngspice studies, run by `make -C studies` |
 | `doc/` | templates, design review, studies and reports |
-| `build/` | everything that `make` and `signoff` write, never committed |
+| `.ci/` | the CI script `run` |
+
+`make` and `signoff` write everything they make under `build/`, which is never committed. The benches, the routed block and the Liberty files have no folder yet, and `signoff/pending` lists them.
