@@ -31,21 +31,27 @@ $(INSTALLED): pyproject.toml
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check --editable '.[test]'
 	touch $@
 
-# one command writes the GDS and the .mag of a cell
-build/gds/gt9/$(call cell_name,gt9,%).gds build/mag/gt9/$(call cell_name,gt9,%).mag: \
-		cells/%/plan.toml cells/%/gt9.spice templates/gt9.toml $(SOURCES) $(INSTALLED)
-	$(GLIDETRACK) build $* --template gt9
+# one rule for each cell, not a pattern rule, so that a missing plan, schematic or template stops make with its name
+# instead of leaving the old layout standing as up to date
+define drawn_rules
+build/gds/gt9/$(call cell_name,gt9,$(1)).gds build/mag/gt9/$(call cell_name,gt9,$(1)).mag &: \
+		cells/$(1)/plan.toml cells/$(1)/gt9.spice templates/gt9.toml $(SOURCES) $(INSTALLED)
+	$(GLIDETRACK) build $(1) --template gt9
 
 # gt12 has no plans: each cell is read back from its gt9 layout and drawn again
-build/gds/gt12/$(call cell_name,gt12,%).gds build/mag/gt12/$(call cell_name,gt12,%).mag: \
-		build/gds/gt9/$(call cell_name,gt9,%).gds cells/%/gt9.spice templates/gt12.toml $(SOURCES) $(INSTALLED)
-	$(GLIDETRACK) retarget $< --to gt12
+build/gds/gt12/$(call cell_name,gt12,$(1)).gds build/mag/gt12/$(call cell_name,gt12,$(1)).mag &: \
+		build/gds/gt9/$(call cell_name,gt9,$(1)).gds cells/$(1)/gt9.spice templates/gt12.toml $(SOURCES) $(INSTALLED)
+	$(GLIDETRACK) retarget build/gds/gt9/$(call cell_name,gt9,$(1)).gds --to gt12
+endef
+$(foreach cell,$(CELLS),$(eval $(call drawn_rules,$(cell))))
 
-define library_rules
-build/lef/$(1).lef: $(foreach cell,$(CELLS),build/gds/$(1)/$(call cell_name,$(1),$(cell)).gds)
+# the LEF is read from each cell's GDS, with port order and directions from its schematic
+define lef_rules
+build/lef/$(1).lef: $(foreach cell,$(CELLS),build/gds/$(1)/$(call cell_name,$(1),$(cell)).gds cells/$(cell)/$(1).spice) \
+		templates/$(1).toml $(SOURCES) $(INSTALLED)
 	$(GLIDETRACK) lef --template $(1) $(CELLS)
 endef
-$(foreach library,$(LIBRARIES),$(eval $(call library_rules,$(library))))
+$(foreach library,$(LIBRARIES),$(eval $(call lef_rules,$(library))))
 
 # refresh the committed LEF from the build; signoff's rebuilt check compares the two
 views: $(LEFS)

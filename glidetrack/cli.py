@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import cell, compactor, plan, reader, report, retarget, router, rules, template, writers
+from . import cell, compactor, plan, reader, report, retarget, router, rules, schematic, template, writers
 
 ROOT = Path.cwd()
 
@@ -16,29 +16,23 @@ def _load(name, template_name):
 def build(args):
     drawn_plan, row, table = _load(args.cell, args.template)
     drawn = cell.build(drawn_plan, row, table)
-    gds = writers.gds(drawn, ROOT / "build" / "gds" / row.name / f"{drawn.name}.gds")
-    if not args.no_mag:
-        writers.mag(drawn, gds, ROOT / "build" / "mag" / row.name / f"{drawn.name}.mag")
+    gds = ROOT / "build" / "gds" / row.name / f"{drawn.name}.gds"
+    mag = None if args.no_mag else ROOT / "build" / "mag" / row.name / f"{drawn.name}.mag"
+    writers.views(drawn, gds, mag)
     print(f"{drawn.name}: {drawn.width / 1000:g} x {drawn.height / 1000:g} um, {gds.relative_to(ROOT)}")
 
 
 def retarget_cell(args):
     source = Path(args.layout)
     read_back = reader.Layout(source)
-    schematic = Path(args.schematic) if args.schematic else ROOT / "cells" / read_back.short / f"{read_back.library}.spice"
-    found = reader.recover(source, schematic if args.schematic or schematic.is_file() else None)
+    circuit = Path(args.schematic) if args.schematic else ROOT / "cells" / read_back.short / f"{read_back.library}.spice"
+    found = reader.recover(source, circuit if args.schematic or circuit.is_file() else None)
     table = rules.load(ROOT / "rules" / "sky130.toml")
     row = template.load(ROOT / "templates" / f"{args.to}.toml", table)
     drawn = retarget.retarget(found, row, table)
-    _write(drawn, row, args)
+    gds = ROOT / "build" / "gds" / row.name / f"{drawn.name}.gds"
+    writers.views(drawn, gds, None if args.no_mag else ROOT / "build" / "mag" / row.name / f"{drawn.name}.mag")
     print(f"{found.cell} ({found.width / 1000:g} um) -> {drawn.name}: {drawn.width / 1000:g} x {drawn.height / 1000:g} um")
-
-
-def _write(drawn, row, args):
-    gds = writers.gds(drawn, ROOT / "build" / "gds" / row.name / f"{drawn.name}.gds")
-    if not args.no_mag:
-        writers.mag(drawn, gds, ROOT / "build" / "mag" / row.name / f"{drawn.name}.mag")
-    return gds
 
 
 def widths(args):
@@ -48,8 +42,8 @@ def widths(args):
     library = []
     for name in args.cells:
         gds = ROOT / "build" / "gds" / source.name / f"{cell.full_name(source, name)}.gds"
-        schematic = ROOT / "cells" / name / f"{source.name}.spice"
-        library.append(report.measure(name, gds, target, table, schematic if schematic.is_file() else None))
+        circuit = ROOT / "cells" / name / f"{source.name}.spice"
+        library.append(report.measure(name, gds, target, table, circuit if circuit.is_file() else None))
     cases = []
     for folder in sorted(path for path in (ROOT / "tests" / "cases").iterdir() if path.is_dir()):
         if (folder / "plan.toml").is_file():
@@ -65,12 +59,16 @@ def widths(args):
 
 
 def lef(args):
-    drawn = []
+    row = template.load(ROOT / "templates" / f"{args.template}.toml", rules.load(ROOT / "rules" / "sky130.toml"))
+    cells = []
     for name in args.cells:
-        drawn_plan, row, table = _load(name, args.template)
-        drawn.append(cell.build(drawn_plan, row, table))
+        full = cell.full_name(row, name)
+        layout = reader.Layout(ROOT / "build" / "gds" / row.name / f"{full}.gds")
+        if layout.cell != full:
+            raise reader.ReadError(f"{layout.where}: holds {layout.cell}, where {full} is expected")
+        cells.append((layout, schematic.pins(ROOT / "cells" / name / f"{row.name}.spice", full)))
     command = f"glidetrack lef --template {args.template} {' '.join(args.cells)}"
-    path = writers.lef(drawn, Path(args.output) if args.output else ROOT / "build" / "lef" / f"{args.template}.lef", command)
+    path = writers.lef(cells, row.site, Path(args.output) if args.output else ROOT / "build" / "lef" / f"{args.template}.lef", command)
     print(f"wrote {path}")
 
 
@@ -94,7 +92,7 @@ def main(argv=None):
     report_parser.add_argument("--target", default="gt12", choices=["gt9", "gt12"])
     report_parser.add_argument("--output", help="default: standard output")
     report_parser.set_defaults(run=widths)
-    views = commands.add_parser("lef", help="write the LEF of a library's cells")
+    views = commands.add_parser("lef", help="write the LEF of a library's cells from their GDS and schematics")
     views.add_argument("cells", nargs="+", help="short names of the cells")
     views.add_argument("--template", required=True, choices=["gt9", "gt12"])
     views.add_argument("--output", help="default build/lef/TEMPLATE.lef")
@@ -103,7 +101,7 @@ def main(argv=None):
     try:
         args.run(args)
     except (rules.RuleError, template.TemplateError, plan.PlanError, compactor.CompactionError, router.RouteError,
-            reader.ReadError, RuntimeError, ValueError) as error:
+            reader.ReadError, schematic.SchematicError, writers.LefError, RuntimeError, ValueError) as error:
         print(f"glidetrack: {error}", file=sys.stderr)
         return 1
     return 0
