@@ -104,7 +104,7 @@ def _logic(plan, template, rules):
             if below:
                 n_diff = diff_of(below[0])
                 shapes = primitives.gate(rules, f"g{n}", "p", f"p{strip}", device.gate, p_diff, device.length, n_diff[1], top)
-                shapes += primitives.gate(rules, f"g{n}", "n", n_strips[below[0].name], device.gate, n_diff, device.length, n_diff[0] - endcap, n_diff[1])
+                shapes += primitives.gate(rules, f"g{n}", "n", n_strips[below[0].name], device.gate, n_diff, below[0].length, n_diff[0] - endcap, y)
                 both = frozenset({f"p{strip}", n_strips[below[0].name]})
                 for shape in shapes:
                     if shape.layer == "poly":

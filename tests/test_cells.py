@@ -34,6 +34,21 @@ def test_inv_1_devices(table, library, request):
     assert widths == [420, 1000, 1000, 1000, 1000]
 
 
+def test_n_gate_keeps_its_own_length_under_a_shorter_p_gate(table, gt9):
+    inverter = cell_plan("inv_1")
+    devices = [dataclasses.replace(device, length=190) if device.band == "n" else device for device in inverter.devices]
+    drawn = cell.build(dataclasses.replace(inverter, devices=devices), gt9, table)
+    poly = [shape for shape in drawn.shapes if shape.layer == "poly"]
+    n_band, p_band = gt9.bands["n"], gt9.bands["p"]
+    n_gates = [shape for shape in poly if shape.bottom < n_band.top and shape.top > n_band.bottom]
+    p_gates = [shape for shape in poly if shape.bottom < p_band.top and shape.top > p_band.bottom]
+    assert {shape.right - shape.left for shape in n_gates} == {190}
+    assert {shape.right - shape.left for shape in p_gates} == {150}
+    # the long gate runs on at its own length into the poly bar, so no notch is left beside the short one
+    bar = next(shape for shape in poly if shape.group == "bar_A")
+    assert max(shape.top for shape in poly if shape.right - shape.left == 190) >= bar.bottom
+
+
 @pytest.mark.parametrize("name", ["inv_1", "tap_1"])
 @pytest.mark.parametrize("library", ["gt9", "gt12"])
 def test_no_gated_well_touches_vdd(table, library, name, request):
