@@ -14,3 +14,9 @@ fo4:
 	fo4_inv_1/run
 
 .PHONY: fo4
+
+# sizes of inv_1 drawn, extracted and simulated one by one, beside the kit's inv_1; run make first
+fo4_sweep:
+	../build/venv/bin/python fo4_inv_1/sweep.py
+
+.PHONY: fo4_sweep

@@ -7,6 +7,7 @@
 .csparam vddv={vdd}
 .csparam rise_start=0.9n
 .csparam fall_start=2.9n
+.csparam cycle_end=4.9n
 .csparam tstop=5n
 
 VDD VPWR 0 {vdd}
@@ -57,6 +58,7 @@ meas tran input_fall_slew trig v(a) val=$&high fall=1 targ v(a) val=$&low fall=1
 meas tran input_rise_slew trig v(a) val=$&low rise=1 targ v(a) val=$&high rise=1
 meas tran fanout_charge integ i(vsense) from=$&rise_start to=$&fall_start
 meas tran supply_charge integ i(vdut) from=$&rise_start to=$&fall_start
+meas tran cycle_charge integ i(vdut) from=$&rise_start to=$&cycle_end
 
 let rise_ps = tplh*1e12
 let fall_ps = tphl*1e12
@@ -68,6 +70,8 @@ let input_fall_slew_ps = input_fall_slew*1e12
 * charges per volt of swing, the supply's with its crowbar current in it
 let fanout_ff = fanout_charge/vddv*1e15
 let supply_ff = -supply_charge/vddv*1e15
+* energy from the supply of the device under test over one rise and one fall of its output
+let switching_fj = -cycle_charge*vddv*1e15
 echo rise_ps = $&rise_ps
 echo fall_ps = $&fall_ps
 echo fo4_skew = $&fo4_skew
@@ -77,5 +81,6 @@ echo input_rise_slew_ps = $&input_rise_slew_ps
 echo input_fall_slew_ps = $&input_fall_slew_ps
 echo fanout_ff = $&fanout_ff
 echo supply_ff = $&supply_ff
+echo switching_fj = $&switching_fj
 .endc
 .end
