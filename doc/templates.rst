@@ -160,8 +160,10 @@ with the same bands, is refused by the height budget (``tests/test_template.py``
 inv_1 width in gt9
 ------------------
 
-inv_1 has four P fingers of 1.0 um that share one diffusion, contacted between every pair of gates, and
-one N finger of 0.42 um under the second P gate. Across the P diffusion, from the left cell edge:
+inv_1 has one P finger of 1.0 um at 0.15 um length over one N finger of 0.42 um at 0.19 um length, on
+one poly line. The output Y and the input A both cross the channel, and each is a pin, so the
+output's contact column and the poly contact of A each take a pin track (x = 0.23 + 0.46 n). From
+the left cell edge, across the N diffusion, where the longer gate sets the spacing:
 
 .. list-table::
    :header-rows: 1
@@ -172,7 +174,7 @@ one N finger of 0.42 um under the second P gate. Across the P diffusion, from th
    * - Cell edge to diffusion
      - difftap.3 / 2
      - 0.135
-   * - Diffusion around the first contact
+   * - Diffusion around the VGND contact
      - licon.5a
      - 0.04
    * - Contact
@@ -181,19 +183,29 @@ one N finger of 0.42 um under the second P gate. Across the P diffusion, from th
    * - Contact to gate
      - licon.11
      - 0.055
-   * - Four gates
-     - 4 x 0.15
-     - 0.60
-   * - Three inner contacts
-     - 3 x (0.055 + 0.17 + 0.055)
-     - 0.84
-   * - Last gate to the right cell edge
-     - 0.055 + 0.17 + 0.04 + 0.135
-     - 0.40
+   * - N gate
+     - length of MN
+     - 0.19
+   * - Gate to the Y contact, and half that contact
+     - licon.11 + licon.1 / 2
+     - 0.14
+   * - Least x of the Y column
+     -
+     - 0.73
+   * - Y column on the next pin track
+     -
+     - 1.15
+   * - Half the Y contact, diffusion around it, edge
+     - licon.1 / 2 + licon.5a + difftap.3 / 2
+     - 0.26
    * - Sum
      -
-     - 2.24
+     - 1.41
 
-The output column falls at x = 0.69, already on a pin track, so the pin grid adds nothing. The width
-rounds up to five sites, 2.30 um. ``tests/test_cells.py`` builds inv_1 and compares both numbers with the
-drawn cell to the grid step.
+The poly contact of A cannot take the first track at 0.23, because its npc needs 0.085 + 0.10 +
+0.27 / 2 = 0.32 um from the cell edge (licon.1 / 2, licon.15, npc.2 / 2). It takes the track at
+0.69, between the gate and the Y column. The width rounds up to four sites, 1.84 um. The same cell
+with a 0.15 um N gate is also four sites wide, since A's contact and the Y column cannot share a
+track and one of them takes the track at 1.15, so the longer N gate costs no site. ``tests/test_cells.py`` builds inv_1 and compares the pin
+places, the diffusion's edge and the width with these numbers to the grid step, and builds it again
+with a 0.15 um N gate.

@@ -7,7 +7,7 @@ MACRO sky130_gt_sc_gt12__inv_1
   CLASS CORE ;
   FOREIGN sky130_gt_sc_gt12__inv_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 2.300 BY 4.080 ;
+  SIZE 1.840 BY 4.080 ;
   SYMMETRY X Y ;
   SITE gt12site ;
   PIN A
@@ -15,7 +15,7 @@ MACRO sky130_gt_sc_gt12__inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.985 1.425 1.315 1.635 ;
+        RECT 0.525 1.425 0.855 1.635 ;
     END
   END A
   PIN VGND
@@ -23,10 +23,10 @@ MACRO sky130_gt_sc_gt12__inv_1
     USE GROUND ;
     PORT
       LAYER li1 ;
-        RECT 1.035 0.000 1.205 1.190 ;
-        RECT 0.000 -0.085 2.300 0.085 ;
+        RECT 0.175 0.000 0.345 1.190 ;
+        RECT 0.000 -0.085 1.840 0.085 ;
       LAYER met1 ;
-        RECT 0.000 -0.240 2.300 0.240 ;
+        RECT 0.000 -0.240 1.840 0.240 ;
     END
   END VGND
   PIN VNB
@@ -34,7 +34,7 @@ MACRO sky130_gt_sc_gt12__inv_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 -0.190 2.300 0.190 ;
+        RECT 0.000 -0.190 1.840 0.190 ;
     END
   END VNB
   PIN VPB
@@ -42,7 +42,7 @@ MACRO sky130_gt_sc_gt12__inv_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.765 2.490 4.270 ;
+        RECT -0.190 1.765 2.030 4.270 ;
     END
   END VPB
   PIN VPWR
@@ -51,11 +51,9 @@ MACRO sky130_gt_sc_gt12__inv_1
     PORT
       LAYER li1 ;
         RECT 0.175 1.940 0.345 4.080 ;
-        RECT 1.035 1.940 1.205 4.080 ;
-        RECT 1.895 1.940 2.065 4.080 ;
-        RECT 0.000 3.995 2.300 4.165 ;
+        RECT 0.000 3.995 1.840 4.165 ;
       LAYER met1 ;
-        RECT 0.000 3.840 2.300 4.320 ;
+        RECT 0.000 3.840 1.840 4.320 ;
     END
   END VPWR
   PIN Y
@@ -63,11 +61,8 @@ MACRO sky130_gt_sc_gt12__inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 1.455 0.775 2.950 ;
-        RECT 0.605 0.860 0.775 1.605 ;
-        RECT 1.465 1.940 1.635 2.950 ;
-      LAYER met1 ;
-        RECT 0.545 2.095 1.695 2.325 ;
+        RECT 1.065 1.455 1.235 2.950 ;
+        RECT 1.065 0.860 1.235 1.605 ;
     END
   END Y
 END sky130_gt_sc_gt12__inv_1

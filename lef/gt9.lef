@@ -7,7 +7,7 @@ MACRO sky130_gt_sc_gt9__inv_1
   CLASS CORE ;
   FOREIGN sky130_gt_sc_gt9__inv_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 2.300 BY 2.720 ;
+  SIZE 1.840 BY 2.720 ;
   SYMMETRY X Y ;
   SITE unithd ;
   PIN A
@@ -15,7 +15,7 @@ MACRO sky130_gt_sc_gt9__inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.985 1.055 1.315 1.265 ;
+        RECT 0.525 1.055 0.855 1.265 ;
     END
   END A
   PIN VGND
@@ -23,10 +23,10 @@ MACRO sky130_gt_sc_gt9__inv_1
     USE GROUND ;
     PORT
       LAYER li1 ;
-        RECT 1.035 0.000 1.205 0.840 ;
-        RECT 0.000 -0.085 2.300 0.085 ;
+        RECT 0.175 0.000 0.345 0.840 ;
+        RECT 0.000 -0.085 1.840 0.085 ;
       LAYER met1 ;
-        RECT 0.000 -0.240 2.300 0.240 ;
+        RECT 0.000 -0.240 1.840 0.240 ;
     END
   END VGND
   PIN VNB
@@ -34,7 +34,7 @@ MACRO sky130_gt_sc_gt9__inv_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 -0.190 2.300 0.190 ;
+        RECT 0.000 -0.190 1.840 0.190 ;
     END
   END VNB
   PIN VPB
@@ -42,7 +42,7 @@ MACRO sky130_gt_sc_gt9__inv_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 2.490 2.910 ;
+        RECT -0.190 1.305 2.030 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -51,11 +51,9 @@ MACRO sky130_gt_sc_gt9__inv_1
     PORT
       LAYER li1 ;
         RECT 0.175 1.480 0.345 2.720 ;
-        RECT 1.035 1.480 1.205 2.720 ;
-        RECT 1.895 1.480 2.065 2.720 ;
-        RECT 0.000 2.635 2.300 2.805 ;
+        RECT 0.000 2.635 1.840 2.805 ;
       LAYER met1 ;
-        RECT 0.000 2.480 2.300 2.960 ;
+        RECT 0.000 2.480 1.840 2.960 ;
     END
   END VPWR
   PIN Y
@@ -63,11 +61,8 @@ MACRO sky130_gt_sc_gt9__inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 1.085 0.775 2.300 ;
-        RECT 0.605 0.510 0.775 1.235 ;
-        RECT 1.465 1.630 1.635 2.300 ;
-      LAYER met1 ;
-        RECT 0.545 1.755 1.695 1.985 ;
+        RECT 1.065 1.085 1.235 2.300 ;
+        RECT 1.065 0.510 1.235 1.235 ;
     END
   END Y
 END sky130_gt_sc_gt9__inv_1

@@ -1,4 +1,5 @@
 import dataclasses
+import math
 import subprocess
 import sys
 
@@ -12,14 +13,25 @@ from conftest import CASES, ROOT, cell_plan
 
 def test_inv_1_width_in_gt9_matches_the_hand_calculation(table, gt9):
     # edge to diffusion difftap.3 / 2, diffusion around a contact licon.5a, contact licon.1, contact to gate licon.11,
-    # four gates of 0.15 and three inner contacts, then the same back to the far edge
-    edge, enclosure, contact, to_gate, length = 0.135, 0.04, 0.17, 0.055, 0.15
-    content = 2 * (edge + enclosure + contact + to_gate) + 4 * length + 3 * (to_gate + contact + to_gate)
-    assert content == pytest.approx(2.24)
-    drawn = cell.build(cell_plan("inv_1"), gt9, table)
+    # the 0.19 um N gate, then half the output contact, whose column takes the next pin track
+    edge, enclosure, contact, to_gate, n_length = 0.135, 0.04, 0.17, 0.055, 0.19
+    least = edge + enclosure + contact + to_gate + n_length + to_gate + contact / 2
+    assert least == pytest.approx(0.73)
+    track = 0.23 + 0.46 * math.ceil((least - 0.23) / 0.46 - 1e-9)
+    content = track + contact / 2 + enclosure + edge
+    assert track == pytest.approx(1.15) and content == pytest.approx(1.41)
+    # the pad of A can't take the first track, since its npc needs licon.1 / 2 + licon.15 + npc.2 / 2 from the edge
+    npc_enclosure, npc_spacing = 0.10, 0.27
+    assert contact / 2 + npc_enclosure + npc_spacing / 2 == pytest.approx(0.32)
+    drawn_plan = cell_plan("inv_1")
+    drawn = cell.build(drawn_plan, gt9, table)
+    pins = {label.text: label.x for label in drawn.labels if label.layer == "li1"}
+    assert pins == {"A": 690, "Y": round(track * 1000)}
     diffusion = [shape for shape in drawn.shapes if shape.layer == "diff"]
     assert abs(max(shape.right for shape in diffusion) + 135 - content * 1000) <= 5
-    assert drawn.width == 2300  # five sites of 0.46 um
+    assert drawn.width == 1840  # four sites of 0.46 um
+    short = [dataclasses.replace(device, length=150) for device in drawn_plan.devices]
+    assert cell.build(dataclasses.replace(drawn_plan, devices=short), gt9, table).width == 1840
 
 
 @pytest.mark.parametrize("library", ["gt9", "gt12"])
@@ -28,25 +40,9 @@ def test_inv_1_devices(table, library, request):
     drawn = cell.build(cell_plan("inv_1"), row, table)
     poly = [shape for shape in drawn.shapes if shape.layer == "poly"]
     diffusion = [shape for shape in drawn.shapes if shape.layer == "diff"]
-    gates = {(p.left, d.bottom, d.top) for p in poly for d in diffusion
+    gates = {(p.right - p.left, d.top - d.bottom) for p in poly for d in diffusion
              if p.left < d.right and d.left < p.right and p.bottom <= d.bottom and p.top >= d.top}
-    widths = sorted(top - bottom for _, bottom, top in gates)
-    assert widths == [420, 1000, 1000, 1000, 1000]
-
-
-def test_n_gate_keeps_its_own_length_under_a_shorter_p_gate(table, gt9):
-    inverter = cell_plan("inv_1")
-    devices = [dataclasses.replace(device, length=190) if device.band == "n" else device for device in inverter.devices]
-    drawn = cell.build(dataclasses.replace(inverter, devices=devices), gt9, table)
-    poly = [shape for shape in drawn.shapes if shape.layer == "poly"]
-    n_band, p_band = gt9.bands["n"], gt9.bands["p"]
-    n_gates = [shape for shape in poly if shape.bottom < n_band.top and shape.top > n_band.bottom]
-    p_gates = [shape for shape in poly if shape.bottom < p_band.top and shape.top > p_band.bottom]
-    assert {shape.right - shape.left for shape in n_gates} == {190}
-    assert {shape.right - shape.left for shape in p_gates} == {150}
-    # the long gate runs on at its own length into the poly bar, so no notch is left beside the short one
-    bar = next(shape for shape in poly if shape.group == "bar_A")
-    assert max(shape.top for shape in poly if shape.right - shape.left == 190) >= bar.bottom
+    assert sorted(gates) == [(150, 1000), (190, 420)]
 
 
 @pytest.mark.parametrize("name", ["inv_1", "tap_1"])
@@ -83,7 +79,8 @@ def test_router_refuses_a_net_it_cannot_route(table, gt9):
 
 
 def test_pins_sit_on_pin_tracks(table, gt9):
-    drawn = cell.build(cell_plan("inv_1"), gt9, table)
+    drawn_plan = cell_plan("inv_1")
+    drawn = cell.build(drawn_plan, gt9, table)
     pins = {label.text: label for label in drawn.labels if label.layer == "li1"}
     assert set(pins) == {"A", "Y"}
     for label in pins.values():
@@ -96,7 +93,7 @@ def test_lef_lists_pins_in_port_order(table, gt9, tmp_path):
     assert text.splitlines()[0] == "# glidetrack lef --template gt9 inv_1"
     order = [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")]
     assert order == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
-    assert "SITE unithd ;" in text and "SIZE 2.300 BY 2.720 ;" in text
+    assert "SITE unithd ;" in text and "SIZE 1.840 BY 2.720 ;" in text
 
 
 def test_missing_plan_is_a_one_line_error(tmp_path):
