@@ -134,12 +134,13 @@ Findings of the design review
      - With hvt pull-ups, an inverter sized for equal rise and fall misses the FO4 skew of 0.20, and
        one balanced at tt misses at ss.
      - medium
-     - inv_1 and aonbuf_2 are sized to meet 0.20 with margin at both corners, about 4 um of PMOS
-       over 0.42 um of NMOS, not for equality.
+     - inv_1 and aonbuf_2 are sized for the least FO4 delay that meets 0.20 with margin at both
+       corners on the extracted netlist, not for equality.
      - The fo4 rows at tt and ss.
-     - Partly built in issue 2. inv_1 has 4 um of PMOS in four 1 um fingers over 0.42 um of NMOS,
-       and its FO4 skew after extraction is 0.099 at tt and 0.079 at ss at most (Studies, FO4 of
-       inv_1). The fo4 bench and aonbuf_2 are not built yet.
+     - Partly built in issues 2 and 6. inv_1 has one 1.0 um PMOS finger over 0.42 um of NMOS at
+       0.19 um, the fastest of 14 extracted sizings with a skew of at most 0.18, and its FO4 skew
+       after extraction is 0.176 at tt and 0.132 at ss (Studies, FO4 of inv_1). The fo4 bench and
+       aonbuf_2 are not built yet.
 
 Cases of the second review
 --------------------------

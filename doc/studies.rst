@@ -2,8 +2,8 @@ Studies
 =======
 
 The three cases of "Cases from a second review of the plan" concern parts that are not built yet, so
-each was simulated on stand-ins before the part exists. A fourth study shows the FO4 sizing of inv_1
-after extraction. Each study is a set of ngspice decks under
+each was simulated on stand-ins before the part exists. A fourth study sizes inv_1 by its FO4 delay
+and skew after extraction. Each study is a set of ngspice decks under
 ``studies/CASE/`` with a ``run`` script that takes the corner, ``tt`` or ``ss``.
 ``make -C studies`` runs the three studies at both corners and the check of simulator settings at
 tt. This page gives what each study simulates, its figures and its verdict, and states the rule that
@@ -106,7 +106,8 @@ The plan's benches need the same settings. The runs of ``studies/simulator_setti
      - 534.9 uA without it
      - ``studies/simulator_settings/multiplier_lines.sp``, tt, on inv_1's own schematic
 
-The schematics of inv_1 give its four PMOS fingers as four lines, so that no instance changes another.
+The schematics of the library give each finger a line of its own, so that no instance changes
+another.
 
 The plan writes the unit block as instances with m=32. The benches must write out the 64 instances
 instead, as ``studies/parts/unit_block.spice`` does.
@@ -478,18 +479,226 @@ above, and the cell, the drowsy bench's receivers and the block's isolation go o
 FO4 of inv_1
 ------------
 
-inv_1 is sized for the FO4 bound of the specification, fo4_skew of at most 0.20 at tt and ss, with
-four 1.0 um PMOS fingers over one 0.42 um NMOS finger (Design review of the architecture, finding
-12). The fo4 bench covers inv_1 and aonbuf_2 together and waits for aonbuf_2, so this study shows
-the sizing of inv_1 alone.
+inv_1 is sized for the least FO4 delay that meets the bound of the specification, fo4_skew of at most
+0.20 at tt and ss, with margin at both corners, on the extracted netlist (glidetrack architecture,
+Core cells, Design review of the architecture, finding 12, and Review of the cell-model change,
+finding 17). It has one pfet_01v8_hvt
+finger of 1.0 um at 0.15 um length over one nfet_01v8 finger of 0.42 um at 0.19 um length. The fo4
+bench covers inv_1 and aonbuf_2 together and waits for aonbuf_2, so this study shows the sizing of
+inv_1 alone.
 
 ``studies/fo4_inv_1/fo4.sp`` has an inv_1 drive four inv_1 inputs. Its input comes from an inv_1
 fed by a 100 ps ramp, which also drives three more inputs, so the input edge is that of an FO4 stage
-too. Delays are taken at 50% of VDD and slews from 20% to 80%. Rise is the delay to the rising
-output and fall to the falling one, and fo4_skew is abs(rise - fall) over their mean.
-``studies/fo4_inv_1/run`` runs the deck for both libraries at tt and ss, once on the netlist that
-``signoff extract`` writes and once on the schematic, so ``make`` and ``signoff extract`` on both
-configurations come first (``make -C studies fo4``).
+too, and every inverter of the chain is of the kind under test. Delays are taken at 50% of VDD and
+slews from 20% to 80%. Rise is the delay to the rising output and fall to the falling one, the mean
+delay is their mean, and fo4_skew is abs(rise - fall) over the mean. The switching energy is the
+energy drawn from the supply of the device under test over one rise and one fall of its output,
+from 0.9 to 4.9 ns, so the charge that its input's coupling returns during the fall is netted out.
+
+Sweep
+~~~~~
+
+``studies/fo4_inv_1/sweep.py`` (``make -C studies fo4_sweep``, after ``make``) takes each sizing of
+its list in a run folder of its own under ``build/studies/fo4_inv_1_sweep/``. It writes a plan and
+a schematic with one line for each finger, draws the gt9 layout with the generator, extracts it
+with ``signoff extract`` through a scratch configuration in that folder, and runs ``fo4.sp`` at tt
+and ss. The N finger stands under the first P finger, or under the second of three or four. The
+kit's sky130_fd_sc_hd__inv_1 is extracted in the same way and runs through the same deck in the same
+run. No NMOS length of 0.18 um is swept, since that length is the edge of two of the models' length
+bins.
+
+The rule of choice is stated in the script. A sizing must give fo4_skew of at most 0.18 at both
+corners, a margin of a tenth of the bound. Of those, the one with the least mean delay at tt is
+taken, unless a sizing of fewer sites comes within 5% of that delay, in which case the fastest of
+the fewest sites is taken. Every new sizing is four sites wide, so the width rule had nothing to
+choose between them and only set them against the first sizing's five.
+
+.. list-table::
+   :header-rows: 1
+
+   * - P fingers x width / N width at length (um)
+     - Sites
+     - Mean, tt (ps)
+     - fo4_skew, tt
+     - Energy, tt (fJ)
+     - Mean, ss (ps)
+     - fo4_skew, ss
+     - Energy, ss (fJ)
+   * - 4 x 1.00 / 0.42 at 0.15, the first sizing
+     - 5
+     - 147.7
+     - 0.098
+     - 85.25
+     - 240.8
+     - 0.078
+     - 66.94
+   * - 2 x 0.70 / 0.42 at 0.19
+     - 4
+     - 122.2
+     - 0.139
+     - 42.62
+     - 193.4
+     - 0.117
+     - 33.45
+   * - 2 x 0.70 / 0.42 at 0.15
+     - 4
+     - 106.6
+     - 0.197
+     - 39.37
+     - 170.3
+     - 0.136
+     - 30.72
+   * - 2 x 0.70 / 0.42 at 0.17
+     - 4
+     - 117.7
+     - 0.153
+     - 41.89
+     - 193.7
+     - 0.104
+     - 32.88
+   * - 2 x 0.70 / 0.42 at 0.22
+     - 4
+     - 126.4
+     - 0.152
+     - 43.69
+     - 197.7
+     - 0.142
+     - 34.29
+   * - 2 x 0.60 / 0.42 at 0.17
+     - 4
+     - 117.0
+     - 0.165
+     - 38.37
+     - 193.4
+     - 0.108
+     - 30.06
+   * - 2 x 0.60 / 0.42 at 0.19
+     - 4
+     - 121.7
+     - 0.151
+     - 39.10
+     - 193.6
+     - 0.123
+     - 30.63
+   * - 2 x 0.80 / 0.42 at 0.17
+     - 4
+     - 119.0
+     - 0.145
+     - 45.19
+     - 195.8
+     - 0.103
+     - 35.53
+   * - 2 x 1.00 / 0.42 at 0.15
+     - 4
+     - 112.3
+     - 0.1802
+     - 49.07
+     - 179.7
+     - 0.138
+     - 38.47
+   * - 3 x 0.70 / 0.42 at 0.15
+     - 4
+     - 118.9
+     - 0.155
+     - 53.29
+     - 191.9
+     - 0.118
+     - 41.64
+   * - 1 x 1.00 / 0.42 at 0.17
+     - 4
+     - 112.2
+     - 0.192
+     - 33.68
+     - 181.8
+     - 0.117
+     - 26.62
+   * - 1 x 1.00 / 0.42 at 0.19, chosen
+     - 4
+     - 116.8
+     - 0.176
+     - 34.40
+     - 182.4
+     - 0.132
+     - 27.18
+   * - 1 x 1.00 / 0.42 at 0.21
+     - 4
+     - 119.6
+     - 0.187
+     - 35.11
+     - 185.1
+     - 0.152
+     - 27.74
+   * - 1 x 0.90 / 0.42 at 0.19
+     - 4
+     - 117.0
+     - 0.184
+     - 32.62
+     - 182.7
+     - 0.134
+     - 25.75
+   * - sky130_fd_sc_hd__inv_1, 1 x 1.00 / 0.65 at 0.15
+     - 3
+     - 99.8
+     - 0.302
+     - 37.65
+     - 148.8
+     - 0.213
+     - 29.53
+
+Every row comes from one run of ``studies/fo4_inv_1/sweep.py`` at commit 68aeb92, which printed the
+same table at 78f098d, on the extracted netlists. Nine sizings meet the margin at both corners. The
+chosen one is the fastest of them at tt and also at ss, where it is 5% faster than the next. Three
+sizings are faster at tt but exceed 0.18 there, from 0.1802 to 0.197, and none of the library's
+sizings exceeds 0.18 at ss. The kit's inv_1 exceeds the bound itself, at 0.302 and 0.213.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - First sizing
+     - inv_1
+     - Kit's inv_1
+   * - rise, tt and ss (ps)
+     - 154.9 and 250.2
+     - 127.1 and 194.4
+     - 114.8 and 164.7
+   * - fall, tt and ss (ps)
+     - 140.5 and 231.5
+     - 106.5 and 170.3
+     - 84.7 and 133.0
+   * - mean delay, tt and ss (ps)
+     - 147.7 and 240.8
+     - 116.8 and 182.4
+     - 99.8 and 148.8
+   * - fo4_skew, tt and ss
+     - 0.098 and 0.078
+     - 0.176 and 0.132
+     - 0.302 and 0.213
+   * - switching energy, tt and ss (fJ)
+     - 85.25 and 66.94
+     - 34.40 and 27.18
+     - 37.65 and 29.53
+   * - width in gt9 (um), and sites of 0.46 um
+     - 2.30, 5
+     - 1.84, 4
+     - 1.38, 3
+   * - cell area in gt9 (um2)
+     - 6.26
+     - 5.00
+     - 3.75
+   * - gate area (um2)
+     - 0.663
+     - 0.230
+     - 0.248
+
+At tt inv_1 is 21% faster than the first sizing (24% at ss), draws 40% of its energy, and takes one
+site less. Against the kit's inv_1 it is 1.17 times slower at tt (1.23 at ss), draws 0.91 times its
+energy, and is one site wider. The pin tracks of A and Y set its width, not the longer N gate
+(Row templates, inv_1 width in gt9).
+
+``studies/fo4_inv_1/run`` (``make -C studies fo4``) runs the deck on the committed cell in both
+libraries at tt and ss, once on the netlist that ``signoff extract`` writes and once on the
+schematic, so ``make`` and ``signoff extract`` on both configurations come first.
 
 .. list-table::
    :header-rows: 1
@@ -502,77 +711,159 @@ configurations come first (``make -C studies fo4``).
      - fo4_skew
      - Rise slew (ps)
      - Fall slew (ps)
+     - Energy (fJ)
    * - gt9
      - tt
      - extracted
-     - 154.9
-     - 140.5
-     - 0.098
-     - 100.0
-     - 187.3
+     - 127.1
+     - 106.5
+     - 0.176
+     - 127.0
+     - 90.5
+     - 34.40
    * - gt9
      - ss
      - extracted
-     - 250.2
-     - 231.5
-     - 0.078
-     - 146.1
-     - 310.9
+     - 194.4
+     - 170.3
+     - 0.132
+     - 168.9
+     - 140.8
+     - 27.18
    * - gt12
      - tt
      - extracted
-     - 155.5
-     - 140.9
-     - 0.099
-     - 100.4
-     - 188.2
+     - 127.1
+     - 106.5
+     - 0.176
+     - 127.1
+     - 90.5
+     - 34.40
    * - gt12
      - ss
      - extracted
-     - 251.2
-     - 232.1
-     - 0.079
-     - 146.7
-     - 312.5
+     - 194.4
+     - 170.3
+     - 0.132
+     - 169.0
+     - 140.8
+     - 27.18
    * - both
      - tt
      - schematic
-     - 133.7
-     - 115.2
-     - 0.149
-     - 87.1
-     - 156.7
+     - 100.7
+     - 81.7
+     - 0.209
+     - 95.6
+     - 74.4
+     - 26.43
    * - both
      - ss
      - schematic
-     - 214.4
-     - 188.9
-     - 0.126
-     - 123.0
-     - 258.5
+     - 149.7
+     - 128.8
+     - 0.150
+     - 132.7
+     - 116.2
+     - 20.54
 
-Every row comes from ``studies/fo4_inv_1/fo4.sp`` at the corner and on the netlist given. The
-schematics of the two libraries hold the same devices, so their rows are one. The schematic reads
-14% to 19% fast, because it gives no diffusion areas and so carries no junction capacitance, and the
-extracted rows are the ones that stand. inv_1 meets the bound at both corners with margin, at 0.099
-or less after extraction.
+Every row comes from ``studies/fo4_inv_1/run`` at commit 68aeb92. The gt9 rows agree with the
+sweep's chosen row. The schematic gives no diffusion areas and so carries no junction capacitance.
+It reads 21% to 24% fast, and its skew at tt, 0.209, is past the bound, so the margin rests on the
+extracted drains. The extracted rows are the ones that stand.
 
-The skew is small partly because each rise waits on the slow fall of the inv_1 before it. The four
-hvt fingers give 2.9 times the NMOS on-current at tt, so the output rises in 100 ps and falls in
-187 ps. The characterised tables will show that asymmetry in the slews. The fo4 bench therefore
-states its input chain, since a second shaping stage lowers the skew (0.062 in a trial at gt9, tt,
-on the extracted netlist, which is not part of the study).
+The energy was checked against C VDD^2 from the extracted netlist and the models. With the models'
+oxide thickness (4.148 nm for nfet_01v8 and 4.23 nm for pfet_01v8_hvt, so 8.32 and 8.16 fF/um2) and
+the extracted netlist of inv_1, at tt:
 
-The load was checked against a hand figure from gate area. With the models' oxide thickness (4.148
-nm for nfet_01v8 and 4.23 nm for pfet_01v8_hvt, so 8.32 and 8.16 fF/um2), one input is 4 x 1.0 x
-0.15 x 8.16 + 0.42 x 0.15 x 8.32 = 5.42 fF and four are 21.7 fF. The charge that the device under
-test delivers to its four loads, over VDD, is 19.8 fF at tt and 19.4 fF at ss on the schematic, 10%
-to 12% under the hand figure, and 22.7 fF on the extracted netlists, whose 2.5 fF more matches the
-extracted wiring on the four inputs within 0.4 fF. A load off by a factor of two, or a finger lost,
-would show. The fall delay was also set against 0.69 R C with R = 0.75 VDD over the NMOS on-current
-(185.4 uA at tt, 99.6 uA at ss). With C the fanout alone it gives 114 and 185 ps, and with all the
-charge drawn from the supply of the device under test 141 and 229 ps, which bracket the simulated
-140.5 and 231.5 ps.
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - fF
+   * - gate oxide of the four inputs, 4 x (1.0 x 0.15 x 8.16 + 0.42 x 0.19 x 8.32)
+     - 7.56
+   * - extracted wiring of A in the four loads, 4 x 0.275
+     - 1.10
+   * - extracted wiring of Y in the device under test
+     - 0.25
+   * - lower sum, 28.9 fJ at 1.80 V and 22.8 fJ at 1.60 V
+     - 8.91
+   * - drain junctions on Y at zero bias, from the extracted ad and pd and the tt models' cjs,
+       cjsws and cjswgs (NMOS 0.55, PMOS 1.00)
+     - 1.55
+   * - gate-drain overlap of the device under test, cgdo x W, counted twice for the opposite swing
+       of A
+     - 0.32
+   * - upper sum, 35.0 fJ at 1.80 V and 27.6 fJ at 1.60 V
+     - 10.79
+
+The simulated 34.40 fJ at tt and 27.18 fJ at ss fall between the sums, whose ratio is 1.21, so an
+energy off by a factor of two, a load counted twice or a lost input would show. The charge that the
+device under test delivers to its four loads over VDD is 8.51 fF at tt, 1.7% under the gate oxide
+and A wiring of the loads (8.66 fF).
+
+The skew margin of the chosen sizing is the smallest of the nine that meet it, 0.004 under 0.18 at
+tt. Its neighbours in length, 0.17 and 0.21 um, and in width, 0.90 um, give 0.184 to 0.192 at tt,
+past the margin but inside the bound. The deck's on-current of the 0.42 um NMOS is 185.4, 171.1,
+165.1, 164.8 and 164.0 uA at lengths of 0.15, 0.17, 0.19, 0.21 and 0.22 um at tt, and 99.6, 89.5,
+91.6, 92.7 and 92.7 uA at ss, where it rises again past 0.18 um, the edge of two of the models'
+length bins. Past 0.19 um a longer NMOS therefore slows the fall mostly through its own gate load,
+which slows the rise of the stage before as well, and the skew grows again.
+
+Effect on the other studies
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rated unit block of the header studies and the pull-up check of ``multiplier_lines.sp`` take
+``cells/inv_1/gt9.spice``, so they now run with the resized inv_1. The figures of Retention entry,
+Isolation load and Simulator settings above were made with the first sizing. A run of ``make -k -C
+studies -j7`` at commit 68aeb92 gives the following, and the rows
+``glidetrack:study:rated_block``, ``glidetrack:study:isolation_sleep`` and
+``glidetrack:study:multiplier_lines`` of the pending list hold them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - First sizing
+     - inv_1 as resized
+     - Run
+   * - drowsy_saving without receivers, tt and ss (limit at least 0.3)
+     - 0.867 and 0.345
+     - 0.767 and 0.239
+     - ``studies/isolation_load/drowsy.sp``
+   * - drowsy_saving with the isolation stand-in, tt and ss
+     - 0.851 and 0.358
+     - 0.719 and 0.291
+     - ``studies/isolation_load/drowsy.sp``
+   * - drowsy DC level of VPWR, tt and ss
+     - 1.4957 and 1.4014 V
+     - 1.5228 and 1.4340 V
+     - ``studies/retention_entry/continuous.sp``
+   * - time from SLEEP rising to VPWR within 10 mV of the DC level, tt and ss
+     - 2.75 and 1.40 ms
+     - 4.69 and 1.93 ms
+     - ``studies/retention_entry/continuous.sp``
+   * - retained, and retained with the planted upset, at both corners
+     - 1 and 0
+     - 1 and 0
+     - ``studies/retention_entry/continuous.sp``
+   * - time from SLEEP rising to OUT at mid-rail, tt and ss
+     - 74.5 and 7.74 ms
+     - 170 and 17.2 ms
+     - ``studies/isolation_load/sleep.sp``
+   * - pull-up current with and without m=2 on the instance
+     - 534.9 uA
+     - 133.7 uA
+     - ``studies/simulator_settings/multiplier_lines.sp``
+
+The block leaks less, so VPWR settles higher in drowsy and decays more than twice as slowly in
+sleep. The stand-in header with 7.5 um of MS then misses the drowsy_saving limit at ss, and
+``sleep.sp`` fails at both corners, since the receiver's crowbar current has not fallen to a tenth
+of its peak by the end of its run, 200 ms at tt and 20 ms at ss. The retention bench's hold of 6 ms
+still covers the settling. inv_1 now has a single PMOS finger, so ``multiplier_lines.sp`` no longer shows that
+separate finger lines ignore an instance's m=.
+
 
 Runs
 ----
@@ -580,6 +871,7 @@ Runs
 One pass of ``make -C studies -j7`` runs 21 ngspice sessions, each on one thread. Two passes on
 eight cores took 58.6 and 59.4 s and printed the same figures. The constraint searches took 108
 transients at tt, 112 at ss and 118 on the kit's ss grid, counting the reference runs and the
-replays of the plan's search. The target ``fo4`` is not part of a pass. It runs eight ngspice sessions, and a run on the
-schematics with four PMOS lines printed the figures of FO4 of inv_1 to the digits given there. The
-runs were not repeated on two cores.
+replays of the plan's search. The targets ``fo4`` and ``fo4_sweep`` are not part of a pass.
+``fo4`` runs eight ngspice sessions. ``fo4_sweep`` draws and extracts 14 sizings and the kit's
+inv_1 and runs 30 ngspice sessions, four points at a time, in 74 s on eight cores, and two runs
+printed the same table. The runs were not repeated on two cores.

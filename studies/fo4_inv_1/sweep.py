@@ -19,7 +19,7 @@ SKEW_LIMIT = 0.18
 WIDTH_GAIN = 0.05
 
 # PMOS fingers, PMOS finger width, NMOS width, NMOS length, in um
-# no NMOS length near 0.18 um, where the ss model's on-current steps by 8%
+# no NMOS length of 0.18 um, the edge of two of the models' length bins
 SIZINGS = [
     (4, 1.00, 0.42, 0.15),
     (2, 0.70, 0.42, 0.19),
