@@ -7,16 +7,16 @@ MACRO sky130_gt_sc_gt12__inv_1
   CLASS CORE ;
   FOREIGN sky130_gt_sc_gt12__inv_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 2.300 BY 4.080 ;
+  SIZE 1.840 BY 4.080 ;
   SYMMETRY X Y ;
   SITE gt12site ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.663000 ;
+    ANTENNAGATEAREA 0.229800 ;
     PORT
       LAYER li1 ;
-        RECT 0.985 1.425 1.315 1.635 ;
+        RECT 0.525 1.425 0.855 1.635 ;
     END
   END A
   PIN VGND
@@ -25,7 +25,7 @@ MACRO sky130_gt_sc_gt12__inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 2.300 0.240 ;
+        RECT 0.000 -0.240 1.840 0.240 ;
     END
   END VGND
   PIN VNB
@@ -33,7 +33,7 @@ MACRO sky130_gt_sc_gt12__inv_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 2.300 1.765 ;
+        RECT 0.000 0.000 1.840 1.765 ;
     END
   END VNB
   PIN VPB
@@ -41,7 +41,7 @@ MACRO sky130_gt_sc_gt12__inv_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.765 2.490 4.270 ;
+        RECT -0.190 1.765 2.030 4.270 ;
     END
   END VPB
   PIN VPWR
@@ -50,29 +50,24 @@ MACRO sky130_gt_sc_gt12__inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.840 2.300 4.320 ;
+        RECT 0.000 3.840 1.840 4.320 ;
     END
   END VPWR
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.671300 ;
+    ANTENNADIFFAREA 0.992700 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.860 0.775 2.950 ;
-        RECT 1.465 1.940 1.635 2.950 ;
-      LAYER met1 ;
-        RECT 0.545 2.095 1.695 2.325 ;
+        RECT 1.065 0.860 1.235 2.950 ;
     END
   END Y
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 2.300 0.085 ;
-      RECT 1.035 0.085 1.205 1.190 ;
+      RECT 0.000 -0.085 1.840 0.085 ;
+      RECT 0.175 0.085 0.345 1.190 ;
       RECT 0.175 1.940 0.345 3.995 ;
-      RECT 1.035 1.940 1.205 3.995 ;
-      RECT 1.895 1.940 2.065 3.995 ;
-      RECT 0.000 3.995 2.300 4.165 ;
+      RECT 0.000 3.995 1.840 4.165 ;
   END
 END sky130_gt_sc_gt12__inv_1
 

@@ -7,16 +7,16 @@ MACRO sky130_gt_sc_gt9__inv_1
   CLASS CORE ;
   FOREIGN sky130_gt_sc_gt9__inv_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 2.300 BY 2.720 ;
+  SIZE 1.840 BY 2.720 ;
   SYMMETRY X Y ;
   SITE unithd ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.663000 ;
+    ANTENNAGATEAREA 0.229800 ;
     PORT
       LAYER li1 ;
-        RECT 0.985 1.055 1.315 1.265 ;
+        RECT 0.525 1.055 0.855 1.265 ;
     END
   END A
   PIN VGND
@@ -25,7 +25,7 @@ MACRO sky130_gt_sc_gt9__inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 2.300 0.240 ;
+        RECT 0.000 -0.240 1.840 0.240 ;
     END
   END VGND
   PIN VNB
@@ -33,7 +33,7 @@ MACRO sky130_gt_sc_gt9__inv_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 2.300 1.305 ;
+        RECT 0.000 0.000 1.840 1.305 ;
     END
   END VNB
   PIN VPB
@@ -41,7 +41,7 @@ MACRO sky130_gt_sc_gt9__inv_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 2.490 2.910 ;
+        RECT -0.190 1.305 2.030 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -50,29 +50,24 @@ MACRO sky130_gt_sc_gt9__inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 2.300 2.960 ;
+        RECT 0.000 2.480 1.840 2.960 ;
     END
   END VPWR
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.671300 ;
+    ANTENNADIFFAREA 0.992700 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.510 0.775 2.300 ;
-        RECT 1.465 1.630 1.635 2.300 ;
-      LAYER met1 ;
-        RECT 0.545 1.755 1.695 1.985 ;
+        RECT 1.065 0.510 1.235 2.300 ;
     END
   END Y
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 2.300 0.085 ;
-      RECT 1.035 0.085 1.205 0.840 ;
+      RECT 0.000 -0.085 1.840 0.085 ;
+      RECT 0.175 0.085 0.345 0.840 ;
       RECT 0.175 1.480 0.345 2.635 ;
-      RECT 1.035 1.480 1.205 2.635 ;
-      RECT 1.895 1.480 2.065 2.635 ;
-      RECT 0.000 2.635 2.300 2.805 ;
+      RECT 0.000 2.635 1.840 2.805 ;
   END
 END sky130_gt_sc_gt9__inv_1
 
