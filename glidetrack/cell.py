@@ -40,7 +40,7 @@ def _sequence(plan):
     slots, strip, last = [], 0, None
     for device in plan.band("p"):
         ends = [device.source, device.drain]
-        if last is not None and ends[0] != last and ends[1 if device.fingers % 2 == 0 else 0] == last:
+        if last is not None and ends[0] != last and ends[1] == last:
             ends.reverse()
         if last is None or ends[0] != last:
             strip += 1

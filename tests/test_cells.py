@@ -152,6 +152,20 @@ def test_series_n_devices_share_one_diffusion_and_the_output_takes_the_channel(t
     assert [shape.layer for shape in drawn.shapes if shape.group == "channel_Y"] == ["li1"]
 
 
+@pytest.mark.parametrize("library", ["gt9", "gt12"])
+def test_device_written_drain_first_continues_the_diffusion(table, library, request):
+    row = request.getfixturevalue(library)
+    nand2 = plan.load(CASES / "router_nand2" / "plan.toml")
+    devices = [dataclasses.replace(device, source=device.drain, drain=device.source) if device.name == "MPB" else device
+               for device in nand2.devices]
+    drawn = cell.build(dataclasses.replace(nand2, devices=devices), row, table)
+    band = row.bands["p"]
+    p_diffusion = [shape for shape in drawn.shapes if shape.layer == "diff" and shape.bottom >= band.bottom]
+    p_contacts = [shape for shape in drawn.shapes if shape.layer == "licon" and shape.bottom >= band.bottom]
+    assert len(p_diffusion) == 1 and len({contact.left for contact in p_contacts}) == 3
+    assert drawn.width == cell.build(nand2, row, table).width
+
+
 def test_diffusion_of_devices_of_two_widths_keeps_each_width():
     from glidetrack.cell import _merge_diffusion
     wide = [Shape("diff", left, 235, left + 400, 885, None, "n1") for left in (0, 300)]
