@@ -24,13 +24,14 @@ def separation(rules, a, b):
 
 
 def constraints(items, rules):
-    """(left item, right item, least distance between their positions) for every pair that must keep apart."""
+    """(left item, right item, least distance between their positions) for every pair that must keep apart.
+
+    Items of equal order, such as two pads in one gap between columns, are taken left to right by name.
+    """
     found = {}
-    ranked = sorted(items, key=lambda item: item.order)
+    ranked = sorted(items, key=lambda item: (item.order, item.name))
     for i, first in enumerate(ranked):
         for second in ranked[i + 1:]:
-            if second.order == first.order:
-                continue
             for a in first.shapes:
                 for b in second.shapes:
                     needed = separation(rules, a, b)

@@ -1,10 +1,11 @@
 import dataclasses
+import itertools
 import subprocess
 import sys
 
 import pytest
 
-from glidetrack import cell, plan, router, wells, writers
+from glidetrack import cell, plan, router, rules, wells, writers
 from glidetrack.geometry import Shape
 
 from conftest import CASES, ROOT, cell_plan
@@ -179,3 +180,41 @@ def test_n_devices_that_disagree_on_a_shared_column_are_refused(table, gt9):
     devices = [dataclasses.replace(device, source="Q", drain="R") if device.name == "MNB" else device for device in nand2.devices]
     with pytest.raises(plan.PlanError, match="no orientation of the N devices"):
         cell.build(dataclasses.replace(nand2, devices=devices), gt9, table)
+
+
+PAD_RULES = {"poly": "poly.2", "li1": "li.3", "npc": "npc.2"}
+
+
+def pad_spacing_faults(drawn, table):
+    """Pairs of pad shapes of different nets closer than the table allows, as sentences."""
+    pads = [shape for shape in drawn.shapes if shape.group.startswith("pad_") and shape.layer in PAD_RULES]
+    faults = []
+    for a, b in itertools.combinations(pads, 2):
+        if a.layer != b.layer or a.net == b.net:
+            continue
+        rule = table.rules[PAD_RULES[a.layer]]
+        apart = max(a.left - b.right, b.left - a.right, a.bottom - b.top, b.bottom - a.top)
+        if apart < rule.nm:
+            faults.append(f"{a.group} and {b.group} are {apart / 1000:g} um apart, under {rule.name}")
+    return faults
+
+
+@pytest.mark.parametrize("layer", sorted(PAD_RULES))
+def test_pad_check_passes_the_rule_distance_and_catches_one_step_less(table, gt9, layer):
+    space = table.rules[PAD_RULES[layer]].nm
+    for gap, found in ((space, 0), (space - rules.GRID, 1)):
+        pads = [Shape(layer, 0, 1000, 330, 1300, "A", f"pad_A.{layer}"),
+                Shape(layer, 330 + gap, 1000, 660 + gap, 1300, "B", f"pad_B.{layer}"),
+                Shape(layer, 660 + gap, 1000, 990 + gap, 1300, "B", f"pad_C.{layer}")]
+        drawn = cell.Drawn("probe", gt9, 1000 + gap, gt9.height, pads, [], [], "gated", "core")
+        faults = pad_spacing_faults(drawn, table)
+        assert len(faults) == found and all(f"under {PAD_RULES[layer]}" in fault for fault in faults)
+
+
+@pytest.mark.parametrize("name", ["pads_nand3", "pads_nor4", "pads_oai211", "pads_aoi211"])
+@pytest.mark.parametrize("library", ["gt9", "gt12"])
+def test_pads_of_three_and_four_gate_nets_keep_their_spacing(table, library, name, request):
+    drawn = cell.build(plan.load(CASES / name / "plan.toml"), request.getfixturevalue(library), table)
+    assert sorted(shape.net for shape in drawn.shapes if shape.group.startswith("pad_") and shape.layer == "licon") == \
+        sorted({device.gate for device in plan.load(CASES / name / "plan.toml").devices})
+    assert pad_spacing_faults(drawn, table) == []

@@ -1,6 +1,6 @@
 import pytest
 
-from glidetrack import compactor, rules
+from glidetrack import compactor, primitives, rules
 from glidetrack.geometry import Item, Shape
 
 from conftest import table_without
@@ -8,6 +8,10 @@ from conftest import table_without
 
 def li1_item(name, order):
     return Item(name, order, [Shape("li1", -85, 0, 85, 1000, name, name)])
+
+
+def pad_item(table, net, order):
+    return Item(f"pad_{net}", order, primitives.poly_contact(table, f"pad_{net}", net, 1160, 210))
 
 
 def gate_item(name, order):
@@ -87,3 +91,23 @@ def test_cycle_error_names_the_shapes(table):
 def test_unknown_item_in_a_constraint_fails(table):
     with pytest.raises(compactor.CompactionError, match="unknown item, z"):
         compactor.compact([li1_item("a", 0)], table, 460, extra=[("a", "z", 10)])
+
+
+@pytest.mark.parametrize("nets", [("A", "B"), ("B", "A")])
+def test_pads_of_equal_order_keep_apart_left_to_right_by_name(table, nets):
+    items = [pad_item(table, net, 1.5) for net in nets]
+    compactor.compact(items, table, 460)
+    left, right = sorted(items, key=lambda item: item.x)
+    assert (left.name, right.name) == ("pad_A", "pad_B")
+    for layer in ("poly", "npc", "li1"):
+        a, b = (next(shape for shape in item.placed() if shape.layer == layer) for item in (left, right))
+        assert b.left - a.right >= table.need("spacing", layer, layer)
+    assert compactor.violations(items, table) == []
+
+
+def test_pads_of_equal_order_one_step_too_close_are_caught(table):
+    items = [pad_item(table, net, 1.5) for net in ("A", "B")]
+    compactor.compact(items, table, 460)
+    items[1].x -= rules.GRID
+    found = compactor.violations(items, table)
+    assert len(found) == 1 and "npc of pad_A and npc of pad_B" in found[0] and "0.005 um too close" in found[0]

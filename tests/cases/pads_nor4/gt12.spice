@@ -1,0 +1,10 @@
+.subckt sky130_gt_sc_gt12__pads_nor4 A B C D VGND VNB VPB VPWR Y
+XMPA P1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XMPB P2 B P1 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XMPC P3 C P2 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XMPD Y D P3 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XMNA Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMNB Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMNC Y C VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMND Y D VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends
