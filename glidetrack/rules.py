@@ -47,15 +47,19 @@ class RuleTable:
     def __init__(self, rules, source="(table)"):
         self.source = source
         self.rules = {rule.name: rule for rule in rules}
+        self._rows = {}
+        for rule in self.rules.values():
+            self._rows.setdefault((rule.kind, rule.layers), []).append(rule)
+        self._spacings = {}  # the compactor asks for the same pairs of names many times
 
     def __contains__(self, name):
         return name in self.rules
 
     def find(self, kind, *layers):
         """The rows of this kind on these layers, spacing rows in either order."""
-        found = [rule for rule in self.rules.values() if rule.kind == kind and rule.layers == layers]
+        found = list(self._rows.get((kind, layers), []))
         if kind == "spacing" and layers[0] != layers[1]:
-            found += [rule for rule in self.rules.values() if rule.kind == kind and rule.layers == layers[::-1]]
+            found += self._rows.get((kind, layers[::-1]), [])
         return found
 
     def get(self, kind, *layers, default=None):
@@ -71,8 +75,11 @@ class RuleTable:
 
     def spacing(self, names_a, names_b):
         """The least spacing in nm between shapes that count as names_a and names_b, or None where no row applies."""
-        values = [value for a in names_a for b in names_b if (value := self.get("spacing", a, b)) is not None]
-        return max(values) if values else None
+        key = (tuple(names_a), tuple(names_b))
+        if key not in self._spacings:
+            values = [value for a in names_a for b in names_b if (value := self.get("spacing", a, b)) is not None]
+            self._spacings[key] = max(values) if values else None
+        return self._spacings[key]
 
     def half_spacing(self, names):
         """How far a shape keeps from the cell edge, so that a mirrored copy keeps the full spacing."""
