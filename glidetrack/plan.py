@@ -1,11 +1,60 @@
 import dataclasses
+import re
 from pathlib import Path
 
 from .files import read_toml
-
+from .rules import GRID
 from .template import nm
 
 RAILS = {"p": "VPWR", "n": "VGND"}
+
+# the MOS devices of the kit's combined SPICE models, which a unit test compares with the installed kit
+KIT_MODELS = frozenset("""
+    sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__nfet_01v8_esd sky130_fd_pr__nfet_03v3_nvt
+    sky130_fd_pr__nfet_05v0_nvt sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__nfet_g5v0d16v0 sky130_fd_pr__nfet_20v0
+    sky130_fd_pr__nfet_20v0_iso sky130_fd_pr__nfet_20v0_nvt sky130_fd_pr__nfet_20v0_zvt
+    sky130_fd_pr__esd_nfet_05v0_nvt sky130_fd_pr__esd_nfet_g5v0d10v5 sky130_fd_pr__esd_pfet_g5v0d10v5
+    sky130_fd_pr__pfet_01v8 sky130_fd_pr__pfet_01v8_hvt sky130_fd_pr__pfet_01v8_lvt sky130_fd_pr__pfet_g5v0d10v5
+    sky130_fd_pr__pfet_g5v0d16v0 sky130_fd_pr__pfet_20v0
+""".split())
+
+KINDS = {
+    "a string": lambda value: isinstance(value, str),
+    "an integer": lambda value: isinstance(value, int) and not isinstance(value, bool),
+    "a number of um": lambda value: isinstance(value, int | float) and not isinstance(value, bool),
+    "a list of names": lambda value: isinstance(value, list) and all(isinstance(item, str) for item in value),
+    "a list of tables": lambda value: isinstance(value, list) and all(isinstance(item, dict) for item in value),
+}
+
+# every key a plan may hold: (kind, whether it must be given)
+KEYS = {
+    "plan": {
+        "name": ("a string", True),
+        "domain": ("a string", True),
+        "ports": ("a list of names", True),
+        "pins": ("a list of names", False),
+        "device": ("a list of tables", False),
+        "tap": ("a list of tables", False),
+    },
+    "device": {
+        "name": ("a string", True),
+        "model": ("a string", True),
+        "band": ("a string", True),
+        "fingers": ("an integer", True),
+        "width": ("a number of um", True),
+        "length": ("a number of um", True),
+        "source": ("a string", True),
+        "gate": ("a string", True),
+        "drain": ("a string", True),
+        "body": ("a string", True),
+        "under": ("a string", False),
+        "role": ("a string", False),
+    },
+    "tap": {
+        "band": ("a string", True),
+        "net": ("a string", True),
+    },
+}
 
 
 class PlanError(Exception):
@@ -50,16 +99,52 @@ class Plan:
 def load(path):
     path = Path(path)
     data = read_toml(path, "plan", PlanError)
-    try:
-        devices = [_device(entry) for entry in data.get("device", [])]
-        taps = [Tap(entry["band"], entry["net"]) for entry in data.get("tap", [])]
-        plan = Plan(data["name"], data["domain"], list(data["ports"]), list(data.get("pins", [])), devices, taps)
-    except (KeyError, TypeError, ValueError) as error:
-        raise PlanError(f"{path}: {error.__class__.__name__} {error}") from None
+    problems = list(_entry_problems("the plan", data, "plan"))
+    for section in ("device", "tap"):
+        entries = data.get(section, [])
+        if KINDS["a list of tables"](entries):
+            for number, entry in enumerate(entries, 1):
+                name = entry.get("name")
+                where = f"{section} {name}" if isinstance(name, str) else f"{section} {number}"
+                problems += _entry_problems(where, entry, section)
+    if problems:
+        raise PlanError(f"{path}: " + "; ".join(problems))
+    devices = [_device(entry) for entry in data.get("device", [])]
+    taps = [Tap(entry["band"], entry["net"]) for entry in data.get("tap", [])]
+    plan = Plan(data["name"], data["domain"], list(data["ports"]), list(data.get("pins", [])), devices, taps)
     problems = list(_problems(plan))
+    if plan.name != path.parent.name:
+        problems.insert(0, f"name {plan.name!r} differs from its folder {path.parent.name}")
     if problems:
         raise PlanError(f"{path}: " + "; ".join(problems))
     return plan
+
+
+def _entry_problems(where, entry, section):
+    """What is wrong with the keys of one table of a plan, as sentences."""
+    keys = KEYS[section]
+    for key in entry:
+        if key not in keys:
+            yield f"{where} has unknown key {key!r}"
+    for key, (kind, needed) in keys.items():
+        if key not in entry:
+            if needed:
+                yield f"{where} has no key {key}"
+        elif not KINDS[kind](entry[key]):
+            yield f"{where}: {key} must be {kind}, found {entry[key]!r}"
+        elif kind == "a number of um" and not _on_grid(entry[key]):
+            yield f"{where}: {key} {entry[key]:g} um is off the {GRID / 1000:g} um grid"
+    if section == "device":
+        model = entry.get("model")
+        if isinstance(model, str) and model not in KIT_MODELS:
+            yield f"{where}: model {model} is no MOS device of the kit"
+        under = entry.get("under")
+        if isinstance(under, str) and not re.fullmatch(r"[^.]+\.[0-9]+", under):
+            yield f"{where}: under {under!r} is not DEVICE.INDEX, such as MP.0"
+
+
+def _on_grid(microns):
+    return abs(microns * 1000 - round(microns * 1000 / GRID) * GRID) < 1e-6
 
 
 def _device(entry):
@@ -67,27 +152,31 @@ def _device(entry):
     if under is not None:
         name, _, index = under.partition(".")
         under = (name, int(index))
-    return Device(entry["name"], entry["model"], entry["band"], int(entry["fingers"]), nm(entry["width"]), nm(entry["length"]),
+    return Device(entry["name"], entry["model"], entry["band"], entry["fingers"], nm(entry["width"]), nm(entry["length"]),
                   entry["source"], entry["gate"], entry["drain"], entry["body"], under, entry.get("role", ""))
 
 
 def _problems(plan):
-    names = {device.name: device for device in plan.devices}
+    names = {}
+    for device in plan.devices:
+        if device.name in names:
+            yield f"device {device.name} is given twice"
+        names[device.name] = device
     if plan.domain not in ("gated", "always-on"):
         yield f"domain {plan.domain!r} is neither gated nor always-on"
     for device in plan.devices:
         if device.band not in RAILS:
-            yield f"{device.name} is in band {device.band!r}, which is neither n nor p"
+            yield f"device {device.name} is in band {device.band!r}, which is neither n nor p"
         if device.fingers < 1 or device.width <= 0 or device.length <= 0:
-            yield f"{device.name} needs at least one finger and a positive size"
+            yield f"device {device.name} needs at least one finger and a positive size"
         if ("pfet" in device.model) != (device.band == "p"):
-            yield f"{device.name}, a {device.model}, is in the {device.band} band"
+            yield f"device {device.name}, a {device.model}, is in the {device.band} band"
         if device.under:
             other = names.get(device.under[0])
             if other is None or other.band == device.band or not 0 <= device.under[1] <= other.fingers - device.fingers:
-                yield f"{device.name} is under {'.'.join(map(str, device.under))}, which is no gate of a device in the other band"
+                yield f"device {device.name} is under {'.'.join(map(str, device.under))}, which is no gate of a device in the other band"
             elif other.gate != device.gate:
-                yield f"{device.name} shares a poly line with {other.name}, whose gate is another net"
+                yield f"device {device.name} shares a poly line with {other.name}, whose gate is another net"
     for tap in plan.taps:
         if tap.band not in RAILS or tap.net != RAILS[tap.band]:
             yield f"a tap in band {tap.band!r} must tie {RAILS.get(tap.band, 'a rail')}"

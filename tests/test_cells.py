@@ -93,7 +93,8 @@ def test_missing_plan_is_a_one_line_error(tmp_path):
 
 
 def test_garbled_plan_fails(tmp_path):
-    path = tmp_path / "plan.toml"
+    path = tmp_path / "inv_1" / "plan.toml"
+    path.parent.mkdir()
     path.write_text((ROOT / "cells" / "inv_1" / "plan.toml").read_text().replace('band = "n"', 'band = "q"'))
     with pytest.raises(plan.PlanError, match="band 'q'"):
         plan.load(path)

@@ -1,4 +1,4 @@
-name = "buffer"
+name = "router_buffer"
 domain = "gated"
 ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
 pins = ["A", "Y"]

@@ -1,4 +1,4 @@
-name = "interleaved"
+name = "router_interleaved"
 domain = "gated"
 ports = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
 pins = ["A", "B", "Y"]

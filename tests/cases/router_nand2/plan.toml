@@ -1,4 +1,4 @@
-name = "nand2"
+name = "router_nand2"
 domain = "gated"
 ports = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
 pins = ["A", "B", "Y"]
