@@ -200,14 +200,19 @@ def pad_spacing_faults(drawn, table):
     return faults
 
 
+@pytest.mark.parametrize("axis", ["x", "y"])
+@pytest.mark.parametrize("mirrored", [False, True])
 @pytest.mark.parametrize("layer", sorted(PAD_RULES))
-def test_pad_check_passes_the_rule_distance_and_catches_one_step_less(table, gt9, layer):
+def test_pad_check_passes_the_rule_distance_and_catches_one_step_less(table, gt9, layer, mirrored, axis):
     space = table.rules[PAD_RULES[layer]].nm
     for gap, found in ((space, 0), (space - rules.GRID, 1)):
-        pads = [Shape(layer, 0, 1000, 330, 1300, "A", f"pad_A.{layer}"),
-                Shape(layer, 330 + gap, 1000, 660 + gap, 1300, "B", f"pad_B.{layer}"),
-                Shape(layer, 660 + gap, 1000, 990 + gap, 1300, "B", f"pad_C.{layer}")]
-        drawn = cell.Drawn("probe", gt9, 1000 + gap, gt9.height, pads, [], [], "gated", "core")
+        # a second shape of net B touches the first, which is no fault
+        spans = [(0, 330, "A"), (330 + gap, 660 + gap, "B"), (660 + gap, 990 + gap, "B")]
+        if mirrored:
+            spans = [(-high, -low, net) for low, high, net in spans]
+        pads = [Shape(layer, low, 1000, high, 1300, net, f"pad_{net}.{layer}") if axis == "x" else
+                Shape(layer, 1000, low, 1300, high, net, f"pad_{net}.{layer}") for low, high, net in spans]
+        drawn = cell.Drawn("probe", gt9, 2000, gt9.height, pads, [], [], "gated", "core")
         faults = pad_spacing_faults(drawn, table)
         assert len(faults) == found and all(f"under {PAD_RULES[layer]}" in fault for fault in faults)
 
