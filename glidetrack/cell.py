@@ -27,7 +27,15 @@ class Drawn:
     kind: str  # "core" or "welltap"
 
 
+# the devices whose layers the generator draws: hvtp over every P band, thin oxide, no lvt or high-voltage marker
+DRAWN_MODELS = {"p": "sky130_fd_pr__pfet_01v8_hvt", "n": "sky130_fd_pr__nfet_01v8"}
+
+
 def build(plan, template, rules):
+    for device in plan.devices:
+        if device.model != DRAWN_MODELS.get(device.band):
+            raise PlanError(f"{plan.name}: {device.name} is a {device.model}, which the generator does not draw; "
+                            f"it draws {' and '.join(sorted(DRAWN_MODELS.values()))}")
     if plan.domain != "gated":
         raise PlanError(f"{plan.name}: always-on cells need the VDD island, which the generator does not draw yet")
     if plan.taps:
@@ -40,7 +48,7 @@ def _sequence(plan):
     slots, strip, last = [], 0, None
     for device in plan.band("p"):
         ends = [device.source, device.drain]
-        if last is not None and ends[0] != last and ends[1 if device.fingers % 2 == 0 else 0] == last:
+        if last is not None and ends[0] != last and ends[1] == last:
             ends.reverse()
         if last is None or ends[0] != last:
             strip += 1

@@ -1,11 +1,12 @@
 import dataclasses
+import itertools
 import math
 import subprocess
 import sys
 
 import pytest
 
-from glidetrack import cell, plan, router, wells, writers
+from glidetrack import cell, plan, router, rules, wells, writers
 from glidetrack.geometry import Shape
 
 from conftest import CASES, ROOT, cell_plan
@@ -107,7 +108,8 @@ def test_missing_plan_is_a_one_line_error(tmp_path):
 
 
 def test_garbled_plan_fails(tmp_path):
-    path = tmp_path / "plan.toml"
+    path = tmp_path / "inv_1" / "plan.toml"
+    path.parent.mkdir()
     path.write_text((ROOT / "cells" / "inv_1" / "plan.toml").read_text().replace('band = "n"', 'band = "q"'))
     with pytest.raises(plan.PlanError, match="band 'q'"):
         plan.load(path)
@@ -167,6 +169,20 @@ def test_series_n_devices_share_one_diffusion_and_the_output_takes_the_channel(t
     assert [shape.layer for shape in drawn.shapes if shape.group == "channel_Y"] == ["li1"]
 
 
+@pytest.mark.parametrize("library", ["gt9", "gt12"])
+def test_device_written_drain_first_continues_the_diffusion(table, library, request):
+    row = request.getfixturevalue(library)
+    nand2 = plan.load(CASES / "router_nand2" / "plan.toml")
+    devices = [dataclasses.replace(device, source=device.drain, drain=device.source) if device.name == "MPB" else device
+               for device in nand2.devices]
+    drawn = cell.build(dataclasses.replace(nand2, devices=devices), row, table)
+    band = row.bands["p"]
+    p_diffusion = [shape for shape in drawn.shapes if shape.layer == "diff" and shape.bottom >= band.bottom]
+    p_contacts = [shape for shape in drawn.shapes if shape.layer == "licon" and shape.bottom >= band.bottom]
+    assert len(p_diffusion) == 1 and len({contact.left for contact in p_contacts}) == 3
+    assert drawn.width == cell.build(nand2, row, table).width
+
+
 def test_diffusion_of_devices_of_two_widths_keeps_each_width():
     from glidetrack.cell import _merge_diffusion
     wide = [Shape("diff", left, 235, left + 400, 885, None, "n1") for left in (0, 300)]
@@ -180,3 +196,54 @@ def test_n_devices_that_disagree_on_a_shared_column_are_refused(table, gt9):
     devices = [dataclasses.replace(device, source="Q", drain="R") if device.name == "MNB" else device for device in nand2.devices]
     with pytest.raises(plan.PlanError, match="no orientation of the N devices"):
         cell.build(dataclasses.replace(nand2, devices=devices), gt9, table)
+
+
+PAD_RULES = {"poly": "poly.2", "li1": "li.3", "npc": "npc.2"}
+
+
+def pad_spacing_faults(drawn, table):
+    """Pairs of pad shapes of different nets closer than the table allows, as sentences."""
+    pads = [shape for shape in drawn.shapes if shape.group.startswith("pad_") and shape.layer in PAD_RULES]
+    faults = []
+    for a, b in itertools.combinations(pads, 2):
+        if a.layer != b.layer or a.net == b.net:
+            continue
+        rule = table.rules[PAD_RULES[a.layer]]
+        apart = max(a.left - b.right, b.left - a.right, a.bottom - b.top, b.bottom - a.top)
+        if apart < rule.nm:
+            faults.append(f"{a.group} and {b.group} are {apart / 1000:g} um apart, under {rule.name}")
+    return faults
+
+
+@pytest.mark.parametrize("axis", ["x", "y"])
+@pytest.mark.parametrize("mirrored", [False, True])
+@pytest.mark.parametrize("layer", sorted(PAD_RULES))
+def test_pad_check_passes_the_rule_distance_and_catches_one_step_less(table, gt9, layer, mirrored, axis):
+    space = table.rules[PAD_RULES[layer]].nm
+    for gap, found in ((space, 0), (space - rules.GRID, 1)):
+        # a second shape of net B touches the first, which is no fault
+        spans = [(0, 330, "A"), (330 + gap, 660 + gap, "B"), (660 + gap, 990 + gap, "B")]
+        if mirrored:
+            spans = [(-high, -low, net) for low, high, net in spans]
+        pads = [Shape(layer, low, 1000, high, 1300, net, f"pad_{net}.{layer}") if axis == "x" else
+                Shape(layer, 1000, low, 1300, high, net, f"pad_{net}.{layer}") for low, high, net in spans]
+        drawn = cell.Drawn("probe", gt9, 2000, gt9.height, pads, [], [], "gated", "core")
+        faults = pad_spacing_faults(drawn, table)
+        assert len(faults) == found and all(f"under {PAD_RULES[layer]}" in fault for fault in faults)
+
+
+@pytest.mark.parametrize("name", ["pads_nand3", "pads_nor4", "pads_oai211", "pads_aoi211"])
+@pytest.mark.parametrize("library", ["gt9", "gt12"])
+def test_pads_of_three_and_four_gate_nets_keep_their_spacing(table, library, name, request):
+    drawn = cell.build(plan.load(CASES / name / "plan.toml"), request.getfixturevalue(library), table)
+    assert sorted(shape.net for shape in drawn.shapes if shape.group.startswith("pad_") and shape.layer == "licon") == \
+        sorted({device.gate for device in plan.load(CASES / name / "plan.toml").devices})
+    assert pad_spacing_faults(drawn, table) == []
+
+
+@pytest.mark.parametrize("model", ["sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"])
+def test_a_kit_model_that_the_generator_does_not_draw_is_refused(table, gt9, model):
+    inverter = cell_plan("inv_1")
+    devices = [dataclasses.replace(device, model=model) if device.band == "p" else device for device in inverter.devices]
+    with pytest.raises(plan.PlanError, match=f"MP is a {model}, which the generator does not draw"):
+        cell.build(dataclasses.replace(inverter, devices=devices), gt9, table)

@@ -10,7 +10,7 @@ from glidetrack import cell, plan, reader, schematic, writers
 
 from conftest import CASES, ROOT, cell_plan
 
-BUFFER = "sky130_gt_sc_gt9__buffer"
+BUFFER = "sky130_gt_sc_gt9__router_buffer"
 
 
 def read_back(drawn, folder):
@@ -131,7 +131,7 @@ def test_an_output_on_diffusion_alone_is_written_as_the_schematic_says(buffer_gd
 
 
 def test_pins_keep_the_order_of_the_subckt_line(buffer_gds, tmp_path):
-    path = copy_schematic(tmp_path, "__buffer A VGND VNB VPB VPWR Y", "__buffer Y VPWR VPB VNB VGND A")
+    path = copy_schematic(tmp_path, "__router_buffer A VGND VNB VPB VPWR Y", "__router_buffer Y VPWR VPB VNB VGND A")
     text = write_lef(reader.Layout(buffer_gds), path, tmp_path)
     assert text.splitlines()[0] == "# glidetrack lef --template gt9 test"
     assert [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")] == ["Y", "VPWR", "VPB", "VNB", "VGND", "A"]
@@ -145,7 +145,7 @@ def test_pins_keep_the_order_of_the_subckt_line(buffer_gds, tmp_path):
     ("A:I", "A", "holds A,"),
     ("Y:O", "Y:O Y:I", "gives Y twice"),
     ("*.PININFO A:I VGND:I VNB:I VPB:I VPWR:I Y:O\n", "*.PININFO A:I VGND:I VNB:I VPB:I VPWR:I Y:O\n" * 2, "2 \\*.PININFO lines"),
-    (".subckt sky130_gt_sc_gt9__buffer", ".subckt sky130_gt_sc_gt9__nokit", "no .subckt sky130_gt_sc_gt9__buffer"),
+    (".subckt sky130_gt_sc_gt9__router_buffer", ".subckt sky130_gt_sc_gt9__nokit", "no .subckt sky130_gt_sc_gt9__router_buffer"),
 ])
 def test_a_schematic_without_agreeing_pininfo_is_refused(tmp_path, old, new, error):
     with pytest.raises(schematic.SchematicError, match=error):

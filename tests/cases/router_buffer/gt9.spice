@@ -1,4 +1,4 @@
-.subckt sky130_gt_sc_gt9__buffer A VGND VNB VPB VPWR Y
+.subckt sky130_gt_sc_gt9__router_buffer A VGND VNB VPB VPWR Y
 *.PININFO A:I VGND:I VNB:I VPB:I VPWR:I Y:O
 XMP1 X A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 XMP2a Y X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
