@@ -19,7 +19,7 @@ LEFS := $(LIBRARIES:%=build/lef/%.lef)
 .PHONY: all venv views report test check clean
 .DELETE_ON_ERROR:
 
-all: $(LAYOUTS) $(LEFS)
+all: $(LAYOUTS) $(LEFS) build/width_report.rst
 
 venv: $(INSTALLED)
 
@@ -57,9 +57,12 @@ $(foreach library,$(LIBRARIES),$(eval $(call lef_rules,$(library))))
 views: $(LEFS)
 	cp $(LEFS) lef/
 
-# the width report of retargeting, committed as doc/width_report.rst
-report: $(LAYOUTS)
-	$(GLIDETRACK) widths $(CELLS) --output doc/width_report.rst
+# the width report of retargeting; signoff's rebuilt check compares it with the committed doc/width_report.rst
+build/width_report.rst: $(LAYOUTS) $(wildcard tests/cases/*/plan.toml tests/cases/*/draw.py)
+	$(GLIDETRACK) widths $(CELLS) --output $@
+
+report: build/width_report.rst
+	cp $< doc/width_report.rst
 
 test: $(INSTALLED)
 	$(VENV)/bin/python -m pytest -q tests

@@ -16,8 +16,8 @@ Library cells
      - Target (um)
      - Ratio
    * - inv_1
-     - 2.30
-     - 2.30
+     - 1.84
+     - 1.84
      - 1.00
    * - tap_1
      - 0.46
@@ -42,8 +42,24 @@ The plans under ``tests/cases`` are cells that the library does not hold, and ar
      - Ratio
    * - foreign_nand2
      - 1.84
-     - 2.30
-     - 1.25
+     - 2.76
+     - 1.50
+   * - pads_aoi211
+     - 4.60
+     - 4.60
+     - 1.00
+   * - pads_nand3
+     - 3.68
+     - 3.68
+     - 1.00
+   * - pads_nor4
+     - 4.60
+     - 4.60
+     - 1.00
+   * - pads_oai211
+     - 4.60
+     - 4.60
+     - 1.00
    * - router_buffer
      - 2.76
      - 2.76
@@ -59,5 +75,5 @@ The plans under ``tests/cases`` are cells that the library does not hold, and ar
 
 Misses among the test cases:
 
-- foreign_nand2 the target is 0.46 um wider than the source.
-- router_interleaved is not drawn in gt9: interleaved: no place for the poly contacts of A, B works: net A can't be routed: its poly bar would cross the gate g3 of net B.
+- foreign_nand2 the target is 0.92 um wider than the source.
+- router_interleaved is not drawn in gt9: router_interleaved: no place for the poly contacts of A, B works: net A can't be routed: its poly bar would cross the gate g3 of net B.
