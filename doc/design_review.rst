@@ -10,7 +10,10 @@ and the cells inv_1 and tap_1 in both libraries. A finding is marked built only 
 carries its fix and its test. Everything else is not built yet and stands on the pending list of the
 sign-off configuration.
 
-A second review of the plan raised three more cases, which follow in a table of their own.
+Issue 6 repairs the defects that the first review of the landed tool found, builds the reader and
+the retargeter for one-row cells, and resizes inv_1. Its part in findings 1 to 12 is marked in the
+first table. The findings of the cell-model review (13 to 17) and the defects of the first review
+follow in tables of their own, and so do the three cases of a second review of the plan.
 
 Findings of the design review
 -----------------------------
@@ -141,6 +144,124 @@ Findings of the design review
        0.19 um, the fastest of 14 extracted sizings with a skew of at most 0.18, and its FO4 skew
        after extraction is 0.176 at tt and 0.132 at ss (Studies, FO4 of inv_1). The fo4 bench and
        aonbuf_2 are not built yet.
+
+Findings of the cell-model review
+---------------------------------
+
+The plan's second part, "Review of the cell-model change", raised findings 13 to 17 after inv_1 and
+tap_1 had landed. Issue 6 builds the reader and the retargeter and resizes inv_1. The split gates, the
+channel router with tracks and dff_1 follow in issue 8, and the two-row always-on cells in issue 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 20 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 13
+     - The only li1 track of the gt9 channel is the row of gate contacts, so a net on it is cut by
+       every pad and every join from a P drain to an N drain.
+     - high
+     - A device narrower than its band is drawn against the rail side. The pads keep their spacing
+       to gates and joins of other nets as compactor constraints. The width of dff_1 is budgeted from
+       a drawn floorplan.
+     - The router's unit tests, DRC and LVS of dff_1 in gt9, and its width in the width report.
+     - Partly built in issue 6. Every pair of shapes of different nets is a compactor constraint
+       whatever the order of their items, pads in one gap included
+       (``test_pads_of_three_and_four_gate_nets_keep_their_spacing``). Narrow devices at the rail
+       side, the floorplan and dff_1 are not built yet.
+   * - 14
+     - Two contacts of a split gate do not fit one gt9 column at full band height.
+     - high
+     - A split column needs narrow devices pulled to the rails, and otherwise the two gates go in
+       offset columns.
+     - Cases of a clocked inverter and a transmission-gate latch through DRC and LVS, and dff_1 in
+       gt9.
+     - Not built yet.
+   * - 15
+     - The header and aonbuf_2 have two channels and one diffusion across the middle rail, which a
+       one-channel cell model can neither draw nor read.
+     - high
+     - A cell is a stack of rows with one router for each channel. The two P bands and the middle
+       rail form one merged band.
+     - DRC, LVS and abutment of both headers in both templates, the gt12 headers made by retarget.
+     - Not built yet. The reader and the retargeter of issue 6 read one-row cells only.
+   * - 16
+     - The recovered plan keeps only pin nets, so a retargeted header has no GS or N label, and the
+       MD1 contact fault may be refused at retarget.
+     - medium
+     - Every labelled net and every terminal without a contact stay in the recovered plan and are
+       written back.
+     - A unit test that retargets the patched header, and the md1_contact fault in gt12.
+     - Partly built in issue 6. A plan's ``labels`` and ``uncontacted`` nets are read back and
+       drawn again (``test_an_inner_label_survives_the_round_trip``,
+       ``test_an_uncontacted_terminal_survives_the_round_trip``). The header and its fault are not
+       built yet.
+   * - 17
+     - A 0.19 um NMOS gate under a 0.15 um PMOS gate can cost inv_1 a fourth site, and the sizing was
+       chosen on the schematic.
+     - low
+     - The sizing is chosen on the extracted netlist with the width in view, and the site count is
+       stated.
+     - The FO4 study of inv_1, extracted, beside the kit's inv_1, and the width report.
+     - Built in issue 6. inv_1 is one 1.0 um PMOS finger over 0.42 um of NMOS at 0.19 um, four sites
+       wide. Every sizing of the sweep came out at four sites, whatever its NMOS length, because the
+       gate contact of A cannot take the first pin track (Studies, FO4 of inv_1).
+
+Defects found by the first review
+---------------------------------
+
+The first review of the landed tool drew cells that the project had not drawn and fed it bad input.
+Issue 6 repairs what it found. Each repair has a unit test that failed before the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 7 26 25 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test
+     - Status
+   * - Two gate contacts that fall in one gap between columns get no spacing constraint, because the
+       compactor skipped every pair of items of equal order. A two-input NAND was drawn with its pads
+       0.13 um apart, against poly.2, li.3 and npc.2.
+     - high
+     - Items of equal order take a fixed order by name, so every pair of shapes of different nets
+       or devices is constrained and checked.
+     - ``test_pads_of_equal_order_keep_apart_left_to_right_by_name``,
+       ``test_pads_of_equal_order_one_step_too_close_are_caught`` and
+       ``test_pads_of_three_and_four_gate_nets_keep_their_spacing`` on NAND3, NOR4, OAI211 and
+       AOI211 in both templates.
+     - Built.
+   * - A single-finger device written drain first adds a diffusion break.
+     - medium
+     - The device is reversed whenever its drain meets the net on its left.
+     - ``test_device_written_drain_first_continues_the_diffusion``
+     - Built.
+   * - Unknown keys, sizes off the grid, models outside the kit, a name that differs from the folder,
+       missing keys and fractional finger counts were accepted or gave a bare KeyError.
+     - medium
+     - The loader checks every key against one table and refuses with one line that names the
+       file, the device and the problem.
+     - ``tests/test_plan.py``
+     - Built.
+   * - A deleted plan or template left old layouts standing as up to date, and a failed build left a
+       new GDS beside an old .mag.
+     - medium
+     - One rule for each cell names every source. The GDS and .mag are written under temporary
+       names and moved into place together, and the GDS has a fixed timestamp.
+     - ``tests/test_build.py``
+     - Built.
+   * - The LEF had no antenna figures, no SHAPE ABUTMENT, and pin directions guessed from poly.
+     - medium
+     - The LEF is written from the layout, with directions from the schematic's PININFO line.
+     - ``tests/test_views.py``
+     - Built.
 
 Cases of the second review
 --------------------------
