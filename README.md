@@ -2,7 +2,7 @@
 
 glidetrack is a standard-cell library for power gating in SKY130, and the Python tool that draws it. The library is built around a tri-modal header switch, whose active, sleep and drowsy modes let a gated block keep its state on a lowered rail. Every cell exists in two templates. Library `gt9` is the source template, 2.72 um high, and abuts the kit's sky130_fd_sc_hd cells. Library `gt12` is the target template, with 12 tracks and 4.08 um high. Cell names follow the kit's pattern, so the 12-track inverter is `sky130_gt_sc_gt12__inv_1`.
 
-The tool draws each cell in a template from its device plan and writes GDS, Magic and LEF views. The design of the library and of the tool is given in the document titled "glidetrack architecture", which is kept in the folder `shared` beside the repository (`../shared` from its root). The project's record of the design review is `doc/design_review.rst`.
+The tool draws each cell in gt9 from its device plan and writes GDS, Magic and LEF views. The gt12 cells have no plans. Each is read back from its gt9 layout and drawn again in gt12 by `glidetrack retarget`. The design of the library and of the tool is given in the document titled "glidetrack architecture", which is kept in the folder `shared` beside the repository (`../shared` from its root). The project's record of the design review is `doc/design_review.rst`.
 
 ## Cells
 
@@ -24,13 +24,14 @@ make
 make check
 ```
 
-`make` creates a virtual environment in `build/venv` with Python 3.11, installs the package into it, draws every cell in both libraries and writes the LEF of each library. The Makefile names the plan, the schematic and the template of each layout as its prerequisites, so `make` stops and names the file when one of them is missing, rather than keeping the old layout as up to date. `make check` builds what is missing, runs the unit tests and then runs `signoff run` on each library's configuration. The tests and both runs go on after a failure, and the target fails if any of them failed. `make check` exits 0 when both runs end in `SIGNOFF OPEN`, and the library is then not signed off (see Sign-off below).
+`make` creates a virtual environment in `build/venv` with Python 3.11, installs the package into it, draws every cell in gt9, retargets each to gt12, writes the LEF of each library and the width report. The Makefile names the plan, the schematic and the template of each layout as its prerequisites, so `make` stops and names the file when one of them is missing, rather than keeping the old layout as up to date. `make check` builds what is missing, runs the unit tests and then runs `signoff run` on each library's configuration. The tests and both runs go on after a failure, and the target fails if any of them failed. `make check` exits 0 when both runs end in `SIGNOFF OPEN`, and the library is then not signed off (see Sign-off below).
 
 | target | what it does |
 | --- | --- |
 | `make` | installs the package and draws every cell and view |
 | `make venv` | installs the package and its test tools only |
 | `make views` | copies the LEF just built over the committed LEF |
+| `make report` | copies the width report just built over `doc/width_report.rst` |
 | `make test` | runs the unit tests |
 | `make check` | runs the unit tests and both sign-off runs |
 | `make clean` | removes `build/` |
@@ -43,6 +44,7 @@ The cell list is the variable `CELLS` in the Makefile. A new cell is added there
 
 ```
 build/venv/bin/glidetrack build inv_1 --template gt9
+build/venv/bin/glidetrack retarget build/gds/gt9/sky130_gt_sc_gt9__inv_1.gds --to gt12
 build/venv/bin/glidetrack lef --template gt9 inv_1 tap_1
 ```
 
@@ -50,9 +52,11 @@ build/venv/bin/glidetrack lef --template gt9 inv_1 tap_1
 | --- | --- | --- |
 | `build CELL --template LIB` | `cells/CELL/plan.toml`, `templates/LIB.toml`, `rules/sky130.toml` | `build/gds/LIB/sky130_gt_sc_LIB__CELL.gds` and `build/mag/LIB/sky130_gt_sc_LIB__CELL.mag` |
 | `build CELL --template LIB --no-mag` | the same | the GDS only |
+| `retarget GDS --to LIB` | the one top cell of the GDS, and `cells/CELL/SOURCE.spice` or the file given by `--schematic` for sleep roles only | the same cell in LIB, under `build/gds/LIB/` and `build/mag/LIB/` |
+| `widths CELL ...` | each cell's gt9 GDS, and every case under `tests/cases` | the width report, to standard output or the file given by `--output` |
 | `lef --template LIB CELL ...` | each cell's GDS under `build/gds/LIB/` and its schematic `cells/CELL/LIB.spice` | `build/lef/LIB.lef`, or the file given by `--output` |
 
-`build` writes the GDS and the .mag under temporary names beside their targets and moves both into place only when Magic has written the .mag, so a failed build leaves the old pair as it was. The GDS carries a fixed timestamp, so two builds of the same source give the same GDS byte for byte. Magic stamps the .mag with the time it writes it. A command that fails prints one line naming the cause and exits 1.
+`build` and `retarget` write the GDS and the .mag under temporary names beside their targets and moves both into place only when Magic has written the .mag, so a failed build leaves the old pair as it was. The GDS carries a fixed timestamp, so two builds of the same source give the same GDS byte for byte. Magic stamps the .mag with the time it writes it. A command that fails prints one line naming the cause and exits 1.
 
 ## Tools
 
@@ -69,7 +73,7 @@ The SKY130 kit is found through `$PDK_ROOT`. `.ci/run` checks that each of these
 
 ## Sign-off
 
-Sign-off compares the committed LEF with the one just built, so `make views` is run and its result committed after a change that moves a cell or changes the LEF writer.
+Sign-off compares the committed LEF and width report with the ones just built, so `make views` and `make report` are run and their results committed after a change that moves a cell, changes the LEF writer or changes a case under `tests/cases`.
 
 
 Each library has one configuration, `signoff/gt9.toml` and `signoff/gt12.toml`. Each includes its limits file, `signoff/gt9.limits.toml` or `signoff/gt12.limits.toml`, which holds the part that the specification fixes, that is the kit, the corners, the benches and the rows of the specification table.
@@ -87,7 +91,7 @@ A run ends with one verdict line. Only a last line of `SIGNOFF PASS` is signed o
 | --- | --- | --- |
 | schematic | `cells/CELL/gt9.spice`, `cells/CELL/gt12.spice` | written as SPICE from the circuit, one per library, with the kit's `*.PININFO` line |
 | plan | `cells/CELL/plan.toml` | written for the source template |
-| layout | `build/gds/LIB/sky130_gt_sc_LIB__CELL.gds` and `.mag` under `build/mag/LIB/` | `glidetrack build CELL --template LIB`, not committed |
+| layout | `build/gds/LIB/sky130_gt_sc_LIB__CELL.gds` and `.mag` under `build/mag/LIB/` | `glidetrack build CELL --template gt9`, and `glidetrack retarget` from the gt9 GDS for gt12, not committed |
 | LEF | `lef/LIB.lef`, `lef/gt12_site.lef` | `glidetrack lef --template LIB CELL ...` writes `build/lef/LIB.lef` from the GDS and the schematic, and `make views` copies it to `lef/`, committed |
 | Verilog | `verilog/LIB.v` | functional models, committed |
 
@@ -112,7 +116,9 @@ The LEF is written from each cell's GDS, read back with klayout.db, and not from
 | document | what it holds |
 | --- | --- |
 | `doc/templates.rst` | the two row templates, each band and the rules behind it, and the width of inv_1 worked from the rule table |
-| `doc/design_review.rst` | the project's table of the design review's findings and of the second review's cases |
+| `doc/design_review.rst` | the project's table of the design review's findings, of the cell-model findings, of the first review's defects and of the second review's cases |
+| `doc/retarget.rst` | the reader and the retargeter, what they recover and what they refuse |
+| `doc/width_report.rst` | the source and target width of each cell and test case, written by `glidetrack widths` |
 | `doc/studies.rst` | the studies of the second review's cases and the FO4 study of inv_1 |
 | `doc/ci_report.rst` | the time and counts of a CI run on two cores |
 
