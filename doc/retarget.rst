@@ -108,8 +108,44 @@ sleep device grows to the height of its band, so the switch devices get wider.
 Round trip
 ----------
 
-``tests/test_retarget.py`` draws inv_1, tap_1 and every plan under ``tests/cases`` in gt9, reads each
+``tests/test_retarget.py`` draws inv_1, tap_1 and every plan under ``tests/cases`` that the generator
+can draw in gt9 (all but ``router_interleaved``, which is kept as a case that the router refuses), reads each
 layout back and compares the recovered plan with the plan it was drawn from. Devices are compared in
 order with their type, fingers, width, length and body, N devices with the P gate they stand under, and
 nets by name where the plan names them as ports or labels and by place elsewhere. The same test retargets
 each gt9 layout to gt9 and requires the same geometry on every layer and the same labels.
+
+The width of each cell before and after retargeting is in the width report, ``doc/width_report.rst``,
+which ``make`` writes to ``build/width_report.rst`` and signoff's rebuilt check compares with the
+committed copy. Its misses are on the pending list.
+
+A layout that the generator did not draw
+----------------------------------------
+
+``tests/cases/foreign_nand2/draw.py`` is a gdstk script that draws a two-input NAND in gt9 by hand, in
+an arrangement that the generator would not pick. Its P devices stand in the order B, A with VPWR in
+the middle, the middle node of its N stack has no contact, the gate contact of B runs under the
+contact column of the output, and the two output contacts of the P band meet only on met1. It is
+1.84 um (four sites) wide and passes signoff's drc and lvs in gt9.
+
+``tests/cases/foreign_nand2/check`` draws it, retargets it to gt12, writes a gt12 schematic and LEF for
+it under ``build/foreign/``, and runs ``signoff run --only drc,lvs`` on a scratch configuration there
+that holds it and tap_1. The run at commit 932910d gave the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Result
+   * - Recovered plan
+     - P devices B then A, N devices B then A under them, the middle node of the stack kept as an
+       uncontacted net
+   * - gt12 width
+     - 2.76 um (six sites), against 1.84 um in gt9
+   * - drc (KLayout deck and Magic's full rules)
+     - no violation in either cell
+   * - lvs
+     - 4 devices and 7 ports match, port order as configured
+
+The gt12 cell is drawn the generator's way, with each gate contact in a gap of its own on a pin track,
+so it is wider than the hand layout. That miss is on the pending list. The check is not part of CI.
