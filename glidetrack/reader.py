@@ -245,7 +245,10 @@ class _Nets:
         self._anonymous = {}
 
     def _overlaps(self, k, hole):
-        return not (db.Region(self.pieces[k][1]) & db.Region(hole)).is_empty()
+        piece = self.pieces[k][1]
+        if not piece.bbox().overlaps(hole.bbox()):
+            return False
+        return not (db.Region(piece) & db.Region(hole)).is_empty()
 
     def name(self, k):
         net = self.root[k]
