@@ -28,7 +28,7 @@ def copy_project(folder):
 def stand_in_views(project):
     """Files at every path that make builds, all of one time, newer than every source, whose copies keep their old times."""
     now = time.time_ns()
-    paths = [project / "build" / "lef" / f"{library}.lef" for library in LIBRARIES]
+    paths = [project / "build" / "lef" / f"{library}.lef" for library in LIBRARIES] + [project / "build" / "width_report.rst"]
     for library in LIBRARIES:
         for name in CELLS:
             full = f"sky130_gt_sc_{library}__{name}"
