@@ -8,6 +8,8 @@ from .plan import RAILS, Device, Plan, Tap
 from .writers import GDS, LABEL, PIN
 
 SUPPLIES = ("VDD", "VGND", "VNB", "VPB", "VPWR")
+# kit layers that carry no device or net: prBoundary and the cell-name text
+PASSIVE = {(236, 0), (83, 44)}
 MOS = {("p", True): "sky130_fd_pr__pfet_01v8_hvt", ("p", False): "sky130_fd_pr__pfet_01v8", ("n", False): "sky130_fd_pr__nfet_01v8"}
 
 
@@ -86,7 +88,7 @@ class Layout:
         self.path = Path(path)
         where = str(self.path)
         layout, cell = _open(self.path)
-        known = set(GDS.values()) | set(LABEL.values()) | set(PIN.values())
+        known = set(GDS.values()) | set(LABEL.values()) | set(PIN.values()) | PASSIVE
         for index in layout.layer_indexes():
             info = layout.get_info(index)
             if (info.layer, info.datatype) not in known and not cell.begin_shapes_rec(index).at_end():

@@ -1,0 +1,103 @@
+import os
+import re
+from collections import Counter
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from glidetrack import reader, retarget
+
+HD = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A", "libs.ref", "sky130_fd_sc_hd")
+
+# kit cells that the generator cannot draw yet, with the reason it gives
+NOT_DRAWN = {
+    "nand2_1": "the output pin finds no li1 on a pin track",
+    "o21ai_0": "an inner net needs a second channel track",
+    "a22oi_1": "an inner net needs a second channel track",
+    "and2_1": "an inner gate net needs a second channel track",
+    "or2_1": "an inner gate net needs a second channel track",
+    "buf_1": "the pin search fails on the rail of an inner gate net",
+    "xor2_1": "two gate nets need a second channel track",
+    "nand4_1": "the output needs a second channel track",
+    "mux2i_1": "N devices under P gates of other nets",
+    "dfxtp_1": "N devices under P gates of other nets",
+}
+# kit cells that the reader refuses, with the reason
+NOT_READ = {
+    "einvp_1": "its enable NMOS has no PMOS of the same gate net to stand under",
+    "conb_1": "it holds a poly resistor on 66/15, a layer the reader does not know",
+}
+DRAWN = ["inv_1", "inv_2", "clkinv_1", "nor2_1", "nand3_1", "nor3_1", "a21oi_1", "a21o_1"]
+
+
+def kit_layout(folder, name):
+    """The kit cell copied flat under a glidetrack name, so that the reader takes it as a gt9 layout."""
+    source = HD / "gds" / "sky130_fd_sc_hd.gds"
+    assert source.is_file(), f"the kit's hd GDS is missing: {source}"
+    layout = db.Layout()
+    layout.read(str(source))
+    cell = layout.cell(f"sky130_fd_sc_hd__{name}")
+    copy = db.Layout()
+    copy.dbu = layout.dbu
+    top = copy.create_cell(f"sky130_gt_sc_gt9__kit_{name}")
+    for index in layout.layer_indexes():
+        target = copy.layer(layout.get_info(index))
+        shapes = cell.begin_shapes_rec(index)
+        while not shapes.at_end():
+            shape = shapes.shape()
+            if shape.is_text():
+                top.shapes(target).insert(shape.text.transformed(shapes.trans()))
+            elif not shape.is_edge():
+                top.shapes(target).insert(shape.polygon.transformed(shapes.trans()))
+            shapes.next()
+    path = folder / f"kit_{name}.gds"
+    copy.write(str(path))
+    return path
+
+
+def kit_devices(name):
+    """Counter of (model, width nm, length nm, gate or '*' for an inner net) over the kit's CDL, one entry per device."""
+    text = (HD / "cdl" / "sky130_fd_sc_hd.cdl").read_text().replace("\n+", " ")
+    body = re.search(rf"^\.SUBCKT sky130_fd_sc_hd__{name} (.*?)$(.*?)^\.ENDS", text, re.M | re.S)
+    assert body, f"no {name} in the kit's CDL"
+    ports = set(body.group(1).split())
+    found = Counter()
+    for line in body.group(2).splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("M"):
+            continue
+        size = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        gate = words[2] if words[2] in ports else "*"
+        # the CDL's special_nfet_01v8 is drawn as a plain nfet_01v8, with no marker layer
+        model = "sky130_fd_pr__" + words[5].replace("special_nfet", "nfet")
+        found[model, round(float(size["w"]) * 1000), round(float(size["l"]) * 1000), gate] += int(size.get("m", 1))
+    return found
+
+
+def read_devices(plan):
+    ports = set(plan.ports)
+    found = Counter()
+    for device in plan.devices:
+        found[device.model, device.width, device.length, device.gate if device.gate in ports else "*"] += device.fingers
+    return found
+
+
+@pytest.mark.parametrize("name", DRAWN + sorted(NOT_DRAWN))
+def test_the_reader_recovers_the_devices_of_a_kit_cell(tmp_path, name):
+    found = reader.recover(kit_layout(tmp_path, name))
+    assert read_devices(found.plan) == kit_devices(name)
+
+
+@pytest.mark.parametrize("name", [pytest.param(name, marks=pytest.mark.xfail(reason=reason, raises=reader.ReadError, strict=True))
+                                  for name, reason in sorted(NOT_READ.items())])
+def test_kit_cells_that_the_reader_refuses(tmp_path, name):
+    reader.recover(kit_layout(tmp_path, name))
+
+
+@pytest.mark.parametrize("name", DRAWN + [pytest.param(name, marks=pytest.mark.xfail(reason=reason, strict=True))
+                                          for name, reason in sorted(NOT_DRAWN.items())])
+def test_a_kit_cell_retargets_to_gt12(table, gt12, tmp_path, name):
+    found = reader.recover(kit_layout(tmp_path, name))
+    drawn = retarget.retarget(found, gt12, table)
+    assert drawn.height == gt12.height
