@@ -1,6 +1,7 @@
 import dataclasses
 
 import gdstk
+import klayout.db as db
 import pytest
 
 from glidetrack import cell, plan, reader, retarget, writers
@@ -227,3 +228,25 @@ def test_a_contact_on_nothing_is_refused(buffer_gt9, tmp_path):
         top.add(gdstk.rectangle((0.0, 1.3), (0.17, 1.47), layer=66, datatype=44))
     with pytest.raises(reader.ReadError, match=r"the licon at \(0.085, 1.385\) joins 0 shapes below"):
         reader.recover(damaged(buffer_gt9, tmp_path, stray))
+
+
+def gate(band, left, net, poly, strip=0):
+    """A gate of the reader, 150 nm long, with its own terminals."""
+    return reader.Gate(band, reader.MOS[band, band == "p"], db.Box(left, 0, left + 150, 1000), net, f"l{left}", f"r{left}",
+                       left, left + 1, strip + left, poly)
+
+
+@pytest.mark.parametrize("n_left,expected", [(700, 1), (300, 0)])
+def test_an_n_gate_with_no_shared_poly_stands_under_the_nearer_p_gate(n_left, expected):
+    p_gates = [gate("p", 0, "A", poly=1), gate("p", 1000, "A", poly=2)]
+    for order in (p_gates, p_gates[::-1]):
+        devices, _ = reader._devices(order + [gate("n", n_left, "A", poly=3)], None, "case")
+        p_names = [device.name for device in devices if device.band == "p"]
+        assert devices[-1].under == (p_names[expected], 0)
+
+
+def test_an_n_gate_prefers_the_p_gate_on_its_own_poly_line():
+    # the other P gate is nearer, but only the first shares the N gate's poly
+    p_gates = [gate("p", 0, "A", poly=1), gate("p", 120, "A", poly=2)]
+    devices, _ = reader._devices(p_gates + [gate("n", 100, "A", poly=1)], None, "case")
+    assert devices[-1].under == ("MP1", 0)
