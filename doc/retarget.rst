@@ -149,3 +149,29 @@ that holds it and tap_1. The run at commit 932910d gave the following.
 
 The gt12 cell is drawn the generator's way, with each gate contact in a gap of its own on a pin track,
 so it is wider than the hand layout. That miss is on the pending list. The check is not part of CI.
+
+The kit's own cells
+-------------------
+
+``tests/test_kit_cells.py`` copies twenty of the kit's sky130_fd_sc_hd cells from the kit's GDS under
+``$PDK_ROOT``, each flat under a glidetrack name, and reads them back. Nothing of them is committed. For
+each cell that is read, the recovered devices are compared with the kit's CDL by model, width, length
+and gate net, one entry per finger. The CDL's special_nfet_01v8 is drawn as a plain nfet_01v8 and is
+compared as one. The test then retargets each cell to gt12.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Result
+     - Cells
+   * - Read, devices equal to the CDL, and retargeted to gt12
+     - inv_1, inv_2, clkinv_1, nor2_1, nand3_1, nor3_1, a21oi_1, a21o_1
+   * - Read, devices equal to the CDL, but not drawn by the generator
+     - nand2_1, o21ai_0, a22oi_1, and2_1, or2_1, buf_1, xor2_1, nand4_1, mux2i_1, dfxtp_1
+   * - Refused by the reader
+     - einvp_1, whose enable NMOS has no PMOS of its gate net to stand under, and conb_1, which holds
+       a poly resistor on a layer the reader does not know
+
+The cells that are not drawn fail in the router, which has one channel track, or in the placement of N
+devices under P gates of their own net. They are listed misses of the test (xfail), and wait for the
+channel router with tracks.
