@@ -144,7 +144,7 @@ def recover(path, schematic=None):
     if schematic is not None:
         _sleep_roles(devices, schematic, {text for text, *_ in labels}, where)
 
-    pins = sorted({text for text, layer, _, _, pinned in labels if layer == "li1" and pinned})
+    pins = sorted({text for text, layer, _, _, pinned in labels if layer == "li1" and pinned and text not in SUPPLIES})
     supplies = {text for text, layer, _, _, pinned in labels if text in SUPPLIES}
     ports = _port_order(pins, supplies, devices)
     inner = sorted({text for text, layer, _, _, pinned in labels

@@ -12,23 +12,22 @@ HD = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A", "libs.ref", "sk
 
 # kit cells that the generator cannot draw yet, with the reason it gives
 NOT_DRAWN = {
-    "nand2_1": "the output pin finds no li1 on a pin track",
-    "o21ai_0": "an inner net needs a second channel track",
-    "a22oi_1": "an inner net needs a second channel track",
-    "and2_1": "an inner gate net needs a second channel track",
-    "or2_1": "an inner gate net needs a second channel track",
-    "buf_1": "the pin search fails on the rail of an inner gate net",
-    "xor2_1": "two gate nets need a second channel track",
-    "nand4_1": "the output needs a second channel track",
-    "mux2i_1": "N devices under P gates of other nets",
-    "dfxtp_1": "N devices under P gates of other nets",
+    "nand2_1": "the output Y finds no li1 on a pin track",
+    "o21ai_0": "no met1 track over the N band reaches all strips of an inner net",
+    "a22oi_1": "no met1 track over the P band reaches all strips of an inner net",
+    "and2_1": "an inner net finds the channel track taken by a gate net",
+    "or2_1": "an inner net finds the channel track taken by a gate net",
+    "xor2_1": "a poly bar would cross a gate of another net",
+    "nand4_1": "the output finds the channel track taken by a gate net",
+    "mux2i_1": "no orientation of the N devices agrees on the columns they share",
+    "dfxtp_1": "no orientation of the N devices agrees on the columns they share",
 }
 # kit cells that the reader refuses, with the reason
 NOT_READ = {
     "einvp_1": "its enable NMOS has no PMOS of the same gate net to stand under",
     "conb_1": "it holds a poly resistor on 66/15, a layer the reader does not know",
 }
-DRAWN = ["inv_1", "inv_2", "clkinv_1", "nor2_1", "nand3_1", "nor3_1", "a21oi_1", "a21o_1"]
+DRAWN = ["inv_1", "inv_2", "clkinv_1", "buf_1", "nor2_1", "nand3_1", "nor3_1", "a21oi_1", "a21o_1"]
 
 
 def kit_layout(folder, name):
