@@ -9,9 +9,9 @@ against measured costs at each landing.
 Run
 ---
 
-The figures below come from one clean-clone run of commit 92417d2 on this machine, held to two of its
-eight cores with ``taskset -c 0,1``. The stage times are the ones that ``.ci/run`` and ``make check``
-print.
+The figures below come from one clean-clone run of commit c1ef0f1 with ``../shared/tools/clean-ci``,
+held to two of the machine's eight cores with ``taskset -c 0,1``. The stage times are the ones that
+``.ci/run`` and ``make check`` print.
 
 .. list-table::
    :header-rows: 1
@@ -20,21 +20,25 @@ print.
      - What it does
      - Time (s)
    * - build
-     - creates ``build/venv`` and installs the package, draws inv_1 and tap_1 in gt9 and gt12 (GDS
-       and .mag), writes both LEF files
-     - 18
+     - creates ``build/venv`` and installs the package, draws inv_1 and tap_1 in gt9 (GDS and .mag),
+       retargets both to gt12, writes both LEF files and the width report
+     - 34
    * - unit tests
-     - 49 tests under ``tests/``
-     - 4
+     - 258 tests under ``tests/``, and 11 listed misses marked xfail
+     - 63
    * - signoff gt9
      - ``signoff run signoff/gt9.toml``, with one fault replay
-     - 20
+     - 48
    * - signoff gt12
      - ``signoff run signoff/gt12.toml``, with one fault replay
-     - 20
+     - 38
    * - whole run
-     - build and check
-     - 62
+     - clone, build and check
+     - 183
+
+The build also writes the width report, which draws and retargets every case under ``tests/cases``
+besides the library's cells. Alone, ``make report`` took 23 s on this machine with all eight cores
+free. Each fault replay runs ``make all`` in a copy of the project, so it draws the report again.
 
 Counts
 ------
@@ -65,18 +69,18 @@ Counts
      - 1, the dropped poly.2 row
      - 4
 
-Each configuration passes drc, abutment, lvs, pex, lef, original, logic and rebuilt. In gt9 the fault
-replay passes too. Open in both are routed, liberty, arcs and the twelve spec rows, and in gt12 the
-fault replay, whose miss is on the pending list. lock and goals have nothing to judge. The run ends
-SIGNOFF OPEN in both configurations, and ``.ci/run`` exits 0.
+Each configuration passes drc, abutment, lvs, pex, lef, original, logic and rebuilt, the gt12 ones on
+the retargeted layouts. In gt9 the fault replay passes too. Open in both are routed, liberty, arcs and
+the twelve spec rows, and in gt12 the fault replay, whose miss is on the pending list. lock and goals
+have nothing to judge. The run ends SIGNOFF OPEN in both configurations, and ``.ci/run`` exits 0.
 
-The studies under ``studies/`` are not part of CI. One pass of ``make -C studies`` runs 21 ngspice
-sessions (Studies, Runs).
+The studies under ``studies/`` are not part of CI, and neither is the FO4 sweep of inv_1 (Studies, FO4
+of inv_1) or the check of the hand-drawn NAND2 (Reader and retargeter).
 
 Budget
 ------
 
-The run uses about one minute of the 60 that the plan allows. Nearly all of the budget is held for
+The run uses about three minutes of the 60 that the plan allows. Nearly all of the budget is held for
 the characterisation of dff_1 and the block flow, which are not built yet. The bracket rule of the
 characteriser raises a constraint search from 8 to between 10 and 15 transients (Studies,
 constraint bracket). The 42 searches of dff_1 in each template and corner then take 420 to 630
