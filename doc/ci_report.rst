@@ -75,7 +75,7 @@ the twelve spec rows, and in gt12 the fault replay, whose miss is on the pending
 have nothing to judge. The run ends SIGNOFF OPEN in both configurations, and ``.ci/run`` exits 0.
 
 The studies under ``studies/`` are not part of CI, and neither is the FO4 sweep of inv_1 (Studies, FO4
-of inv_1) or the check of the hand-drawn NAND2 (Reader and retargeter).
+of inv_1) or the check of the NAND2 that a script draws (Reader and retargeter).
 
 Budget
 ------

@@ -122,7 +122,7 @@ committed copy. Its misses are on the pending list.
 A layout that the generator did not draw
 ----------------------------------------
 
-``tests/cases/foreign_nand2/draw.py`` is a gdstk script that draws a two-input NAND in gt9 by hand, in
+``tests/cases/foreign_nand2/draw.py`` is a gdstk script that draws a two-input NAND in gt9 without the generator, in
 an arrangement that the generator would not pick. Its P devices stand in the order B, A with VPWR in
 the middle, the middle node of its N stack has no contact, the gate contact of B runs under the
 contact column of the output, and the two output contacts of the P band meet only on met1. It is
@@ -148,7 +148,7 @@ that holds it and tap_1. The run at commit 932910d gave the following.
      - 4 devices and 7 ports match, port order as configured
 
 The gt12 cell is drawn the generator's way, with each gate contact in a gap of its own on a pin track,
-so it is wider than the hand layout. That miss is on the pending list. The check is not part of CI.
+so it is wider than the layout of the script. That miss is on the pending list. The check is not part of CI.
 
 The kit's own cells
 -------------------
