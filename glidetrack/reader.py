@@ -188,6 +188,10 @@ def _labels(layout, cell, scale, layers, where):
     return found
 
 
+def _at(box):
+    return f"({box.center().x / 1000:g}, {box.center().y / 1000:g})"
+
+
 def _touches(polygon, x, y):
     point = db.Point(x, y)
     return polygon.inside(point) or any(edge.contains(point) for edge in polygon.each_edge())
@@ -197,11 +201,8 @@ class _Nets:
     """Connectivity through licon, li1, mcon, met1, via and met2, named by the labels."""
 
     def __init__(self, layers, labels, where):
-        self.where = where
-        self.layers = layers
-        self.sd = layers["diff"] - layers["poly"]
         self.pieces = []  # (layer, polygon)
-        for layer, shapes in (("sd", self.sd), ("poly", layers["poly"]), ("tap", layers["tap"]), ("li1", layers["li1"]),
+        for layer, shapes in (("sd", layers["diff"] - layers["poly"]), ("poly", layers["poly"]), ("tap", layers["tap"]), ("li1", layers["li1"]),
                               ("met1", layers["met1"]), ("met2", layers["met2"])):
             for polygon in shapes.each():
                 self.pieces.append((layer, polygon))
@@ -226,8 +227,7 @@ class _Nets:
                 below = [k for layer in lower for k in by_layer.get(layer, []) if self._overlaps(k, hole)]
                 above = [k for layer in upper for k in by_layer.get(layer, []) if self._overlaps(k, hole)]
                 if len(below) != 1 or len(above) != 1:
-                    box = hole.bbox()
-                    raise ReadError(f"{where}: the {cut} at ({box.center().x / 1000:g}, {box.center().y / 1000:g}) joins "
+                    raise ReadError(f"{where}: the {cut} at {_at(hole.bbox())} joins "
                                     f"{len(below)} shapes below and {len(above)} above, where one of each is needed")
                 join(below[0], above[0])
                 self.contacted.add(below[0])
@@ -272,24 +272,22 @@ def _gates(layers, nets, where):
     for polygon in (layers["poly"] & layers["diff"]).each():
         box = polygon.bbox()
         if not polygon.is_box():
-            raise ReadError(f"{where}: the gate at ({box.center().x / 1000:g}, {box.center().y / 1000:g}) is not a rectangle")
+            raise ReadError(f"{where}: the gate at {_at(box)} is not a rectangle")
         centre = db.Region(db.Box(box.center(), box.center()).enlarged(1, 1))
         p_type = not (layers["psdm"] & db.Region(box)).is_empty()
         n_type = not (layers["nsdm"] & db.Region(box)).is_empty()
         if p_type == n_type:
-            raise ReadError(f"{where}: the gate at ({box.center().x / 1000:g}, {box.center().y / 1000:g}) lies in "
-                            f"{'both implants' if p_type else 'no implant'}")
+            raise ReadError(f"{where}: the gate at {_at(box)} lies in {'both implants' if p_type else 'no implant'}")
         band = "p" if p_type else "n"
         hvt = not (layers["hvtp"] & db.Region(box)).is_empty()
         model = MOS.get((band, hvt))
         if model is None:
-            raise ReadError(f"{where}: the gate at ({box.center().x / 1000:g}, {box.center().y / 1000:g}) is an nfet under hvtp")
+            raise ReadError(f"{where}: the gate at {_at(box)} is an nfet under hvtp")
         sides = []
         for edge in (db.Box(box.left - 1, box.bottom + 1, box.left, box.top - 1), db.Box(box.right, box.bottom + 1, box.right + 1, box.top - 1)):
             found = [k for k in nets.by_layer.get("sd", []) if not (db.Region(nets.pieces[k][1]) & db.Region(edge)).is_empty()]
             if len(found) != 1:
-                raise ReadError(f"{where}: the gate at ({box.center().x / 1000:g}, {box.center().y / 1000:g}) has "
-                                f"{'no diffusion' if not found else 'broken diffusion'} on its {'left' if edge.left < box.left else 'right'}")
+                raise ReadError(f"{where}: the gate at {_at(box)} has {'no diffusion' if not found else 'broken diffusion'} on its {'left' if edge.left < box.left else 'right'}")
             sides.append(found[0])
         polys = [k for k in nets.by_layer["poly"] if nets.pieces[k][1].inside(box.center())]
         poly = polys[0]
