@@ -26,7 +26,7 @@ def retarget_cell(args):
     source = Path(args.layout)
     read_back = reader.Layout(source)
     circuit = Path(args.schematic) if args.schematic else ROOT / "cells" / read_back.short / f"{read_back.library}.spice"
-    found = reader.recover(source, circuit if args.schematic or circuit.is_file() else None)
+    found = reader.recover(read_back, circuit if args.schematic or circuit.is_file() else None)
     table = rules.load(ROOT / "rules" / "sky130.toml")
     row = template.load(ROOT / "templates" / f"{args.to}.toml", table)
     drawn = retarget.retarget(found, row, table)

@@ -131,12 +131,12 @@ class Layout:
         return sum(polygon.area() for polygon in self.shapes(net, "sd"))
 
 
-def recover(path, schematic=None):
-    """The device plan of the one top cell of a one-row layout, from its geometry alone.
+def recover(source, schematic=None):
+    """The device plan of the one top cell of a one-row layout, a path or a Layout read already, from its geometry alone.
 
     schematic, where given, is read only for devices marked role=sleep, which no geometry shows.
     """
-    read_back = Layout(path)
+    read_back = source if isinstance(source, Layout) else Layout(source)
     layers, labels, nets, where = read_back.layers, read_back.labels, read_back.nets, read_back.where
     gates = _gates(layers, nets, where)
     devices, named = _devices(gates, nets, where)

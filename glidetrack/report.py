@@ -34,7 +34,7 @@ def measure(name, source_gds, target, rules, schematic=None):
     """The width row of one cell: its source layout's width and that of its retargeted layout."""
     read_back = reader.Layout(source_gds)
     try:
-        found = reader.recover(source_gds, schematic)
+        found = reader.recover(read_back, schematic)
         drawn = retarget.retarget(found, target, rules)
     except FAILURES as error:
         return Row(name, read_back.width, None, f"fails to retarget: {error}")
