@@ -1,7 +1,8 @@
 PYTHON ?= python3.11
 SIGNOFF ?= signoff
 
-CELLS := inv_1 tap_1
+HEADERS := trimode_hdr_1 trimode_hdr_4
+CELLS := inv_1 tap_1 $(HEADERS)
 LIBRARIES := gt9 gt12
 
 VENV := build/venv
@@ -16,12 +17,15 @@ LAYOUTS := $(foreach library,$(LIBRARIES),$(foreach cell,$(CELLS),\
 	build/mag/$(library)/$(call cell_name,$(library),$(cell)).mag))
 LEFS := $(LIBRARIES:%=build/lef/%.lef)
 
-.PHONY: all venv views report test check clean
+.PHONY: all venv headers views report test check clean
 .DELETE_ON_ERROR:
 
 all: $(LAYOUTS) $(LEFS) build/width_report.rst
 
 venv: $(INSTALLED)
+
+# the header layouts alone, in both libraries, which is all that a fault in a header's plan or wiring changes
+headers: $(foreach library,$(LIBRARIES),$(foreach cell,$(HEADERS),build/gds/$(library)/$(call cell_name,$(library),$(cell)).gds))
 
 $(INSTALLED): pyproject.toml
 	@command -v $(PYTHON) >/dev/null 2>&1 || { \

@@ -1,7 +1,7 @@
 import dataclasses
 import itertools
 
-from . import compactor, primitives, router, template as templates
+from . import always_on, compactor, primitives, router, template as templates
 from .geometry import Item, Label, Shape
 from .plan import RAILS, PlanError
 
@@ -33,20 +33,20 @@ DRAWN_MODELS = {"p": "sky130_fd_pr__pfet_01v8_hvt", "n": "sky130_fd_pr__nfet_01v
 
 def build(plan, template, rules):
     for device in plan.devices:
-        if device.model != DRAWN_MODELS.get(device.band):
+        if device.model != DRAWN_MODELS.get("p" if device.band == "merged" else device.band):
             raise PlanError(f"{plan.name}: {device.name} is a {device.model}, which the generator does not draw; "
                             f"it draws {' and '.join(sorted(DRAWN_MODELS.values()))}")
-    if plan.domain != "gated":
-        raise PlanError(f"{plan.name}: always-on cells need the VDD island, which the generator does not draw yet")
+    if plan.domain == "always-on":
+        return always_on.build(plan, template, rules)
     if plan.taps:
         return _tap(plan, template, rules)
     return _logic(plan, template, rules)
 
 
-def _sequence(plan):
+def _sequence(devices, strip=0):
     """Columns and gates of the P band, left to right: ["c", {band: net}, strip] or ["g", device, finger, strip]."""
-    slots, strip, last = [], 0, None
-    for device in plan.band("p"):
+    slots, last = [], None
+    for device in devices:
         ends = [device.source, device.drain]
         if last is not None and ends[0] != last and ends[1] == last:
             ends.reverse()
@@ -60,14 +60,40 @@ def _sequence(plan):
     return slots
 
 
-def _logic(plan, template, rules):
-    if not plan.band("p"):
-        raise PlanError(f"{plan.name}: a cell needs a P device for the N devices to stand under")
-    slots = _sequence(plan)
+@dataclasses.dataclass
+class Row:
+    """One row of a cell before placement: its items, the nets its gates carry, its wiring and where its pads may go."""
+
+    items: list
+    gates: dict  # gate item name: net
+    topology: router.Topology
+    choices: list  # (net, pad item name, [orders it may take])
+    columns: dict  # column index: {band: net}
+    pins: list
+
+
+# merged-band items come after every item of either row, since they span both
+MERGED_ORDER = 100000
+
+
+def _row(plan, template, rules, p_devices, n_devices, rails, merged=(), rises=()):
+    """The items of one row, in the row's own frame with VGND at y = 0.
+
+    rails gives each band's supply nets, which no channel carries. merged devices are drawn after the P band's own,
+    across the middle rail of a two-row cell, and the first P column of each net in rises runs up to the VPWR edge,
+    where it meets the same net coming from the other row.
+    """
+    if not p_devices:
+        raise PlanError(f"{plan.name}: a row needs a P device for the N devices to stand under")
+    slots = _sequence(p_devices)
+    first_merged = len(slots)
+    if merged:
+        slots += _sequence(merged, max(slot[-1] for slot in slots))
+    order = [n + (MERGED_ORDER if n >= first_merged else 0) for n in range(len(slots))]
     gate_slot = {(slot[1].name, slot[2]): n for n, slot in enumerate(slots) if slot[0] == "g"}
     under_n = {}  # P slot of a gate -> (N device, finger)
     n_strips, places = {}, []
-    for device in plan.band("n"):
+    for device in n_devices:
         if not device.under:
             raise PlanError(f"{plan.name}: {device.name} stands under no P gate, which the generator does not place yet")
         first = gate_slot[device.under]
@@ -89,8 +115,12 @@ def _logic(plan, template, rules):
                 slots[column].append(device.name)
     columns = {n: slot[1] for n, slot in enumerate(slots) if slot[0] == "c"}
     gates = {f"g{n}": slot[1].gate for n, slot in enumerate(slots) if slot[0] == "g"}
-    topology = router.plan_nets(columns, gates, RAILS)
+    topology = router.plan_nets(columns, gates, rails)
     devices_of = {device.name: device for device in plan.devices}
+    rising = {}
+    for n, parts in sorted(columns.items()):
+        if parts["p"] in rises and n < first_merged:
+            rising.setdefault(parts["p"], n)
 
     items = []
     p_band, n_band = template.bands["p"], template.bands["n"]
@@ -98,8 +128,12 @@ def _logic(plan, template, rules):
     endcap = rules.need("extension", "poly", "diff")
     y = template.contact_y
     pins = set(plan.pins)
+    supply = plan.tap_net("p")
+    landing_y = template.met1_tracks["p"][-1]
 
     def diff_of(device):
+        if device.band == "merged":
+            return (template.merged.bottom, template.merged.top)
         band = template.bands[device.band]
         return (band.bottom, band.bottom + device.width) if device.band == "p" else (band.top - device.width, band.top)
 
@@ -119,21 +153,35 @@ def _logic(plan, template, rules):
                         shape.exempt = both
             else:
                 shapes = primitives.gate(rules, f"g{n}", "p", f"p{strip}", device.gate, p_diff, device.length, y - length // 2, top)
-            items.append(Item(f"g{n}", n, shapes))
+            items.append(Item(f"g{n}", order[n], shapes))
             continue
         nets, strip = slot[1], slot[2]
         shapes = []
-        neighbours = [slots[k] for k in (n - 1, n + 1) if 0 <= k < len(slots) and slots[k][0] == "g"]
+        neighbours = [slots[k] for k in (n - 1, n + 1) if 0 <= k < len(slots) and slots[k][0] == "g" and (k >= first_merged) == (n >= first_merged)]
         p_device = neighbours[0][1]
         p_diff = diff_of(p_device)
-        reach = None
-        if nets["p"] == RAILS["p"]:
+        if p_device.band == "merged":
+            if nets["p"] not in plan.uncontacted:
+                shapes += _merged_contact(rules, template, f"c{n}", f"p{strip}", nets["p"], supply)
+            items.append(Item(f"c{n}", order[n], shapes))
+            continue
+        reach, landing = None, False
+        if nets["p"] == RAILS["p"] or rising.get(nets["p"]) == n:
             reach = (template.height, template.height)
+        elif nets["p"] == supply and plan.domain == "always-on":
+            reach, landing = (landing_y - rules.need("width", "mcon") // 2, landing_y + rules.need("width", "mcon") // 2), True
         elif topology.crossing.get(nets["p"]) == n or (n, "p") in topology.channel.get(nets["p"], []):
             reach = (y - length // 2, y + length // 2)
         span = templates.contact_span(template, rules, dataclasses.replace(p_band, bottom=p_diff[0], top=p_diff[1]), nets["p"] == RAILS["p"])
         if nets["p"] not in plan.uncontacted:
             shapes += primitives.diffusion_contact(rules, f"c{n}", "p", f"p{strip}", nets["p"], p_diff, span, reach)
+            if landing:
+                shapes += _supply_drop(rules, template, nets["p"], landing_y, f"c{n}.p")
+            if plan.domain == "always-on" and (nets["p"] == RAILS["p"] or rising.get(nets["p"]) == n):
+                # strips of the two rows meet on the middle rail, a rail's or a net's that crosses it
+                for shape in shapes:
+                    if shape.layer == "li1":
+                        shape.joins = True
         if "n" in nets and nets["n"] not in plan.uncontacted:
             n_device = devices_of[slot[3]]
             n_diff = diff_of(n_device)
@@ -145,33 +193,101 @@ def _logic(plan, template, rules):
             span = templates.contact_span(template, rules, dataclasses.replace(n_band, bottom=n_diff[0], top=n_diff[1]), nets["n"] == RAILS["n"])
             shapes += primitives.diffusion_contact(rules, f"c{n}", "n", n_strips[n_device.name], nets["n"], n_diff, span, reach)
         snap = template.pin_x if topology.crossing.get(nets["p"]) == n and nets["p"] in pins else None
-        items.append(Item(f"c{n}", n, shapes, snap))
+        items.append(Item(f"c{n}", order[n], shapes, snap))
 
-    li1_height = _pad_height(rules)
     choices = []
     for net, pad in topology.pads.items():
         orders = [n for n, slot in enumerate(slots) if slot[0] == "g" and slot[1].gate == net]
-        choices.append((net, pad, [order + 0.5 for order in range(min(orders) - 2, max(orders) + 2)]))
-    best, refusals = None, []
-    for picked in itertools.product(*(orders for _, _, orders in choices)):
-        trial = [dataclasses.replace(item, shapes=list(item.shapes)) for item in items]
-        for (net, pad, _), order in zip(choices, picked):
-            trial.append(Item(pad, order, primitives.poly_contact(rules, pad, net, y, li1_height), template.pin_x))
+        places = []
+        for k in range(min(orders) - 2, max(orders) + 2):
+            inside = min(max(k, 0), len(order) - 1)
+            # a pad among the fingers of a merged-band device only widens it, so those gaps are not tried
+            left = next((slots[j][1] for j in range(inside, -1, -1) if slots[j][0] == "g"), None)
+            right = next((slots[j][1] for j in range(inside + 1, len(slots)) if slots[j][0] == "g"), None)
+            if left is not None and left is right and left.band == "merged":
+                continue
+            places.append(order[inside] + (k - inside) + 0.5)
+        choices.append((net, pad, places))
+    row_nets = {net for parts in columns.values() for net in parts.values()} | set(gates.values())
+    return Row(items, gates, topology, choices, columns, [pin for pin in plan.pins if pin in row_nets]), rising
+
+
+def _merged_contact(rules, template, column, strip, net, supply):
+    """A contact column of the merged band: one strip across the middle rail for VPWR, or two strips, one each side
+    of the rail's li1, joined on met2 for the supply."""
+    band = template.merged
+    end = rules.need("enclosure_end", "diff", "licon")
+    if net == RAILS["p"]:
+        shapes = primitives.diffusion_contact(rules, column, "p", strip, net, (band.bottom, band.top), (band.bottom + end, band.top - end), None)
+        for shape in shapes:
+            if shape.layer == "li1":
+                shape.joins = True
+        return shapes
+    if net != supply:
+        raise PlanError(f"net {net} meets the merged band, which carries only {RAILS['p']} and {supply}")
+    low, high = templates.contact_span(template, rules, dataclasses.replace(band, top=template.bands["p"].top), rail_net=False)
+    landing_y = template.met1_tracks["p"][-1]
+    half = rules.need("width", "mcon") // 2
+    shapes = primitives.diffusion_contact(rules, column, "p", strip, net, (band.bottom, band.top), (low, high), (landing_y - half, landing_y + half))
+    upper = [_flip(shape, 2 * template.height) for shape in shapes if shape.layer in ("licon", "li1")]
+    for shape in upper:
+        shape.group = shape.group.replace(f"{column}.p.", f"{column}.q.")
+    shapes += upper
+    shapes += _supply_drop(rules, template, net, landing_y, f"{column}.p")
+    shapes += [_flip(shape, 2 * template.height) for shape in _supply_drop(rules, template, net, landing_y, f"{column}.q")]
+    return shapes
+
+
+def _supply_drop(rules, template, net, y, group):
+    """A landing from li1 to met2 at y, with met2 on up to the row's VPWR edge, where the supply's met2 spine runs."""
+    shapes = primitives.landing(rules, net, 0, y, group)
+    cover = shapes[-1]
+    shapes.append(Shape("met2", cover.left, cover.bottom, cover.right, template.height, net, f"{group}.drop", joins=True))
+    return shapes
+
+
+def _flip(shape, height):
+    return dataclasses.replace(shape, bottom=height - shape.top, top=height - shape.bottom)
+
+
+def _pad_items(rules, template, choices, picked):
+    li1_height = _pad_height(rules)
+    return [Item(pad, order, primitives.poly_contact(rules, pad, net, template.contact_y, li1_height), template.pin_x)
+            for (net, pad, _), order in zip(choices, picked)]
+
+
+def _placements(row, template, rules, others=(), margins=None):
+    """Every choice of pad places that compacts and wires, best first: ((width, spread), picked, width)."""
+    found, refusals = [], []
+    count = len(row.items)
+    for picked in itertools.product(*(orders for _, _, orders in row.choices)):
+        trial = [dataclasses.replace(item, shapes=list(item.shapes)) for item in list(row.items) + list(others)]
+        trial += _pad_items(rules, template, row.choices, picked)
         try:
-            width = compactor.compact(trial, rules, template.site_width)
+            width = compactor.compact(trial, rules, template.site_width, margins=margins)
             problems = compactor.violations(trial, rules)
             if problems:
                 raise compactor.CompactionError("; ".join(problems))
-            wired = _wire(rules, template, trial, gates, topology, plan.pins)
+            _wire(rules, template, trial[:len(row.items)] + trial[len(row.items) + len(others):], row.gates, row.topology, row.pins,
+                  [shape for item in trial[len(row.items):len(row.items) + len(others)] for shape in item.placed()])
         except (compactor.CompactionError, router.RouteError) as error:
             refusals.append(str(error))
             continue
-        centre = sum(abs(order - (len(slots) / 2)) for order in picked)
-        if best is None or (width, centre) < best[0]:
-            best = ((width, centre), wired)
-    if best is None:
-        raise router.RouteError(f"{plan.name}: no place for the poly contacts of {', '.join(topology.pads)} works: {refusals[0]}")
-    (width, _), (shapes, labels) = best
+        centre = sum(abs(order % MERGED_ORDER - count / 2) for order in picked)
+        found.append(((width, centre), picked, width))
+    found.sort(key=lambda entry: entry[0])
+    return found, refusals
+
+
+def _logic(plan, template, rules):
+    row, _ = _row(plan, template, rules, plan.band("p"), plan.band("n"), RAILS)
+    found, refusals = _placements(row, template, rules)
+    if not found:
+        raise router.RouteError(f"{plan.name}: no place for the poly contacts of {', '.join(row.topology.pads)} works: {refusals[0]}")
+    _, picked, _ = found[0]
+    items = [dataclasses.replace(item, shapes=list(item.shapes)) for item in row.items] + _pad_items(rules, template, row.choices, picked)
+    width = compactor.compact(items, rules, template.site_width)
+    shapes, labels = _wire(rules, template, items, row.gates, row.topology, row.pins)
     shapes += _rails(rules, template, width)
     shapes += _wells(template, width)
     labels += _supply_labels(template, width, plan.ports)
@@ -209,11 +325,12 @@ def _orient(places, slots):
     return best[1] if best else None
 
 
-def _wire(rules, template, items, gates, topology, pins):
+def _wire(rules, template, items, gates, topology, pins, others=()):
+    """The wiring of one row's placed items; others are shapes of the cell outside the row that the wires must clear."""
     shapes = _merge_diffusion([shape for item in items for shape in item.placed()])
     shapes += router.poly_bars(rules, template, items, gates, topology.pads)
-    shapes += router.channel_wires(rules, template, items, topology, shapes)
-    shapes += router.straps(rules, template, items, topology, shapes)
+    shapes += router.channel_wires(rules, template, items, topology, shapes + list(others))
+    shapes += router.straps(rules, template, items, topology, shapes + list(others))
     return shapes, router.pin_labels(template, items, topology, pins, shapes)
 
 

@@ -43,15 +43,19 @@ def constraints(items, rules):
     return found
 
 
-def edge_distance(rules, shape):
-    return max(rules.half_spacing([name]) for name in shape.names)
+def edge_distance(rules, shape, margins=None):
+    """How far the shape keeps from the cell edges: half its spacing, or its margin where the cell sets one."""
+    distance = max(rules.half_spacing([name]) for name in shape.names)
+    return max([distance] + [(margins or {}).get(name, distance) for name in shape.names])
 
 
-def compact(items, rules, site_width, extra=()):
+def compact(items, rules, site_width, extra=(), margins=None):
     """Place the items from x = 0 by the longest path of the constraint graph; return the cell width in nm.
 
     extra holds (left item name, right item name, least distance) constraints. A negative distance bounds how far
     apart two items may be. A positive cycle, or a bound that can't be met, is an error that names the items.
+    margins holds {shape name: least distance from either cell edge}, such as a P diffusion's from the side of a cell
+    whose island starts inside it.
     """
     names = {item.name: item for item in items}
     if len(names) != len(items):
@@ -62,7 +66,7 @@ def compact(items, rules, site_width, extra=()):
         if a not in names or b not in names:
             raise CompactionError(f"a constraint names an unknown item, {a if a not in names else b}")
         edges.append((a, b, distance))
-    start = {item.name: max(edge_distance(rules, shape) - shape.left for shape in item.shapes) if item.shapes else 0
+    start = {item.name: max(edge_distance(rules, shape, margins) - shape.left for shape in item.shapes) if item.shapes else 0
              for item in items}
     x = {name: _snap(names[name], value) for name, value in start.items()}
     for _ in range(len(items) + 1):
@@ -83,7 +87,7 @@ def compact(items, rules, site_width, extra=()):
             raise CompactionError(f"{a} and {b} cannot be placed {distance / 1000:g} um apart with the pin grid")
     for item in items:
         item.x = x[item.name]
-    right = max((item.x + shape.right + edge_distance(rules, shape) for item in items for shape in item.shapes), default=0)
+    right = max((item.x + shape.right + edge_distance(rules, shape, margins) for item in items for shape in item.shapes), default=0)
     return math.ceil(right / site_width) * site_width
 
 

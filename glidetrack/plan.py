@@ -7,6 +7,8 @@ from .rules import GRID
 from .template import nm
 
 RAILS = {"p": "VPWR", "n": "VGND"}
+# an always-on cell's P devices and island take real VDD, which reaches them on met2
+ISLAND_SUPPLY = "VDD"
 
 # the MOS devices of the kit's combined SPICE models, which a unit test compares with the installed kit
 KIT_MODELS = frozenset("""
@@ -31,6 +33,7 @@ KEYS = {
     "plan": {
         "name": ("a string", True),
         "domain": ("a string", True),
+        "rows": ("an integer", False),
         "ports": ("a list of names", True),
         "pins": ("a list of names", False),
         "device": ("a list of tables", False),
@@ -42,6 +45,7 @@ KEYS = {
         "name": ("a string", True),
         "model": ("a string", True),
         "band": ("a string", True),
+        "row": ("an integer", False),
         "fingers": ("an integer", True),
         "width": ("a number of um", True),
         "length": ("a number of um", True),
@@ -77,6 +81,7 @@ class Device:
     body: str
     under: tuple | None = None  # (device, gate index) whose poly line this device's first gate shares
     role: str = ""
+    row: int = 0  # 0 is the bottom row; a device of the merged band spans both
 
 
 @dataclasses.dataclass
@@ -95,9 +100,14 @@ class Plan:
     taps: list
     uncontacted: list = dataclasses.field(default_factory=list)  # nets drawn with no diffusion contact
     labels: list = dataclasses.field(default_factory=list)  # inner nets labelled in the layout
+    rows: int = 1
 
-    def band(self, kind):
-        return [device for device in self.devices if device.band == kind]
+    def band(self, kind, row=None):
+        return [device for device in self.devices if device.band == kind and (row is None or device.row == row)]
+
+    def tap_net(self, band):
+        """The net that a tap in this band ties: the band's rail, or VDD for the island of an always-on cell."""
+        return ISLAND_SUPPLY if band == "p" and self.domain == "always-on" else RAILS.get(band)
 
 
 def load(path):
@@ -116,7 +126,7 @@ def load(path):
     devices = [_device(entry) for entry in data.get("device", [])]
     taps = [Tap(entry["band"], entry["net"]) for entry in data.get("tap", [])]
     plan = Plan(data["name"], data["domain"], list(data["ports"]), list(data.get("pins", [])), devices, taps,
-                list(data.get("uncontacted", [])), list(data.get("labels", [])))
+                list(data.get("uncontacted", [])), list(data.get("labels", [])), data.get("rows", 1))
     problems = list(_problems(plan))
     if plan.name != path.parent.name:
         problems.insert(0, f"name {plan.name!r} differs from its folder {path.parent.name}")
@@ -158,7 +168,7 @@ def _device(entry):
         name, _, index = under.partition(".")
         under = (name, int(index))
     return Device(entry["name"], entry["model"], entry["band"], entry["fingers"], nm(entry["width"]), nm(entry["length"]),
-                  entry["source"], entry["gate"], entry["drain"], entry["body"], under, entry.get("role", ""))
+                  entry["source"], entry["gate"], entry["drain"], entry["body"], under, entry.get("role", ""), entry.get("row", 0))
 
 
 def _problems(plan):
@@ -169,22 +179,30 @@ def _problems(plan):
         names[device.name] = device
     if plan.domain not in ("gated", "always-on"):
         yield f"domain {plan.domain!r} is neither gated nor always-on"
+    # an always-on cell needs two rows for its island (glidetrack architecture, Supplies and wells)
+    if (plan.rows, plan.domain) not in ((1, "gated"), (2, "always-on")):
+        yield f"a {plan.domain} cell of {plan.rows} rows: gated cells have one row and always-on cells two"
     for device in plan.devices:
-        if device.band not in RAILS:
-            yield f"device {device.name} is in band {device.band!r}, which is neither n nor p"
+        if device.band not in ("n", "p", "merged"):
+            yield f"device {device.name} is in band {device.band!r}, which is neither n, p nor merged"
+        elif device.band == "merged" and plan.rows != 2:
+            yield f"device {device.name} is in the merged band, which only a two-row cell has"
+        if not 0 <= device.row < plan.rows:
+            yield f"device {device.name} is in row {device.row} of a cell of {plan.rows} rows"
         if device.fingers < 1 or device.width <= 0 or device.length <= 0:
             yield f"device {device.name} needs at least one finger and a positive size"
-        if ("pfet" in device.model) != (device.band == "p"):
+        if ("pfet" in device.model) != (device.band in ("p", "merged")):
             yield f"device {device.name}, a {device.model}, is in the {device.band} band"
         if device.under:
             other = names.get(device.under[0])
-            if other is None or other.band == device.band or not 0 <= device.under[1] <= other.fingers - device.fingers:
-                yield f"device {device.name} is under {'.'.join(map(str, device.under))}, which is no gate of a device in the other band"
+            if (other is None or other.band != "p" or device.band != "n" or other.row != device.row
+                    or not 0 <= device.under[1] <= other.fingers - device.fingers):
+                yield f"device {device.name} is under {'.'.join(map(str, device.under))}, which is no gate of a P device in its row"
             elif other.gate != device.gate:
                 yield f"device {device.name} shares a poly line with {other.name}, whose gate is another net"
     for tap in plan.taps:
-        if tap.band not in RAILS or tap.net != RAILS[tap.band]:
-            yield f"a tap in band {tap.band!r} must tie {RAILS.get(tap.band, 'a rail')}"
+        if tap.band not in RAILS or tap.net != plan.tap_net(tap.band):
+            yield f"a tap in band {tap.band!r} must tie {plan.tap_net(tap.band) or 'a rail'}"
     for pin in plan.pins:
         if pin not in plan.ports:
             yield f"pin {pin} is no port"

@@ -88,3 +88,15 @@ def mcon(rules, net, x, y, group):
     side, end = rules.need("enclosure", "met1", "mcon"), rules.need("enclosure_end", "met1", "mcon")
     return [Shape("mcon", x - half, y - half, x + half, y + half, net, f"{group}.mcon"),
             Shape("met1", x - half - end, y - half - side, x + half + end, y + half + side, net, f"{group}.met1")]
+
+
+def landing(rules, net, x, y, group):
+    """A stack from li1 to met2 at (x, y): mcon, a met1 pad, a via and its met2 cover, the larger enclosures along x on met1."""
+    mcon_half, via_half = rules.need("width", "mcon") // 2, rules.need("width", "via") // 2
+    met1_x = max(mcon_half + rules.need("enclosure_end", "met1", "mcon"), via_half + rules.need("enclosure_end", "met1", "via"))
+    met1_y = max(mcon_half + rules.need("enclosure", "met1", "mcon"), via_half + rules.need("enclosure", "met1", "via"))
+    met2_x, met2_y = via_half + rules.need("enclosure", "met2", "via"), via_half + rules.need("enclosure_end", "met2", "via")
+    return [Shape("mcon", x - mcon_half, y - mcon_half, x + mcon_half, y + mcon_half, net, f"{group}.mcon"),
+            Shape("met1", x - met1_x, y - met1_y, x + met1_x, y + met1_y, net, f"{group}.met1"),
+            Shape("via", x - via_half, y - via_half, x + via_half, y + via_half, net, f"{group}.via"),
+            Shape("met2", x - met2_x, y - met2_y, x + met2_x, y + met2_y, net, f"{group}.met2", joins=True)]

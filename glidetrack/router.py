@@ -26,15 +26,19 @@ class Topology:
 
 
 def plan_nets(columns, gates, rail_nets):
-    """Decide the topology from the columns {index: {band: net}} and the gates {name: net}."""
+    """Decide the topology from the columns {index: {band: net}} and the gates {name: net}.
+
+    rail_nets gives each band's supply net, or a set of them, which the channel never carries.
+    """
     topology = Topology()
+    rails = {band: {found} if isinstance(found, str) else set(found) for band, found in rail_nets.items()}
     nets = {}
     for index, parts in sorted(columns.items()):
         for band, net in parts.items():
-            if net != rail_nets[band]:
+            if net not in rails[band]:
                 nets.setdefault(net, []).append((index, band))
     for net, places in nets.items():
-        if any(net == rail for rail in rail_nets.values()):
+        if any(net in found for found in rails.values()):
             raise RouteError(f"net {net} is a rail of one band and reaches the other band, which the router can't wire")
         bands = {band for _, band in places}
         if len(bands) == 2:

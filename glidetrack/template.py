@@ -52,7 +52,17 @@ class Template:
     implant_overhang: int
     hvtp_bottom: int
     tap_pitch: int
+    vdd_edge: int = 0
     met1_tracks: dict = dataclasses.field(default_factory=dict)  # band kind: [y]
+
+    @property
+    def merged(self):
+        """The merged band of a two-row cell: both P bands and the middle VPWR rail between them."""
+        return Band("p", self.bands["p"].bottom, 2 * self.height - self.bands["p"].bottom)
+
+    def island(self, width):
+        """(left, bottom, right, top) of the VDD n-well island of a two-row cell of this width."""
+        return (self.island_inset, self.well_bottom, width - self.island_inset, 2 * self.height - self.well_bottom)
 
     def pin_ys(self, low, high):
         pitch, offset = self.pin_y
@@ -72,7 +82,7 @@ FIELDS = {
     "bands.n": float, "bands.p": float, "channel.contact_y": float,
     "well.bottom": float, "well.overhang": float, "island.inset": float,
     "implant.nsdm_top": float, "implant.psdm_bottom": float, "implant.overhang": float,
-    "hvtp.bottom": float, "tap.pitch": float,
+    "hvtp.bottom": float, "tap.pitch": float, "vdd.edge": float,
 }
 
 
@@ -110,7 +120,8 @@ def load(path, rules):
         bands={"n": Band("n", n_bottom, n_bottom + value["bands.n"]), "p": Band("p", p_top - value["bands.p"], p_top)},
         contact_y=value["channel.contact_y"], well_bottom=value["well.bottom"], well_overhang=value["well.overhang"],
         island_inset=value["island.inset"], nsdm_top=value["implant.nsdm_top"], psdm_bottom=value["implant.psdm_bottom"],
-        implant_overhang=value["implant.overhang"], hvtp_bottom=value["hvtp.bottom"], tap_pitch=value["tap.pitch"])
+        implant_overhang=value["implant.overhang"], hvtp_bottom=value["hvtp.bottom"], tap_pitch=value["tap.pitch"],
+        vdd_edge=value["vdd.edge"])
     failed = list(budget(template, rules))
     if failed:
         raise TemplateError(f"{path}: the template does not fit under {rules.source}: " + "; ".join(failed))
@@ -151,6 +162,15 @@ def budget(template, rules):
         yield "nsdm and psdm overlap"
     if p.bottom - t.hvtp_bottom < rules.need("enclosure", "hvtp", "pgate"):
         yield "hvtp does not enclose the P band (hvtp.4)"
+    # the island beside a neighbour whose well reaches well.overhang past the shared edge
+    apart = rules.need("spacing", "nwell", "nwell")
+    if t.island_inset - t.well_overhang < apart:
+        yield (f"the island {um(t.island_inset)} inside the cell is {um(t.island_inset - t.well_overhang)} from a neighbour's well, "
+               f"under {um(apart)} (nwell.2a)")
+    if 2 * t.well_bottom < apart:
+        yield f"the island is {um(2 * t.well_bottom)} from the well of the row beyond a two-row cell, under {um(apart)} (nwell.2a)"
+    if t.vdd_edge <= 0:
+        yield "the VDD pin must keep a positive distance from the cell edges, so that no abutment joins two"
     tap = tap_implants(template, rules)
     for layer, low, high in tap:
         if high - low < rules.need("width", layer):

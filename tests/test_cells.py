@@ -150,9 +150,9 @@ def test_mag_is_written_in_the_kits_magic_layers(table, gt9, tmp_path):
     assert text.rstrip().endswith("<< end >>")
 
 
-def test_always_on_plan_is_refused_until_the_island_is_drawn(table, gt9):
+def test_one_row_always_on_plan_is_refused(table, gt9):
     always_on = dataclasses.replace(cell_plan("inv_1"), domain="always-on")
-    with pytest.raises(plan.PlanError, match="VDD island"):
+    with pytest.raises(plan.PlanError, match="two rows high"):
         cell.build(always_on, gt9, table)
 
 
