@@ -17,15 +17,21 @@ LAYOUTS := $(foreach library,$(LIBRARIES),$(foreach cell,$(CELLS),\
 	build/mag/$(library)/$(call cell_name,$(library),$(cell)).mag))
 LEFS := $(LIBRARIES:%=build/lef/%.lef)
 
-.PHONY: all venv headers views report test check clean
+.PHONY: all venv headers gt9-headers retarget-headers views report test check clean
 .DELETE_ON_ERROR:
 
 all: $(LAYOUTS) $(LEFS) build/width_report.rst
 
 venv: $(INSTALLED)
 
-# the header layouts alone, in both libraries, which is all that a fault in a header's plan or wiring changes
+# the header layouts alone, which is all that a fault in a header's plan or wiring changes
 headers: $(foreach library,$(LIBRARIES),$(foreach cell,$(HEADERS),build/gds/$(library)/$(call cell_name,$(library),$(cell)).gds))
+
+gt9-headers: $(foreach cell,$(HEADERS),build/gds/gt9/$(call cell_name,gt9,$(cell)).gds)
+
+# the gt12 headers drawn again from the gt9 layouts as they stand, which are not remade first
+retarget-headers: $(INSTALLED)
+	$(foreach cell,$(HEADERS),$(GLIDETRACK) retarget build/gds/gt9/$(call cell_name,gt9,$(cell)).gds --to gt12 &&) true
 
 $(INSTALLED): pyproject.toml
 	@command -v $(PYTHON) >/dev/null 2>&1 || { \
@@ -84,6 +90,9 @@ check: all
 		$(SIGNOFF) run signoff/$$library.toml || status=1; \
 		echo "make: signoff run signoff/$$library.toml took $$(( $$(date +%s) - start )) s"; \
 	done; \
+	start=$$(date +%s); \
+	tests/cases/header_between_taps/check $(LIBRARIES) || status=1; \
+	echo "make: the headers between taps took $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
 clean:

@@ -52,3 +52,38 @@ def test_missing_template_fails(tmp_path, table):
 def test_met1_tracks_clear_the_rails(gt9):
     assert gt9.met1_tracks["p"] == [1530, 1870, 2210]
     assert gt9.met1_tracks["n"] == [510, 850]
+
+
+def replaced(folder, name, old, new):
+    text = (ROOT / "templates" / f"{name}.toml").read_text()
+    assert old in text
+    path = folder / f"{name}_changed.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("name", ["gt9", "gt12"])
+def test_island_at_its_least_inset_is_taken(name, request):
+    row = request.getfixturevalue(name)
+    assert row.island_inset - row.well_overhang == 1270
+
+
+@pytest.mark.parametrize("name", ["gt9", "gt12"])
+def test_island_one_grid_step_closer_to_the_side_is_refused(tmp_path, table, name):
+    with pytest.raises(template.TemplateError, match="nwell.2a"):
+        template.load(replaced(tmp_path, name, "inset = 1.46", "inset = 1.455"), table)
+
+
+def test_island_beside_a_wider_well_overhang_is_refused(tmp_path, table):
+    with pytest.raises(template.TemplateError, match="nwell.2a"):
+        template.load(replaced(tmp_path, "gt9", "overhang = 0.19\n\n# the VDD", "overhang = 0.195\n\n# the VDD"), table)
+
+
+def test_vdd_pin_on_the_edge_is_refused(tmp_path, table):
+    with pytest.raises(template.TemplateError, match="VDD pin"):
+        template.load(replaced(tmp_path, "gt9", "edge = 0.07", "edge = 0"), table)
+
+
+def test_merged_band_spans_both_p_bands_and_the_middle_rail(gt9, gt12):
+    assert (gt9.merged.bottom, gt9.merged.top) == (1485, 3955)
+    assert gt12.merged.height == 4270
