@@ -73,8 +73,9 @@ def _draw(plan, template, rules, rows, rising, taps, margins, picked):
     for net, column in rising[0].items():
         other = rising[1][net]
         extra += [(f"r0.c{column}", f"r1.c{other}", 0), (f"r1.c{other}", f"r0.c{column}", 0)]
-    width = compactor.compact(placed, rules, template.site_width, extra, margins)
-    problems = compactor.violations(placed, rules)
+    found = compactor.constraints(placed, rules)
+    width = compactor.compact(placed, rules, template.site_width, extra, margins, found)
+    problems = compactor.violations(placed, rules, found)
     if problems:
         raise compactor.CompactionError("; ".join(problems))
     where = {item.name: item.x for item in placed}

@@ -264,8 +264,9 @@ def _placements(row, template, rules, others=(), margins=None):
         trial = [dataclasses.replace(item, shapes=list(item.shapes)) for item in list(row.items) + list(others)]
         trial += _pad_items(rules, template, row.choices, picked)
         try:
-            width = compactor.compact(trial, rules, template.site_width, margins=margins)
-            problems = compactor.violations(trial, rules)
+            found_constraints = compactor.constraints(trial, rules)
+            width = compactor.compact(trial, rules, template.site_width, margins=margins, found=found_constraints)
+            problems = compactor.violations(trial, rules, found_constraints)
             if problems:
                 raise compactor.CompactionError("; ".join(problems))
             _wire(rules, template, trial[:len(row.items)] + trial[len(row.items) + len(others):], row.gates, row.topology, row.pins,

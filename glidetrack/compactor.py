@@ -7,13 +7,22 @@ class CompactionError(Exception):
     pass
 
 
-def separation(rules, a, b):
-    """The least x distance in nm between shape a, left, and shape b, right, or None where they need none."""
+def separation(rules, a, b, spacings=None):
+    """The least x distance in nm between shape a, left, and shape b, right, or None where they need none.
+
+    spacings, where given, caches the rule table's answers by the names of the two shapes.
+    """
     if a.group and a.group == b.group or b.group in a.exempt or a.group in b.exempt:
         return None
     if a.net is not None and a.net == b.net and (a.joins or b.joins):
         return None
-    needed = rules.spacing(a.names, b.names)
+    if spacings is None:
+        needed = rules.spacing(a.names, b.names)
+    else:
+        key = (a.names, b.names)
+        if key not in spacings:
+            spacings[key] = rules.spacing(a.names, b.names)
+        needed = spacings[key]
     if needed is None:
         if a.layer != b.layer:
             return None
@@ -28,13 +37,23 @@ def constraints(items, rules):
 
     Items of equal order, such as two pads in one gap between columns, are taken left to right by name.
     """
-    found = {}
+    found, spacings = {}, {}
+    reach = rules.largest_spacing()
     ranked = sorted(items, key=lambda item: (item.order, item.name))
+    spans = {item.name: (min((shape.bottom for shape in item.shapes), default=0), max((shape.top for shape in item.shapes), default=0))
+             for item in items}
     for i, first in enumerate(ranked):
+        low, high = spans[first.name]
         for second in ranked[i + 1:]:
+            # items whose shapes lie farther apart in y than any rule reaches need no constraint
+            other_low, other_high = spans[second.name]
+            if max(low, other_low) - min(high, other_high) >= reach:
+                continue
             for a in first.shapes:
                 for b in second.shapes:
-                    needed = separation(rules, a, b)
+                    if max(a.bottom, b.bottom) - min(a.top, b.top) >= reach:
+                        continue
+                    needed = separation(rules, a, b, spacings)
                     if needed is not None:
                         distance = a.right + needed - b.left
                         key = (first.name, second.name)
@@ -49,7 +68,7 @@ def edge_distance(rules, shape, margins=None):
     return max([distance] + [(margins or {}).get(name, distance) for name in shape.names])
 
 
-def compact(items, rules, site_width, extra=(), margins=None):
+def compact(items, rules, site_width, extra=(), margins=None, found=None):
     """Place the items from x = 0 by the longest path of the constraint graph; return the cell width in nm.
 
     extra holds (left item name, right item name, least distance) constraints. A negative distance bounds how far
@@ -60,7 +79,8 @@ def compact(items, rules, site_width, extra=(), margins=None):
     names = {item.name: item for item in items}
     if len(names) != len(items):
         raise CompactionError("two items share a name")
-    found = constraints(items, rules)
+    if found is None:
+        found = constraints(items, rules)
     edges = [(a, b, distance) for (a, b), (distance, *_) in found.items()]
     for a, b, distance in extra:
         if a not in names or b not in names:
@@ -107,13 +127,16 @@ def _cycle(edges, x, names):
     return sorted(name for name in x if after[name] > x[name]) or sorted(x)
 
 
-def violations(items, rules):
-    """Pairs of placed items closer than the table allows, as sentences; empty when the placement holds."""
-    found = []
-    for (first, second), (distance, a, b) in constraints(items, rules).items():
+def violations(items, rules, found=None):
+    """Pairs of placed items closer than the table allows, as sentences; empty when the placement holds.
+
+    found holds the constraints of these items where the caller has them already.
+    """
+    problems = []
+    for (first, second), (distance, a, b) in (constraints(items, rules) if found is None else found).items():
         left, right = (next(item for item in items if item.name == name) for name in (first, second))
         if right.x - left.x < distance:
             gap = (right.x + b.left) - (left.x + a.right)
-            found.append(f"{a.layer} of {first} and {b.layer} of {second} are {gap / 1000:g} um apart, "
-                         f"{(distance - (right.x - left.x)) / 1000:g} um too close")
-    return found
+            problems.append(f"{a.layer} of {first} and {b.layer} of {second} are {gap / 1000:g} um apart, "
+                            f"{(distance - (right.x - left.x)) / 1000:g} um too close")
+    return problems

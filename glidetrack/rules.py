@@ -81,6 +81,10 @@ class RuleTable:
             self._spacings[key] = max(values) if values else None
         return self._spacings[key]
 
+    def largest_spacing(self):
+        """The largest spacing in nm that any row asks, and never less than one grid step."""
+        return max([GRID] + [rule.nm for rule in self.rules.values() if rule.kind == "spacing"])
+
     def half_spacing(self, names):
         """How far a shape keeps from the cell edge, so that a mirrored copy keeps the full spacing."""
         value = self.spacing(names, names)
