@@ -150,12 +150,72 @@ each implant keeps its spacing (nsd.2, psd.2) to the same implant in the neighbo
      - 2.53 to 2.91
      - 3.89 to 4.27
 
+Two-row always-on cells
+-----------------------
+
+An always-on cell is two rows high, with rails VGND, VPWR and VGND. The lower row is drawn as a one-row
+cell and the upper row is the same frame mirrored about the middle VPWR rail. The two P bands and the
+middle rail form the merged band, where a sleep device runs as one diffusion from the lower P band's
+bottom to its mirror. Every PMOS device of the cell sits in one n-well island that reaches across the
+middle rail and is tied to VDD inside the cell. NMOS devices and the p-well tie stay outside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Rule or origin
+     - gt9
+     - gt12
+   * - Cell height
+     - two rows
+     - 5.44
+     - 8.16
+   * - Island, x
+     - 1.46 from each side (nwell.2a beside a neighbour's well 0.19 past the edge)
+     - 1.46 to width - 1.46
+     - 1.46 to width - 1.46
+   * - Island, y
+     - the gated well's bottom and its mirror
+     - 1.305 to 4.135
+     - 1.765 to 6.395
+   * - P diffusion and n-tap, x
+     - 0.18 inside the island (difftap.8, difftap.10)
+     - 1.64 from each side at least
+     - 1.64 from each side at least
+   * - Merged band
+     - lower P band bottom to its mirror
+     - 1.485 to 3.955
+     - 1.945 to 6.215
+   * - VDD pin
+     - met2 along the middle rail, 0.48 tall, at least 0.07 from every edge
+     - y 2.48 to 2.96
+     - y 3.84 to 4.32
+   * - VDD landings
+     - mcon, met1, via and met2 on the met1 track of the P band next to the middle rail
+     - y 2.21 and 3.23
+     - y 3.57 and 4.59
+
+Real VDD never runs on a rail. Each VDD contact and the island's n-tap land on met2 through a via,
+and met2 drops from each landing to the pin along the middle rail, so the LEF gives the pin on met1
+and met2 and the island under PIN VDD. A VDD contact of the merged band has one li1 strip on each
+side of the middle rail's li1 and one landing on each. A net that both rows carry, other than a
+supply, crosses the middle rail in li1 at a contact column that each row draws at the same x, and the
+rail's li1 leaves a gap there. The VPWR rail's met1 stays whole.
+
+The tap column of an always-on cell holds a p-tap to VGND in each N band and an n-tap to VDD in each P
+band, with the implants of a tap cell cut into the row's own. It stands first inside the island.
+
+A gated row's n-well ends at each always-on cell, and a well without a tap breaks nwell.4. The library
+therefore places tap_1 against both sides of every always-on cell, as the block flow does.
+
 Budget check
 ------------
 
 The loader refuses a template whose bands, channel, well edge, implants, hvtp or tap implants do not
 fit under the rule table, and names the budget that failed. A row one track shorter than gt9 or gt12,
-with the same bands, is refused by the height budget (``tests/test_template.py``).
+with the same bands, is refused by the height budget, and an island one grid step nearer the side
+than nwell.2a allows, or a VDD pin with no distance from the edge, is refused too
+(``tests/test_template.py``).
 
 inv_1 width in gt9
 ------------------
