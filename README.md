@@ -12,8 +12,10 @@ The following cells are built in both libraries.
 | --- | --- | --- |
 | inv_1 | inverter in the gated domain, with its n-well on VPB | A, VGND, VNB, VPB, VPWR, Y |
 | tap_1 | well tap of gated rows, tying the n-well to VPWR and the p-well to VGND | VGND, VPWR |
+| trimode_hdr_1 | tri-modal header for one unit block, two rows high, always on | DROWSY, SLEEP, VDD, VGND, VPWR |
+| trimode_hdr_4 | tri-modal header for four unit blocks, two rows high, always on | DROWSY, SLEEP, VDD, VGND, VPWR |
 
-The other cells of the plan, with the benches, faults, the routed block and the characterisation, are not built yet. Each is listed with its reason in `signoff/pending`.
+The headers are described in `doc/datasheet.rst`. A gated row's n-well ends at each header, so tap_1 is placed against both sides of every header. The other cells of the plan, the routed block and the characterisation are not built yet. Each is listed with its reason in `signoff/pending`.
 
 ## Set-up
 
@@ -24,12 +26,15 @@ make
 make check
 ```
 
-`make` creates a virtual environment in `build/venv` with Python 3.11, installs the package into it, draws every cell in gt9, retargets each to gt12, writes the LEF of each library and the width report. The Makefile names the plan, the schematic and the template of each layout as its prerequisites, so `make` stops and names the file when one of them is missing, rather than keeping the old layout as up to date. `make check` builds what is missing, runs the unit tests and then runs `signoff run` on each library's configuration. The tests and both runs go on after a failure, and the target fails if any of them failed. `make check` exits 0 when both runs end in `SIGNOFF OPEN`, and the library is then not signed off (see Sign-off below).
+`make` creates a virtual environment in `build/venv` with Python 3.11, installs the package into it, draws every cell in gt9, retargets each to gt12, writes the LEF of each library and the width report. The Makefile names the plan, the schematic and the template of each layout as its prerequisites, so `make` stops and names the file when one of them is missing, rather than keeping the old layout as up to date. `make check` builds what is missing, runs the unit tests and then runs `signoff run` on each library's configuration. Last it runs `tests/cases/header_between_taps/check`, which places each header between two tap_1 stacks and runs signoff's drc on the array, and stands in for the part of the abutment check that the pending list names. The tests and the runs go on after a failure, and the target fails if any of them failed. `make check` exits 0 when both runs end in `SIGNOFF OPEN`, and the library is then not signed off (see Sign-off below).
 
 | target | what it does |
 | --- | --- |
 | `make` | installs the package and draws every cell and view |
 | `make venv` | installs the package and its test tools only |
+| `make headers` | draws the two headers in both libraries, as a fault in a header's plan asks |
+| `make gt9-headers` | draws the two headers in gt9 only |
+| `make retarget-headers` | retargets the gt9 headers to gt12 as they stand, without drawing them anew |
 | `make views` | copies the LEF just built over the committed LEF |
 | `make report` | copies the width report just built over `doc/width_report.rst` |
 | `make test` | runs the unit tests |
@@ -106,6 +111,7 @@ The LEF is written from each cell's GDS, read back with klayout.db, and not from
 | ANTENNAGATEAREA | the area of poly over diffusion on the pin's net, on any signal pin that has some |
 | ANTENNADIFFAREA | the area of source and drain diffusion on the pin's net, on any signal pin that has some |
 | PIN VPWR, PIN VGND | the met1 rail, with SHAPE ABUTMENT where the metal runs from edge to edge |
+| PIN VDD | the met1 and met2 of VDD in an always-on cell, and its n-well island, which carries the VDD label |
 | PIN VPB | the n-well that carries the VPB label |
 | PIN VNB | the cell's area outside the n-well, as pwell |
 | OBS | the li1 of the supply nets, as in the kit, and the li1, met1 and met2 of every net that is no port |
@@ -115,7 +121,8 @@ The LEF is written from each cell's GDS, read back with klayout.db, and not from
 
 | document | what it holds |
 | --- | --- |
-| `doc/templates.rst` | the two row templates, each band and the rules behind it, and the width of inv_1 worked from the rule table |
+| `doc/datasheet.rst` | the tri-modal headers: pins, modes, ratings and drowsy targets |
+| `doc/templates.rst` | the two row templates, each band and the rules behind it, the two-row always-on cells, and the width of inv_1 worked from the rule table |
 | `doc/design_review.rst` | the project's table of the design review's findings, of the cell-model findings, of the first review's defects and of the second review's cases |
 | `doc/retarget.rst` | the reader and the retargeter, what they recover and what they refuse |
 | `doc/width_report.rst` | the source and target width of each cell and test case, written by `glidetrack widths` |
@@ -131,9 +138,10 @@ The LEF is written from each cell's GDS, read back with klayout.db, and not from
 | `cells/CELL/` | schematics and plan of each cell |
 | `lef/`, `verilog/` | committed views |
 | `signoff/` | configurations, limits and the pending list |
+| `benches/` | the ngspice benches of each library, which signoff runs on the extracted netlists |
 | `tests/` | unit tests, with their inputs in `tests/cases/` and the patches of planted faults in `tests/faults/` |
 | `studies/` | ngspice studies, run by `make -C studies` |
 | `doc/` | templates, design review, studies and reports |
 | `.ci/` | the CI script `run` |
 
-`make` and `signoff` write everything they make under `build/`, which is never committed. The benches, the routed block and the Liberty files have no folder yet, and `signoff/pending` lists them.
+`make` and `signoff` write everything they make under `build/`, which is never committed. The routed block and the Liberty files have no folder yet, and `signoff/pending` lists them.
