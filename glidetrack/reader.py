@@ -4,13 +4,14 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .plan import RAILS, Device, Plan, Tap
+from .plan import ISLAND_SUPPLY, RAILS, Device, Plan, Tap
 from .writers import GDS, LABEL, PIN
 
 SUPPLIES = ("VDD", "VGND", "VNB", "VPB", "VPWR")
 # kit layers that carry no device or net: prBoundary and the cell-name text
 PASSIVE = {(236, 0), (83, 44)}
 MOS = {("p", True): "sky130_fd_pr__pfet_01v8_hvt", ("p", False): "sky130_fd_pr__pfet_01v8", ("n", False): "sky130_fd_pr__nfet_01v8"}
+LETTERS = {"p": "P", "n": "N", "merged": "M"}
 
 
 class ReadError(Exception):
@@ -68,6 +69,7 @@ class Gate:
     right_region: int
     strip: int
     poly: int
+    row: int = 0
 
 
 @dataclasses.dataclass
@@ -132,15 +134,22 @@ class Layout:
 
 
 def recover(source, schematic=None):
-    """The device plan of the one top cell of a one-row layout, a path or a Layout read already, from its geometry alone.
+    """The device plan of the one top cell of a layout, a path or a Layout read already, from its geometry alone.
 
-    schematic, where given, is read only for devices marked role=sleep, which no geometry shows.
+    A full-width met1 rail across the middle of the cell makes it a two-row always-on cell. schematic, where given,
+    is read only for devices marked role=sleep, which no geometry shows.
     """
     read_back = source if isinstance(source, Layout) else Layout(source)
     layers, labels, nets, where = read_back.layers, read_back.labels, read_back.nets, read_back.where
-    gates = _gates(layers, nets, where)
+    middle = _middle(read_back)
+    gates = _gates(layers, nets, where, middle)
     devices, named = _devices(gates, nets, where)
-    _bodies(devices, layers, labels, where)
+    if middle is None:
+        _bodies(devices, layers, labels, where)
+        taps = [Tap(band, RAILS[band]) for band, layer in (("n", "psdm"), ("p", "nsdm"))
+                if not (layers["tap"] & layers[layer]).is_empty()]
+    else:
+        taps = _island(devices, read_back)
     if schematic is not None:
         _sleep_roles(devices, schematic, {text for text, *_ in labels}, where)
 
@@ -149,11 +158,29 @@ def recover(source, schematic=None):
     ports = _port_order(pins, supplies, devices)
     inner = sorted({text for text, layer, _, _, pinned in labels
                     if layer in ("li1", "met1", "met2") and not pinned and text not in ports})
-    taps = [Tap(band, RAILS[band]) for band, layer in (("n", "psdm"), ("p", "nsdm"))
-            if not (layers["tap"] & layers[layer]).is_empty()]
     uncontacted = sorted(nets.uncontacted(named))
-    plan = Plan(read_back.short, "gated", ports, pins, devices, taps, uncontacted=uncontacted, labels=inner)
+    domain, rows = ("gated", 1) if middle is None else ("always-on", 2)
+    plan = Plan(read_back.short, domain, ports, pins, devices, taps, uncontacted=uncontacted, labels=inner, rows=rows)
     return Found(plan, read_back.cell, read_back.library, read_back.width, read_back.height)
+
+
+def _middle(read_back):
+    """y of the middle rail of a two-row cell, or None for a one-row cell; the rails must be VGND, VPWR and VGND."""
+    width, height, nets = read_back.width, read_back.height, read_back.nets
+
+    def rail(y):
+        line = db.Region(db.Box(0, y - 1, width, y + 1))
+        if (line - read_back.layers["met1"]).is_empty():
+            return next(nets.name(k) for k in nets.by_layer.get("met1", []) if _touches(nets.pieces[k][1], width // 2, y))
+        return None
+
+    if height % 2 or rail(height // 2) is None:
+        return None
+    found = [rail(y) for y in (0, height // 2, height)]
+    if found != ["VGND", RAILS["p"], "VGND"]:
+        raise ReadError(f"{read_back.where}: the rails of a two-row cell carry {', '.join(str(net) for net in found)} from the bottom, "
+                        f"where VGND, {RAILS['p']} and VGND are needed")
+    return height // 2
 
 
 def _names(name, where):
@@ -266,7 +293,9 @@ class _Nets:
         return {self.name(k) for k in self.by_layer.get("sd", []) if self.root[k] not in reached and self.name(k) in named}
 
 
-def _gates(layers, nets, where):
+def _gates(layers, nets, where, middle=None):
+    """The gates of a layout. In a two-row cell a gate above the middle rail is in row 1, and a gate across it is in
+    the merged band of row 0."""
     gates = []
     strips = list(layers["diff"].each())
     for polygon in (layers["poly"] & layers["diff"]).each():
@@ -279,8 +308,15 @@ def _gates(layers, nets, where):
         if p_type == n_type:
             raise ReadError(f"{where}: the gate at {_at(box)} lies in {'both implants' if p_type else 'no implant'}")
         band = "p" if p_type else "n"
+        row = 0
+        if middle is not None and box.bottom < middle < box.top:
+            if band != "p":
+                raise ReadError(f"{where}: the N gate at {_at(box)} runs across the middle rail, which only P devices of the island do")
+            band = "merged"
+        elif middle is not None and box.bottom >= middle:
+            row = 1
         hvt = not (layers["hvtp"] & db.Region(box)).is_empty()
-        model = MOS.get((band, hvt))
+        model = MOS.get(("p" if band == "merged" else band, hvt))
         if model is None:
             raise ReadError(f"{where}: the gate at {_at(box)} is an nfet under hvtp")
         sides = []
@@ -292,15 +328,17 @@ def _gates(layers, nets, where):
         polys = [k for k in nets.by_layer["poly"] if nets.pieces[k][1].inside(box.center())]
         poly = polys[0]
         strip = next(n for n, diff in enumerate(strips) if not (db.Region(diff) & centre).is_empty())
-        gates.append(Gate(band, model, box, nets.name(poly), nets.name(sides[0]), nets.name(sides[1]), sides[0], sides[1], strip, nets.root[poly]))
+        gates.append(Gate(band, model, box, nets.name(poly), nets.name(sides[0]), nets.name(sides[1]), sides[0], sides[1], strip,
+                          nets.root[poly], row))
     return gates
 
 
 def _devices(gates, nets, where):
-    """Devices of each band in x order, fingers grouped, and each N device under the P gates of its net."""
-    devices, runs = [], {}
-    for band in ("p", "n"):
-        ordered = sorted((gate for gate in gates if gate.band == band), key=lambda gate: gate.box.left)
+    """Devices of each band of each row in x order, fingers grouped, and each N device under the P gates of its net
+    in its row. A two-row cell lists row 0, then row 1, then the merged band, P before N in each row."""
+    devices, runs, counts = [], {}, {}
+    for row, band in ((0, "p"), (0, "n"), (1, "p"), (1, "n"), (0, "merged")):
+        ordered = sorted((gate for gate in gates if gate.band == band and gate.row == row), key=lambda gate: gate.box.left)
         groups = []
         for gate in ordered:
             last = groups[-1][-1] if groups else None
@@ -310,10 +348,11 @@ def _devices(gates, nets, where):
                 groups[-1].append(gate)
             else:
                 groups.append([gate])
-        for number, group in enumerate(groups, 1):
+        for group in groups:
             first = group[0]
-            device = Device(f"M{band.upper()}{number}", first.model, band, len(group), first.box.height(), first.box.width(),
-                            first.left, first.net, first.right, "")
+            counts[band] = counts.get(band, 0) + 1
+            device = Device(f"M{LETTERS[band]}{counts[band]}", first.model, band, len(group), first.box.height(), first.box.width(),
+                            first.left, first.net, first.right, "", row=row)
             devices.append(device)
             runs[device.name] = group
     p_gates = [(device, k, gate) for device in devices if device.band == "p" for k, gate in enumerate(runs[device.name])]
@@ -321,7 +360,8 @@ def _devices(gates, nets, where):
     for device in (device for device in devices if device.band == "n"):
         first = runs[device.name][0]
         candidates = [(device_p, k, gate) for device_p, k, gate in p_gates
-                      if gate.net == device.gate and (device_p.name, k) not in taken and k + device.fingers <= device_p.fingers]
+                      if gate.net == device.gate and device_p.row == device.row and (device_p.name, k) not in taken
+                      and k + device.fingers <= device_p.fingers]
         centre = (first.box.left + first.box.right) // 2
 
         def distance(candidate):
@@ -348,6 +388,30 @@ def _bodies(devices, layers, labels, where):
             well = "n-well" if device.band == "p" else "p-well"
             raise ReadError(f"{where}: the {well} of {device.name} carries {len(found)} labels, where one names its body")
         device.body = next(iter(found))
+
+
+def _island(devices, read_back):
+    """The taps and bodies of a two-row always-on cell: P bodies on the VDD island, N bodies on the net of the p-well's tap."""
+    layers, nets, where = read_back.layers, read_back.nets, read_back.where
+    islands = list(layers["nwell"].each())
+    wells = sorted({text for text, layer, _, _, _ in read_back.labels if layer == "nwell"})
+    if len(islands) != 1 or wells != [ISLAND_SUPPLY]:
+        raise ReadError(f"{where}: a two-row cell has {len(islands)} n-well shapes labelled {', '.join(wells) or 'nothing'}, "
+                        f"where one island labelled {ISLAND_SUPPLY} is needed")
+    if not read_back.shapes(ISLAND_SUPPLY, "met2"):
+        raise ReadError(f"{where}: the island's net {ISLAND_SUPPLY} has no met2, which carries it to the devices of a two-row cell")
+    tied = {}
+    for k in nets.by_layer.get("tap", []):
+        piece = db.Region(nets.pieces[k][1])
+        band = "p" if not (piece & layers["nwell"]).is_empty() else "n"
+        tied.setdefault(band, set()).add(nets.name(k))
+    for band, wanted, well in (("p", ISLAND_SUPPLY, "island"), ("n", RAILS["n"], "p-well")):
+        if tied.get(band) != {wanted}:
+            found = ", ".join(sorted(tied.get(band, ()))) or "no net"
+            raise ReadError(f"{where}: the taps of the {well} tie {found}, where a two-row cell ties its {well} to {wanted}")
+    for device in devices:
+        device.body = ISLAND_SUPPLY if device.band in ("p", "merged") else RAILS["n"]
+    return [Tap("n", RAILS["n"]), Tap("p", ISLAND_SUPPLY)]
 
 
 def _sleep_roles(devices, schematic, named, where):

@@ -8,9 +8,13 @@ def plan_for(found, target):
     """The recovered plan made ready for the target template: sleep devices grow to their band, logic devices keep their width."""
     devices = []
     for device in found.plan.devices:
-        band = target.bands[device.band]
+        band = target.merged if device.band == "merged" else target.bands[device.band]
         if device.role == "sleep":
             device = dataclasses.replace(device, width=band.height)
+        elif device.band == "merged" and device.width != band.height:
+            # the generator draws a merged-band device across the whole band, so only a sleep device may change width
+            raise PlanError(f"{found.cell}: {device.name} is {device.width / 1000:g} um wide in the merged band and is no sleep device, "
+                            f"so it can't keep its width in the {band.height / 1000:g} um merged band of {target.name}")
         elif device.width > band.height:
             raise PlanError(f"{found.cell}: {device.name} is {device.width / 1000:g} um wide, "
                             f"more than the {band.height / 1000:g} um {device.band} band of {target.name}")
