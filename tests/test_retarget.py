@@ -22,12 +22,13 @@ def drawn_gds(name, row, table, folder):
 
 
 def signature(device):
-    return (device.model, device.band, device.fingers, device.width, device.length, device.body)
+    return (device.model, device.band, device.row, device.fingers, device.width, device.length, device.body, device.role)
 
 
 def ordered(devices):
-    """P devices in their drawn order, then N devices in the order of the P gates they stand under."""
-    p = [device for device in devices if device.band == "p"]
+    """P devices in their drawn order row by row with the merged band last, then N devices in the order of the P gates
+    they stand under."""
+    p = sorted((device for device in devices if device.band in ("p", "merged")), key=lambda device: (device.band == "merged", device.row))
     place = {device.name: n for n, device in enumerate(p)}
     n = sorted((device for device in devices if device.band == "n"), key=lambda device: (place[device.under[0]], device.under[1]))
     return p + n
@@ -36,9 +37,15 @@ def ordered(devices):
 def differences(expected, found):
     """How the recovered plan differs from the plan it was drawn from, with inner nets matched by their place."""
     problems = []
-    for key in ("ports", "pins", "labels", "uncontacted"):
+    for key in ("ports", "pins", "labels"):
         if sorted(getattr(expected, key)) != sorted(getattr(found, key)):
             problems.append(f"{key}: {getattr(expected, key)} against {getattr(found, key)}")
+    for key in ("domain", "rows"):
+        if getattr(expected, key) != getattr(found, key):
+            problems.append(f"{key}: {getattr(expected, key)} against {getattr(found, key)}")
+    taps = [sorted((tap.band, tap.net) for tap in each.taps) for each in (expected, found)]
+    if taps[0] != taps[1]:
+        problems.append(f"taps: {taps[0]} against {taps[1]}")
     first, second = ordered(expected.devices), ordered(found.devices)
     if [signature(device) for device in first] != [signature(device) for device in second]:
         return problems + [f"devices: {[signature(d) for d in first]} against {[signature(d) for d in second]}"]
@@ -60,6 +67,8 @@ def differences(expected, found):
                 problems.append(f"{a.name}: under {a.under} read back as {b.under}")
     if len(set(names.values())) != len(names):
         problems.append("two nets of the plan read back as one")
+    if sorted(str(names.get(net)) for net in expected.uncontacted) != sorted(found.uncontacted):
+        problems.append(f"uncontacted: {expected.uncontacted} against {found.uncontacted}")
     return problems
 
 
