@@ -105,6 +105,70 @@ The recovered plan is drawn by the same generator as a gt9 plan. Each device kee
 count. A logic device keeps its width, and one wider than its band in the target template is refused. A
 sleep device grows to the height of its band, so the switch devices get wider.
 
+Two-row cells
+-------------
+
+The always-on cells, trimode_hdr_1 and trimode_hdr_4, are two rows high. The reader takes a layout as a
+two-row cell when a met1 rail runs across its whole width at half its height. Its rails must then carry
+VGND, VPWR and VGND from the bottom. Row 0 lies below the middle rail and row 1 above it, mirrored, so the
+bands are N, P, P and N from the bottom. The recovered plan has ``rows = 2`` and ``domain = "always-on"``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plan item
+     - Recovered from
+   * - Row
+     - a gate below the middle rail is in row 0, and a gate above it in row 1
+   * - Merged band
+     - a P gate whose diffusion runs across the middle rail, listed as row 0
+   * - Device order
+     - x, within each band of each row; the plan lists row 0, then row 1, then the merged band
+   * - N device position
+     - a P gate of the same row, found as in a one-row cell
+   * - Body
+     - VDD for P devices, from the island's label, and VGND for N devices
+   * - Taps
+     - a tap inside the island ties VDD, and a tap outside it ties the p-well to VGND
+
+The n-well is one island labelled VDD. The VDD net must reach met2, where the cell's VDD pin runs along the
+middle rail, and a tap of the island must tie VDD. A two-row cell has no VPB or VNB, so its p-well carries
+no label and the body of its N devices is the net of the p-well's tap, which must be VGND. Inner labels
+such as GS and N, and terminals with no contact, are kept as in a one-row cell.
+
+In the target template a sleep device of the merged band grows to the height of the target's merged band,
+which holds both P bands and the middle rail (2.47 um in gt9 and 4.27 um in gt12). The generator draws
+every merged-band device across the whole band, so a merged-band device that the schematic does not mark
+``role=sleep`` is refused where the two heights differ. The command reads ``cells/CELL/gt9.spice`` by
+default, which marks MS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cause of a refusal
+     - Test in ``tests/test_two_row.py``
+   * - An N gate across the middle rail
+     - ``test_an_n_gate_across_the_middle_rail_is_refused``
+   * - Rails other than VGND, VPWR and VGND
+     - ``test_a_middle_rail_of_another_net_is_refused``
+   * - An n-well that is not one island labelled VDD
+     - ``test_an_island_labelled_vpb_is_refused``, ``test_a_second_n_well_is_refused``
+   * - A VDD net with no met2
+     - ``test_a_vdd_net_with_no_met2_is_refused``
+   * - An island or p-well that no tap ties to VDD or VGND
+     - ``test_a_well_with_no_tap_is_refused``
+   * - An N gate whose net has P gates only in the other row
+     - ``test_an_n_gate_whose_net_has_p_gates_only_in_the_other_row_is_refused``
+   * - A merged-band device with no sleep role whose band changes height
+     - ``test_a_merged_device_with_no_sleep_role_is_refused_where_its_band_grows``
+
+``tests/test_two_row.py`` draws both headers in gt9 and requires that each reads back as its plan, that the
+recovered plan loads as a plan file, and that a gt9 to gt9 retarget gives the same geometry and labels. It
+retargets each header to gt12 and reads the result back as the same plan with the taller MS. It also draws
+trimode_hdr_1 with MD1's VPWR-side contact removed, as the md1_contact fault does, and requires that the
+uncontacted terminal and the GS and N labels survive the retarget to gt12. The gt12 layouts of both headers
+made by ``make`` pass ``signoff run signoff/gt12.toml --only drc,lvs``, and the width report lists both.
+
 Round trip
 ----------
 
