@@ -1,4 +1,4 @@
-.. glidetrack widths --source gt9 --target gt12 inv_1 tap_1
+.. glidetrack widths --source gt9 --target gt12 inv_1 tap_1 trimode_hdr_1 trimode_hdr_4
 
 Width report
 ============
@@ -22,6 +22,14 @@ Library cells
    * - tap_1
      - 0.46
      - 0.46
+     - 1.00
+   * - trimode_hdr_1
+     - 8.74
+     - 8.74
+     - 1.00
+   * - trimode_hdr_4
+     - 13.80
+     - 13.80
      - 1.00
 
 Misses among the library cells:

@@ -1,4 +1,4 @@
-# glidetrack lef --template gt12 inv_1 tap_1
+# glidetrack lef --template gt12 inv_1 tap_1 trimode_hdr_1 trimode_hdr_4
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
@@ -104,5 +104,293 @@ MACRO sky130_gt_sc_gt12__tap_1
       RECT 0.000 3.995 0.460 4.165 ;
   END
 END sky130_gt_sc_gt12__tap_1
+
+MACRO sky130_gt_sc_gt12__trimode_hdr_1
+  CLASS CORE ;
+  FOREIGN sky130_gt_sc_gt12__trimode_hdr_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 8.740 BY 8.160 ;
+  SYMMETRY X Y ;
+  SITE gt12site ;
+  PIN DROWSY
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.189000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.665 6.525 4.995 6.735 ;
+    END
+  END DROWSY
+  PIN SLEEP
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.365 1.425 2.695 1.635 ;
+    END
+  END SLEEP
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 1.565 3.440 1.885 3.700 ;
+        RECT 2.045 3.440 2.365 3.700 ;
+        RECT 4.690 3.440 5.010 3.700 ;
+        RECT 5.765 3.440 6.085 3.700 ;
+        RECT 6.625 3.440 6.945 3.700 ;
+        RECT 1.565 4.460 1.885 4.720 ;
+        RECT 3.740 4.460 4.060 4.720 ;
+        RECT 4.690 4.460 5.010 4.720 ;
+        RECT 5.765 4.460 6.085 4.720 ;
+        RECT 6.625 4.460 6.945 4.720 ;
+      LAYER met2 ;
+        RECT 1.595 3.410 1.855 3.840 ;
+        RECT 2.075 3.410 2.335 3.840 ;
+        RECT 4.720 3.410 4.980 3.840 ;
+        RECT 5.795 3.410 6.055 3.840 ;
+        RECT 6.655 3.410 6.915 3.840 ;
+        RECT 1.595 3.840 6.915 4.320 ;
+        RECT 1.595 4.320 1.855 4.750 ;
+        RECT 3.770 4.320 4.030 4.750 ;
+        RECT 4.720 4.320 4.980 4.750 ;
+        RECT 5.795 4.320 6.055 4.750 ;
+        RECT 6.655 4.320 6.915 4.750 ;
+      LAYER nwell ;
+        RECT 1.460 1.765 7.280 6.395 ;
+    END
+  END VDD
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 8.740 0.240 ;
+        RECT 0.000 7.920 8.740 8.400 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 8.740 4.320 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 8.740 0.085 ;
+      RECT 1.640 0.085 1.810 1.150 ;
+      RECT 2.120 0.085 2.290 1.190 ;
+      RECT 3.385 0.085 3.555 1.190 ;
+      RECT 2.865 0.860 3.035 1.445 ;
+      RECT 3.815 0.860 3.985 1.445 ;
+      RECT 3.285 1.425 3.615 1.445 ;
+      RECT 4.205 1.425 4.535 1.445 ;
+      RECT 2.865 1.445 3.615 1.615 ;
+      RECT 3.815 1.445 4.535 1.615 ;
+      RECT 2.865 1.615 3.035 2.320 ;
+      RECT 3.285 1.615 3.615 1.635 ;
+      RECT 3.815 1.615 3.985 2.320 ;
+      RECT 4.205 1.615 4.535 1.635 ;
+      RECT 2.120 1.990 2.290 3.655 ;
+      RECT 3.385 1.990 3.555 6.170 ;
+      RECT 1.640 2.010 1.810 3.700 ;
+      RECT 4.765 2.030 4.935 3.720 ;
+      RECT 5.840 2.030 6.010 3.720 ;
+      RECT 6.700 2.030 6.870 3.720 ;
+      RECT 5.410 2.045 5.580 3.995 ;
+      RECT 6.270 2.045 6.440 3.995 ;
+      RECT 0.000 3.995 3.215 4.165 ;
+      RECT 3.725 3.995 8.740 4.165 ;
+      RECT 2.120 4.165 2.290 6.170 ;
+      RECT 5.410 4.165 5.580 6.115 ;
+      RECT 6.270 4.165 6.440 6.115 ;
+      RECT 4.765 4.440 4.935 6.130 ;
+      RECT 5.840 4.440 6.010 6.130 ;
+      RECT 6.700 4.440 6.870 6.130 ;
+      RECT 1.640 4.460 1.810 6.150 ;
+      RECT 3.815 4.505 3.985 6.170 ;
+      RECT 4.245 5.840 4.415 6.545 ;
+      RECT 2.365 6.525 2.695 6.545 ;
+      RECT 2.365 6.545 4.415 6.715 ;
+      RECT 2.365 6.715 2.695 6.735 ;
+      RECT 4.245 6.715 4.415 7.300 ;
+      RECT 3.815 6.970 3.985 8.075 ;
+      RECT 1.640 7.010 1.810 8.075 ;
+      RECT 0.000 8.075 8.740 8.245 ;
+  END
+END sky130_gt_sc_gt12__trimode_hdr_1
+
+MACRO sky130_gt_sc_gt12__trimode_hdr_4
+  CLASS CORE ;
+  FOREIGN sky130_gt_sc_gt12__trimode_hdr_4 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 13.800 BY 8.160 ;
+  SYMMETRY X Y ;
+  SITE gt12site ;
+  PIN DROWSY
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.189000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.665 6.525 4.995 6.735 ;
+    END
+  END DROWSY
+  PIN SLEEP
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.365 1.425 2.695 1.635 ;
+    END
+  END SLEEP
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 1.565 3.440 1.885 3.700 ;
+        RECT 2.045 3.440 2.365 3.700 ;
+        RECT 4.690 3.440 5.010 3.700 ;
+        RECT 5.765 3.440 6.085 3.700 ;
+        RECT 6.625 3.440 6.945 3.700 ;
+        RECT 7.485 3.440 7.805 3.700 ;
+        RECT 8.345 3.440 8.665 3.700 ;
+        RECT 9.205 3.440 9.525 3.700 ;
+        RECT 10.065 3.440 10.385 3.700 ;
+        RECT 10.925 3.440 11.245 3.700 ;
+        RECT 11.785 3.440 12.105 3.700 ;
+        RECT 1.565 4.460 1.885 4.720 ;
+        RECT 3.740 4.460 4.060 4.720 ;
+        RECT 4.690 4.460 5.010 4.720 ;
+        RECT 5.765 4.460 6.085 4.720 ;
+        RECT 6.625 4.460 6.945 4.720 ;
+        RECT 7.485 4.460 7.805 4.720 ;
+        RECT 8.345 4.460 8.665 4.720 ;
+        RECT 9.205 4.460 9.525 4.720 ;
+        RECT 10.065 4.460 10.385 4.720 ;
+        RECT 10.925 4.460 11.245 4.720 ;
+        RECT 11.785 4.460 12.105 4.720 ;
+      LAYER met2 ;
+        RECT 1.595 3.410 1.855 3.840 ;
+        RECT 2.075 3.410 2.335 3.840 ;
+        RECT 4.720 3.410 4.980 3.840 ;
+        RECT 5.795 3.410 6.055 3.840 ;
+        RECT 6.655 3.410 6.915 3.840 ;
+        RECT 7.515 3.410 7.775 3.840 ;
+        RECT 8.375 3.410 8.635 3.840 ;
+        RECT 9.235 3.410 9.495 3.840 ;
+        RECT 10.095 3.410 10.355 3.840 ;
+        RECT 10.955 3.410 11.215 3.840 ;
+        RECT 11.815 3.410 12.075 3.840 ;
+        RECT 1.595 3.840 12.075 4.320 ;
+        RECT 1.595 4.320 1.855 4.750 ;
+        RECT 3.770 4.320 4.030 4.750 ;
+        RECT 4.720 4.320 4.980 4.750 ;
+        RECT 5.795 4.320 6.055 4.750 ;
+        RECT 6.655 4.320 6.915 4.750 ;
+        RECT 7.515 4.320 7.775 4.750 ;
+        RECT 8.375 4.320 8.635 4.750 ;
+        RECT 9.235 4.320 9.495 4.750 ;
+        RECT 10.095 4.320 10.355 4.750 ;
+        RECT 10.955 4.320 11.215 4.750 ;
+        RECT 11.815 4.320 12.075 4.750 ;
+      LAYER nwell ;
+        RECT 1.460 1.765 12.340 6.395 ;
+    END
+  END VDD
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 13.800 0.240 ;
+        RECT 0.000 7.920 13.800 8.400 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 13.800 4.320 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 13.800 0.085 ;
+      RECT 1.640 0.085 1.810 1.150 ;
+      RECT 2.120 0.085 2.290 1.190 ;
+      RECT 3.385 0.085 3.555 1.190 ;
+      RECT 2.865 0.860 3.035 1.445 ;
+      RECT 3.815 0.860 3.985 1.445 ;
+      RECT 3.285 1.425 3.615 1.445 ;
+      RECT 4.205 1.425 4.535 1.445 ;
+      RECT 2.865 1.445 3.615 1.615 ;
+      RECT 3.815 1.445 4.535 1.615 ;
+      RECT 2.865 1.615 3.035 2.320 ;
+      RECT 3.285 1.615 3.615 1.635 ;
+      RECT 3.815 1.615 3.985 2.320 ;
+      RECT 4.205 1.615 4.535 1.635 ;
+      RECT 2.120 1.990 2.290 3.655 ;
+      RECT 3.385 1.990 3.555 6.170 ;
+      RECT 1.640 2.010 1.810 3.700 ;
+      RECT 4.765 2.030 4.935 3.720 ;
+      RECT 5.840 2.030 6.010 3.720 ;
+      RECT 6.700 2.030 6.870 3.720 ;
+      RECT 7.560 2.030 7.730 3.720 ;
+      RECT 8.420 2.030 8.590 3.720 ;
+      RECT 9.280 2.030 9.450 3.720 ;
+      RECT 10.140 2.030 10.310 3.720 ;
+      RECT 11.000 2.030 11.170 3.720 ;
+      RECT 11.860 2.030 12.030 3.720 ;
+      RECT 5.410 2.045 5.580 3.995 ;
+      RECT 6.270 2.045 6.440 3.995 ;
+      RECT 7.130 2.045 7.300 3.995 ;
+      RECT 7.990 2.045 8.160 3.995 ;
+      RECT 8.850 2.045 9.020 3.995 ;
+      RECT 9.710 2.045 9.880 3.995 ;
+      RECT 10.570 2.045 10.740 3.995 ;
+      RECT 11.430 2.045 11.600 3.995 ;
+      RECT 0.000 3.995 3.215 4.165 ;
+      RECT 3.725 3.995 13.800 4.165 ;
+      RECT 2.120 4.165 2.290 6.170 ;
+      RECT 5.410 4.165 5.580 6.115 ;
+      RECT 6.270 4.165 6.440 6.115 ;
+      RECT 7.130 4.165 7.300 6.115 ;
+      RECT 7.990 4.165 8.160 6.115 ;
+      RECT 8.850 4.165 9.020 6.115 ;
+      RECT 9.710 4.165 9.880 6.115 ;
+      RECT 10.570 4.165 10.740 6.115 ;
+      RECT 11.430 4.165 11.600 6.115 ;
+      RECT 4.765 4.440 4.935 6.130 ;
+      RECT 5.840 4.440 6.010 6.130 ;
+      RECT 6.700 4.440 6.870 6.130 ;
+      RECT 7.560 4.440 7.730 6.130 ;
+      RECT 8.420 4.440 8.590 6.130 ;
+      RECT 9.280 4.440 9.450 6.130 ;
+      RECT 10.140 4.440 10.310 6.130 ;
+      RECT 11.000 4.440 11.170 6.130 ;
+      RECT 11.860 4.440 12.030 6.130 ;
+      RECT 1.640 4.460 1.810 6.150 ;
+      RECT 3.815 4.505 3.985 6.170 ;
+      RECT 4.245 5.840 4.415 6.545 ;
+      RECT 2.365 6.525 2.695 6.545 ;
+      RECT 2.365 6.545 4.415 6.715 ;
+      RECT 2.365 6.715 2.695 6.735 ;
+      RECT 4.245 6.715 4.415 7.300 ;
+      RECT 3.815 6.970 3.985 8.075 ;
+      RECT 1.640 7.010 1.810 8.075 ;
+      RECT 0.000 8.075 13.800 8.245 ;
+  END
+END sky130_gt_sc_gt12__trimode_hdr_4
 
 END LIBRARY

@@ -1,4 +1,4 @@
-# glidetrack lef --template gt9 inv_1 tap_1
+# glidetrack lef --template gt9 inv_1 tap_1 trimode_hdr_1 trimode_hdr_4
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
@@ -104,5 +104,293 @@ MACRO sky130_gt_sc_gt9__tap_1
       RECT 0.000 2.635 0.460 2.805 ;
   END
 END sky130_gt_sc_gt9__tap_1
+
+MACRO sky130_gt_sc_gt9__trimode_hdr_1
+  CLASS CORE ;
+  FOREIGN sky130_gt_sc_gt9__trimode_hdr_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 8.740 BY 5.440 ;
+  SYMMETRY X Y ;
+  SITE unithd ;
+  PIN DROWSY
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.189000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.665 4.175 4.995 4.385 ;
+    END
+  END DROWSY
+  PIN SLEEP
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.365 1.055 2.695 1.265 ;
+    END
+  END SLEEP
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 1.565 2.080 1.885 2.340 ;
+        RECT 2.045 2.080 2.365 2.340 ;
+        RECT 4.690 2.080 5.010 2.340 ;
+        RECT 5.765 2.080 6.085 2.340 ;
+        RECT 6.625 2.080 6.945 2.340 ;
+        RECT 1.565 3.100 1.885 3.360 ;
+        RECT 3.740 3.100 4.060 3.360 ;
+        RECT 4.690 3.100 5.010 3.360 ;
+        RECT 5.765 3.100 6.085 3.360 ;
+        RECT 6.625 3.100 6.945 3.360 ;
+      LAYER met2 ;
+        RECT 1.595 2.050 1.855 2.480 ;
+        RECT 2.075 2.050 2.335 2.480 ;
+        RECT 4.720 2.050 4.980 2.480 ;
+        RECT 5.795 2.050 6.055 2.480 ;
+        RECT 6.655 2.050 6.915 2.480 ;
+        RECT 1.595 2.480 6.915 2.960 ;
+        RECT 1.595 2.960 1.855 3.390 ;
+        RECT 3.770 2.960 4.030 3.390 ;
+        RECT 4.720 2.960 4.980 3.390 ;
+        RECT 5.795 2.960 6.055 3.390 ;
+        RECT 6.655 2.960 6.915 3.390 ;
+      LAYER nwell ;
+        RECT 1.460 1.305 7.280 4.135 ;
+    END
+  END VDD
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 8.740 0.240 ;
+        RECT 0.000 5.200 8.740 5.680 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 8.740 2.960 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 8.740 0.085 ;
+      RECT 1.640 0.085 1.810 0.745 ;
+      RECT 2.120 0.085 2.290 0.840 ;
+      RECT 3.385 0.085 3.555 0.840 ;
+      RECT 2.865 0.510 3.035 1.075 ;
+      RECT 3.815 0.510 3.985 1.075 ;
+      RECT 3.285 1.055 3.615 1.075 ;
+      RECT 4.205 1.055 4.535 1.075 ;
+      RECT 2.865 1.075 3.615 1.245 ;
+      RECT 3.815 1.075 4.535 1.245 ;
+      RECT 2.865 1.245 3.035 1.860 ;
+      RECT 3.285 1.245 3.615 1.265 ;
+      RECT 3.815 1.245 3.985 1.860 ;
+      RECT 4.205 1.245 4.535 1.265 ;
+      RECT 2.120 1.530 2.290 2.295 ;
+      RECT 3.385 1.530 3.555 3.910 ;
+      RECT 5.410 1.535 5.580 2.635 ;
+      RECT 6.270 1.535 6.440 2.635 ;
+      RECT 1.640 1.625 1.810 2.295 ;
+      RECT 4.765 1.630 4.935 2.300 ;
+      RECT 5.840 1.630 6.010 2.300 ;
+      RECT 6.700 1.630 6.870 2.300 ;
+      RECT 0.000 2.635 3.215 2.805 ;
+      RECT 3.725 2.635 8.740 2.805 ;
+      RECT 2.120 2.805 2.290 3.910 ;
+      RECT 5.410 2.805 5.580 3.905 ;
+      RECT 6.270 2.805 6.440 3.905 ;
+      RECT 4.765 3.140 4.935 3.810 ;
+      RECT 5.840 3.140 6.010 3.810 ;
+      RECT 6.700 3.140 6.870 3.810 ;
+      RECT 1.640 3.145 1.810 3.815 ;
+      RECT 3.815 3.145 3.985 3.910 ;
+      RECT 4.245 3.580 4.415 4.195 ;
+      RECT 2.365 4.175 2.695 4.195 ;
+      RECT 2.365 4.195 4.415 4.365 ;
+      RECT 2.365 4.365 2.695 4.385 ;
+      RECT 4.245 4.365 4.415 4.930 ;
+      RECT 3.815 4.600 3.985 5.355 ;
+      RECT 1.640 4.695 1.810 5.355 ;
+      RECT 0.000 5.355 8.740 5.525 ;
+  END
+END sky130_gt_sc_gt9__trimode_hdr_1
+
+MACRO sky130_gt_sc_gt9__trimode_hdr_4
+  CLASS CORE ;
+  FOREIGN sky130_gt_sc_gt9__trimode_hdr_4 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 13.800 BY 5.440 ;
+  SYMMETRY X Y ;
+  SITE unithd ;
+  PIN DROWSY
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.189000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.665 4.175 4.995 4.385 ;
+    END
+  END DROWSY
+  PIN SLEEP
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.365 1.055 2.695 1.265 ;
+    END
+  END SLEEP
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 1.565 2.080 1.885 2.340 ;
+        RECT 2.045 2.080 2.365 2.340 ;
+        RECT 4.690 2.080 5.010 2.340 ;
+        RECT 5.765 2.080 6.085 2.340 ;
+        RECT 6.625 2.080 6.945 2.340 ;
+        RECT 7.485 2.080 7.805 2.340 ;
+        RECT 8.345 2.080 8.665 2.340 ;
+        RECT 9.205 2.080 9.525 2.340 ;
+        RECT 10.065 2.080 10.385 2.340 ;
+        RECT 10.925 2.080 11.245 2.340 ;
+        RECT 11.785 2.080 12.105 2.340 ;
+        RECT 1.565 3.100 1.885 3.360 ;
+        RECT 3.740 3.100 4.060 3.360 ;
+        RECT 4.690 3.100 5.010 3.360 ;
+        RECT 5.765 3.100 6.085 3.360 ;
+        RECT 6.625 3.100 6.945 3.360 ;
+        RECT 7.485 3.100 7.805 3.360 ;
+        RECT 8.345 3.100 8.665 3.360 ;
+        RECT 9.205 3.100 9.525 3.360 ;
+        RECT 10.065 3.100 10.385 3.360 ;
+        RECT 10.925 3.100 11.245 3.360 ;
+        RECT 11.785 3.100 12.105 3.360 ;
+      LAYER met2 ;
+        RECT 1.595 2.050 1.855 2.480 ;
+        RECT 2.075 2.050 2.335 2.480 ;
+        RECT 4.720 2.050 4.980 2.480 ;
+        RECT 5.795 2.050 6.055 2.480 ;
+        RECT 6.655 2.050 6.915 2.480 ;
+        RECT 7.515 2.050 7.775 2.480 ;
+        RECT 8.375 2.050 8.635 2.480 ;
+        RECT 9.235 2.050 9.495 2.480 ;
+        RECT 10.095 2.050 10.355 2.480 ;
+        RECT 10.955 2.050 11.215 2.480 ;
+        RECT 11.815 2.050 12.075 2.480 ;
+        RECT 1.595 2.480 12.075 2.960 ;
+        RECT 1.595 2.960 1.855 3.390 ;
+        RECT 3.770 2.960 4.030 3.390 ;
+        RECT 4.720 2.960 4.980 3.390 ;
+        RECT 5.795 2.960 6.055 3.390 ;
+        RECT 6.655 2.960 6.915 3.390 ;
+        RECT 7.515 2.960 7.775 3.390 ;
+        RECT 8.375 2.960 8.635 3.390 ;
+        RECT 9.235 2.960 9.495 3.390 ;
+        RECT 10.095 2.960 10.355 3.390 ;
+        RECT 10.955 2.960 11.215 3.390 ;
+        RECT 11.815 2.960 12.075 3.390 ;
+      LAYER nwell ;
+        RECT 1.460 1.305 12.340 4.135 ;
+    END
+  END VDD
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 13.800 0.240 ;
+        RECT 0.000 5.200 13.800 5.680 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 13.800 2.960 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 13.800 0.085 ;
+      RECT 1.640 0.085 1.810 0.745 ;
+      RECT 2.120 0.085 2.290 0.840 ;
+      RECT 3.385 0.085 3.555 0.840 ;
+      RECT 2.865 0.510 3.035 1.075 ;
+      RECT 3.815 0.510 3.985 1.075 ;
+      RECT 3.285 1.055 3.615 1.075 ;
+      RECT 4.205 1.055 4.535 1.075 ;
+      RECT 2.865 1.075 3.615 1.245 ;
+      RECT 3.815 1.075 4.535 1.245 ;
+      RECT 2.865 1.245 3.035 1.860 ;
+      RECT 3.285 1.245 3.615 1.265 ;
+      RECT 3.815 1.245 3.985 1.860 ;
+      RECT 4.205 1.245 4.535 1.265 ;
+      RECT 2.120 1.530 2.290 2.295 ;
+      RECT 3.385 1.530 3.555 3.910 ;
+      RECT 5.410 1.535 5.580 2.635 ;
+      RECT 6.270 1.535 6.440 2.635 ;
+      RECT 7.130 1.535 7.300 2.635 ;
+      RECT 7.990 1.535 8.160 2.635 ;
+      RECT 8.850 1.535 9.020 2.635 ;
+      RECT 9.710 1.535 9.880 2.635 ;
+      RECT 10.570 1.535 10.740 2.635 ;
+      RECT 11.430 1.535 11.600 2.635 ;
+      RECT 1.640 1.625 1.810 2.295 ;
+      RECT 4.765 1.630 4.935 2.300 ;
+      RECT 5.840 1.630 6.010 2.300 ;
+      RECT 6.700 1.630 6.870 2.300 ;
+      RECT 7.560 1.630 7.730 2.300 ;
+      RECT 8.420 1.630 8.590 2.300 ;
+      RECT 9.280 1.630 9.450 2.300 ;
+      RECT 10.140 1.630 10.310 2.300 ;
+      RECT 11.000 1.630 11.170 2.300 ;
+      RECT 11.860 1.630 12.030 2.300 ;
+      RECT 0.000 2.635 3.215 2.805 ;
+      RECT 3.725 2.635 13.800 2.805 ;
+      RECT 2.120 2.805 2.290 3.910 ;
+      RECT 5.410 2.805 5.580 3.905 ;
+      RECT 6.270 2.805 6.440 3.905 ;
+      RECT 7.130 2.805 7.300 3.905 ;
+      RECT 7.990 2.805 8.160 3.905 ;
+      RECT 8.850 2.805 9.020 3.905 ;
+      RECT 9.710 2.805 9.880 3.905 ;
+      RECT 10.570 2.805 10.740 3.905 ;
+      RECT 11.430 2.805 11.600 3.905 ;
+      RECT 4.765 3.140 4.935 3.810 ;
+      RECT 5.840 3.140 6.010 3.810 ;
+      RECT 6.700 3.140 6.870 3.810 ;
+      RECT 7.560 3.140 7.730 3.810 ;
+      RECT 8.420 3.140 8.590 3.810 ;
+      RECT 9.280 3.140 9.450 3.810 ;
+      RECT 10.140 3.140 10.310 3.810 ;
+      RECT 11.000 3.140 11.170 3.810 ;
+      RECT 11.860 3.140 12.030 3.810 ;
+      RECT 1.640 3.145 1.810 3.815 ;
+      RECT 3.815 3.145 3.985 3.910 ;
+      RECT 4.245 3.580 4.415 4.195 ;
+      RECT 2.365 4.175 2.695 4.195 ;
+      RECT 2.365 4.195 4.415 4.365 ;
+      RECT 2.365 4.365 2.695 4.385 ;
+      RECT 4.245 4.365 4.415 4.930 ;
+      RECT 3.815 4.600 3.985 5.355 ;
+      RECT 1.640 4.695 1.810 5.355 ;
+      RECT 0.000 5.355 13.800 5.525 ;
+  END
+END sky130_gt_sc_gt9__trimode_hdr_4
 
 END LIBRARY
