@@ -10,8 +10,19 @@ from glidetrack import cell, reader, writers
 
 from conftest import ROOT, cell_plan
 
-CELLS = ("inv_1", "tap_1")
 LIBRARIES = ("gt9", "gt12")
+
+
+def made_cells():
+    """The cells that the Makefile draws, from its CELLS and HEADERS lists."""
+    lists = {}
+    for line in (ROOT / "Makefile").read_text().splitlines():
+        name, _, value = line.partition(" := ")
+        if name in ("CELLS", "HEADERS"):
+            lists[name] = value.split()
+    cells = [word for name in lists["CELLS"] for word in (lists["HEADERS"] if name == "$(HEADERS)" else [name])]
+    assert "inv_1" in cells and "trimode_hdr_1" in cells
+    return cells
 
 
 def copy_project(folder):
@@ -30,7 +41,7 @@ def stand_in_views(project):
     now = time.time_ns()
     paths = [project / "build" / "lef" / f"{library}.lef" for library in LIBRARIES] + [project / "build" / "width_report.rst"]
     for library in LIBRARIES:
-        for name in CELLS:
+        for name in made_cells():
             full = f"sky130_gt_sc_{library}__{name}"
             paths += [project / "build" / "gds" / library / f"{full}.gds", project / "build" / "mag" / library / f"{full}.mag"]
     for path in paths:
