@@ -36,6 +36,36 @@ Misses among the library cells:
 
 None of these cells is a miss.
 
+Sleep devices
+-------------
+
+A sleep device keeps its fingers and grows to the height of its band in gt12, so its width is that of its fingers in each template.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Device
+     - Fingers
+     - Finger in gt9 (um)
+     - Finger in gt12 (um)
+     - Width in gt9 (um)
+     - Width in gt12 (um)
+   * - trimode_hdr_1
+     - MM1
+     - 4
+     - 2.47
+     - 4.27
+     - 9.88
+     - 17.08
+   * - trimode_hdr_4
+     - MM1
+     - 16
+     - 2.47
+     - 4.27
+     - 39.52
+     - 68.32
+
 Test cases
 ----------
 

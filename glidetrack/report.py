@@ -13,6 +13,7 @@ class Row:
     source: int | None
     target: int | None
     reason: str = ""
+    sleep: list = dataclasses.field(default_factory=list)  # (device, fingers, source finger, target finger) in nm
 
     @property
     def ratio(self):
@@ -35,10 +36,13 @@ def measure(name, source_gds, target, rules, schematic=None):
     read_back = reader.Layout(source_gds)
     try:
         found = reader.recover(read_back, schematic)
+        grown = retarget.plan_for(found, target)
         drawn = retarget.retarget(found, target, rules)
     except FAILURES as error:
         return Row(name, read_back.width, None, f"fails to retarget: {error}")
-    return Row(name, read_back.width, drawn.width)
+    sleep = [(device.name, device.fingers, device.width, after.width)
+             for device, after in zip(found.plan.devices, grown.devices) if device.role == "sleep"]
+    return Row(name, read_back.width, drawn.width, sleep=sleep)
 
 
 def measure_plan(name, path, source, target, rules):
@@ -87,6 +91,17 @@ def document(command, library, cases, source, target):
              f"whose target is wider than its source, or that fails to retarget, is a miss.", "",
              "Library cells", "-------------", ""]
     lines += table(library) + ["", "Misses among the library cells:", ""] + misses(library)
+    sleepers = [(row.cell, *device) for row in library for device in row.sleep]
+    if sleepers:
+        lines += ["", "Sleep devices", "-------------", "",
+                  f"A sleep device keeps its fingers and grows to the height of its band in {target.name}, so its width is "
+                  f"that of its fingers in each template.", "",
+                  ".. list-table::", "   :header-rows: 1", "", "   * - Cell", "     - Device", "     - Fingers",
+                  f"     - Finger in {source.name} (um)", f"     - Finger in {target.name} (um)",
+                  f"     - Width in {source.name} (um)", f"     - Width in {target.name} (um)"]
+        for cell_name, device, fingers, before, after in sleepers:
+            lines += [f"   * - {cell_name}", f"     - {device}", f"     - {fingers}", f"     - {_um(before)}", f"     - {_um(after)}",
+                      f"     - {_um(before * fingers)}", f"     - {_um(after * fingers)}"]
     lines += ["", "Test cases", "----------", "",
               "The plans under ``tests/cases`` are cells that the library does not hold, and are measured the same way. A case "
               "with a script ``draw.py`` in place of a plan is a layout that the generator did not draw, and is read from the "

@@ -2,7 +2,7 @@ import pytest
 
 from glidetrack import cell, reader, report, writers
 
-from conftest import cell_plan
+from conftest import ROOT, cell_plan
 
 
 @pytest.mark.parametrize("target,missed", [(2300, False), (2305, True), (1840, False)])
@@ -38,3 +38,18 @@ def test_a_layout_that_fails_to_retarget_is_a_miss(table, gt9, gt12, tmp_path):
     path = writers.gds(drawn, tmp_path / f"{drawn.name}.gds")
     row = report.measure("inv_1", path, gt12, table, schematic=tmp_path / "missing.spice")
     assert row.target is None and "no schematic" in row.miss
+
+
+def test_sleep_devices_report_their_fingers_in_both_templates(table, gt9, gt12, tmp_path):
+    drawn = cell.build(cell_plan("trimode_hdr_1"), gt9, table)
+    path = writers.gds(drawn, tmp_path / f"{drawn.name}.gds")
+    row = report.measure("trimode_hdr_1", path, gt12, table, schematic=ROOT / "cells" / "trimode_hdr_1" / "gt9.spice")
+    assert row.sleep == [("MM1", 4, 2470, 4270)]
+    text = report.document("glidetrack widths", [row], [], gt9, gt12)
+    assert "Sleep devices" in text and "     - 9.88" in text and "     - 17.08" in text
+
+
+def test_a_cell_without_sleep_devices_adds_no_sleep_table(table, gt9, gt12, tmp_path):
+    drawn = cell.build(cell_plan("inv_1"), gt9, table)
+    row = report.measure("inv_1", writers.gds(drawn, tmp_path / f"{drawn.name}.gds"), gt12, table)
+    assert row.sleep == [] and "Sleep devices" not in report.document("glidetrack widths", [row], [], gt9, gt12)
