@@ -1,4 +1,4 @@
-CASES = retention_entry constraint_bracket isolation_load
+CASES = retention_entry constraint_bracket isolation_load drowsy_target
 CORNERS = tt ss
 RUNS = $(foreach case,$(CASES),$(foreach corner,$(CORNERS),$(case)/$(corner))) simulator_settings/tt
 

@@ -1,0 +1,81 @@
+* one finger of MS alone: diode-connected in subthreshold, on at a small drop, on across the wake swing
+* the hand calculations of the drowsy level, the drop at the rated current and the wake times use these figures
+.include kit.spice
+.options noinit
+* gmin 1e-15, since the default 1e-12 S adds 1.8 pA a junction at 1.8 V
+.options gmin=1e-15
+
+.param width=2.47
+.param fingers=4
+* circuit figures of the header, from circuit.sp
+.param block_current=1e-11
+.param drowsy_level=1.5
+.param sleep_level=0.3
+.param rated_current=100u
+.param capacitance=0.25p
+.csparam width={width}
+.csparam fingers={fingers}
+.csparam block_current={block_current}
+.csparam drowsy_level={drowsy_level}
+.csparam sleep_level={sleep_level}
+.csparam rated_current={rated_current}
+.csparam capacitance={capacitance}
+
+VDD VDD 0 {vdd}
+* diode-connected: the gate on the drain, both at VDD less the source-gate voltage
+VDIODE DIODE 0 dc 0
+XDIODE DIODE DIODE VDD VDD sky130_fd_pr__pfet_01v8_hvt w={width} l=0.15
+* on: the gate at VGND, the drain swept
+VDRAIN DRAIN 0 dc 0
+XON DRAIN 0 VDD VDD sky130_fd_pr__pfet_01v8_hvt w={width} l=0.15
+
+.control
+op
+let vddv = v(VDD)
+set vddv = $&vddv
+* MS diode-connected at the block's leakage: the source-gate voltage where the fingers carry it
+let low = $vddv - 0.6
+* stop 50 mV short of VDD, where the current of a diode-connected device vanishes
+let high = $vddv - 0.05
+dc VDIODE $&low $&high 1m
+let source_gate = $vddv - v(DIODE)
+let total = fingers * i(VDIODE)
+let decade = log10(total)
+let wanted = log10(block_current)
+meas dc hand_diode_level find v(DIODE) when decade=$&wanted
+let hand_drowsy_level = hand_diode_level
+echo hand_drowsy_level = $&hand_drowsy_level
+let hand_drowsy_error = 1000 * (hand_drowsy_level - drowsy_level)
+echo hand_drowsy_error_mv = $&hand_drowsy_error
+* subthreshold slope over the 100 mV above the level, for the table
+let at_level = $vddv - hand_drowsy_level
+meas dc current_at_level find total when source_gate=$&at_level
+let above = at_level + 0.1
+meas dc current_above find total when source_gate=$&above
+let slope = 100 / log10(current_above / current_at_level)
+echo subthreshold_mv_per_decade = $&slope
+
+* on-conductance at a 80 mV drop, and the drop at the rated current from it
+dc VDRAIN 0 $vddv 1m
+let drop_80 = $vddv - 0.08
+let total_on = fingers * i(VDRAIN)
+meas dc current_80 find total_on at=$&drop_80
+let current_80_per_um = current_80 / (fingers * width)
+echo current_80mv_per_um = $&current_80_per_um
+let hand_drop = 0.08 * rated_current / current_80
+echo hand_active_drop = $&hand_drop
+let hand_active_vpwr = 1 - hand_drop / $vddv
+echo hand_active_vpwr = $&hand_active_vpwr
+
+* wake: the rated capacitance charged over the step to 95% of VDD by MS's current at mid-step
+let target = 0.95 * $vddv
+let sleep_middle = (sleep_level + target) / 2
+let drowsy_middle = (drowsy_level + target) / 2
+meas dc sleep_current find total_on at=$&sleep_middle
+meas dc drowsy_current find total_on at=$&drowsy_middle
+let hand_wake_sleep = 1e9 * capacitance * (target - sleep_level) / sleep_current
+let hand_wake_drowsy = 1e9 * capacitance * (target - drowsy_level) / drowsy_current
+echo hand_wake_sleep_ns = $&hand_wake_sleep
+echo hand_wake_drowsy_ns = $&hand_wake_drowsy
+.endc
+.end
