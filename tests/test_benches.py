@@ -210,3 +210,14 @@ def test_bad_targets(name, message):
 def test_bad_levels():
     with pytest.raises(write_benches.BenchError, match="does not hold the columns"):
         write_benches.levels("gt9", levels_path=CASES / "benches" / "levels_short_row.csv")
+
+
+@pytest.mark.parametrize("library", write_benches.LIBRARIES)
+@pytest.mark.parametrize("cell", write_benches.HEADERS)
+def test_verilog_mode_map(tmp_path, library, cell):
+    binary = tmp_path / "header"
+    subprocess.run(["iverilog", "-DUSE_POWER_PINS", f"-DHEADER=sky130_gt_sc_{library}__{cell}", "-o", str(binary),
+                    str(ROOT / "verilog" / f"{library}.v"), str(CASES / "benches" / "header_model_tb.v")], check=True)
+    shown = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True).stdout
+    assert re.findall(r"(?m)^(state \w\w|vdd off) (\w)$", shown) == [
+        ("state 00", "1"), ("state 01", "1"), ("state 10", "0"), ("state 11", "x"), ("state x0", "x"), ("vdd off", "x")]

@@ -44,4 +44,58 @@ module sky130_gt_sc_gt12__tap_1 (
 endmodule
 `endcelldefine
 
+`celldefine
+module sky130_gt_sc_gt12__trimode_hdr_1 (
+    DROWSY,
+`ifdef USE_POWER_PINS
+    SLEEP,
+    VDD,
+    VGND,
+    VPWR
+`else
+    SLEEP
+`endif
+);
+    input  DROWSY;
+    input  SLEEP;
+`ifdef USE_POWER_PINS
+    input  VDD;
+    input  VGND;
+    output VPWR;
+
+    // the drowsy rail holds state but is no logic level
+    assign VPWR = (VDD !== 1'b1 || VGND !== 1'b0) ? 1'bx :
+                  (SLEEP === 1'b0) ? 1'b1 :
+                  (SLEEP === 1'b1 && DROWSY === 1'b0) ? 1'b0 : 1'bx;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module sky130_gt_sc_gt12__trimode_hdr_4 (
+    DROWSY,
+`ifdef USE_POWER_PINS
+    SLEEP,
+    VDD,
+    VGND,
+    VPWR
+`else
+    SLEEP
+`endif
+);
+    input  DROWSY;
+    input  SLEEP;
+`ifdef USE_POWER_PINS
+    input  VDD;
+    input  VGND;
+    output VPWR;
+
+    // the drowsy rail holds state but is no logic level
+    assign VPWR = (VDD !== 1'b1 || VGND !== 1'b0) ? 1'bx :
+                  (SLEEP === 1'b0) ? 1'b1 :
+                  (SLEEP === 1'b1 && DROWSY === 1'b0) ? 1'b0 : 1'bx;
+`endif
+endmodule
+`endcelldefine
+
 `default_nettype wire
