@@ -865,6 +865,135 @@ still covers the settling. inv_1 now has a single PMOS finger, so ``multiplier_l
 separate finger lines ignore an instance's m=.
 
 
+Drowsy target
+-------------
+
+The drowsy target of each header is the DC level of VPWR that its schematic reaches with its rated
+block in drowsy (glidetrack architecture, Tri-modal header). ``studies/drowsy_target/circuit.sp``
+solves the DC points of both headers of one library on the schematics under ``cells/``, each with its
+rated block built from ``studies/parts/unit_block.spice`` and the library's inv_1, in drowsy, in
+active with the rated current, and in sleep. An ammeter from MS's drain into the block reads the
+block's leakage at the drowsy level. ``studies/drowsy_target/device.sp`` then simulates one finger of
+MS alone at the corner and makes three hand calculations from it.
+
+* Drowsy level. MS is diode-connected in drowsy, so the level is VDD less the source-gate voltage at
+  which the fingers of MS, diode-connected, carry the block's leakage. The deck sweeps one finger
+  diode-connected and reads that voltage from its current times the finger count.
+* Drop at the rated current. The current of one finger at a source-gate voltage of VDD and an 80 mV
+  drop gives the on-conductance, and the drop is the rated current over it.
+* Wake time. The rated capacitance is charged over the step from the level of the mode to 95% of
+  VDD by MS's current at the middle of that step, with the gate at VGND.
+
+``studies/drowsy_target/run CORNER`` runs both libraries. Each figure below is from that run at commit
+f061173, gt9 before gt12, trimode_hdr_1 before trimode_hdr_4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - gt9 tt
+     - gt9 ss
+     - gt12 tt
+     - gt12 ss
+   * - drowsy level, DC point, V
+     - 1.54144, 1.54137
+     - 1.46057, 1.46052
+     - 1.54978, 1.54971
+     - 1.47559, 1.47554
+   * - block leakage at that level, pA
+     - 7.84, 31.4
+     - 21.6, 86.5
+     - 8.34, 33.4
+     - 22.1, 88.7
+   * - drowsy level, hand calculation, V
+     - 1.54136, 1.54134
+     - 1.46059, 1.46051
+     - 1.54970, 1.54969
+     - 1.47561, 1.47554
+   * - subthreshold slope of MS above the level, mV per decade
+     - 74.3
+     - 92.4
+     - 74.0
+     - 93.4
+   * - current of MS at an 80 mV drop, uA per um
+     - 19.1
+     - 14.3
+     - 19.5
+     - 15.1
+   * - drop at the rated current, DC point, mV
+     - 41.3
+     - 55.4
+     - 23.1
+     - 29.9
+   * - drop at the rated current, hand calculation, mV
+     - 42.3
+     - 56.5
+     - 24.0
+     - 31.1
+   * - VPWR in sleep, DC point, V
+     - 0.297, 0.262
+     - 0.051, 0.047
+     - 0.286, 0.247
+     - 0.062, 0.057
+   * - wake from sleep, hand calculation, ns
+     - 0.33, 0.34
+     - 0.50, 0.50
+     - 0.19, 0.20
+     - 0.28, 0.28
+   * - wake from drowsy, hand calculation, ns
+     - 0.11, 0.11
+     - 0.08, 0.08
+     - 0.06, 0.06
+     - 0.03, 0.03
+
+The hand calculation of the drowsy level meets the DC point within 0.08 mV, so the level is where
+the diode-connected MS carries the block's leakage, and GS sits 0.25 nV (tt) and 2 nV (ss) from
+VPWR. These DC levels are the targets in ``benches/drowsy_targets.csv``, rounded to 0.1 mV. The
+hand calculation of the drop is 2 to 4% above the DC point, because the conductance of MS falls
+as its drop grows, so the conductance taken at 80 mV is lower than at the drop that the block sees. It puts active_vpwr at 0.976 and 0.965 for gt9 at tt and ss, against
+0.977 and 0.965 from the mode_map bench (Datasheet, measured figures). The plan's estimate of about
+13 uA per um at an 80 mV drop at ss is close to the 14.3 and 15.1 uA per um found here.
+
+The wakeup bench measures 0.57 to 1.60 ns from sleep and 0.31 to 0.76 ns from drowsy, 2.2 to 22
+times the hand calculations. The hand calculation covers only the charge of the rated capacitance.
+It leaves out the delay of the SLEEP inverter and of MS1, which discharges the gate of MS, and the
+capacitance of the block's own devices, which the bench carries. Both are well inside the limit of
+10 ns, and the order of the two wakes is the same.
+
+The row drowsy_saving needs the block's high outputs to drive always-on receivers through
+aoniso_2, which is not drawn. The drowsy bench prints two figures in its place, under names of their
+own. bare_block_saving is one less the drowsy over the active-standby supply current of the header
+with its rated block alone. one_receiver_saving adds the current of one unclamped always-on receiver
+on VDD (the isolation load study's stand-in, 4 um of hvt PMOS over 0.42 um of NMOS), driven by a
+high output of the block, to both currents. Each figure is from ``signoff sim signoff/LIB.toml drowsy
+--schematic`` at commit 9b14f72, trimode_hdr_1 before trimode_hdr_4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - gt9 tt
+     - gt9 ss
+     - gt12 tt
+     - gt12 ss
+   * - bare_block_saving
+     - 0.759, 0.819
+     - 0.224, 0.243
+     - 0.749, 0.809
+     - 0.206, 0.225
+   * - one_receiver_saving
+     - 0.091, 0.630
+     - -1.205, -0.148
+     - 0.226, 0.661
+     - -0.777, -0.045
+
+At ss even the bare block saves less than the limit of 0.3 with either header in either library.
+One unclamped receiver costs more than the whole saving of trimode_hdr_1 at ss, and a quarter of it
+for trimode_hdr_4, whose block is four times larger against the same receiver.
+
+``make -C studies`` runs the study at both corners. A run is six ngspice sessions, one circuit
+and two devices for each library, and took 91 s at tt on one thread.
+
 Runs
 ----
 
