@@ -303,6 +303,11 @@ specification.
      - 1
      - 1
 
+A second simulation checks the wake times of gt9 at ss. The bench's own deck from the run above was
+run with a hold of 10 ns in place of 1 ms and a maximum step of 20 ps through the wake, and gave
+1.10 and 1.53 ns from sleep and 0.36 and 0.65 ns from drowsy, 0.02 to 0.03 ns under the bench's
+figures.
+
 trimode_hdr_1 in gt12 misses the sleep ratio at ss, 0.205 against 0.2. Its MS is 1.7 times as wide as
 in gt9 for the same block, so its leakage in sleep is larger against the block's standby current. The
 drowsy level in the bench differs from its target by about 0.5 mV at ss, although both solve the
