@@ -196,7 +196,7 @@ def test_deck_holds_rated_blocks(library, bench):
 
 def test_targets_read_from_the_table():
     table = write_benches.levels("gt12")
-    assert table["ss_100C_1v60"]["trimode_hdr_1"] == 1.4756
+    assert table["ss_100C_1v60"]["trimode_hdr_1"] == 1.3929
     assert table["tt_025C_1v80"]["vdd"] == 1.8
 
 

@@ -423,15 +423,15 @@ let corner_found = 0
 if (abs(vdd_level - 1.8) lt 1e-6) * (abs(temperature - 25) lt 1e-6)
   let sleep_max = 0.9
   let drowsy_band = 0.04
-  let target1 = 1.5414
-  let target4 = 1.5414
+  let target1 = 1.5434
+  let target4 = 1.543
   let corner_found = 1
 end
 if (abs(vdd_level - 1.6) lt 1e-6) * (abs(temperature - 100) lt 1e-6)
   let sleep_max = 0.8
   let drowsy_band = 0.04
-  let target1 = 1.4606
-  let target4 = 1.4605
+  let target1 = 1.3779
+  let target4 = 1.3779
   let corner_found = 1
 end
 if corner_found eq 0
