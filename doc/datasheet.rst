@@ -123,7 +123,9 @@ Drowsy target
 -------------
 
 The drowsy level of each header is the DC level of VPWR that the header's schematic reaches with its
-rated block in drowsy, as the drowsy target study solves it (Studies, drowsy target). The file
+rated block in drowsy, as the drowsy target study solves it (Studies, drowsy target). The block's
+inv_1 is taken from its extracted netlist, since the junction leakage of its drains, which its
+schematic leaves out, sets the level at ss. Each target names the run that made it. The file
 ``benches/drowsy_targets.csv`` states each target once, and ``benches/write_benches.py`` writes it into
 the drowsy and mode_map benches, which hold the measured level to it within 25 mV (drowsy_error).
 
@@ -136,7 +138,8 @@ The levels that tell the modes apart in the mode_map bench are stated for each c
 sleep when VPWR is at most the stated sleep level and GS at least 0.9 VDD, and drowsy when VPWR is
 within the stated band of the target and GS within 0.1 VDD of VPWR. Each state must give its own mode
 and no other. The sleep level is half of VDD. The band keeps the drowsy window below 0.95 VDD for every
-header at both corners.
+header at both corners. The targets taken with the extracted inv_1 put the window at ss between 1.338
+and 1.433 V, still above the sleep level of 0.80 V and below 0.95 VDD, 1.52 V, so the levels stand.
 
 .. csv-table:: Mode levels
    :file: ../benches/mode_levels.csv
@@ -145,11 +148,10 @@ header at both corners.
 Measured figures
 ----------------
 
-The figures below come from ``signoff sim signoff/LIB.toml BENCH --schematic -j 1 --corner CORNER`` at
-commit 9b14f72, on the schematics, since the layouts of the headers are not drawn yet. Each bench runs
-one ngspice session for each corner. Every mode starts from its own DC point and is held for 1 ms at a
-maximum step of 20 us, and VPWR ended every hold within 0.1 mV of its DC point. Limits are those of the
-specification.
+The figures below come from ``signoff run signoff/LIB.toml --only spec`` at commit ca7c9de, on the
+extracted netlists of the headers and of inv_1. Each bench runs one ngspice session for each corner.
+Every mode starts from its own DC point and is held for 1 ms at a maximum step of 20 us, and VPWR
+ended every hold within 0.8 mV of its DC point. Limits are those of the specification.
 
 .. list-table:: mode_map
    :header-rows: 1
@@ -170,14 +172,7 @@ specification.
      - 1
    * - active_vpwr, VDD
      - at least 0.95
-     - trimode_hdr_1
-     - 0.977
-     - 0.965
-     - 0.987
-     - 0.981
-   * - active_vpwr, VDD
-     - at least 0.95
-     - trimode_hdr_4
+     - both
      - 0.977
      - 0.965
      - 0.987
@@ -185,31 +180,31 @@ specification.
    * - sleep_ratio
      - at most 0.2
      - trimode_hdr_1
-     - 0.060
-     - 0.179
-     - 0.060
-     - 0.205
+     - 0.050
+     - 0.064
+     - 0.050
+     - 0.069
    * - sleep_ratio
      - at most 0.2
      - trimode_hdr_4
-     - 0.027
-     - 0.149
-     - 0.027
-     - 0.176
+     - 0.016
+     - 0.040
+     - 0.016
+     - 0.044
    * - VPWR in sleep, V
      -
      - trimode_hdr_1
-     - 0.296
-     - 0.051
-     - 0.286
-     - 0.062
+     - 0.428
+     - 0.0039
+     - 0.423
+     - 0.0044
    * - VPWR in sleep, V
      -
      - trimode_hdr_4
-     - 0.262
-     - 0.048
-     - 0.247
-     - 0.058
+     - 0.394
+     - 0.0032
+     - 0.385
+     - 0.0037
 
 .. list-table:: drowsy
    :header-rows: 1
@@ -224,38 +219,38 @@ specification.
    * - VPWR in drowsy, V
      -
      - trimode_hdr_1
-     - 1.5414
-     - 1.4611
-     - 1.5498
-     - 1.4762
+     - 1.5431
+     - 1.3794
+     - 1.5513
+     - 1.3944
    * - VPWR in drowsy, V
      -
      - trimode_hdr_4
-     - 1.5413
-     - 1.4611
-     - 1.5497
-     - 1.4761
+     - 1.5428
+     - 1.3785
+     - 1.5510
+     - 1.3936
    * - drowsy_error, mV
      - at most 25
      - trimode_hdr_1
-     - 0.02
-     - 0.52
-     - 0.03
-     - 0.55
+     - 0.29
+     - 1.49
+     - 0.26
+     - 1.53
    * - drowsy_error, mV
      - at most 25
      - trimode_hdr_4
-     - 0.08
-     - 0.56
-     - 0.01
-     - 0.60
+     - 0.18
+     - 0.63
+     - 0.16
+     - 0.68
    * - drowsy_gs_offset, mV
      - at most 10
      - both
-     - 2.5e-7
-     - 2.1e-6
-     - 2.5e-7
-     - 2.1e-6
+     - 6.4e-7
+     - 8.0e-5
+     - 6.4e-7
+     - 7.7e-5
 
 .. list-table:: wakeup
    :header-rows: 1
@@ -270,31 +265,31 @@ specification.
    * - wake_sleep_ns
      - at most 10
      - trimode_hdr_1
-     - 0.75
-     - 1.12
-     - 0.57
-     - 0.87
+     - 0.94
+     - 1.50
+     - 0.73
+     - 1.13
    * - wake_sleep_ns
      - at most 10
      - trimode_hdr_4
-     - 1.03
-     - 1.56
-     - 1.02
-     - 1.60
+     - 1.24
+     - 2.01
+     - 1.20
+     - 1.96
    * - wake_drowsy_ns
      - at most 10
      - trimode_hdr_1
-     - 0.33
+     - 0.43
+     - 0.63
      - 0.39
-     - 0.31
-     - 0.37
+     - 0.59
    * - wake_drowsy_ns
      - at most 10
      - trimode_hdr_4
-     - 0.52
-     - 0.67
-     - 0.58
-     - 0.76
+     - 0.64
+     - 0.99
+     - 0.69
+     - 1.07
    * - wake_order
      - at least 1
      - both
@@ -303,19 +298,23 @@ specification.
      - 1
      - 1
 
-A second simulation checks the wake times of gt9 at ss. The bench's own deck from the run above was
-run with a hold of 10 ns in place of 1 ms and a maximum step of 20 ps through the wake, and gave
-1.10 and 1.53 ns from sleep and 0.36 and 0.65 ns from drowsy, 0.02 to 0.03 ns under the bench's
-figures.
+A second simulation checks the wake times of gt9 at ss. The deck that ``signoff sim signoff/gt9.toml
+wakeup --corner ss_100C_1v60`` wrote at commit ca7c9de was run by ngspice with a hold of 10 ns in
+place of 1 ms and a maximum step of 20 ps through the wake, and gave 1.47 and 1.94 ns from sleep
+and 0.59 and 0.93 ns from drowsy, 0.03 to 0.07 ns under the bench's figures. Its judging lines
+reported the shortened holds, as they must.
 
-trimode_hdr_1 in gt12 misses the sleep ratio at ss, 0.205 against 0.2. Its MS is 1.7 times as wide as
-in gt9 for the same block, so its leakage in sleep is larger against the block's standby current. The
-drowsy level in the bench differs from its target by about 0.5 mV at ss, although both solve the
-same schematic at its DC point, the bench as the first point of a transient under signoff's settings
-and the study with ``op``. The cause of that difference was not traced. The row
-drowsy_saving is not measured, because its definition needs the block's high outputs to drive
-always-on receivers through aoniso_2, which is not drawn. The drowsy bench prints the saving of the
-bare block and the saving with one unclamped always-on receiver instead, under names of their own, and
-Studies, drowsy target gives both.
+Every row that the benches measure is met at both corners in both libraries. The drowsy level
+differs from its target by at most 1.5 mV, at ss. The target solves the header's schematic, while
+the benches carry the header as drawn, and on the schematics the two differed by about 0.5 mV at ss
+(``signoff sim signoff/LIB.toml drowsy --schematic``, commit 9b14f72), a difference whose cause was
+not traced. Against the targets of the study on inv_1's schematic, 1.4606 and 1.4605 V for gt9 at
+ss, the same levels miss by 81 and 82 mV, past the limit of 25 mV (Studies, drowsy target).
+
+The row drowsy_saving is not measured, because its definition needs the block's high outputs to
+drive always-on receivers through aoniso_2, which is not drawn. The drowsy bench prints the saving of
+the bare block and the saving with one unclamped always-on receiver instead, under names of their
+own, and Studies, drowsy target gives both. At ss the bare block saves only 0.046 to 0.051, far under
+the limit of 0.3, since the block's leakage falls little from active standby to the drowsy level.
 
 The paper's figures are for 90 nm at 1.2 V and serve as context only.

@@ -55,7 +55,7 @@ The parts that are not built yet are replaced as follows.
      - ``studies/parts/unit_block.spice``, 64 instances of the library's own inv_1 schematic
        (``cells/inv_1/gt9.spice``), 32 with the input at VPWR and 32 at VGND, and 0.25 pF of rail
        capacitance. The rated 100 uA of active current is left out, since it bears only on
-       active_vpwr.
+       active_vpwr. The drowsy target study takes inv_1 from its extracted netlist instead.
    * - dff_1
      - the kit's sky130_fd_sc_hd__dfxtp_1
    * - always-on receiver
@@ -871,10 +871,14 @@ Drowsy target
 The drowsy target of each header is the DC level of VPWR that its schematic reaches with its rated
 block in drowsy (glidetrack architecture, Tri-modal header). ``studies/drowsy_target/circuit.sp``
 solves the DC points of both headers of one library on the schematics under ``cells/``, each with its
-rated block built from ``studies/parts/unit_block.spice`` and the library's inv_1, in drowsy, in
-active with the rated current, and in sleep. An ammeter from MS's drain into the block reads the
-block's leakage at the drowsy level. ``studies/drowsy_target/device.sp`` then simulates one finger of
-MS alone at the corner and makes three hand calculations from it.
+rated block built from ``studies/parts/unit_block.spice``, in drowsy, in active with the rated
+current, and in sleep. The block's inv_1 is the library's cell as drawn, the netlist
+``build/extracted/sky130_gt_sc_LIB__inv_1.spice`` that ``signoff extract signoff/LIB.toml
+sky130_gt_sc_LIB__inv_1`` writes, so ``make`` and that extraction in both libraries come first. The
+run script stops before any simulation, naming the file, when that netlist is missing, is older than
+the layout of inv_1, or does not open with the ports of inv_1's schematic. An ammeter from MS's drain
+into the block reads the block's leakage at the drowsy level. ``studies/drowsy_target/device.sp``
+then simulates one finger of MS alone at the corner and makes three hand calculations from it.
 
 * Drowsy level. MS is diode-connected in drowsy, so the level is VDD less the source-gate voltage at
   which the fingers of MS, diode-connected, carry the block's leakage. The deck sweeps one finger
@@ -884,8 +888,20 @@ MS alone at the corner and makes three hand calculations from it.
 * Wake time. The rated capacitance is charged over the step from the level of the mode to 95% of
   VDD by MS's current at the middle of that step, with the gate at VGND.
 
+The block was first built from inv_1's schematic, which gives its devices no diffusion areas. With
+the targets of that study (commit f061173), the drowsy and mode_map benches failed at ss on the
+extracted netlists. ``signoff sim signoff/gt9.toml drowsy --corner ss_100C_1v60`` with the decks of
+commit f5e71bc gave VPWR in drowsy of 1.3794 and 1.3785 V, so drowsy_error was 81 and 82 mV against
+the limit of 25 mV, and ``signoff sim signoff/gt9.toml mode_map`` at the same corner and commit gave
+a mode_map_ok of 0. At tt the same netlists lie within 1.7 mV of the former targets (Datasheet,
+measured figures). The extracted inv_1 differs from its schematic at DC only in the ad, pd, as and
+ps of its two devices. With them the block leaks 170 pA at the drowsy level at ss in place of
+21.6 pA, and the level falls to 1.378 V, so the junctions of the block's drains set the drowsy level
+at ss. The header stays at its schematic, since the target is the level that its schematic gives.
+The benches, which carry the header as drawn, meet the new targets within 1.5 mV.
+
 ``studies/drowsy_target/run CORNER`` runs both libraries. Each figure below is from that run at commit
-f061173, gt9 before gt12, trimode_hdr_1 before trimode_hdr_4.
+f504b40, gt9 before gt12, trimode_hdr_1 before trimode_hdr_4.
 
 .. list-table::
    :header-rows: 1
@@ -896,25 +912,25 @@ f061173, gt9 before gt12, trimode_hdr_1 before trimode_hdr_4.
      - gt12 tt
      - gt12 ss
    * - drowsy level, DC point, V
-     - 1.54144, 1.54137
-     - 1.46057, 1.46052
-     - 1.54978, 1.54971
-     - 1.47559, 1.47554
+     - 1.54339, 1.54302
+     - 1.37793, 1.37792
+     - 1.55161, 1.55121
+     - 1.39295, 1.39294
    * - block leakage at that level, pA
-     - 7.84, 31.4
-     - 21.6, 86.5
-     - 8.34, 33.4
-     - 22.1, 88.7
+     - 7.38, 29.8
+     - 170, 680
+     - 7.88, 31.9
+     - 170, 681
    * - drowsy level, hand calculation, V
-     - 1.54136, 1.54134
-     - 1.46059, 1.46051
-     - 1.54970, 1.54969
-     - 1.47561, 1.47554
+     - 1.54330, 1.54299
+     - 1.37792, 1.37791
+     - 1.55152, 1.55119
+     - 1.39294, 1.39293
    * - subthreshold slope of MS above the level, mV per decade
      - 74.3
-     - 92.4
+     - 94.3
      - 74.0
-     - 93.4
+     - 95.1
    * - current of MS at an 80 mV drop, uA per um
      - 19.1
      - 14.3
@@ -931,42 +947,48 @@ f061173, gt9 before gt12, trimode_hdr_1 before trimode_hdr_4.
      - 24.0
      - 31.1
    * - VPWR in sleep, DC point, V
-     - 0.297, 0.262
-     - 0.051, 0.047
-     - 0.286, 0.247
-     - 0.062, 0.057
+     - 0.454, 0.415
+     - 0.0027, 0.0024
+     - 0.448, 0.405
+     - 0.0031, 0.0029
    * - wake from sleep, hand calculation, ns
-     - 0.33, 0.34
-     - 0.50, 0.50
-     - 0.19, 0.20
-     - 0.28, 0.28
+     - 0.31, 0.32
+     - 0.51, 0.51
+     - 0.18, 0.18
+     - 0.29, 0.29
    * - wake from drowsy, hand calculation, ns
      - 0.11, 0.11
-     - 0.08, 0.08
+     - 0.14, 0.14
      - 0.06, 0.06
-     - 0.03, 0.03
+     - 0.07, 0.07
 
-The hand calculation of the drowsy level meets the DC point within 0.08 mV, so the level is where
-the diode-connected MS carries the block's leakage, and GS sits 0.25 nV (tt) and 2 nV (ss) from
+The hand calculation of the drowsy level meets the DC point within 0.09 mV, so the level is where
+the diode-connected MS carries the block's leakage, and GS sits 0.25 nV (tt) and 2.1 nV (ss) from
 VPWR. These DC levels are the targets in ``benches/drowsy_targets.csv``, rounded to 0.1 mV. The
-hand calculation of the drop is 2 to 4% above the DC point, because the conductance of MS falls
-as its drop grows, so the conductance taken at 80 mV is lower than at the drop that the block sees. It puts active_vpwr at 0.976 and 0.965 for gt9 at tt and ss, against
-0.977 and 0.965 from the mode_map bench (Datasheet, measured figures). The plan's estimate of about
-13 uA per um at an 80 mV drop at ss is close to the 14.3 and 15.1 uA per um found here.
+level of trimode_hdr_1 in gt12 at ss, printed as 1.39295, is 1.392949 V when the deck prints it
+with nine digits, so its target is 1.3929. At tt the extracted block leaks 5 to 6% less than the
+schematic one did, and the levels rose by 1.5 to 2.0 mV. The hand calculation of the drop is 2 to
+4% above the DC point, because the conductance of MS falls as its drop grows, so the conductance
+taken at 80 mV is lower than at the drop that the block sees. It puts active_vpwr at 0.976 and 0.965
+for gt9 at tt and ss, against 0.977 and 0.965 from the mode_map bench (Datasheet, measured
+figures). The plan's estimate of about 13 uA per um at an 80 mV drop at ss is close to the 14.3 and
+15.1 uA per um found here.
 
-The wakeup bench measures 0.57 to 1.60 ns from sleep and 0.31 to 0.76 ns from drowsy, 2.2 to 22
-times the hand calculations. The hand calculation covers only the charge of the rated capacitance.
-It leaves out the delay of the SLEEP inverter and of MS1, which discharges the gate of MS, and the
-capacitance of the block's own devices, which the bench carries. Both are well inside the limit of
-10 ns, and the order of the two wakes is the same.
+The wakeup bench measures 0.73 to 2.01 ns from sleep and 0.39 to 1.07 ns from drowsy on the
+extracted netlists, 2.9 to 15 times the hand calculations. The hand calculation covers only the
+charge of the rated capacitance. It leaves out the delay of the SLEEP inverter and of MS1, which
+discharges the gate of MS, and the capacitance of the block's own devices and of the extracted
+wiring, which the bench carries. Both are well inside the limit of 10 ns, and the order of the two
+wakes is the same.
 
 The row drowsy_saving needs the block's high outputs to drive always-on receivers through
 aoniso_2, which is not drawn. The drowsy bench prints two figures in its place, under names of their
 own. bare_block_saving is one less the drowsy over the active-standby supply current of the header
 with its rated block alone. one_receiver_saving adds the current of one unclamped always-on receiver
 on VDD (the isolation load study's stand-in, 4 um of hvt PMOS over 0.42 um of NMOS), driven by a
-high output of the block, to both currents. Each figure is from ``signoff sim signoff/LIB.toml drowsy
---schematic`` at commit 9b14f72, trimode_hdr_1 before trimode_hdr_4.
+high output of the block, to both currents. Each figure is from the drowsy bench of ``signoff run
+signoff/LIB.toml --only spec`` at commit ca7c9de, on the extracted netlists, trimode_hdr_1 before
+trimode_hdr_4.
 
 .. list-table::
    :header-rows: 1
@@ -977,22 +999,28 @@ high output of the block, to both currents. Each figure is from ``signoff sim si
      - gt12 tt
      - gt12 ss
    * - bare_block_saving
-     - 0.759, 0.819
-     - 0.224, 0.243
-     - 0.749, 0.809
-     - 0.206, 0.225
+     - 0.766, 0.826
+     - 0.048, 0.051
+     - 0.756, 0.816
+     - 0.046, 0.049
    * - one_receiver_saving
-     - 0.091, 0.630
-     - -1.205, -0.148
-     - 0.226, 0.661
-     - -0.777, -0.045
+     - 0.122, 0.642
+     - -1.692, -0.406
+     - 0.250, 0.671
+     - -1.173, -0.271
 
-At ss even the bare block saves less than the limit of 0.3 with either header in either library.
-One unclamped receiver costs more than the whole saving of trimode_hdr_1 at ss, and a quarter of it
-for trimode_hdr_4, whose block is four times larger against the same receiver.
+At ss the bare block saves about 0.05 with either header in either library, far under the limit of
+0.3, so the supply current in drowsy is 95% of that in active standby. On the schematics, whose
+inv_1 had no drain junctions, it saved 0.206 to 0.243 at ss (``signoff sim signoff/LIB.toml drowsy
+--schematic``, commit 9b14f72). At tt the saving is 0.76 to 0.83, as on the schematics. One
+unclamped receiver costs more than the whole saving of either header at ss. At tt it takes 67 to
+84% of the saving of trimode_hdr_1 and 18 to 22% of that of trimode_hdr_4, whose block is four
+times larger against the same receiver.
 
-``make -C studies`` runs the study at both corners. A run is six ngspice sessions, one circuit
-and two devices for each library, and took 91 s at tt on one thread.
+``make -C studies`` runs the study at both corners, after ``make`` and the extraction of inv_1 in
+both libraries. A run is six ngspice sessions, one circuit and two devices for each library. Three
+runs of the same decks and netlists, the last at commit f504b40, each with tt and ss side by side on
+one thread apiece, took 78 to 98 s a corner and printed the same figures.
 
 Runs
 ----

@@ -1,3 +1,4 @@
+# drowsy_target reads inv_1 after extraction: run make and signoff extract on both configurations first
 CASES = retention_entry constraint_bracket isolation_load drowsy_target
 CORNERS = tt ss
 RUNS = $(foreach case,$(CASES),$(foreach corner,$(CORNERS),$(case)/$(corner))) simulator_settings/tt
