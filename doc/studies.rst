@@ -966,7 +966,7 @@ The hand calculation of the drowsy level meets the DC point within 0.09 mV, so t
 the diode-connected MS carries the block's leakage, and GS sits 0.25 nV (tt) and 2.1 nV (ss) from
 VPWR. These DC levels are the targets in ``benches/drowsy_targets.csv``, rounded to 0.1 mV. The
 level of trimode_hdr_1 in gt12 at ss, printed as 1.39295, is 1.392949 V when the deck prints it
-with nine digits, so its target is 1.3929. At tt the extracted block leaks 5 to 6% less than the
+with nine digits, so its target is 1.3929. At tt the extracted block leaks about 5% less than the
 schematic one did, and the levels rose by 1.5 to 2.0 mV. The hand calculation of the drop is 2 to
 4% above the DC point, because the conductance of MS falls as its drop grows, so the conductance
 taken at 80 mV is lower than at the drop that the block sees. It puts active_vpwr at 0.976 and 0.965
@@ -1012,7 +1012,7 @@ trimode_hdr_4.
 At ss the bare block saves about 0.05 with either header in either library, far under the limit of
 0.3, so the supply current in drowsy is 95% of that in active standby. On the schematics, whose
 inv_1 had no drain junctions, it saved 0.206 to 0.243 at ss (``signoff sim signoff/LIB.toml drowsy
---schematic``, commit 9b14f72). At tt the saving is 0.76 to 0.83, as on the schematics. One
+--schematic``, commit 9b14f72). At tt it saves 0.76 to 0.83, against 0.75 to 0.82 on the schematics. One
 unclamped receiver costs more than the whole saving of either header at ss. At tt it takes 67 to
 84% of the saving of trimode_hdr_1 and 18 to 22% of that of trimode_hdr_4, whose block is four
 times larger against the same receiver.
