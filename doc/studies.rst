@@ -1012,10 +1012,10 @@ trimode_hdr_4.
 At ss the bare block saves about 0.05 with either header in either library, far under the limit of
 0.3, so the supply current in drowsy is 95% of that in active standby. On the schematics, whose
 inv_1 had no drain junctions, it saved 0.206 to 0.243 at ss (``signoff sim signoff/LIB.toml drowsy
---schematic``, commit 9b14f72). At tt it saves 0.76 to 0.83, against 0.75 to 0.82 on the schematics. One
-unclamped receiver costs more than the whole saving of either header at ss. At tt it takes 67 to
-84% of the saving of trimode_hdr_1 and 18 to 22% of that of trimode_hdr_4, whose block is four
-times larger against the same receiver.
+--schematic``, commit 9b14f72). At tt it saves 0.76 to 0.83, against 0.75 to 0.82 on the schematics.
+One unclamped receiver costs more than the whole saving of either header at ss. At tt it takes 67 to
+84% of the saving of trimode_hdr_1 and 18 to 22% of that of trimode_hdr_4, whose block is four times
+larger against the same receiver.
 
 ``make -C studies`` runs the study at both corners, after ``make`` and the extraction of inv_1 in
 both libraries. A run is six ngspice sessions, one circuit and two devices for each library. Three
