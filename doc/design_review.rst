@@ -12,7 +12,10 @@ sign-off configuration.
 
 Issue 6 repairs the defects that the first review of the landed tool found, builds the reader and
 the retargeter for one-row cells, and resizes inv_1. Its part in findings 1 to 12 is marked in the
-first table. The findings of the cell-model review (13 to 17) and the defects of the first review
+first table. Issue 7 builds the two-row always-on cells, both tri-modal headers in both libraries,
+their mode_map, drowsy and wakeup benches and the three faults that concern them, and its part is
+marked in both tables. Unless a row says otherwise, its figures come from ``signoff run`` on the
+extracted netlists at commit ca7c9de (Datasheet, Measured figures). The findings of the cell-model review (13 to 17) and the defects of the first review
 follow in tables of their own, and so do the three cases of a second review of the plan.
 
 Findings of the design review
@@ -37,8 +40,11 @@ Findings of the design review
        1.27 um from other wells, which makes always-on cells two rows high.
      - The mode_map and drowsy rows at tt and ss, and a unit test that no gated cell's n-well
        touches a VDD shape.
-     - Partly built in issue 2. inv_1 and tap_1 have their n-well on VPWR, and the unit test checks
-       them. The always-on island and the mode_map and drowsy benches are not built yet.
+     - Built in issues 2 and 7 but for the drowsy saving. inv_1 and tap_1 have their n-well on VPWR,
+       and the unit test checks them. Both headers are two rows high with every PMOS in a VDD island
+       1.46 um inside each side (``tests/test_always_on.py``). sleep_ratio is at most 0.069 at ss and
+       0.050 at tt. drowsy_saving stays on the pending list, since its definition needs aoniso_2, and
+       the bare block saves only 0.046 to 0.051 at ss.
    * - 2
      - The drowsy and sleep benches left each mode 2 us after entry, while VPWR still sat
        near the full supply, so retention was read at the wrong level and a wake-up from 1 pF had no
@@ -47,8 +53,11 @@ Findings of the design review
      - Each mode is held until VPWR is within 10 mV of its DC level, with a large time step, and Q is
        read before any clock with D at the complement.
      - The retention and wakeup rows at tt and ss.
-     - Not built yet. The retention entry study adds that the sequence runs as one transient and
-       that the hold is 6 ms (Studies, retention entry).
+     - Partly built in issue 7. The mode_map, drowsy and wakeup benches start each mode from its own
+       DC point and hold it until VPWR is within 10 mV of that point, and each deck prints the distance
+       and voids its run otherwise. Both wake rows have a crossing at both corners. The retention
+       bench waits for dff_1. The retention entry study adds that the sequence runs as one transient
+       and that the hold is 6 ms (Studies, retention entry).
    * - 3
      - The drowsy window held the sleep level and the level with MD1's contact missing, so it told
        neither fault apart.
@@ -56,7 +65,11 @@ Findings of the design review
      - A drowsy target per header and corner, held within 25 mV, and a new row drowsy_gs_offset,
        GS against VPWR, at most 10 mV. GS and N are labelled in the top cell.
      - The MD1 fault with ``fails = "spec:drowsy_gs_offset"``.
-     - Not built yet.
+     - Built in issue 7. The datasheet states a drowsy target for each header and corner, from the
+       DC solution of the header's schematic with its rated block, and drowsy_error is at most
+       1.53 mV. drowsy_gs_offset is under 1e-4 mV on the clean headers and 1,588 mV with MD1's
+       contact removed, so the md1_contact fault is caught in both configurations. GS and N are
+       labelled in the top cell and survive retargeting.
    * - 4
      - With no defined load, the sleep ratio allowed an MS far narrower than the wake-up bound
        needed.
@@ -64,7 +77,10 @@ Findings of the design review
      - Each header has a stated rating, and MS is sized against both bounds at both corners for it.
      - The mode_map, drowsy and wakeup rows with the rated load, and a hand calculation of MS's
        on-resistance against the bench's active drop.
-     - Not built yet.
+     - Built in issue 7. MS is four 2.47 um fingers in trimode_hdr_1 and sixteen in trimode_hdr_4 in
+       gt9, 4.27 um each in gt12. active_vpwr is at least 0.965 at ss, sleep_ratio at most 0.069 and
+       both wake rows at most 2.01 ns. The hand calculation of MS's drop at the rated current is
+       within 4% of the simulated drop (Studies, drowsy target).
    * - 5
      - Two planted faults could not be caught, because their build extracted a layout that no
        longer matched its schematic, and one named no spec row.
@@ -72,9 +88,13 @@ Findings of the design review
      - A fault's build redraws only the layouts it touches and never extracts, characterises or
        routes. Spec rows are named after their figures, and faults name rows.
      - The four fault entries in each sign-off run.
-     - Partly built in issue 2. The poly.2 fault is an entry of both configurations. Its build
-       redraws the layouts with ``make all`` and never extracts, characterises or routes. The
-       other three faults wait for the header.
+     - Built in issues 2 and 7. All four faults are entries of both configurations, and no fault's
+       build extracts, characterises or routes. md1_contact and swapped_inputs redraw the headers
+       with ``make headers`` and are caught by drowsy_gs_offset and mode_map_ok. vpwr_vdd_short
+       redraws only the configuration's own headers, gt9 with ``make gt9-headers`` and gt12 with
+       ``make retarget-headers`` from the clean gt9 layouts, because the reader refuses a layout
+       whose VPWR and VDD are one net, and lvs catches it in both. The poly.2 fault is still missed
+       in gt12 and listed.
    * - 6
      - Without the poly.2 row two uncontacted gates could merge, which DRC does not report as
        poly.2, and snapping to the site grid could hide the rule.
@@ -97,8 +117,9 @@ Findings of the design review
      - One schematic per library per cell. The gt12 width of each sleep device is worked out from
        the template and stated once in the template document.
      - LVS of both versions of each header.
-     - Partly built in issue 2. inv_1 and tap_1 have a schematic per library. The header, whose
-       sleep device the finding concerns, is not built yet.
+     - Built in issues 2 and 7. Each cell has a schematic per library. The gt12 schematics of the
+       headers give MS fingers of 4.27 um, the merged band of the gt12 template, which the template
+       document states. LVS passes for both versions of both headers.
    * - 8
      - pdngen inserts one switch master and takes every site under a strap, so the block lacks a
        header and the always-on buffers find no site.
@@ -113,8 +134,9 @@ Findings of the design review
      - medium
      - Always-on cells and tap_1 have no VPB or VNB port. Gated cells keep both.
      - LVS and the lef check of each cell.
-     - Built in issue 2 for tap_1, whose ports are VGND and VPWR only. The always-on cells are not
-       built yet.
+     - Built in issues 2 and 7. tap_1 has the ports VGND and VPWR only, and the headers DROWSY,
+       SLEEP, VDD, VGND and VPWR. The headers' LEF puts the island under PIN VDD. LVS and the lef
+       check pass for each.
    * - 10
      - The characterisation of dff_1 alone took 19 to 41 core-minutes, and fault builds that call
        make repeated it, so CI did not close on two cores.
@@ -122,8 +144,9 @@ Findings of the design review
      - Characterisation is split by cell, template, corner and arc, searches start from the
        neighbouring point, fault builds are layout-only, and the budget is kept as counts.
      - The CI run time on two cores, with the counts of sessions and transients.
-     - Not built yet. The bracket rule raises a search from 8 transients to 10 to 15 (Studies,
-       constraint bracket).
+     - Partly built in issue 7. Fault builds are layout-only, and the CI run time with the benches
+       and its ngspice sessions are in the CI report. The characterisation is not built yet. The
+       bracket rule raises a search from 8 transients to 10 to 15 (Studies, constraint bracket).
    * - 11
      - The gt9 channel holds one li1 track, while a flip-flop needs four nets across its
        master-slave boundary.
@@ -189,7 +212,13 @@ channel router with tracks and dff_1 follow in issue 8, and the two-row always-o
      - A cell is a stack of rows with one router for each channel. The two P bands and the middle
        rail form one merged band.
      - DRC, LVS and abutment of both headers in both templates, the gt12 headers made by retarget.
-     - Not built yet. The reader and the retargeter of issue 6 read one-row cells only.
+     - Built in issue 7. An always-on cell is two rows mirrored about the middle rail, each with its
+       own channel router, and the merged band carries MS across the rail. Nets of both rows cross the
+       rail in li1 under a gap of the rail's li1, because met1 would cut the VPWR rail. The reader
+       and retarget read two-row cells (``tests/test_two_row.py``). DRC, LVS, pex, lef and original
+       pass for both headers in both libraries. Abutment fails nwell.4 where signoff stacks gated
+       cells beside a header with no tap between. That item is a ``tool:`` row on the pending list,
+       and ``tests/cases/header_between_taps/check`` stands in with tap_1 against both sides.
    * - 16
      - The recovered plan keeps only pin nets, so a retargeted header has no GS or N label, and the
        MD1 contact fault may be refused at retarget.
@@ -197,10 +226,11 @@ channel router with tracks and dff_1 follow in issue 8, and the two-row always-o
      - Every labelled net and every terminal without a contact stay in the recovered plan and are
        written back.
      - A unit test that retargets the patched header, and the md1_contact fault in gt12.
-     - Partly built in issue 6. A plan's ``labels`` and ``uncontacted`` nets are read back and
+     - Built in issues 6 and 7. A plan's ``labels`` and ``uncontacted`` nets are read back and
        drawn again (``test_an_inner_label_survives_the_round_trip``,
-       ``test_an_uncontacted_terminal_survives_the_round_trip``). The header and its fault are not
-       built yet.
+       ``test_an_uncontacted_terminal_survives_the_round_trip``). A unit test retargets the header
+       with MD1's contact removed (``tests/test_two_row.py``), and the md1_contact fault is caught in
+       gt12.
    * - 17
      - A 0.19 um NMOS gate under a 0.15 um PMOS gate can cost inv_1 a fourth site, and the sizing was
        chosen on the schematic.
