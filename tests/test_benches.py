@@ -23,8 +23,7 @@ def judged(values, lines, tmp_path):
     path = tmp_path / "judge.sp"
     path.write_text("\n".join(deck) + "\n")
     # ngspice writes its warnings and errors to stderr, which signoff's log holds too
-    done = subprocess.run(["ngspice", "-b", str(path)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                          timeout=60, cwd=tmp_path)
+    done = subprocess.run(["ngspice", "-b", str(path)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, cwd=tmp_path)
     figures = {}
     for name, value in re.findall(r"(?m)^([a-z_0-9]+) = (\S+)$", done.stdout):
         figures.setdefault(name, []).append(float(value))

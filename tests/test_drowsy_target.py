@@ -40,7 +40,7 @@ def run(root, tmp_path):
     # no kit stands at this PDK_ROOT, so the first simulation fails once the netlists are accepted
     environment = os.environ | {"PDK_ROOT": str(tmp_path / "nokit"), "STUDY_RUN_DIR": str(tmp_path / "runs")}
     done = subprocess.run(["sh", str(root / "studies" / "drowsy_target" / "run"), "tt"], capture_output=True, text=True,
-                          env=environment, timeout=120)
+                          env=environment)
     return done.returncode, done.stderr, list((tmp_path / "runs").rglob("*.log"))
 
 

@@ -73,8 +73,9 @@ build/venv/bin/glidetrack lef --template gt9 inv_1 tap_1
 | netgen | layout against schematic, run by `signoff` |
 | klayout | the kit's design rule deck, run by `signoff` |
 | ngspice | simulation of cells and benches |
+| iverilog | the unit test of the headers' Verilog models |
 
-The SKY130 kit is found through `$PDK_ROOT`. `.ci/run` checks that each of these tools exists, installs `make` when it is missing, runs `make check` and prints `signoff/pending`.
+The SKY130 kit is found through `$PDK_ROOT`. `.ci/run` checks that each of these tools exists, installs `make` and `iverilog` when they are missing, runs `make check` and prints `signoff/pending`.
 
 ## Sign-off
 
