@@ -81,13 +81,23 @@ The SKY130 kit is found through `$PDK_ROOT`. `.ci/run` checks that each of these
 
 Sign-off compares the committed LEF and width report with the ones just built, so `make views` and `make report` are run and their results committed after a change that moves a cell, changes the LEF writer or changes a case under `tests/cases`.
 
-
 Each library has one configuration, `signoff/gt9.toml` and `signoff/gt12.toml`. Each includes its limits file, `signoff/gt9.limits.toml` or `signoff/gt12.limits.toml`, which holds the part that the specification fixes, that is the kit, the corners, the benches and the rows of the specification table.
 
 | corner | process | supply | temperature |
 | --- | --- | --- | --- |
 | tt_025C_1v80 | tt | 1.80 V | 25 C |
 | ss_100C_1v60 | ss | 1.60 V | 100 C |
+
+Signoff runs the benches under `benches/LIB/` on the extracted netlists at both corners. `mode_map.sp`, `drowsy.sp` and `wakeup.sp` hold each header with its rated block and print the figures of the specification's rows. They are written by `benches/write_benches.py` from the drowsy targets in `benches/drowsy_targets.csv` and the mode levels in `benches/mode_levels.csv`, so a deck is written again with that script after either file changes. The targets come from the drowsy target study, which runs after `make` and `signoff extract` of inv_1 in both libraries (`make -C studies drowsy_target/tt drowsy_target/ss`).
+
+Each configuration plants four faults, each a patch under `tests/faults/` whose build redraws only the layouts that it touches, and signoff checks that each one turns a passing item into a failing one.
+
+| fault | build | caught by |
+| --- | --- | --- |
+| poly2_dropped | `make all` | abutment |
+| md1_contact | `make headers` | spec row drowsy_gs_offset |
+| swapped_inputs | `make headers` | spec row mode_map_ok |
+| vpwr_vdd_short | `make gt9-headers` in gt9, `make retarget-headers` in gt12 | lvs |
 
 A run ends with one verdict line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`, which gives the reason for each. A run that ends in `SIGNOFF OPEN` exits 0, and so does `make check`, but the library is not signed off. The list also holds, under the project's own keys starting with `glidetrack:`, every cell, bench and fault of the plan that is not built yet.
 
