@@ -200,7 +200,8 @@ and met2 drops from each landing to the pin along the middle rail, so the LEF gi
 and met2 and the island under PIN VDD. A VDD contact of the merged band has one li1 strip on each
 side of the middle rail's li1 and one landing on each. A net that both rows carry, other than a
 supply, crosses the middle rail in li1 at a contact column that each row draws at the same x, and the
-rail's li1 leaves a gap there. The VPWR rail's met1 stays whole.
+rail's li1 leaves a gap there. A row that has no P contact of that net, where the net is only a gate
+or an N terminal, carries it up from its channel track in a strip of li1 of its own. The VPWR rail's met1 stays whole.
 
 The tap column of an always-on cell holds a p-tap to VGND in each N band and an n-tap to VDD in each P
 band, with the implants of a tap cell cut into the row's own. It stands first inside the island.

@@ -78,6 +78,14 @@ The plans under ``tests/cases`` are cells that the library does not hold, and ar
      - Source (um)
      - Target (um)
      - Ratio
+   * - always_on_buffer
+     - 5.52
+     - 5.06
+     - 0.92
+   * - always_on_fanout
+     - 5.06
+     - 5.06
+     - 1.00
    * - foreign_nand2
      - 1.84
      - 2.76

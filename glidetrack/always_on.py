@@ -92,6 +92,7 @@ def _draw(plan, template, rules, rows, rising, taps, margins, picked):
             marks = [_flip_label(label, top) for label in marks]
         shapes += wired
         labels += marks
+    shapes += cell.fill_gaps(rules, shapes)
     crossings = [where[f"r0.c{column}"] for column in rising[0].values()]
     shapes += _rails(rules, template, width, crossings)
     shapes += _wells(template, rules, width, where["r0.tap"], taps[0])

@@ -121,6 +121,20 @@ def _row(plan, template, rules, p_devices, n_devices, rails, merged=(), rises=()
     for n, parts in sorted(columns.items()):
         if parts["p"] in rises and n < first_merged:
             rising.setdefault(parts["p"], n)
+    risers = []
+    for net in rises:
+        if net in rising:
+            continue
+        # with no P contact of its own here, the net rises from the channel track in a strip of li1 of its own
+        places = [(n, band) for n, parts in sorted(columns.items()) for band, other in parts.items() if other == net]
+        used = [n for n, slot in enumerate(slots) if slot[0] == "g" and slot[1].gate == net] + [n for n, _ in places]
+        if not used:
+            continue
+        index = len(slots) + len(risers)
+        channel = topology.channel.setdefault(net, [])
+        channel += [place for place in places if place not in channel] + [(index, "p")]
+        rising[net] = index
+        risers.append((index, net, order[min(used)] - 0.25))
 
     items = []
     p_band, n_band = template.bands["p"], template.bands["n"]
@@ -166,12 +180,15 @@ def _row(plan, template, rules, p_devices, n_devices, rails, merged=(), rises=()
             items.append(Item(f"c{n}", order[n], shapes))
             continue
         reach, landing = None, False
-        if nets["p"] == RAILS["p"] or rising.get(nets["p"]) == n:
+        if nets["p"] == RAILS["p"]:
             reach = (template.height, template.height)
         elif nets["p"] == supply and plan.domain == "always-on":
             reach, landing = (landing_y - rules.need("width", "mcon") // 2, landing_y + rules.need("width", "mcon") // 2), True
-        elif topology.crossing.get(nets["p"]) == n or (n, "p") in topology.channel.get(nets["p"], []):
-            reach = (y - length // 2, y + length // 2)
+        else:
+            if topology.crossing.get(nets["p"]) == n or (n, "p") in topology.channel.get(nets["p"], []):
+                reach = (y - length // 2, y + length // 2)
+            if rising.get(nets["p"]) == n:
+                reach = (min(reach[0], template.height) if reach else template.height, template.height)
         span = templates.contact_span(template, rules, dataclasses.replace(p_band, bottom=p_diff[0], top=p_diff[1]), nets["p"] == RAILS["p"])
         if nets["p"] not in plan.uncontacted:
             shapes += primitives.diffusion_contact(rules, f"c{n}", "p", f"p{strip}", nets["p"], p_diff, span, reach)
@@ -179,9 +196,7 @@ def _row(plan, template, rules, p_devices, n_devices, rails, merged=(), rises=()
                 shapes += _supply_drop(rules, template, nets["p"], landing_y, f"c{n}.p")
             if plan.domain == "always-on" and (nets["p"] == RAILS["p"] or rising.get(nets["p"]) == n):
                 # strips of the two rows meet on the middle rail, a rail's or a net's that crosses it
-                for shape in shapes:
-                    if shape.layer == "li1":
-                        shape.joins = True
+                shapes = _meeting(rules, template, shapes)
         if "n" in nets and nets["n"] not in plan.uncontacted:
             n_device = devices_of[slot[3]]
             n_diff = diff_of(n_device)
@@ -194,6 +209,10 @@ def _row(plan, template, rules, p_devices, n_devices, rails, merged=(), rises=()
             shapes += primitives.diffusion_contact(rules, f"c{n}", "n", n_strips[n_device.name], nets["n"], n_diff, span, reach)
         snap = template.pin_x if topology.crossing.get(nets["p"]) == n and nets["p"] in pins else None
         items.append(Item(f"c{n}", order[n], shapes, snap))
+
+    half = rules.need("width", "li1") // 2
+    for index, net, place in risers:
+        items.append(Item(f"c{index}", place, _meeting(rules, template, [Shape("li1", -half, y - half, half, template.height, net, f"c{index}.li1")])))
 
     choices = []
     for net, pad in topology.pads.items():
@@ -219,10 +238,7 @@ def _merged_contact(rules, template, column, strip, net, supply):
     end = rules.need("enclosure_end", "diff", "licon")
     if net == RAILS["p"]:
         shapes = primitives.diffusion_contact(rules, column, "p", strip, net, (band.bottom, band.top), (band.bottom + end, band.top - end), None)
-        for shape in shapes:
-            if shape.layer == "li1":
-                shape.joins = True
-        return shapes
+        return _meeting(rules, template, shapes)
     if net != supply:
         raise PlanError(f"net {net} meets the merged band, which carries only {RAILS['p']} and {supply}")
     low, high = templates.contact_span(template, rules, dataclasses.replace(band, top=template.bands["p"].top), rail_net=False)
@@ -236,6 +252,25 @@ def _merged_contact(rules, template, column, strip, net, supply):
     shapes += _supply_drop(rules, template, net, landing_y, f"{column}.p")
     shapes += [_flip(shape, 2 * template.height) for shape in _supply_drop(rules, template, net, landing_y, f"{column}.q")]
     return shapes
+
+
+def _meeting(rules, template, shapes):
+    """The shapes with each li1 strip that reaches the middle rail cut where it nears the rail, and that end piece
+    free to meet li1 of its own net from the other row.
+
+    Only the end piece joins, since a whole strip that joins could stand a notch under li.3 from a pad of its net.
+    """
+    near = rules.need("spacing", "li1", "li1")
+    low, high = template.height - near, template.height + near
+    kept = []
+    for shape in shapes:
+        if shape.layer != "li1" or shape.top < template.height or shape.bottom > template.height:
+            kept.append(shape)
+            continue
+        pieces = [(shape.bottom, max(shape.bottom, low), False), (max(shape.bottom, low), min(shape.top, high), True),
+                  (min(shape.top, high), shape.top, False)]
+        kept += [dataclasses.replace(shape, bottom=bottom, top=top, joins=joins) for bottom, top, joins in pieces if top > bottom]
+    return kept
 
 
 def _supply_drop(rules, template, net, y, group):
@@ -289,11 +324,31 @@ def _logic(plan, template, rules):
     items = [dataclasses.replace(item, shapes=list(item.shapes)) for item in row.items] + _pad_items(rules, template, row.choices, picked)
     width = compactor.compact(items, rules, template.site_width)
     shapes, labels = _wire(rules, template, items, row.gates, row.topology, row.pins)
+    shapes += fill_gaps(rules, shapes)
     shapes += _rails(rules, template, width)
     shapes += _wells(template, width)
     labels += _supply_labels(template, width, plan.ports)
     labels += _inner_labels(plan, shapes)
     return Drawn(full_name(template, plan.name), template, width, template.height, shapes, labels, plan.ports, plan.domain, "core")
+
+
+def fill_gaps(rules, shapes, layer="li1"):
+    """Fill each gap under the layer's spacing between two shapes of one net that face each other, so that pads and
+    strips of a net, which may come close, leave no notch that li.3 reports."""
+    space = rules.need("spacing", layer, layer)
+    found = [shape for shape in shapes if shape.layer == layer and shape.net is not None]
+    fills = []
+    for a in found:
+        for b in found:
+            if a is b or a.net != b.net:
+                continue
+            low, high = max(a.bottom, b.bottom), min(a.top, b.top)
+            if 0 < b.left - a.right < space and high > low:
+                fills.append(Shape(layer, a.right, low, b.left, high, a.net, f"fill_{a.net}"))
+            left, right = max(a.left, b.left), min(a.right, b.right)
+            if 0 < b.bottom - a.top < space and right > left:
+                fills.append(Shape(layer, left, a.top, right, b.bottom, a.net, f"fill_{a.net}"))
+    return fills
 
 
 def _inner_labels(plan, shapes):

@@ -3,6 +3,7 @@ import dataclasses
 import pytest
 
 from glidetrack import cell, plan
+from glidetrack.geometry import Shape
 
 from conftest import ROOT, cell_plan
 
@@ -133,12 +134,29 @@ def test_a_signal_in_the_merged_band_is_refused(table, gt9):
         cell.build(dataclasses.replace(found, devices=devices), gt9, table)
 
 
-def test_a_net_that_is_only_a_gate_in_one_row_is_refused(table, gt9):
-    found = cell_plan("trimode_hdr_1")
-    # MD2's gate becomes SLEEP_B, which row 1 then carries only on a gate
-    devices = [dataclasses.replace(device, gate="SLEEP_B") if device.name == "MD2" else device for device in found.devices]
-    with pytest.raises(plan.PlanError, match="SLEEP_B joins the two rows but has no P contact in row 1"):
-        cell.build(dataclasses.replace(found, devices=devices), gt9, table)
+@pytest.mark.parametrize("library", ["gt9", "gt12"])
+def test_a_net_that_is_only_a_gate_in_one_row_rises_from_its_channel(table, library, request):
+    row = request.getfixturevalue(library)
+    # X_B is a drain in row 0 and only a gate in row 1, so row 1 carries it up from its channel track in li1
+    drawn = cell.build(plan.load(ROOT / "tests" / "cases" / "always_on_buffer" / "plan.toml"), row, table)
+    strips = [shape for shape in shapes(drawn, "li1", "X_B") if shape.top == row.height or shape.bottom == row.height]
+    assert sorted((shape.bottom < row.height, shape.left, shape.right) for shape in strips)[0][1:] == \
+        sorted((shape.bottom < row.height, shape.left, shape.right) for shape in strips)[-1][1:]
+    channel = 2 * row.height - row.contact_y
+    assert any(shape.bottom <= channel <= shape.top for shape in shapes(drawn, "li1", "X_B") if shape.bottom > row.height)
+
+
+def test_same_net_li1_close_together_leaves_no_notch(table, gt9):
+    drawn = cell.build(plan.load(ROOT / "tests" / "cases" / "always_on_buffer" / "plan.toml"), gt9, table)
+    space = table.need("spacing", "li1", "li1")
+    found = shapes(drawn, "li1", "X_B")
+    for a in found:
+        for b in found:
+            overlap = min(a.top, b.top) - max(a.bottom, b.bottom)
+            gap = b.left - a.right
+            if overlap > 0 and 0 < gap < space:
+                assert any(fill.left <= a.right and fill.right >= b.left and fill.bottom <= max(a.bottom, b.bottom)
+                           and fill.top >= min(a.top, b.top) for fill in found if fill.group.startswith("fill_"))
 
 
 def test_an_always_on_cell_of_one_row_is_refused(table, gt9):
@@ -150,3 +168,19 @@ def test_an_always_on_cell_without_an_island_tap_is_refused(table, gt9):
     found = cell_plan("trimode_hdr_1")
     with pytest.raises(plan.PlanError, match="one tap in each band"):
         cell.build(dataclasses.replace(found, taps=[tap for tap in found.taps if tap.band == "n"]), gt9, table)
+
+
+@pytest.mark.parametrize("gap,filled", [(165, True), (170, False), (0, False)])
+def test_gaps_of_one_net_under_li3_are_filled(table, gap, filled):
+    left = Shape("li1", 0, 0, 170, 500, "A", "left")
+    right = Shape("li1", 170 + gap, 100, 340 + gap, 600, "A", "right")
+    for pair in ([left, right], [right, left]):
+        fills = cell.fill_gaps(table, pair)
+        assert bool(fills) == filled
+        if filled:
+            assert [(fill.left, fill.bottom, fill.right, fill.top) for fill in fills] == [(170, 100, 170 + gap, 500)]
+
+
+def test_gaps_between_two_nets_are_not_filled(table):
+    shapes_of_two = [Shape("li1", 0, 0, 170, 500, "A", "left"), Shape("li1", 300, 0, 470, 500, "B", "right")]
+    assert cell.fill_gaps(table, shapes_of_two) == []
