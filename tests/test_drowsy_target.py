@@ -1,6 +1,8 @@
 import os
+import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -88,3 +90,99 @@ def test_extraction_with_other_port_order_stops(tree, tmp_path, library):
     assert status == 1
     assert "does not open with" in message
     assert logs == []
+
+
+@pytest.mark.parametrize("library", LIBRARIES)
+@pytest.mark.parametrize("header", ("trimode_hdr_1", "trimode_hdr_4"))
+def test_header_without_ms1_stops(tree, tmp_path, library, header):
+    schematic = tree / "cells" / header / f"{library}.spice"
+    lines = schematic.read_text().splitlines(keepends=True)
+    kept = [line for line in lines if not line.startswith("XMS1 ")]
+    assert len(kept) == len(lines) - 1
+    schematic.write_text("".join(kept))
+    status, message, logs = run(tree, tmp_path)
+    assert status == 1
+    assert "gives no number for w of XMS1" in message
+    assert logs == []
+
+
+@pytest.mark.parametrize("garbled", ("w=0.42u", "w=", "w=0.42 w=0.42", "W=0.42"))
+def test_garbled_width_of_ms1_stops(tree, tmp_path, garbled):
+    schematic = tree / "cells" / "trimode_hdr_4" / "gt12.spice"
+    text = schematic.read_text()
+    assert "XMS1 GS SLEEP_B VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 " in text
+    schematic.write_text(text.replace("nfet_01v8 w=0.42 ", f"nfet_01v8 {garbled} ", 1))
+    status, message, logs = run(tree, tmp_path)
+    assert status == 1
+    assert "gives no number for w of XMS1" in message
+    assert logs == []
+
+
+def test_ms_named_twice_stops(tree, tmp_path):
+    schematic = tree / "cells" / "trimode_hdr_1" / "gt9.spice"
+    line = next(line for line in schematic.read_text().splitlines() if line.startswith("XMS "))
+    schematic.write_text(schematic.read_text() + line + "\n")
+    status, message, logs = run(tree, tmp_path)
+    assert status == 1
+    assert "gives no number for w of XMS" in message
+    assert logs == []
+
+
+def device(tmp_path, **settings):
+    """device.sp at tt with some of its .param lines replaced, and the figures it prints."""
+    kit = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    (tmp_path / "kit.spice").write_text(f'.lib "{kit}" tt\n.temp 25\n.param vdd=1.8\n')
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    deck = (ROOT / "studies" / "drowsy_target" / "device.sp").read_text()
+    for name, value in settings.items():
+        deck, count = re.subn(rf"^\.param {name}=.*$", f".param {name}={value}", deck, flags=re.M)
+        assert count == 1
+    (tmp_path / "device.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "device.sp"], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                          cwd=tmp_path)
+    figures = dict(re.findall(r"^([a-z][a-z0-9_]*) *= *([-+0-9.eE]+)\s", done.stdout, flags=re.M))
+    errors = [line for line in done.stdout.splitlines() if line.lower().startswith("error")]
+    return done.returncode, errors, {name: float(value) for name, value in figures.items()}
+
+
+# trimode_hdr_4 of gt9 at tt, with the circuit figures of the study
+GT9_HDR4 = {"width": 2.47, "fingers": 16, "block_current": 2.98e-11, "drowsy_level": 1.543, "sleep_level": 0.415,
+            "rated_current": "400u", "capacitance": "1p"}
+
+
+def test_gated_wake_adds_the_gate_to_the_rail(tmp_path):
+    status, errors, figures = device(tmp_path, **GT9_HDR4)
+    assert status == 0 and errors == []
+    for mode in ("sleep", "drowsy"):
+        assert figures[f"hand_gate_{mode}_ns"] > 0
+        assert figures[f"hand_gated_wake_{mode}_ns"] == pytest.approx(
+            figures[f"hand_gate_{mode}_ns"] + figures[f"hand_wake_{mode}_ns"], rel=1e-4)
+    # from sleep GS falls from VDD, from drowsy from the drowsy level
+    assert figures["hand_gate_sleep_ns"] > figures["hand_gate_drowsy_ns"]
+
+
+def test_gate_time_grows_with_the_fingers(tmp_path):
+    sixteen, four = tmp_path / "sixteen", tmp_path / "four"
+    sixteen.mkdir()
+    four.mkdir()
+    status, errors, wide = device(sixteen, **GT9_HDR4)
+    assert status == 0 and errors == []
+    status, errors, narrow = device(four, **(GT9_HDR4 | {"fingers": 4}))
+    assert status == 0 and errors == []
+    assert wide["hand_gate_sleep_ns"] == pytest.approx(4 * narrow["hand_gate_sleep_ns"], rel=1e-3)
+
+
+@pytest.mark.parametrize("level, past", ((1.8, True), (1.799, False)))
+def test_drowsy_level_at_vdd_fails(tmp_path, level, past):
+    status, errors, figures = device(tmp_path, **(GT9_HDR4 | {"drowsy_level": level}))
+    assert status == 0
+    named = [error for error in errors if "are not inside 0 to 1.8 V" in error]
+    assert len(named) == past and len(errors) == past
+
+
+@pytest.mark.parametrize("level, past", ((-0.001, True), (0, False)))
+def test_sleep_level_below_vgnd_fails(tmp_path, level, past):
+    status, errors, figures = device(tmp_path, **(GT9_HDR4 | {"sleep_level": level}))
+    assert status == 0
+    named = [error for error in errors if "are not inside 0 to 1.8 V" in error]
+    assert len(named) == past and len(errors) == past
