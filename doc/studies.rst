@@ -876,9 +876,12 @@ current, and in sleep. The block's inv_1 is the library's cell as drawn, the net
 ``build/extracted/sky130_gt_sc_LIB__inv_1.spice`` that ``signoff extract signoff/LIB.toml
 sky130_gt_sc_LIB__inv_1`` writes, so ``make`` and that extraction in both libraries come first. The
 run script stops before any simulation, naming the file, when that netlist is missing, is older than
-the layout of inv_1, or does not open with the ports of inv_1's schematic. An ammeter from MS's drain
+the layout of inv_1, or does not open with the ports of inv_1's schematic. It also stops when the
+width or finger count of MS or the width or length of MS1 in a header's schematic is missing, is
+given twice, or is not a plain number. An ammeter from MS's drain
 into the block reads the block's leakage at the drowsy level. ``studies/drowsy_target/device.sp``
-then simulates one finger of MS alone at the corner and makes three hand calculations from it.
+then simulates one finger of MS and one MS1 alone at the corner and makes four hand calculations
+from them.
 
 * Drowsy level. MS is diode-connected in drowsy, so the level is VDD less the source-gate voltage at
   which the fingers of MS, diode-connected, carry the block's leakage. The deck sweeps one finger
@@ -887,6 +890,12 @@ then simulates one finger of MS alone at the corner and makes three hand calcula
   drop gives the on-conductance, and the drop is the rated current over it.
 * Wake time. The rated capacitance is charged over the step from the level of the mode to 95% of
   VDD by MS's current at the middle of that step, with the gate at VGND.
+* Wake time with the gate. Before that current flows, MS1 must pull GS from its level in the mode
+  to VGND. GS sits at VDD in sleep and at VPWR in drowsy. The deck ramps the gate of one finger of
+  MS over that fall in 1 us, with the drain held at VPWR of the mode and the source and body at VDD,
+  and integrates the gate current for the charge, which the finger count multiplies. MS1, at the
+  size that the header's schematic gives and with its gate at VDD, supplies its current at the
+  middle of the fall. The gate charge over that current is added to the rail charge above.
 
 The block was first built from inv_1's schematic, which gives its devices no diffusion areas. With
 the targets of that study (commit f061173), the drowsy and mode_map benches failed at ss on the
@@ -901,7 +910,8 @@ at ss. The header stays at its schematic, since the target is the level that its
 The benches, which carry the header as drawn, meet the new targets within 1.5 mV.
 
 ``studies/drowsy_target/run CORNER`` runs both libraries. Each figure below is from that run at commit
-f504b40, gt9 before gt12, trimode_hdr_1 before trimode_hdr_4.
+f504b40, gt9 before gt12, trimode_hdr_1 before trimode_hdr_4, except the last seven rows, which are
+from the same run at commit 1ee8ad4. That commit left the figures of the earlier rows unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -961,6 +971,41 @@ f504b40, gt9 before gt12, trimode_hdr_1 before trimode_hdr_4.
      - 0.14, 0.14
      - 0.06, 0.06
      - 0.07, 0.07
+   * - gate capacitance of MS over the fall from VDD, fF
+     - 8.65, 34.6
+     - 8.53, 34.1
+     - 14.9, 59.7
+     - 14.6, 58.3
+   * - gate capacitance of MS over the fall from the drowsy level, fF
+     - 9.62, 38.5
+     - 9.44, 37.8
+     - 16.6, 66.3
+     - 16.2, 64.6
+   * - current of MS1 at the middle of the fall from VDD, uA
+     - 165
+     - 87.3
+     - 165
+     - 87.3
+   * - current of MS1 at the middle of the fall from the drowsy level, uA
+     - 160
+     - 84.9
+     - 160
+     - 85.1
+   * - discharge of GS, from sleep and from drowsy, ns
+     - 0.09, 0.38 and 0.09, 0.37
+     - 0.16, 0.62 and 0.15, 0.61
+     - 0.16, 0.65 and 0.16, 0.64
+     - 0.27, 1.07 and 0.26, 1.06
+   * - wake from sleep, hand calculation with the gate, ns
+     - 0.40, 0.69
+     - 0.67, 1.13
+     - 0.34, 0.83
+     - 0.55, 1.35
+   * - wake from drowsy, hand calculation with the gate, ns
+     - 0.20, 0.48
+     - 0.29, 0.75
+     - 0.22, 0.70
+     - 0.34, 1.13
 
 The hand calculation of the drowsy level meets the DC point within 0.09 mV, so the level is where
 the diode-connected MS carries the block's leakage, and GS sits 0.25 nV (tt) and 2.1 nV (ss) from
@@ -975,11 +1020,44 @@ figures). The plan's estimate of about 13 uA per um at an 80 mV drop at ss is cl
 15.1 uA per um found here.
 
 The wakeup bench measures 0.73 to 2.01 ns from sleep and 0.39 to 1.07 ns from drowsy on the
-extracted netlists, 2.9 to 15 times the hand calculations. The hand calculation covers only the
-charge of the rated capacitance. It leaves out the delay of the SLEEP inverter and of MS1, which
-discharges the gate of MS, and the capacitance of the block's own devices and of the extracted
-wiring, which the bench carries. Both are well inside the limit of 10 ns, and the order of the two
-wakes is the same.
+extracted netlists (Datasheet, measured figures), 2.9 to 15 times the hand calculation of the rail
+charge alone, which covers only the charge of the rated capacitance. The discharge of GS by MS1
+takes 0.09 to 1.07 ns and grows with the width of MS. It is nearly the same from sleep and from
+drowsy, because the fall from the drowsy level is shorter but its gate capacitance is about 11%
+higher, the channel of MS forming over more of it. With the gate the hand calculation comes within
+a factor of 0.95 to 2.33 of the bench. The table gives the bench's figure over the hand calculation
+with the gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench over hand calculation with the gate
+     - gt9 tt
+     - gt9 ss
+     - gt12 tt
+     - gt12 ss
+   * - wake from sleep
+     - 2.33, 1.79
+     - 2.25, 1.77
+     - 2.15, 1.44
+     - 2.04, 1.45
+   * - wake from drowsy
+     - 2.14, 1.34
+     - 2.15, 1.31
+     - 1.77, 0.99
+     - 1.75, 0.95
+
+For trimode_hdr_4 every ratio lies between 0.95 and 1.79, so a bench figure of twice the true wake
+would stand 1.9 to 3.6 times the calculation and would be caught. For trimode_hdr_1 the calculation
+misses the aim of a factor of 2. Six of its eight ratios lie between 2.04 and 2.33, and the other
+two are 1.75 and 1.77. The shortfall is largest where the gate term is smallest, which puts most of
+what is still missing in the rail phase. The calculation leaves out the capacitance of the block's
+own devices and of the extracted wiring, which the bench carries on VPWR beside the rated
+capacitance, the delay of the SLEEP inverter that drives MS1, the charge of MS's gate-drain overlap
+as VPWR rises, and the current of MS2 while it turns off. It also takes the fall of GS and the rise
+of VPWR one after the other, while in the bench the rail starts to rise before GS reaches VGND,
+which makes the wake shorter. The bench's figures are well inside the limit of 10 ns, and both
+calculations give the drowsy wake as the shorter, as the bench does.
 
 The row drowsy_saving needs the block's high outputs to drive always-on receivers through
 aoniso_2, which is not drawn. The drowsy bench prints two figures in its place, under names of their
