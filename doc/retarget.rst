@@ -169,6 +169,12 @@ trimode_hdr_1 with MD1's VPWR-side contact removed, as the md1_contact fault doe
 uncontacted terminal and the GS and N labels survive the retarget to gt12. The gt12 layouts of both headers
 made by ``make`` pass ``signoff run signoff/gt12.toml --only drc,lvs``, and the width report lists both.
 
+Two further always-on cells are test cases. ``always_on_buffer`` holds an inverter in each row, so its
+middle net is a drain in row 0 and only a gate in row 1, and ``always_on_fanout`` drives a gate in each
+row from one input. The round trip covers both. ``tests/cases/always_on_buffer/check`` draws both in gt9,
+retargets them to gt12 and runs signoff's drc and lvs on the four layouts in a scratch configuration.
+That check was run once, at commit fe4f992, where all four passed, and it is not part of CI.
+
 Round trip
 ----------
 
