@@ -100,31 +100,24 @@ def changed(name, **fields):
     return dataclasses.replace(found, **fields)
 
 
-def test_a_merged_device_in_a_one_row_cell_is_refused(tmp_path):
-    text = (ROOT / "cells" / "inv_1" / "plan.toml").read_text().replace('band = "p"', 'band = "merged"')
-    folder = tmp_path / "inv_1"
-    folder.mkdir()
-    (folder / "plan.toml").write_text(text)
-    with pytest.raises(plan.PlanError, match="merged band, which only a two-row cell has"):
-        plan.load(folder / "plan.toml")
+def edited_plan(folder, name, old, new):
+    """A copy of a cell's plan with one text replaced, in a folder of the cell's name."""
+    text = (ROOT / "cells" / name / "plan.toml").read_text()
+    assert old in text
+    (folder / name).mkdir()
+    path = folder / name / "plan.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
 
 
-def test_a_device_in_a_third_row_is_refused(tmp_path):
-    text = (ROOT / "cells" / "trimode_hdr_1" / "plan.toml").read_text().replace("row = 1", "row = 2", 1)
-    folder = tmp_path / "trimode_hdr_1"
-    folder.mkdir()
-    (folder / "plan.toml").write_text(text)
-    with pytest.raises(plan.PlanError, match="in row 2 of a cell of 2 rows"):
-        plan.load(folder / "plan.toml")
-
-
-def test_an_n_device_under_a_gate_of_the_other_row_is_refused(tmp_path):
-    text = (ROOT / "cells" / "trimode_hdr_1" / "plan.toml").read_text().replace('under = "DP.0"', 'under = "SP.0"')
-    folder = tmp_path / "trimode_hdr_1"
-    folder.mkdir()
-    (folder / "plan.toml").write_text(text)
-    with pytest.raises(plan.PlanError, match="no gate of a P device in its row"):
-        plan.load(folder / "plan.toml")
+@pytest.mark.parametrize("name,old,new,message", [
+    ("inv_1", 'band = "p"', 'band = "merged"', "merged band, which only a two-row cell has"),
+    ("trimode_hdr_1", "row = 1", "row = 2", "in row 2 of a cell of 2 rows"),
+    ("trimode_hdr_1", 'under = "DP.0"', 'under = "SP.0"', "no gate of a P device in its row"),
+])
+def test_a_garbled_two_row_plan_is_refused(tmp_path, name, old, new, message):
+    with pytest.raises(plan.PlanError, match=message):
+        plan.load(edited_plan(tmp_path, name, old, new))
 
 
 def test_a_signal_in_the_merged_band_is_refused(table, gt9):

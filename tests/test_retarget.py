@@ -84,17 +84,21 @@ def regions_and_labels(path, name):
     return regions, sorted(labels)
 
 
+def assert_same_layout(first_path, first_name, second_path, second_name):
+    first, first_labels = regions_and_labels(first_path, first_name)
+    second, second_labels = regions_and_labels(second_path, second_name)
+    assert sorted(first) == sorted(second)
+    for layer in first:
+        assert (first[layer] ^ second[layer]).is_empty(), layer
+    assert first_labels == second_labels
+
+
 @pytest.mark.parametrize("name", CELLS + DRAWABLE)
 def test_retargeting_gt9_to_gt9_gives_the_same_geometry(table, gt9, tmp_path, name):
     drawn, path = drawn_gds(name, gt9, table, tmp_path / "source")
     again = retarget.retarget(reader.recover(path), gt9, table)
     copy = writers.gds(again, tmp_path / "again" / f"{again.name}.gds")
-    first, first_labels = regions_and_labels(path, drawn.name)
-    second, second_labels = regions_and_labels(copy, again.name)
-    assert sorted(first) == sorted(second)
-    for layer in first:
-        assert (first[layer] ^ second[layer]).is_empty(), layer
-    assert first_labels == second_labels
+    assert_same_layout(path, drawn.name, copy, again.name)
 
 
 def test_retarget_keeps_logic_widths_and_grows_sleep_devices(table, gt9, gt12, tmp_path):

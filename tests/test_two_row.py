@@ -5,7 +5,7 @@ import pytest
 from glidetrack import cell, plan, reader, retarget, writers
 
 from conftest import ROOT, cell_plan
-from test_retarget import damaged, differences, regions_and_labels
+from test_retarget import assert_same_layout, damaged, differences
 
 HEADERS = ["trimode_hdr_1", "trimode_hdr_4"]
 
@@ -67,12 +67,7 @@ def test_retargeting_a_header_gt9_to_gt9_gives_the_same_geometry(table, gt9, dra
     drawn, path = drawn_headers[name]
     again = retarget.retarget(reader.recover(path, schematic(name)), gt9, table)
     copy = writers.gds(again, tmp_path / f"{again.name}.gds")
-    first, first_labels = regions_and_labels(path, drawn.name)
-    second, second_labels = regions_and_labels(copy, again.name)
-    assert sorted(first) == sorted(second)
-    for layer in first:
-        assert (first[layer] ^ second[layer]).is_empty(), layer
-    assert first_labels == second_labels
+    assert_same_layout(path, drawn.name, copy, again.name)
 
 
 @pytest.mark.parametrize("name", HEADERS)
