@@ -119,6 +119,16 @@ The benches write every inv_1 as an instance of its own, with no ``m=``, because
 changes the multiplier of the devices in every instance of the cell in ngspice 45 (Studies, simulator
 settings).
 
+Placement
+---------
+
+Each header is two rows high, with VGND at its bottom and top edges and VPWR on its middle rail, so it
+takes a pair of rows whose shared rail is VPWR. Its n-well is an island of its own, 1.46 um inside each
+side, and the n-well of a gated row ends at it. A tap_1 is therefore placed against both sides of every
+header, so that the gated wells beside it are tied. VDD is a met2 pin along the middle rail, at least
+0.07 um inside every edge, which a strap of the block reaches through a via stack. The header has no VPB
+or VNB pin, and its LEF gives the island under PIN VDD.
+
 Drowsy target
 -------------
 
