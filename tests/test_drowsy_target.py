@@ -128,21 +128,34 @@ def test_ms_named_twice_stops(tree, tmp_path):
     assert logs == []
 
 
-def device(tmp_path, **settings):
-    """device.sp at tt with some of its .param lines replaced, and the figures it prints."""
+def simulate(tmp_path, name, **settings):
+    """One deck of the study at tt with some of its .param lines replaced, and the figures it prints."""
     kit = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A", "libs.tech", "combined", "sky130.lib.spice")
     (tmp_path / "kit.spice").write_text(f'.lib "{kit}" tt\n.temp 25\n.param vdd=1.8\n')
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    deck = (ROOT / "studies" / "drowsy_target" / "device.sp").read_text()
-    for name, value in settings.items():
-        deck, count = re.subn(rf"^\.param {name}=.*$", f".param {name}={value}", deck, flags=re.M)
+    deck = (ROOT / "studies" / "drowsy_target" / name).read_text()
+    for setting, value in settings.items():
+        deck, count = re.subn(rf"^\.param {setting}=.*$", f".param {setting}={value}", deck, flags=re.M)
         assert count == 1
-    (tmp_path / "device.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "device.sp"], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+    (tmp_path / name).write_text(deck)
+    done = subprocess.run(["ngspice", "-b", name], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                           cwd=tmp_path)
     figures = dict(re.findall(r"^([a-z][a-z0-9_]*) *= *([-+0-9.eE]+)\s", done.stdout, flags=re.M))
     errors = [line for line in done.stdout.splitlines() if line.lower().startswith("error")]
     return done.returncode, errors, {name: float(value) for name, value in figures.items()}
+
+
+def device(tmp_path, **settings):
+    return simulate(tmp_path, "device.sp", **settings)
+
+
+def block(tmp_path, devices=True, **settings):
+    """block.sp on a unit block of inv_1's schematic, with or without the subcircuit of its devices."""
+    part = (ROOT / "studies" / "parts" / "unit_block.spice").read_text()
+    if not devices:
+        part = part.replace("standin_unit_devices", "standin_unit_rows")
+    (tmp_path / "cells.spice").write_text((ROOT / "cells" / "inv_1" / "gt9.spice").read_text() + part)
+    return simulate(tmp_path, "block.sp", **settings)
 
 
 # trimode_hdr_4 of gt9 at tt, with the circuit figures of the study
@@ -186,3 +199,49 @@ def test_sleep_level_below_vgnd_fails(tmp_path, level, past):
     assert status == 0
     named = [error for error in errors if "are not inside 0 to 1.8 V" in error]
     assert len(named) == past and len(errors) == past
+
+
+@pytest.mark.parametrize("sleep, drowsy", (("0.2p", "0.3p"), ("0.3p", "0.2p")))
+def test_loaded_wake_adds_the_blocks_to_the_rated_capacitance(tmp_path, sleep, drowsy):
+    status, errors, figures = device(tmp_path, **(GT9_HDR4 | {"blocks": 4, "block_capacitance_sleep": sleep,
+                                                              "block_capacitance_drowsy": drowsy}))
+    assert status == 0 and errors == []
+    for mode, capacitance in (("sleep", sleep), ("drowsy", drowsy)):
+        loaded = 1 + 4 * float(capacitance[:-1])
+        assert figures[f"hand_loaded_rail_{mode}_ns"] == pytest.approx(loaded * figures[f"hand_wake_{mode}_ns"], rel=1e-4)
+        assert figures[f"hand_loaded_wake_{mode}_ns"] == pytest.approx(
+            figures[f"hand_gate_{mode}_ns"] + figures[f"hand_loaded_rail_{mode}_ns"], rel=1e-4)
+
+
+@pytest.mark.parametrize("setting, value, past", (("block_capacitance_sleep", 0, True),
+                                                  ("block_capacitance_sleep", "1e-18", False),
+                                                  ("block_capacitance_drowsy", 0, True),
+                                                  ("blocks", 0, True)))
+def test_missing_block_capacitance_fails(tmp_path, setting, value, past):
+    status, errors, figures = device(tmp_path, **(GT9_HDR4 | {setting: value}))
+    assert status == 0
+    named = [error for error in errors if "give no block capacitance" in error]
+    assert len(named) == past and len(errors) == past
+
+
+def test_block_capacitance_is_its_charge_over_the_step(tmp_path):
+    status, errors, figures = block(tmp_path, drowsy_level=1.543, sleep_level=0.415)
+    assert status == 0 and errors == []
+    for mode, level in (("sleep", 0.415), ("drowsy", 1.543)):
+        assert figures[f"block_charge_{mode}_fc"] > 0
+        assert figures[f"block_capacitance_{mode}_ff"] == pytest.approx(
+            figures[f"block_charge_{mode}_fc"] / (0.95 * 1.8 - level), rel=1e-4)
+
+
+@pytest.mark.parametrize("setting, level, past", (("drowsy_level", 1.7101, True), ("drowsy_level", 1.7099, False),
+                                                  ("sleep_level", -0.001, True)))
+def test_level_outside_the_step_fails(tmp_path, setting, level, past):
+    status, errors, figures = block(tmp_path, **({"drowsy_level": 1.543, "sleep_level": 0.415} | {setting: level}))
+    named = [error for error in errors if "are not inside 0 to 1.71 V" in error]
+    assert len(named) == past
+
+
+def test_block_without_its_devices_fails(tmp_path):
+    status, errors, figures = block(tmp_path, devices=False, drowsy_level=1.543, sleep_level=0.415)
+    assert status != 0 or errors
+    assert "block_capacitance_sleep_ff" not in figures

@@ -14,6 +14,10 @@
 .param sleep_level=0.3
 .param rated_current=100u
 .param capacitance=0.25p
+* the rated blocks, and the capacitance of one block's own devices over each step, from block.sp
+.param blocks=1
+.param block_capacitance_sleep=0.1p
+.param block_capacitance_drowsy=0.1p
 * MS1 of the header, from its schematic
 .param pull_width=0.42
 .param pull_length=0.15
@@ -24,6 +28,9 @@
 .csparam sleep_level={sleep_level}
 .csparam rated_current={rated_current}
 .csparam capacitance={capacitance}
+.csparam blocks={blocks}
+.csparam block_capacitance_sleep={block_capacitance_sleep}
+.csparam block_capacitance_drowsy={block_capacitance_drowsy}
 .csparam pull_width={pull_width}
 .csparam pull_length={pull_length}
 
@@ -96,6 +103,16 @@ echo hand_wake_sleep_ns = $&hand_wake_sleep
 echo hand_wake_drowsy_ns = $&hand_wake_drowsy
 set rail_sleep = $&hand_wake_sleep
 set rail_drowsy = $&hand_wake_drowsy
+* the same charge with the blocks' own devices beside the rated capacitance
+if (blocks lt 1) + (block_capacitance_sleep le 0) + (block_capacitance_drowsy le 0)
+  echo Error: $&blocks blocks of $&block_capacitance_sleep F from sleep and $&block_capacitance_drowsy F from drowsy give no block capacitance
+end
+let loaded_sleep = hand_wake_sleep * (capacitance + blocks * block_capacitance_sleep) / capacitance
+let loaded_drowsy = hand_wake_drowsy * (capacitance + blocks * block_capacitance_drowsy) / capacitance
+echo hand_loaded_rail_sleep_ns = $&loaded_sleep
+echo hand_loaded_rail_drowsy_ns = $&loaded_drowsy
+set loaded_sleep = $&loaded_sleep
+set loaded_drowsy = $&loaded_drowsy
 
 * the gate of MS over the swing from GS of the mode to VGND
 if (drowsy_level le 0) + (drowsy_level ge $vddv) + (sleep_level lt 0) + (sleep_level ge $vddv)
@@ -130,5 +147,9 @@ let gated_wake_sleep = gate_sleep + $rail_sleep
 let gated_wake_drowsy = gate_drowsy + $rail_drowsy
 echo hand_gated_wake_sleep_ns = $&gated_wake_sleep
 echo hand_gated_wake_drowsy_ns = $&gated_wake_drowsy
+let loaded_wake_sleep = gate_sleep + $loaded_sleep
+let loaded_wake_drowsy = gate_drowsy + $loaded_drowsy
+echo hand_loaded_wake_sleep_ns = $&loaded_wake_sleep
+echo hand_loaded_wake_drowsy_ns = $&loaded_wake_drowsy
 .endc
 .end

@@ -2,6 +2,11 @@
 * written as 64 instances, because an m= on any inv_1 instance makes ngspice drop the m=4 of its PMOS
 * the rated 100 uA of active current is left out, since it bears only on active_vpwr
 .subckt standin_unit_block VGND VPWR
+XDEVICES VGND VPWR standin_unit_devices
+CRAIL VPWR VGND 0.25p
+.ends
+* the 64 inv_1 alone, whose own capacitance on VPWR the drowsy target study measures
+.subckt standin_unit_devices VGND VPWR
 XHIGH0 VPWR VGND VGND VPWR VPWR LOW0 sky130_gt_sc_gt9__inv_1
 XHIGH1 VPWR VGND VGND VPWR VPWR LOW1 sky130_gt_sc_gt9__inv_1
 XHIGH2 VPWR VGND VGND VPWR VPWR LOW2 sky130_gt_sc_gt9__inv_1
@@ -66,5 +71,4 @@ XLOW28 VGND VGND VGND VPWR VPWR HIGH28 sky130_gt_sc_gt9__inv_1
 XLOW29 VGND VGND VGND VPWR VPWR HIGH29 sky130_gt_sc_gt9__inv_1
 XLOW30 VGND VGND VGND VPWR VPWR HIGH30 sky130_gt_sc_gt9__inv_1
 XLOW31 VGND VGND VGND VPWR VPWR HIGH31 sky130_gt_sc_gt9__inv_1
-CRAIL VPWR VGND 0.25p
 .ends
