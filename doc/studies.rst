@@ -55,7 +55,9 @@ The parts that are not built yet are replaced as follows.
      - ``studies/parts/unit_block.spice``, 64 instances of the library's own inv_1 schematic
        (``cells/inv_1/gt9.spice``), 32 with the input at VPWR and 32 at VGND, and 0.25 pF of rail
        capacitance. The rated 100 uA of active current is left out, since it bears only on
-       active_vpwr. The drowsy target study takes inv_1 from its extracted netlist instead.
+       active_vpwr. The 64 instances alone form the subcircuit standin_unit_devices, whose own
+       capacitance on VPWR the drowsy target study measures. That study takes inv_1 from its
+       extracted netlist instead.
    * - dff_1
      - the kit's sky130_fd_sc_hd__dfxtp_1
    * - always-on receiver
@@ -879,8 +881,9 @@ run script stops before any simulation, naming the file, when that netlist is mi
 the layout of inv_1, or does not open with the ports of inv_1's schematic. It also stops when the
 width or finger count of MS or the width or length of MS1 in a header's schematic is missing, is
 given twice, or is not a plain number. An ammeter from MS's drain
-into the block reads the block's leakage at the drowsy level. ``studies/drowsy_target/device.sp``
-then simulates one finger of MS and one MS1 alone at the corner and makes four hand calculations
+into the block reads the block's leakage at the drowsy level. ``studies/drowsy_target/block.sp``
+measures the capacitance of one unit block's own devices on VPWR. ``studies/drowsy_target/device.sp``
+then simulates one finger of MS and one MS1 alone at the corner and makes five hand calculations
 from them.
 
 * Drowsy level. MS is diode-connected in drowsy, so the level is VDD less the source-gate voltage at
@@ -896,6 +899,20 @@ from them.
   and integrates the gate current for the charge, which the finger count multiplies. MS1, at the
   size that the header's schematic gives and with its gate at VDD, supplies its current at the
   middle of the fall. The gate charge over that current is added to the rail charge above.
+* Wake time with the gate and the block. The rail charge is taken again with the capacitance of the
+  rated block's own devices beside the rated capacitance, one unit block for trimode_hdr_1 and four
+  for trimode_hdr_4, and the gate term is added as before.
+
+The capacitance of the block's devices is measured on the 64 inv_1 of one unit block without its
+0.25 pF, on inv_1's extracted netlist with its wiring capacitance. A voltage source holds their VPWR
+at the level of the mode from the circuit run, ramps it to 95% of VDD over 1 us and holds it there.
+The charge that the source delivers over the ramp, divided by the step, is the capacitance over that
+step, one figure from sleep and one from drowsy. The ramp is slow enough that the block's outputs
+follow VPWR, so the figure is the quasi-static capacitance. The current at the end of the hold is the
+block's leakage at the top of the step, and the deck fails when that current over the 1 us ramp
+reaches 1% of the charge. It reaches 0.7% at ss from drowsy and 0.1% at tt, so leakage raises the
+capacitance by less than that. The deck also fails when a level lies outside 0 V to 95% of VDD or the
+block draws no charge, and device.sp fails when a block capacitance is zero or there is no block.
 
 The block was first built from inv_1's schematic, which gives its devices no diffusion areas. With
 the targets of that study (commit f061173), the drowsy and mode_map benches failed at ss on the
@@ -910,8 +927,9 @@ at ss. The header stays at its schematic, since the target is the level that its
 The benches, which carry the header as drawn, meet the new targets within 1.5 mV.
 
 ``studies/drowsy_target/run CORNER`` runs both libraries. Each figure below is from that run at commit
-f504b40, gt9 before gt12, trimode_hdr_1 before trimode_hdr_4, except the last seven rows, which are
-from the same run at commit 1ee8ad4. That commit left the figures of the earlier rows unchanged.
+f504b40, gt9 before gt12, trimode_hdr_1 before trimode_hdr_4, except the last eleven rows. Of those,
+the first seven are from the same run at commit 1ee8ad4 and the last four from the same run at
+commit 76d5791. Each of those commits left the figures of the earlier rows unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -1006,6 +1024,26 @@ from the same run at commit 1ee8ad4. That commit left the figures of the earlier
      - 0.29, 0.75
      - 0.22, 0.70
      - 0.34, 1.13
+   * - capacitance of one unit block's devices over the step from sleep, fF
+     - 165, 164
+     - 165, 165
+     - 182, 181
+     - 182, 182
+   * - capacitance of one unit block's devices over the step from drowsy, fF
+     - 170, 170
+     - 174, 174
+     - 187, 187
+     - 191, 191
+   * - wake from sleep, hand calculation with the gate and the block, ns
+     - 0.61, 0.90
+     - 1.00, 1.47
+     - 0.47, 0.96
+     - 0.76, 1.56
+   * - wake from drowsy, hand calculation with the gate and the block, ns
+     - 0.27, 0.55
+     - 0.39, 0.85
+     - 0.26, 0.75
+     - 0.39, 1.19
 
 The hand calculation of the drowsy level meets the DC point within 0.09 mV, so the level is where
 the diode-connected MS carries the block's leakage, and GS sits 0.25 nV (tt) and 2.1 nV (ss) from
@@ -1051,13 +1089,51 @@ For trimode_hdr_4 every ratio lies between 0.95 and 1.79, so a bench figure of t
 would stand 1.9 to 3.6 times the calculation and would be caught. For trimode_hdr_1 the calculation
 misses the aim of a factor of 2. Six of its eight ratios lie between 2.04 and 2.33, and the other
 two are 1.75 and 1.77. The shortfall is largest where the gate term is smallest, which puts most of
-what is still missing in the rail phase. The calculation leaves out the capacitance of the block's
+what is still missing in the rail phase. This calculation leaves out the capacitance of the block's
 own devices and of the extracted wiring, which the bench carries on VPWR beside the rated
-capacitance, the delay of the SLEEP inverter that drives MS1, the charge of MS's gate-drain overlap
-as VPWR rises, and the current of MS2 while it turns off. It also takes the fall of GS and the rise
-of VPWR one after the other, while in the bench the rail starts to rise before GS reaches VGND,
-which makes the wake shorter. The bench's figures are well inside the limit of 10 ns, and both
-calculations give the drowsy wake as the shorter, as the bench does.
+capacitance, and the calculation with the block adds it.
+
+One unit block's own devices hold 164 to 191 fF on VPWR, 66 to 77% of its rated 0.25 pF, so the
+rail charge of both headers grows by that share. That is 2.6 to 3.0 fF for each inv_1, the higher
+figures in gt12. The capacitance over the step from drowsy is 3 to 6% above that from sleep. With
+the block the hand calculation comes within a factor of 0.90 to 1.61 of the bench. The table gives
+the bench's figure over the hand calculation with the gate and the block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench over hand calculation with the gate and the block
+     - gt9 tt
+     - gt9 ss
+     - gt12 tt
+     - gt12 ss
+   * - wake from sleep
+     - 1.55, 1.38
+     - 1.50, 1.37
+     - 1.56, 1.24
+     - 1.48, 1.25
+   * - wake from drowsy
+     - 1.56, 1.16
+     - 1.61, 1.16
+     - 1.47, 0.93
+     - 1.50, 0.90
+
+Every one of the sixteen ratios now lies within a factor of 2, so the calculation meets that aim for
+both headers at both corners in both libraries. For trimode_hdr_1 the ratios lie between 1.47 and
+1.61, where they were 1.75 to 2.33 with the gate alone, and for trimode_hdr_4 between 0.90 and 1.38.
+A bench figure of twice the true wake would stand 1.80 to 3.22 times this calculation. It would stand
+under twice the calculation only for trimode_hdr_4 of gt12 from drowsy, at 1.86 and 1.80. Those two
+ratios, the only ones under 1, are where the gate term is largest, 0.64 and 1.06 ns of the 0.75 and
+1.19 ns.
+
+The calculation with the block still leaves out the capacitance of the header's own devices and
+wiring on VPWR, the delay of the SLEEP inverter that drives MS1, the charge of MS's gate-drain
+overlap as VPWR rises, and the current of MS2 while it turns off. It takes MS's current at the middle
+of the step for the whole step. It takes the block's capacitance as quasi-static, while in a wake of
+about 1 ns the block's outputs may lag VPWR. It also takes the fall of GS and the rise of VPWR one
+after the other, while in the bench the rail starts to rise before GS reaches VGND, which makes the
+wake shorter. The bench's figures are well inside the limit of 10 ns, and all three calculations give
+the drowsy wake as the shorter, as the bench does.
 
 The row drowsy_saving needs the block's high outputs to drive always-on receivers through
 aoniso_2, which is not drawn. The drowsy bench prints two figures in its place, under names of their
