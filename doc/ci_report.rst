@@ -9,7 +9,7 @@ two cores and keeps its budget as counts, checked against measured costs at each
 Run
 ---
 
-The figures below come from one clean-clone run of commit f32e5dd with ``../shared/tools/clean-ci``,
+The figures below come from one clean-clone run of commit b63aabb with ``../shared/tools/clean-ci``,
 held to two of the machine's eight cores with ``taskset -c 0,1``. The stage times are the ones that
 ``.ci/run`` and ``make check`` print, and the check times within each sign-off run are the ones that
 signoff prints.
@@ -23,23 +23,23 @@ signoff prints.
    * - build
      - creates ``build/venv`` and installs the package, draws inv_1, tap_1 and both headers in gt9
        (GDS and .mag), retargets all four to gt12, writes both LEF files and the width report
-     - 87
+     - 89
    * - unit tests
-     - 371 tests under ``tests/``, and 11 listed misses marked xfail
-     - 135
+     - 407 tests under ``tests/``, and 11 listed misses marked xfail
+     - 284
    * - signoff gt9
      - ``signoff run signoff/gt9.toml``, with four fault replays
-     - 155
+     - 163
    * - signoff gt12
      - ``signoff run signoff/gt12.toml``, with four fault replays
-     - 197
+     - 161
    * - headers between taps
      - ``tests/cases/header_between_taps/check gt9 gt12``, signoff's drc on each header between tap_1
        stacks
-     - 17
+     - 19
    * - whole run
      - clone, build and check
-     - 591
+     - 716
 
 .. list-table::
    :header-rows: 1
@@ -49,19 +49,19 @@ signoff prints.
      - gt12 (s)
    * - drc
      - 10
-     - 13
+     - 10
    * - abutment
-     - 23
-     - 22
+     - 18
+     - 20
    * - logic
-     - 33
-     - 34
+     - 28
+     - 30
    * - spec, the three benches at two corners
-     - 45
-     - 53
+     - 46
+     - 47
    * - faults, four replays
-     - 108
-     - 142
+     - 115
+     - 113
 
 Signoff runs its checks side by side, so the check times overlap and add up to more than the run.
 The fault replays take the longest. Each builds a copy of the project, ``make all`` for the dropped
@@ -119,7 +119,7 @@ draws (Reader and retargeter).
 Budget
 ------
 
-The run uses about ten minutes of the 60 that the plan allows. The benches at both corners cost
+The run uses about 12 minutes of the 60 that the plan allows. The benches at both corners cost
 about 50 s of each sign-off run, and the fault replays about two minutes. The rest of the budget is
 held for the characterisation of dff_1 and the block flow, which are not built yet. The bracket rule
 of the characteriser raises a constraint search from 8 to between 10 and 15 transients (Studies,
