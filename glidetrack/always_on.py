@@ -94,12 +94,14 @@ def _draw(plan, template, rules, rows, rising, taps, margins, picked):
         labels += marks
     shapes += cell.fill_gaps(rules, shapes)
     crossings = [where[f"r0.c{column}"] for column in rising[0].values()]
-    shapes += _rails(rules, template, width, crossings)
+    edges = (("VGND", 0), ("VPWR", template.height), ("VGND", 2 * template.height))
+    shapes += cell.rails(rules, template, width, edges, crossings)
     shapes += _wells(template, rules, width, where["r0.tap"], taps[0])
     spine = _spine(rules, template, width, shapes)
     shapes.append(spine)
     labels.append(Label(ISLAND_SUPPLY, "met2", (spine.left + spine.right) // 2, template.height, (spine.left, spine.bottom, spine.right, spine.top)))
-    labels += _supply_labels(template, width)
+    labels += cell.supply_labels(template, width, plan.ports, edges)
+    labels.append(Label(ISLAND_SUPPLY, "nwell", width // 2, template.height))
     labels += cell._inner_labels(plan, shapes)
     return cell.Drawn(cell.full_name(template, plan.name), template, width, top, shapes, labels, plan.ports, plan.domain, "core")
 
@@ -141,34 +143,6 @@ def _island_taps(plan, template, rules):
     return [Item("tap", -1, shapes), Item("tap", -1, [dataclasses.replace(shape) for shape in shapes])]
 
 
-def _rails(rules, template, width, crossings):
-    """VGND at both edges and VPWR in the middle, each met1 over li1 with mcons; the middle li1 leaves room for the
-    li1 of nets that cross it between the rows."""
-    shapes = []
-    top = 2 * template.height
-    half_li, half_m1 = template.rail_li1_width // 2, template.rail_width // 2
-    half = rules.need("width", "mcon") // 2
-    clear = rules.need("width", "li1") // 2 + rules.need("spacing", "li1", "li1")
-    for net, y in (("VGND", 0), ("VPWR", template.height), ("VGND", top)):
-        gaps = sorted((x - clear, x + clear) for x in crossings) if net == "VPWR" else []
-        pieces, left = [], 0
-        for low, high in gaps:
-            if low > left:
-                pieces.append((left, low))
-            left = max(left, high)
-        if left < width:
-            pieces.append((left, width))
-        for number, (low, high) in enumerate(pieces):
-            shapes.append(Shape("li1", low, y - half_li, high, y + half_li, net, f"rail_{net}_{y}_{number}"))
-        shapes.append(Shape("met1", 0, y - half_m1, width, y + half_m1, net, f"rail_{net}_{y}"))
-        x = template.mcon_offset
-        while x + half <= width:
-            if any(low <= x - half and x + half <= high for low, high in pieces):
-                shapes.append(Shape("mcon", x - half, y - half, x + half, y + half, net, f"rail_{net}_{y}"))
-            x += template.mcon_pitch
-    return shapes
-
-
 def _wells(template, rules, width, tap_x, tap):
     """The island, hvtp over it, the boundary, and the implants of both rows, cut around the tap column."""
     t = template
@@ -201,12 +175,3 @@ def _spine(rules, template, width, shapes):
     if spine.left < template.vdd_edge or width - spine.right < template.vdd_edge:
         raise router.RouteError(f"the VDD pin comes within {template.vdd_edge / 1000:g} um of a cell edge")
     return spine
-
-
-def _supply_labels(template, width):
-    labels = []
-    half = template.rail_width // 2
-    for net, y in (("VGND", 0), ("VPWR", template.height), ("VGND", 2 * template.height)):
-        labels.append(Label(net, "met1", template.mcon_offset, y, (0, y - half, width, y + half)))
-    labels.append(Label(ISLAND_SUPPLY, "nwell", width // 2, template.height))
-    return labels

@@ -325,9 +325,9 @@ def _logic(plan, template, rules):
     width = compactor.compact(items, rules, template.site_width)
     shapes, labels = _wire(rules, template, items, row.gates, row.topology, row.pins)
     shapes += fill_gaps(rules, shapes)
-    shapes += _rails(rules, template, width)
+    shapes += rails(rules, template, width)
     shapes += _wells(template, width)
-    labels += _supply_labels(template, width, plan.ports)
+    labels += supply_labels(template, width, plan.ports)
     labels += _inner_labels(plan, shapes)
     return Drawn(full_name(template, plan.name), template, width, template.height, shapes, labels, plan.ports, plan.domain, "core")
 
@@ -433,16 +433,30 @@ def _merge_diffusion(shapes):
     return kept
 
 
-def _rails(rules, template, width):
+def rails(rules, template, width, edges=None, crossings=()):
+    """met1 rails over li1 with mcons, VGND at y = 0 and VPWR at the row height unless edges gives (net, y) pairs.
+
+    The VPWR rail's li1 leaves a gap at each x of crossings, where li1 of a net runs across it between two rows.
+    """
     shapes = []
     half_li, half_m1 = template.rail_li1_width // 2, template.rail_width // 2
     half = rules.need("width", "mcon") // 2
-    for net, y in (("VGND", 0), ("VPWR", template.height)):
-        shapes.append(Shape("li1", 0, y - half_li, width, y + half_li, net, f"rail_{net}"))
-        shapes.append(Shape("met1", 0, y - half_m1, width, y + half_m1, net, f"rail_{net}"))
+    clear = rules.need("width", "li1") // 2 + rules.need("spacing", "li1", "li1")
+    for net, y in edges or (("VGND", 0), ("VPWR", template.height)):
+        gaps = sorted((x - clear, x + clear) for x in crossings) if net == "VPWR" else []
+        pieces, left = [], 0
+        for low, high in gaps:
+            if low > left:
+                pieces.append((left, low))
+            left = max(left, high)
+        if left < width:
+            pieces.append((left, width))
+        shapes += [Shape("li1", low, y - half_li, high, y + half_li, net, f"rail_{net}_{y}") for low, high in pieces]
+        shapes.append(Shape("met1", 0, y - half_m1, width, y + half_m1, net, f"rail_{net}_{y}"))
         x = template.mcon_offset
         while x + half <= width:
-            shapes.append(Shape("mcon", x - half, y - half, x + half, y + half, net, f"rail_{net}"))
+            if any(low <= x - half and x + half <= high for low, high in pieces):
+                shapes.append(Shape("mcon", x - half, y - half, x + half, y + half, net, f"rail_{net}_{y}"))
             x += template.mcon_pitch
     return shapes
 
@@ -461,11 +475,11 @@ def _wells(template, width, tap=None):
     return shapes
 
 
-def _supply_labels(template, width, ports):
+def supply_labels(template, width, ports, edges=None):
     labels = []
     middle = template.mcon_offset
     half = template.rail_width // 2
-    for net, y in (("VGND", 0), ("VPWR", template.height)):
+    for net, y in edges or (("VGND", 0), ("VPWR", template.height)):
         if net in ports:
             labels.append(Label(net, "met1", middle, y, (0, y - half, width, y + half)))
     if "VPB" in ports:
@@ -493,6 +507,6 @@ def _tap(plan, template, rules):
         shapes += primitives.well_tap(rules, f"t_{tap.band}", tap.band, tap.net, region, reach)
     items = [Item("tap", 0, shapes, template.pin_x)]
     width = compactor.compact(items, rules, template.site_width)
-    placed = items[0].placed() + _rails(rules, template, width) + _wells(template, width, implants)
-    labels = _supply_labels(template, width, plan.ports)
+    placed = items[0].placed() + rails(rules, template, width) + _wells(template, width, implants)
+    labels = supply_labels(template, width, plan.ports)
     return Drawn(full_name(template, plan.name), template, width, template.height, placed, labels, plan.ports, plan.domain, "welltap")
