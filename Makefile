@@ -2,7 +2,7 @@ PYTHON ?= python3.11
 SIGNOFF ?= signoff
 
 HEADERS := trimode_hdr_1 trimode_hdr_4
-CELLS := inv_1 tap_1 $(HEADERS)
+CELLS := inv_1 dff_1 tap_1 $(HEADERS)
 LIBRARIES := gt9 gt12
 
 VENV := build/venv

@@ -6,6 +6,8 @@ from .geometry import Item, Label, Shape
 from .plan import RAILS, PlanError
 
 LIBRARY_PREFIX = "sky130_gt_sc"
+# trials of the device order search
+ORDER_TRIES = 2000
 
 
 def full_name(template, short):
@@ -32,7 +34,7 @@ DRAWN_MODELS = {"p": "sky130_fd_pr__pfet_01v8_hvt", "n": "sky130_fd_pr__nfet_01v
 
 
 def build(plan, template, rules):
-    for device in plan.devices:
+    for device in list(plan.devices) + list(plan.fingers or ()):
         if device.model != DRAWN_MODELS.get("p" if device.band == "merged" else device.band):
             raise PlanError(f"{plan.name}: {device.name} is a {device.model}, which the generator does not draw; "
                             f"it draws {' and '.join(sorted(DRAWN_MODELS.values()))}")
@@ -316,20 +318,33 @@ def _placements(row, template, rules, others=(), margins=None):
 
 
 def _logic(plan, template, rules):
-    row, _ = _row(plan, template, rules, plan.band("p"), plan.band("n"), RAILS)
-    found, refusals = _placements(row, template, rules)
-    if not found:
-        raise router.RouteError(f"{plan.name}: no place for the poly contacts of {', '.join(row.topology.pads)} works: {refusals[0]}")
-    _, picked, _ = found[0]
-    items = [dataclasses.replace(item, shapes=list(item.shapes)) for item in row.items] + _pad_items(rules, template, row.choices, picked)
-    width = compactor.compact(items, rules, template.site_width)
-    shapes, labels = _wire(rules, template, items, row.gates, row.topology, row.pins)
-    shapes += fill_gaps(rules, shapes)
-    shapes += rails(rules, template, width)
-    shapes += _wells(template, width)
-    labels += supply_labels(template, width, plan.ports)
-    labels += _inner_labels(plan, shapes)
-    return Drawn(full_name(template, plan.name), template, width, template.height, shapes, labels, plan.ports, plan.domain, "core")
+    from . import gates, order
+
+    arrangement = plan.arrangement
+    allowed = gates.split_allowed(template, rules)
+    if arrangement is None:
+        fingers = plan.fingers if plan.fingers is not None else fingers_of(plan.devices)
+        arrangement = order.arrange(fingers, allowed, pins=plan.pins, uncontacted=plan.uncontacted, hint=plan.order, tries=ORDER_TRIES)
+    else:
+        try:
+            order.check(arrangement, [finger for column in arrangement.columns for finger in column if finger is not None], allowed)
+        except order.OrderError as error:
+            raise PlanError(f"{plan.name}: the arrangement can't be drawn in {template.name}: {error}") from None
+    return gates.build(plan, arrangement, template, rules)
+
+
+def fingers_of(devices):
+    """The fingers of a plan's devices, each finger's source and drain alternating as a device's fingers share diffusion."""
+    from .netlist import Finger
+
+    found = []
+    for device in devices:
+        for k in range(device.fingers):
+            ends = (device.source, device.drain) if k % 2 == 0 else (device.drain, device.source)
+            name = device.name if device.fingers == 1 else f"{device.name}.{k}"
+            found.append(Finger(name, device.name, device.band, device.model, device.gate, ends[0], ends[1], device.body,
+                                device.width, device.length))
+    return found
 
 
 def fill_gaps(rules, shapes, layer="li1"):

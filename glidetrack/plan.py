@@ -26,7 +26,11 @@ KINDS = {
     "a number of um": lambda value: isinstance(value, int | float) and not isinstance(value, bool),
     "a list of names": lambda value: isinstance(value, list) and all(isinstance(item, str) for item in value),
     "a list of tables": lambda value: isinstance(value, list) and all(isinstance(item, dict) for item in value),
+    "a table of names": lambda value: isinstance(value, dict) and set(value) <= {"p", "n"}
+    and all(isinstance(names, list) and all(isinstance(name, str) for name in names) for names in value.values()),
 }
+# the template whose schematic a plan's devices come from where the plan lists none
+SOURCE = "gt9"
 
 # every key a plan may hold: (kind, whether it must be given)
 KEYS = {
@@ -34,12 +38,13 @@ KEYS = {
         "name": ("a string", True),
         "domain": ("a string", True),
         "rows": ("an integer", False),
-        "ports": ("a list of names", True),
+        "ports": ("a list of names", False),
         "pins": ("a list of names", False),
         "device": ("a list of tables", False),
         "tap": ("a list of tables", False),
         "uncontacted": ("a list of names", False),
         "labels": ("a list of names", False),
+        "order": ("a table of names", False),
     },
     "device": {
         "name": ("a string", True),
@@ -101,6 +106,9 @@ class Plan:
     uncontacted: list = dataclasses.field(default_factory=list)  # nets drawn with no diffusion contact
     labels: list = dataclasses.field(default_factory=list)  # inner nets labelled in the layout
     rows: int = 1
+    fingers: list | None = None  # from the schematic, where the plan lists no devices
+    order: dict | None = None  # {band: [device names]}, a hint for the search of device order
+    arrangement: object = None  # the strips and columns recovered from a layout, kept as they are
 
     def band(self, kind, row=None):
         return [device for device in self.devices if device.band == kind and (row is None or device.row == row)]
@@ -125,14 +133,38 @@ def load(path):
         raise PlanError(f"{path}: " + "; ".join(problems))
     devices = [_device(entry) for entry in data.get("device", [])]
     taps = [Tap(entry["band"], entry["net"]) for entry in data.get("tap", [])]
-    plan = Plan(data["name"], data["domain"], list(data["ports"]), list(data.get("pins", [])), devices, taps,
-                list(data.get("uncontacted", [])), list(data.get("labels", [])), data.get("rows", 1))
+    plan = Plan(data["name"], data["domain"], list(data.get("ports", [])), list(data.get("pins", [])), devices, taps,
+                list(data.get("uncontacted", [])), list(data.get("labels", [])), data.get("rows", 1), order=data.get("order"))
+    if not devices and not taps:
+        _from_schematic(plan, path.parent / f"{SOURCE}.spice")
+    elif "ports" not in data:
+        raise PlanError(f"{path}: the plan has no key ports")
     problems = list(_problems(plan))
     if plan.name != path.parent.name:
         problems.insert(0, f"name {plan.name!r} differs from its folder {path.parent.name}")
     if problems:
         raise PlanError(f"{path}: " + "; ".join(problems))
     return plan
+
+
+def _from_schematic(plan, path):
+    """Take the devices and ports of a plan that lists no devices from its cell's schematic."""
+    from . import netlist, schematic
+
+    name = f"sky130_gt_sc_{SOURCE}__{plan.name}"
+    try:
+        plan.fingers = netlist.read(path, name)
+        ports = [port for port, _ in schematic.pins(path, name)]
+    except (netlist.NetlistError, schematic.SchematicError) as error:
+        raise PlanError(f"{plan.name}: the plan lists no devices, and its schematic can't give them: {error}") from None
+    if plan.ports and plan.ports != ports:
+        raise PlanError(f"{plan.name}: the plan's ports {' '.join(plan.ports)} differ from its schematic's {' '.join(ports)}")
+    plan.ports = ports
+    names = {finger.device for finger in plan.fingers}
+    for band, listed in (plan.order or {}).items():
+        unknown = [device for device in listed if device not in names]
+        if unknown:
+            raise PlanError(f"{plan.name}: the order hint names {', '.join(unknown)}, which the schematic does not hold")
 
 
 def _entry_problems(where, entry, section):
@@ -206,7 +238,7 @@ def _problems(plan):
     for pin in plan.pins:
         if pin not in plan.ports:
             yield f"pin {pin} is no port"
-    gates = {device.gate for device in plan.devices}
+    gates = {device.gate for device in plan.devices} | {finger.gate for finger in plan.fingers or ()}
     for net in plan.uncontacted:
         if net in plan.ports or net in gates or net in plan.labels:
             yield f"net {net} is a port, a gate or a label, and can't be drawn with no contact"

@@ -143,9 +143,11 @@ def recover(source, schematic=None):
     layers, labels, nets, where = read_back.layers, read_back.labels, read_back.nets, read_back.where
     middle = _middle(read_back)
     gates = _gates(layers, nets, where, middle)
-    devices, named = _devices(gates, nets, where)
+    devices, named, runs = _devices(gates, nets, where, pair=middle is not None)
+    arrangement = None
     if middle is None:
         _bodies(devices, layers, labels, where)
+        arrangement = _arrangement(gates, devices, runs, nets)
         taps = [Tap(band, RAILS[band]) for band, layer in (("n", "psdm"), ("p", "nsdm"))
                 if not (layers["tap"] & layers[layer]).is_empty()]
     else:
@@ -160,7 +162,8 @@ def recover(source, schematic=None):
                     if layer in ("li1", "met1", "met2") and not pinned and text not in ports})
     uncontacted = sorted(nets.uncontacted(named))
     domain, rows = ("gated", 1) if middle is None else ("always-on", 2)
-    plan = Plan(read_back.short, domain, ports, pins, devices, taps, uncontacted=uncontacted, labels=inner, rows=rows)
+    plan = Plan(read_back.short, domain, ports, pins, devices, taps, uncontacted=uncontacted, labels=inner, rows=rows,
+                arrangement=arrangement)
     return Found(plan, read_back.cell, read_back.library, read_back.width, read_back.height)
 
 
@@ -333,9 +336,9 @@ def _gates(layers, nets, where, middle=None):
     return gates
 
 
-def _devices(gates, nets, where):
-    """Devices of each band of each row in x order, fingers grouped, and each N device under the P gates of its net
-    in its row. A two-row cell lists row 0, then row 1, then the merged band, P before N in each row."""
+def _devices(gates, nets, where, pair=True):
+    """Devices of each band of each row in x order, fingers grouped, and, where pair is set, each N device under the
+    P gates of its net in its row. A two-row cell lists row 0, then row 1, then the merged band, P before N in each row."""
     devices, runs, counts = [], {}, {}
     for row, band in ((0, "p"), (0, "n"), (1, "p"), (1, "n"), (0, "merged")):
         ordered = sorted((gate for gate in gates if gate.band == band and gate.row == row), key=lambda gate: gate.box.left)
@@ -355,6 +358,9 @@ def _devices(gates, nets, where):
                             first.left, first.net, first.right, "", row=row)
             devices.append(device)
             runs[device.name] = group
+    named = {net for device in devices for net in (device.source, device.drain)}
+    if not pair:
+        return devices, named, runs
     p_gates = [(device, k, gate) for device in devices if device.band == "p" for k, gate in enumerate(runs[device.name])]
     taken = set()
     for device in (device for device in devices if device.band == "n"):
@@ -375,8 +381,46 @@ def _devices(gates, nets, where):
         owner, index, _ = min(candidates, key=distance)
         device.under = (owner.name, index)
         taken.update((owner.name, index + k) for k in range(device.fingers))
-    named = {net for device in devices for net in (device.source, device.drain)}
-    return devices, named
+    return devices, named, runs
+
+
+def _arrangement(gates, devices, runs, nets):
+    """The strips and gate columns of a one-row layout as drawn: each gate a finger, each band's strips in x order,
+    and a P and an N gate that overlap in x one column, whether their poly is one line or cut in the channel."""
+    from .netlist import Finger
+    from .order import Arrangement, Gate as Entry, Node
+
+    fingers = {}
+    for device in devices:
+        for k, gate in enumerate(runs[device.name]):
+            name = device.name if device.fingers == 1 else f"{device.name}.{k}"
+            fingers[id(gate)] = Finger(name, device.name, device.band, device.model, gate.net, gate.left, gate.right, device.body,
+                                       gate.box.height(), gate.box.width())
+    strips = {"p": [], "n": []}
+    for band in ("p", "n"):
+        found = {}
+        for gate in sorted((gate for gate in gates if gate.band == band), key=lambda gate: gate.box.left):
+            found.setdefault(gate.strip, []).append(gate)
+        for run in sorted(found.values(), key=lambda run: run[0].box.left):
+            strip = [Node(run[0].left, run[0].left_region in nets.contacted)]
+            for gate in run:
+                strip += [Entry(fingers[id(gate)]), Node(gate.right, gate.right_region in nets.contacted)]
+            strips[band].append(strip)
+    columns, taken = [], set()
+    ordered = sorted(gates, key=lambda gate: (gate.box.left, gate.band))
+    for gate in ordered:
+        if id(gate) in taken:
+            continue
+        taken.add(id(gate))
+        other = next((candidate for candidate in ordered if id(candidate) not in taken and candidate.band != gate.band
+                      and candidate.box.left < gate.box.right and gate.box.left < candidate.box.right), None)
+        if other is not None:
+            taken.add(id(other))
+        pair = {gate.band: fingers[id(gate)]}
+        if other is not None:
+            pair[other.band] = fingers[id(other)]
+        columns.append((pair.get("p"), pair.get("n")))
+    return Arrangement(strips["p"], strips["n"], columns, 0)
 
 
 def _bodies(devices, layers, labels, where):

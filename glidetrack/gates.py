@@ -1,0 +1,415 @@
+import dataclasses
+
+from . import cell, channel, compactor, primitives, template as templates
+from .geometry import Item, Label, Shape
+from .plan import RAILS, PlanError
+from .router import RouteError
+
+# tries of the channel router: each dogleg and each track looked at for a net counts one
+ROUTE_LIMIT = 10000
+
+
+@dataclasses.dataclass
+class Column:
+    """One item of a gate row: a gate column holds a P and an N finger or one of them, a contact column a node of
+    each band or of one. Diffusion of a band that only passes under the column is in passing."""
+
+    kind: str  # "gate" or "contact"
+    order: float
+    p: object = None
+    n: object = None
+    strips: dict = dataclasses.field(default_factory=dict)  # band: strip name
+    widths: dict = dataclasses.field(default_factory=dict)  # band: diffusion width of a contact or of passing diffusion
+    passing: dict = dataclasses.field(default_factory=dict)  # band: (strip name, width) of diffusion under a gate column
+    pads: dict = dataclasses.field(default_factory=dict)  # side: (net, y of the pad's centre)
+
+    @property
+    def name(self):
+        return f"{self.kind[0]}{self.order:g}".replace(".", "_")
+
+
+def split_allowed(template, rules):
+    """Whether a P gate and an N gate of different nets fit one column, each with its own pad in the channel."""
+    def allowed(p, n):
+        return _split_pads(template, rules, p.width, n.width) is not None
+    return allowed
+
+
+def _split_pads(template, rules, p_width, n_width):
+    """y of the P pad and of the N pad of a split column, or None where the two don't fit between the diffusions."""
+    p_bottom = template.bands["p"].top - p_width
+    n_top = template.bands["n"].bottom + n_width
+    offset = _pad_offset(rules)
+    high, low = p_bottom - offset, n_top + offset
+    poly = rules.need("width", "licon") // 2 + rules.need("enclosure", "poly", "licon")
+    li1 = cell._pad_height(rules) // 2
+    if high - low - 2 * poly < (rules.spacing(["poly"], ["poly"]) or 0):
+        return None
+    if high - low - 2 * li1 < rules.need("spacing", "li1", "li1"):
+        return None
+    return high, low
+
+
+def _pad_offset(rules):
+    """Distance from a diffusion edge to the centre of the nearest pad, which keeps licon.14 from the diffusion."""
+    return rules.need("spacing", "licon", "diff") + rules.need("width", "licon") // 2
+
+
+def columns(arrangement):
+    """The row's columns in x order from an arrangement of strips and gate columns."""
+    gate_columns = [Column("gate", 2 * k + 1, p, n) for k, (p, n) in enumerate(arrangement.columns)]
+    where = {}
+    for k, (p, n) in enumerate(arrangement.columns):
+        for finger in (p, n):
+            if finger is not None:
+                where[finger.name] = k
+    contacts = {}  # gap: {band: [(rank, node, strip, width)]}
+    for band in ("p", "n"):
+        for number, strip in enumerate(getattr(arrangement, band)):
+            name = f"{band}{number}"
+            gates = [entry.finger for entry in strip[1::2]]
+            nodes = strip[0::2]
+            places = [where[finger.name] for finger in gates]
+            for k, finger in enumerate(gates):
+                gate_columns[places[k]].strips[band] = name
+            for k, node in enumerate(nodes):
+                neighbours = [gates[j] for j in (k - 1, k) if 0 <= j < len(gates)]
+                width = min(finger.width for finger in neighbours)
+                if k == 0:
+                    gap, rank = places[0], 1
+                elif k == len(nodes) - 1:
+                    gap, rank = places[-1] + 1, 0
+                else:
+                    gap, rank = places[k - 1] + 1, 0
+                    # diffusion of a shared node runs under the gate columns between its two gates
+                    for passed in range(places[k - 1] + 1, places[k]):
+                        gate_columns[passed].passing[band] = (name, width)
+                if node.contacted:
+                    contacts.setdefault(gap, {}).setdefault(band, []).append((rank, node, name, width))
+    found = list(gate_columns)
+    for gap, bands in sorted(contacts.items()):
+        p_nodes = sorted(bands.get("p", []), key=lambda entry: entry[0])
+        n_nodes = sorted(bands.get("n", []), key=lambda entry: entry[0])
+        # a P and an N node of one net share a column, so one li1 strip joins them
+        pairs = []
+        for entry in p_nodes:
+            match = next((other for other in n_nodes if other[1].net == entry[1].net), None)
+            if match is not None:
+                n_nodes.remove(match)
+            pairs.append([entry, match])
+        for entry in n_nodes:
+            free = next((pair for pair in pairs if pair[1] is None and pair[0][0] == entry[0]), None)
+            if free is not None:
+                free[1] = entry
+            else:
+                pairs.append([None, entry])
+        pairs.sort(key=lambda pair: min(entry[0] for entry in pair if entry is not None))
+        for k, pair in enumerate(pairs):
+            column = Column("contact", 2 * gap - 0.5 + (k + 1) / (len(pairs) + 1))
+            for band, entry in zip(("p", "n"), pair):
+                if entry is not None:
+                    setattr(column, band, entry[1])
+                    column.strips[band] = entry[2]
+                    column.widths[band] = entry[3]
+            found.append(column)
+    found.sort(key=lambda column: column.order)
+    return found
+
+
+def build(plan, arrangement, template, rules):
+    """Draw a one-row gated cell from an arrangement of strips and gate columns."""
+    row = columns(arrangement)
+    height = template.height
+    rails = {RAILS["p"]: "p", RAILS["n"]: "n"}
+    supply = set(rails)
+    pins = set(plan.pins)
+    li1_half = rules.need("width", "li1") // 2
+    space = rules.need("spacing", "li1", "li1")
+    rail_clear = template.rail_li1_width // 2 + space
+    reach = (rail_clear, height - rail_clear)
+
+    # fixed li1 of each column
+    terminals, obstacles, owners = [], [], []
+    before = []
+    for index, column in enumerate(row):
+        if column.kind == "gate":
+            _pad_places(column, template, rules, plan.name, before)
+            before = [y for _, y in column.pads.values()]
+            for side, (net, y) in column.pads.items():
+                extent = (y - cell._pad_height(rules) // 2, y + cell._pad_height(rules) // 2)
+                owners.append((index, side, net, extent))
+        else:
+            for band in ("p", "n"):
+                node = getattr(column, band)
+                if node is None or node.net in plan.uncontacted:
+                    continue
+                extent = _contact_li1(template, rules, band, column.widths[band], node.net in supply)
+                if node.net in rails and rails[node.net] == band:
+                    extent = (extent[0], height) if band == "p" else (0, extent[1])
+                elif node.net in supply:
+                    raise PlanError(f"{plan.name}: {node.net} meets the {band} band, where the rail is {RAILS[band]}")
+                owners.append((index, band, node.net, extent))
+    # a net's strips in one column are one strip, such as a P and an N drain joined across the channel
+    hulls = {}
+    for index, _, net, extent in owners:
+        low, high = hulls.get((index, net), extent)
+        hulls[index, net] = (min(low, extent[0]), max(high, extent[1]))
+    counts = {}
+    for index, net in hulls:
+        counts[net] = counts.get(net, 0) + 1
+    for (index, net), extent in sorted(hulls.items()):
+        if net in supply or counts[net] < 2:
+            obstacles.append(channel.Obstacle(net, index, *extent))
+        else:
+            terminals.append(channel.Terminal(net, index, extent[0], extent[1], min(reach[0], extent[0]), max(reach[1], extent[1])))
+    tracks = _tracks(template, rules)
+    rule = channel.Rules(space=space, wire=rules.need("width", "li1"), mcon_apart=_mcon_apart(rules))
+    routing = channel.route(tracks, terminals, obstacles, rule, ROUTE_LIMIT)
+    ordered = routing.tracks
+
+    # the li1 each column ends with, and its mcons
+    extents = {}
+    joins = {}
+    for terminal, extent, joined in zip(terminals, routing.extents, routing.joins):
+        extents[terminal.column, terminal.net] = extent
+        joins.setdefault((terminal.column, terminal.net), []).extend(ordered[k].y for k in joined if ordered[k].layer == "met1")
+    for obstacle in obstacles:
+        extents.setdefault((obstacle.column, obstacle.net), (obstacle.low, obstacle.high))
+
+    items = []
+    for index, column in enumerate(row):
+        shapes = _column_shapes(column, index, template, rules, extents, joins)
+        snap = None
+        items.append(Item(column.name, index, shapes, snap))
+    pin_columns = {}
+    for index, column in enumerate(row):
+        for net in _column_nets(column):
+            if net in pins and net not in pin_columns:
+                pin_columns[net] = index
+    for net, index in pin_columns.items():
+        items[index].snap = template.pin_x
+    extra = _wider_neighbours(arrangement, row, rules)
+    width = compactor.compact(items, rules, template.site_width, extra)
+    problems = compactor.violations(items, rules)
+    if problems:
+        raise compactor.CompactionError(f"{plan.name}: " + "; ".join(problems))
+    shapes = cell._merge_diffusion([shape for item in items for shape in item.placed()])
+    shapes += _segments(routing, ordered, items, rules)
+    shapes += cell.fill_gaps(rules, shapes)
+    shapes += cell.rails(rules, template, width)
+    shapes += cell._wells(template, width)
+    labels = _pin_labels(plan, template, items, row, pin_columns, extents)
+    labels += cell.supply_labels(template, width, plan.ports)
+    labels += cell._inner_labels(plan, shapes)
+    return cell.Drawn(cell.full_name(template, plan.name), template, width, height, shapes, labels, plan.ports, plan.domain, "core")
+
+
+def _wider_neighbours(arrangement, row, rules):
+    """Constraints that keep a gate's poly, where it leaves its diffusion, poly.4 from the diffusion of a wider
+    neighbour in its strip, which the poly's exemption from its own strip would otherwise hide."""
+    where = {}
+    for index, column in enumerate(row):
+        if column.kind == "gate":
+            for finger in (column.p, column.n):
+                if finger is not None:
+                    where[finger.name] = index
+    spacing = rules.spacing(["poly"], ["diff"]) or 0
+    extension = rules.need("extension", "diff", "poly")
+    extra = []
+    for band in ("p", "n"):
+        for strip in getattr(arrangement, band):
+            gates = [entry.finger for entry in strip[1::2]]
+            for left, right in zip(gates, gates[1:]):
+                if left.width != right.width:
+                    wide = left if left.width > right.width else right
+                    narrow = right if wide is left else left
+                    distance = wide.length // 2 + extension + spacing + narrow.length - narrow.length // 2
+                    extra.append((row[where[left.name]].name, row[where[right.name]].name, distance))
+    return extra
+
+
+def _column_nets(column):
+    if column.kind == "gate":
+        return [net for net, _ in column.pads.values()]
+    return [node.net for node in (column.p, column.n) if node is not None]
+
+
+def _tracks(template, rules):
+    """Tracks on the pin y grid clear of the rails: one in li1 and one in met1 at each y."""
+    half = rules.need("width", "mcon") // 2 + rules.need("enclosure", "met1", "mcon")
+    clear = template.rail_width // 2 + rules.need("spacing", "met1", "met1") + half
+    ys = template.pin_ys(clear, template.height - clear)
+    li1_clear = template.rail_li1_width // 2 + rules.need("spacing", "li1", "li1") + rules.need("width", "li1") // 2
+    found = [channel.Track(y, "met1") for y in ys]
+    found += [channel.Track(y, "li1") for y in template.pin_ys(li1_clear, template.height - li1_clear)]
+    return found
+
+
+def _mcon_apart(rules):
+    """Least y distance between mcons of two nets in one column: mcon spacing, and met1 spacing of their covers."""
+    size = rules.need("width", "mcon")
+    return max(size + rules.need("spacing", "mcon", "mcon"), size + 2 * rules.need("enclosure", "met1", "mcon") + rules.need("spacing", "met1", "met1"))
+
+
+def _diffusion(template, band, width):
+    if band == "p":
+        top = template.bands["p"].top
+        return (top - width, top)
+    bottom = template.bands["n"].bottom
+    return (bottom, bottom + width)
+
+
+def _contact_li1(template, rules, band, width, rail_net):
+    """(bottom, top) of the li1 over the licons of a contact in a diffusion of this width."""
+    diff = _diffusion(template, band, width)
+    span = templates.contact_span(template, rules, templates.Band(band, *diff), rail_net)
+    if span is None:
+        raise PlanError(f"no contact fits a {width / 1000:g} um {band} diffusion")
+    bottoms = primitives.contact_stack(rules, *span)
+    end = rules.need("enclosure_end", "li1", "licon")
+    return (bottoms[0] - end, bottoms[-1] + rules.need("width", "licon") + end)
+
+
+def _pad_places(column, template, rules, cell, before=()):
+    """Choose where each pad of a gate column sits: a split column's pads and a lone gate's pad each against its own
+    band, and a through gate's pad against whichever band keeps it farther from the pads of the gate column before,
+    so that neighbouring pads stagger."""
+    p, n = column.p, column.n
+    offset = _pad_offset(rules)
+    p_bottom = template.bands["p"].top - (p.width if p else column.passing.get("p", (None, 0))[1])
+    n_top = template.bands["n"].bottom + (n.width if n else column.passing.get("n", (None, 0))[1])
+    if p is None or n is None:
+        lone = p or n
+        if lone.band == "p":
+            y = p_bottom - offset
+            if n is None and "n" in column.passing and y - offset < n_top:
+                raise PlanError(f"{cell}: the pad of {lone.name} does not fit above the N diffusion under it")
+            column.pads["p"] = (lone.gate, y)
+        else:
+            y = n_top + offset
+            if "p" in column.passing and y + offset > p_bottom:
+                raise PlanError(f"{cell}: the pad of {lone.name} does not fit below the P diffusion over it")
+            column.pads["n"] = (lone.gate, y)
+        return
+    if p.gate == n.gate:
+        low, high = n_top + offset, p_bottom - offset
+        if high < low:
+            raise PlanError(f"{cell}: no pad fits between {p.name} and {n.name}")
+        places = sorted({low, high})
+        column.pads["through"] = (p.gate, max(places, key=lambda y: (min((abs(y - other) for other in before), default=0), -abs(y - template.contact_y))))
+        return
+    found = _split_pads(template, rules, p.width, n.width)
+    if found is None:
+        raise PlanError(f"{cell}: {p.name} over {n.name} is a split column, and their two pads do not fit between them")
+    column.pads["p"] = (p.gate, found[0])
+    column.pads["n"] = (n.gate, found[1])
+
+
+def _column_shapes(column, index, template, rules, extents, joins):
+    shapes = []
+    group = column.name
+    length = rules.need("width", "poly")
+    endcap = rules.need("extension", "poly", "diff")
+    mcon = []
+    if column.kind == "gate":
+        p, n = column.p, column.n
+        pad_half = (rules.need("width", "licon") // 2 + rules.need("enclosure", "poly", "licon"))
+        if p is not None:
+            diff = _diffusion(template, "p", p.width)
+            if n is not None and n.gate == p.gate:
+                low = _diffusion(template, "n", n.width)[1]
+            else:
+                low = column.pads["p"][1] - pad_half
+            shapes += primitives.gate(rules, f"{group}.p", "p", column.strips["p"], p.gate, diff, p.length, low, diff[1] + endcap)
+        if n is not None:
+            diff = _diffusion(template, "n", n.width)
+            high = diff[1] if p is not None and p.gate == n.gate else column.pads["n"][1] + pad_half
+            if p is not None and p.gate == n.gate:
+                high = column.pads["through"][1]
+            shapes += primitives.gate(rules, f"{group}.n", "n", column.strips["n"], n.gate, diff, n.length, diff[0] - endcap, high)
+        strips = frozenset(column.strips.values())
+        for shape in shapes:
+            if shape.layer == "poly":
+                shape.exempt = strips
+                shape.group = group
+        for band, (strip, width) in column.passing.items():
+            diff = _diffusion(template, band, width)
+            half = length // 2 + rules.need("extension", "diff", "poly")
+            shapes.append(Shape("diff", -half, diff[0], half, diff[1], None, strip, ("diff", "pdiff" if band == "p" else "ndiff")))
+        pads = list(column.pads.items())
+        for side, (net, y) in pads:
+            pad = primitives.poly_contact(rules, f"{group}.{side}", net, y, cell._pad_height(rules))
+            low, high = extents.get((index, net), (None, None))
+            for shape in pad:
+                if shape.layer == "li1" and low is not None:
+                    shape.bottom, shape.top = min(shape.bottom, low), max(shape.top, high)
+                if shape.layer == "poly":
+                    shape.group = group
+                if shape.layer == "npc":
+                    shape.net = None
+            shapes += pad
+            mcon += [(net, y_track) for y_track in joins.get((index, net), [])]
+        if len(pads) == 2:
+            # the npc of two pads in one column is drawn as one, since a gap under npc.2 between them would be a notch
+            npcs = [shape for shape in shapes if shape.layer == "npc"]
+            if npcs[0].bottom - npcs[1].top < rules.need("spacing", "npc", "npc") and npcs[1].bottom - npcs[0].top < rules.need("spacing", "npc", "npc"):
+                for shape in npcs:
+                    shapes.remove(shape)
+                shapes.append(Shape("npc", min(s.left for s in npcs), min(s.bottom for s in npcs), max(s.right for s in npcs),
+                                    max(s.top for s in npcs), None, f"{group}.npc"))
+    else:
+        for band in ("p", "n"):
+            node = getattr(column, band)
+            if node is None:
+                continue
+            diff = _diffusion(template, band, column.widths[band])
+            rail_net = node.net == RAILS[band]
+            span = templates.contact_span(template, rules, templates.Band(band, *diff), rail_net)
+            extent = extents.get((index, node.net))
+            contacted = extent is not None
+            if contacted:
+                shapes += primitives.diffusion_contact(rules, f"{group}", band, column.strips[band], node.net, diff, span, extent)
+                mcon += [(node.net, y_track) for y_track in joins.get((index, node.net), [])]
+            else:
+                side = rules.need("enclosure", "diff", "licon")
+                half = rules.need("width", "licon") // 2 + side
+                shapes.append(Shape("diff", -half, diff[0], half, diff[1], None, column.strips[band], ("diff", "pdiff" if band == "p" else "ndiff")))
+    for net, y in sorted(set(mcon)):
+        for shape in primitives.mcon(rules, net, 0, y, f"{group}.m{y}"):
+            if shape.layer == "met1":
+                shape.joins = True
+            shapes.append(shape)
+    return shapes
+
+
+def _segments(routing, ordered, items, rules):
+    """Track wires between the placed columns: li1 or met1 as the track's layer, as tall as an li1 wire or as the
+    least met1 width."""
+    shapes = []
+    for segment in (segment for found in routing.segments.values() for segment in found):
+        track = ordered[segment.track]
+        left, right = items[segment.first].x, items[segment.last].x
+        if track.layer == "li1":
+            half = rules.need("width", "li1") // 2
+            shapes.append(Shape("li1", left - half, track.y - half, right + half, track.y + half, segment.net, f"track_{segment.net}"))
+        else:
+            half = rules.need("width", "met1") // 2
+            cover = rules.need("width", "mcon") // 2 + rules.need("enclosure_end", "met1", "mcon")
+            shapes.append(Shape("met1", left - cover, track.y - half, right + cover, track.y + half, segment.net, f"track_{segment.net}"))
+    return shapes
+
+
+def _pin_labels(plan, template, items, row, pin_columns, extents):
+    labels = []
+    for net in plan.pins:
+        if net not in pin_columns:
+            raise RouteError(f"{plan.name}: pin {net} reaches no column")
+        index = pin_columns[net]
+        item = items[index]
+        shape = next((shape for shape in item.placed() if shape.layer == "li1" and shape.net == net), None)
+        ys = template.pin_ys(shape.bottom, shape.top) if shape else []
+        if not ys:
+            raise RouteError(f"{plan.name}: pin {net} has no li1 on a pin track")
+        middle = min(ys, key=lambda y: abs(y - template.contact_y))
+        labels.append(Label(net, "li1", item.x, middle, (shape.left, shape.bottom, shape.right, shape.top)))
+    return labels
