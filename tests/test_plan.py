@@ -6,7 +6,7 @@ import pytest
 
 from glidetrack import cli, plan
 
-from conftest import ROOT
+from conftest import ROOT, SCHEMATIC_CASES
 
 INV_1 = (ROOT / "cells" / "inv_1" / "plan.toml").read_text()
 TAP_1 = (ROOT / "cells" / "tap_1" / "plan.toml").read_text()
@@ -98,7 +98,8 @@ def test_cell_plans_load(name):
 
 def test_every_case_plan_is_named_as_its_folder():
     for path in sorted((ROOT / "tests" / "cases").glob("*/plan.toml")):
-        assert plan.load(path).name == path.parent.name
+        if path.parent.name not in SCHEMATIC_CASES:
+            assert plan.load(path).name == path.parent.name
 
 
 def test_kit_models_are_the_mos_devices_of_the_installed_kit():

@@ -6,10 +6,11 @@ import pytest
 
 from glidetrack import cell, plan, reader, retarget, writers
 
-from conftest import CASES, ROOT, cell_plan
+from conftest import CASES, ROOT, SCHEMATIC_CASES, cell_plan
 
 CELLS = ["inv_1", "tap_1"]
-DRAWABLE = sorted(path.parent.name for path in CASES.glob("*/plan.toml") if path.parent.name != "router_interleaved")
+DRAWABLE = sorted(path.parent.name for path in CASES.glob("*/plan.toml")
+                  if path.parent.name != "router_interleaved" and path.parent.name not in SCHEMATIC_CASES)
 
 
 def case_plan(name):

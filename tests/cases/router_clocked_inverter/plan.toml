@@ -1,0 +1,3 @@
+name = "router_clocked_inverter"
+domain = "gated"
+pins = ["A", "EN", "Y"]

@@ -1,0 +1,3 @@
+name = "router_tg_latch"
+domain = "gated"
+pins = ["D", "GATE", "Q"]
