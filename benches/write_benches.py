@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 COMMAND = "build/venv/bin/python benches/write_benches.py"
 LIBRARIES = ("gt9", "gt12")
-BENCHES = ("mode_map", "drowsy", "wakeup")
+BENCHES = ("mode_map", "drowsy", "wakeup", "retention")
 # unit blocks in each header's rating
 HEADERS = {"trimode_hdr_1": 1, "trimode_hdr_4": 4}
 UNIT_INVERTERS = 64
@@ -20,6 +20,19 @@ HOLD_LIMIT_MV = 10
 WAKE_WINDOW = 50e-9
 WAKE_STEP = 0.1e-9
 EDGE = 0.1e-9
+# retention: two writes, drowsy entry, a fixed hold, wake and read, as one transient
+RETENTION_HOLD = 6e-3
+RETENTION_STEP = 10e-6
+RETENTION_STEP_LIMIT = 5000
+RETENTION_LOAD = "2f"
+FIRST_EDGE = 2e-9
+DATA_CHANGE = 5e-9
+SECOND_EDGE = 8e-9
+CLOCK_HIGH = 2e-9
+DROWSY_RISE = 20e-9
+SLEEP_RISE = 30e-9
+# a stored level within this share of VDD of its rail counts as that level
+RAIL_SHARE = 0.1
 # a state of SLEEP and DROWSY, and the mode of Table I that it must give
 STATES = (("00", 0, 0, "active"), ("01", 0, 1, "active"), ("10", 1, 0, "sleep"), ("11", 1, 1, "drowsy"))
 MODES = ("active", "sleep", "drowsy")
@@ -316,7 +329,126 @@ def wake(start, drowsy):
     return lines
 
 
+def pwl(*points):
+    return "pwl(" + " ".join(f"{time:.12g} {level}" for time, level in points) + ")"
+
+
+def retention_times():
+    """Times of the retention transient, in seconds."""
+    wake = SLEEP_RISE + RETENTION_HOLD
+    return {"first_read": FIRST_EDGE + CLOCK_HIGH + 0.5e-9, "second_read": SECOND_EDGE + CLOCK_HIGH + 0.5e-9,
+            "hold_end": wake - 60e-9, "complement": wake - 50e-9, "wake": wake, "drowsy_fall": wake + 20e-9,
+            "read": wake + 30e-9, "stop": wake + 40e-9}
+
+
+def retention_circuit(library):
+    times = retention_times()
+    flop = cell_name(library, "dff_1")
+    clock = []
+    for edge in (FIRST_EDGE, SECOND_EDGE):
+        clock += [(edge, 0), (edge + EDGE, "{vdd}"), (edge + CLOCK_HIGH, "{vdd}"), (edge + CLOCK_HIGH + EDGE, 0)]
+    lines = [f"retention bench of two {library} dff_1 on trimode_hdr_1 with its rated block, written by {COMMAND}",
+             "* gmin 1e-15, since the default 1e-12 S adds 1.8 pA a junction at 1.8 V",
+             "* gear, since the trapezoidal rule rings from step to step at the long steps of a hold",
+             ".options gmin=1e-15 method=gear",
+             "* seed the slave latches at the written data for the DC points, since one solved from nothing leaves a",
+             "* latch at its metastable point with crowbar current on VPWR. The first write overwrites the seed.",
+             ".nodeset v(XFF0.SB)=0 v(XFF0.S)={vdd} v(XFF1.SB)={vdd} v(XFF1.S)=0",
+             "VGND VGND 0 0",
+             "* the first edge writes 1 into XFF0 and 0 into XFF1, the second 0 and 1, and CLK then stays low",
+             f"VCLK CLK 0 {pwl((0, 0), *clock)}",
+             "* D goes to the complement of the stored bit before the wake",
+             f"VD0 D0 0 {pwl((0, '{vdd}'), (DATA_CHANGE, '{vdd}'), (DATA_CHANGE + EDGE, 0), (times['complement'], 0), (times['complement'] + EDGE, '{vdd}'))}",
+             f"VD1 D1 0 {pwl((0, 0), (DATA_CHANGE, 0), (DATA_CHANGE + EDGE, '{vdd}'), (times['complement'], '{vdd}'), (times['complement'] + EDGE, 0))}",
+             f"VDROWSY DROWSY 0 {pwl((0, 0), (DROWSY_RISE, 0), (DROWSY_RISE + EDGE, '{vdd}'), (times['drowsy_fall'], '{vdd}'), (times['drowsy_fall'] + EDGE, 0))}",
+             f"VSLEEP SLEEP 0 {pwl((0, 0), (SLEEP_RISE, 0), (SLEEP_RISE + EDGE, '{vdd}'), (times['wake'], '{vdd}'), (times['wake'] + EDGE, 0))}"]
+    lines += block(library, "trimode_hdr_1", False)
+    lines.append("* the flops under test on the header's VPWR")
+    for n in range(2):
+        lines += [f"XFF{n} CLK D{n} VGND VGND VPWR_HDR1 VPWR_HDR1 Q{n} {flop}", f"CQ{n} Q{n} VGND {RETENTION_LOAD}"]
+    return lines
+
+
+def retention_run():
+    """The one transient from the write to the read, then the drowsy DC point; figures are copied into the const plot."""
+    times = retention_times()
+    lines = [".control",
+             "set num_threads=1",
+             "* bound the transient by its accepted steps",
+             f"stop after {RETENTION_STEP_LIMIT}",
+             "* write, drowsy entry, hold, wake and read, with no nodeset, ic or restart after the write",
+             f"tran 1e-10 {times['stop']:.12g} 0 {RETENTION_STEP:.12g}",
+             "let last = length(time) - 1",
+             "let run_end = time[last]",
+             "let steps = length(time)",
+             "let vdd_at = v(VDD_HDR1)[0]"]
+    for name, node, at in (("first_q0", "Q0", "first_read"), ("first_q1", "Q1", "first_read"),
+                           ("second_q0", "Q0", "second_read"), ("second_q1", "Q1", "second_read"),
+                           ("hold_vpwr", "VPWR_HDR1", "hold_end"), ("read_q0", "Q0", "read"), ("read_q1", "Q1", "read")):
+        lines.append(f"meas tran {name} find v({node}) at={times[at]:.12g}")
+    lines += ["set state_plot = $curplot", "setplot const",
+              "let retention_end = {$state_plot}.run_end",
+              f"let retention_stop = {times['stop']:.12g}",
+              "let retention_steps = {$state_plot}.steps",
+              "let vdd_level = {$state_plot}.vdd_at"]
+    for name in ("first_q0", "first_q1", "second_q0", "second_q1", "read_q0", "read_q1"):
+        lines.append(f"let {name} = {{$state_plot}}.{name}")
+    lines += ["let hold_end_vpwr = {$state_plot}.hold_vpwr",
+              "* the drowsy DC point, with D at its level in the hold, is only the reference for VPWR",
+              "alter @VSLEEP[pwl] = [ 0 $&vdd_level 1 $&vdd_level ]",
+              "alter @VDROWSY[pwl] = [ 0 $&vdd_level 1 $&vdd_level ]",
+              "alter @VD0[pwl] = [ 0 0 1 0 ]",
+              "alter @VD1[pwl] = [ 0 $&vdd_level 1 $&vdd_level ]",
+              "op",
+              "let drowsy_vpwr = v(VPWR_HDR1)"]
+    for n in range(2):
+        lines += [f"let latch_sb{n} = v(XFF{n}.SB)", f"let latch_s{n} = v(XFF{n}.S)"]
+    lines += ["set state_plot = $curplot", "setplot const",
+              "let drowsy_dc_vpwr = {$state_plot}.drowsy_vpwr"]
+    for n in range(2):
+        lines += [f"let dc_sb{n} = {{$state_plot}}.latch_sb{n}", f"let dc_s{n} = {{$state_plot}}.latch_s{n}"]
+    return lines
+
+
+def judge_retention():
+    lines = ["* retention",
+             "if retention_end lt retention_stop * 0.999999",
+             "  echo Error: the retention transient stopped after $&retention_steps steps at $&retention_end s before its end at $&retention_stop s",
+             "end",
+             "echo retention_steps = $&retention_steps",
+             f"let low = {RAIL_SHARE:.12g} * vdd_level",
+             f"let high = {1 - RAIL_SHARE:.12g} * vdd_level",
+             "* a write that did not take would leave the read to chance",
+             "if (first_q0 lt high) + (first_q1 gt low)",
+             "  echo Error: the first write of 1 and 0 left Q0 at $&first_q0 V and Q1 at $&first_q1 V",
+             "end",
+             "if (second_q0 gt low) + (second_q1 lt high)",
+             "  echo Error: the second write of 0 and 1 left Q0 at $&second_q0 V and Q1 at $&second_q1 V",
+             "end",
+             f"let dc_low = {RAIL_SHARE:.12g} * drowsy_dc_vpwr",
+             f"let dc_high = {1 - RAIL_SHARE:.12g} * drowsy_dc_vpwr",
+             "if (dc_sb0 gt dc_low) + (dc_s0 lt dc_high) + (dc_sb1 lt dc_high) + (dc_s1 gt dc_low)",
+             "  echo Error: the drowsy DC point does not hold the written data with SB and S at $&dc_sb0 and $&dc_s0 V in XFF0 and $&dc_sb1 and $&dc_s1 V in XFF1",
+             "end",
+             "echo drowsy_dc_vpwr = $&drowsy_dc_vpwr",
+             "echo hold_end_vpwr = $&hold_end_vpwr",
+             "let retention_vpwr_error = 1000 * abs(hold_end_vpwr - drowsy_dc_vpwr)",
+             "echo retention_vpwr_error = $&retention_vpwr_error",
+             "echo q0_read = $&read_q0",
+             "echo q1_read = $&read_q1",
+             "let retained = (read_q0 lt low) * (read_q1 gt high)",
+             "echo retained = $&retained"]
+    return lines
+
+
+def retention(library):
+    lines = retention_circuit(library) + retention_run() + judge_retention() + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def deck(library, bench, table):
+    if bench == "retention":
+        return retention(library)
     if bench == "wakeup":
         lines = circuit(library, bench, "VSLEEP SLEEP 0 pwl(0 0 1 0)", "VDROWSY DROWSY 0 dc 0")
     else:

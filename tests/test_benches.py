@@ -174,6 +174,96 @@ def test_wake_without_crossing(tmp_path):
     assert voiding
 
 
+def retention(values, tmp_path):
+    return judged(values, write_benches.judge_retention(), tmp_path)
+
+
+def written(**changes):
+    """Vectors of a retention run at tt in which both flops were written, held and read back."""
+    values = {"vdd_level": 1.8, "retention_end": 6.00007e-3, "retention_stop": 6.00007e-3, "retention_steps": 800,
+              "first_q0": 1.8, "first_q1": 0.0, "second_q0": 0.0, "second_q1": 1.8, "read_q0": 0.0, "read_q1": 1.8,
+              "hold_end_vpwr": 1.5371, "drowsy_dc_vpwr": 1.5342, "dc_sb0": 0.0, "dc_s0": 1.5342, "dc_sb1": 1.5342, "dc_s1": 0.0}
+    return values | changes
+
+
+def test_retention_figures(tmp_path):
+    figures, voiding = retention(written(), tmp_path)
+    assert voiding == []
+    assert figures["retained"] == [1]
+    assert figures["retention_steps"] == [800]
+    assert figures["retention_vpwr_error"] == pytest.approx([2.9], rel=1e-4)
+
+
+@pytest.mark.parametrize("offset", [0.01001, -0.01001, 0.00999, -0.00999])
+def test_retention_vpwr_error_either_side(tmp_path, offset):
+    figures, voiding = retention(written(hold_end_vpwr=1.5342 + offset), tmp_path)
+    assert voiding == []
+    assert figures["retention_vpwr_error"] == pytest.approx([abs(offset) * 1000], rel=1e-4)
+
+
+@pytest.mark.parametrize("changes, kept", [({"read_q0": 0.18 + 1e-4}, 0), ({"read_q0": 0.18 - 1e-4}, 1),
+                                           ({"read_q1": 1.62 - 1e-4}, 0), ({"read_q1": 1.62 + 1e-4}, 1),
+                                           ({"read_q0": 1.8, "read_q1": 1.8}, 0), ({"read_q0": 1.8, "read_q1": 0.0}, 0)])
+def test_retained_at_the_rail_share(tmp_path, changes, kept):
+    figures, voiding = retention(written(**changes), tmp_path)
+    assert voiding == []
+    assert figures["retained"] == [kept]
+
+
+def test_retention_cut_short(tmp_path):
+    _, voiding = retention(written(retention_end=6.00007e-3 * 0.9999), tmp_path)
+    assert any("retention transient stopped" in line for line in voiding)
+
+
+@pytest.mark.parametrize("changes, write", [({"first_q0": 1.62 - 1e-4}, "first"), ({"first_q1": 0.18 + 1e-4}, "first"),
+                                            ({"second_q0": 0.18 + 1e-4}, "second"), ({"second_q1": 1.62 - 1e-4}, "second")])
+def test_retention_write_not_taken(tmp_path, changes, write):
+    _, voiding = retention(written(**changes), tmp_path)
+    assert len(voiding) == 1 and f"the {write} write of" in voiding[0]
+
+
+def test_retention_writes_just_taken(tmp_path):
+    _, voiding = retention(written(first_q0=1.62 + 1e-4, first_q1=0.18 - 1e-4, second_q0=0.18 - 1e-4, second_q1=1.62 + 1e-4), tmp_path)
+    assert voiding == []
+
+
+@pytest.mark.parametrize("changes", [{"dc_sb1": 0.545, "dc_s1": 0.542}, {"dc_sb0": 0.9 * 1.5342, "dc_s0": 0.1 * 1.5342},
+                                     {"dc_sb1": 0.9 * 1.5342 - 1e-4}, {"dc_s0": 0.9 * 1.5342 - 1e-4}])
+def test_retention_reference_with_a_latch_astray(tmp_path, changes):
+    _, voiding = retention(written(**changes), tmp_path)
+    assert any("drowsy DC point does not hold the written data" in line for line in voiding)
+
+
+def test_retention_reference_with_latches_just_set(tmp_path):
+    _, voiding = retention(written(dc_sb0=0.1 * 1.5342 - 1e-4, dc_s0=0.9 * 1.5342 + 1e-4, dc_sb1=0.9 * 1.5342 + 1e-4,
+                                   dc_s1=0.1 * 1.5342 - 1e-4), tmp_path)
+    assert voiding == []
+
+
+def test_retention_missing_vector(tmp_path):
+    values = written()
+    del values["read_q1"]
+    _, voiding = retention(values, tmp_path)
+    assert voiding
+
+
+@pytest.mark.parametrize("library", write_benches.LIBRARIES)
+def test_retention_deck_is_one_transient(library):
+    text = (ROOT / "benches" / library / "retention.sp").read_text()
+    circuit, control = text.split("\n.control\n")
+    assert re.findall(r"(?m)^(?:tran|op|reset|\.ic|\.nodeset)\b.*", control) == [
+        "tran 1e-10 0.00600007 0 1e-05", "op"]
+    assert not re.search(r"(?i)\buic\b|^\.ic\b|\.tran\b", text)
+    assert re.search(r"(?m)^set num_threads=1\nstop after \d+$", control.replace("* bound the transient by its accepted steps\n", ""))
+    # the only seed is the written data, which the first write overwrites
+    assert re.findall(r"(?m)^\.nodeset.*", circuit) == [".nodeset v(XFF0.SB)=0 v(XFF0.S)={vdd} v(XFF1.SB)={vdd} v(XFF1.S)=0"]
+    flop = f"sky130_gt_sc_{library}__dff_1"
+    assert re.findall(rf"(?m)^XFF(\d) CLK D\1 VGND VGND VPWR_HDR1 VPWR_HDR1 Q\1 {flop}$", circuit) == ["0", "1"]
+    # SLEEP is high for the fixed hold
+    sleep = re.search(r"(?m)^VSLEEP SLEEP 0 pwl\((.*)\)$", circuit).group(1).split()
+    assert float(sleep[6]) - float(sleep[2]) == pytest.approx(write_benches.RETENTION_HOLD, rel=1e-9)
+
+
 def test_committed_decks_are_as_written():
     assert write_benches.main(["--check"]) == 0
 
@@ -185,7 +275,9 @@ def test_deck_holds_rated_blocks(library, bench):
     assert text.split("\n")[0].endswith(f"written by {write_benches.COMMAND}")
     assert not re.search(r"(?im)^x.*\sm\s*=", text)
     inverter = f"sky130_gt_sc_{library}__inv_1"
-    for k, units in ((1, 1), (4, 4)):
+    headers = ((1, 1),) if bench == "retention" else ((1, 1), (4, 4))
+    assert len(re.findall(r"(?m)^XHDR\d ", text)) == len(headers)
+    for k, units in headers:
         blocks = re.findall(rf"(?m)^XBLOCK{k}_\d+_\d+ (\S+) VGND VGND VPWR_HDR{k} VPWR_HDR{k} \S+ {inverter}$", text)
         assert len(blocks) == 64 * units
         assert blocks.count(f"VPWR_HDR{k}") == 32 * units

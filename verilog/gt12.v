@@ -2,6 +2,55 @@
 `default_nettype none
 
 `celldefine
+module sky130_gt_sc_gt12__dff_1 (
+    CLK,
+    D,
+`ifdef USE_POWER_PINS
+    VGND,
+    VNB,
+    VPB,
+    VPWR,
+`endif
+    Q
+);
+    input  CLK;
+    input  D;
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+`endif
+    output Q;
+
+    reg stored;
+    reg clock;
+
+`ifdef USE_POWER_PINS
+    wire powered = VPWR === 1'b1 && VGND === 1'b0;
+    // x on VPWR is the header's drowsy rail, which keeps the state, while a rail at 0 or left open loses it
+    wire kept = (VPWR === 1'b1 || VPWR === 1'bx) && VGND === 1'b0;
+    always @(kept)
+        if (!kept)
+            stored <= 1'bx;
+    assign Q = powered ? stored : 1'bx;
+`else
+    wire powered = 1'b1;
+    assign Q = stored;
+`endif
+
+    always @(CLK) begin
+        if (clock === 1'b0 && CLK === 1'b1)
+            stored <= powered ? D : 1'bx;
+        // an edge from or to x or z stores nothing that D would change
+        else if (clock !== 1'b1 && CLK !== 1'b0 && clock !== CLK && stored !== D)
+            stored <= 1'bx;
+        clock = CLK;
+    end
+endmodule
+`endcelldefine
+
+`celldefine
 module sky130_gt_sc_gt12__inv_1 (
     A,
 `ifdef USE_POWER_PINS
