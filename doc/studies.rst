@@ -192,8 +192,89 @@ point is solved separately and serves only as the reference for retention_vpwr_e
 end of the hold against that point. Q is read before any clock edge with D at the complement. The
 bench uses the simulator settings above. The same hold for trimode_hdr_4 was not simulated.
 
-Verdict: not built yet. The retention bench does not exist, its rule is stated above, and the case
-goes on the pending list.
+The bench, ``benches/gt9/retention.sp`` and ``benches/gt12/retention.sp``, holds two dff_1 on
+trimode_hdr_1 and its rated block, written out as 64 inv_1. The first clock edge, at 2 ns, writes 1
+into XFF0 and 0 into XFF1, and the second, at 8 ns, writes 0 and 1, so that each bit read back was
+written in the transient. DROWSY rises at 20 ns and SLEEP at 30 ns. The run is void when either
+write leaves a Q more than 10% of VDD from its rail, and a bit counts as read back on the same
+terms. Signoff judges the rows on extracted netlists, and dff_1 is neither drawn nor listed in the
+configurations, so the bench was run with ngspice on the schematics of dff_1, trimode_hdr_1 and inv_1
+at commit e4c657b, in a scratch folder that added the kit's combined models, the temperature and VDD
+of the corner.
+
+Runs of the same deck without its ``.nodeset`` line show that the drowsy DC point, solved from
+nothing, does not hold the written data. In gt9 at tt it leaves the slave latch of XFF1 at its
+metastable point, with SB at 0.545 V and S at 0.542 V, and XFF0 at the other bit. The crowbar
+current of that latch puts VPWR at 1.2066 V, 331 mV under its level at the end of the hold. In the
+other three runs one latch settles at the other bit, which moves the reference by 0.34 mV in gt12 at
+tt and by 3.1 and 2.9 mV at ss. The bench therefore seeds SB and S of both flops with ``.nodeset``
+at the written data. The seed acts on the DC points only, since the first write of the transient
+overwrites it with the complement, and the run is void when the drowsy DC point does not hold the
+written data. No ``.nodeset``, ``.ic`` or restart acts after the write.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - gt9 tt
+     - gt9 ss
+     - gt12 tt
+     - gt12 ss
+   * - drowsy DC level of VPWR, V
+     - 1.53422
+     - 1.45156
+     - 1.54235
+     - 1.46668
+   * - retention_vpwr_error, mV
+     - 2.90
+     - 0.40
+     - 2.26
+     - 0.20
+   * - retained
+     - 1
+     - 1
+     - 1
+     - 1
+   * - accepted steps of the transient
+     - 799
+     - 797
+     - 800
+     - 799
+   * - retained, with the planted upset
+     - 0
+     - 0
+     - 0
+     - 0
+   * - accepted steps, with the planted upset
+     - 833
+     - 830
+     - 833
+     - 831
+   * - time from SLEEP rising to VPWR within 10 mV of the DC level, ms
+     - 4.72
+     - 2.07
+     - 4.45
+     - 1.82
+   * - VPWR against the DC level 1 ms after SLEEP rises, mV
+     - 136
+     - 48
+     - 127
+     - 35
+
+Every row is from the bench at commit e4c657b on the schematics. The rows with the planted upset are
+from the same deck with ``tests/faults/retention_upset.patch`` applied, which pulls 100 fC out of SB
+of XFF1, the node that holds its 1, 50 ns after SLEEP rises. The last two rows are from a scratch
+copy of the bench with two measures added before its end. Each run of the bench took 5.6 to 10.0 s
+on one thread, with two runs side by side.
+
+The schematic flops keep both bits at both corners in both libraries, and the planted upset flips
+the stored 1 in all four runs. VPWR settles more slowly on the header's schematic than on the
+stand-in. At tt it comes within 10 mV of its DC level 4.72 ms after SLEEP rises in gt9 and 4.45 ms
+in gt12, against 2.75 ms on the stand-in, so the 6 ms hold has 1.28 ms in hand at tt, and
+retention_vpwr_error ends at 2.90 mV against its limit of 10 mV.
+
+Verdict: built, and met on the schematics. The case stays on the pending list until the bench
+passes in signoff on the extracted dff_1 and ``benches/upset`` gives retained = 0 there.
 
 Constraint bracket
 ------------------
