@@ -6,8 +6,8 @@ from .geometry import Item, Label, Shape
 from .plan import RAILS, PlanError
 
 LIBRARY_PREFIX = "sky130_gt_sc"
-# trials of the device order search
-ORDER_TRIES = 2000
+# candidate trail sets of each band in the device order search
+ORDER_TRIES = 32
 
 
 def full_name(template, short):

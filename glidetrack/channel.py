@@ -246,12 +246,18 @@ class _Channel:
                 return subnets, None
             self.count(cycle[0].net)
             split = self.dogleg(cycle)
-            if split is None:
+            if split is not None:
+                old, column = split
+                at = old.columns.index(column)
+                parts = [old.columns[:at + 1], old.columns[at:]]
+                subnets = [subnet for subnet in subnets if subnet != old] + [_Subnet(old.net, part) for part in parts]
+                continue
+            forks = self.fork(cycle)
+            if not forks:
                 return subnets, cycle
-            old, column = split
-            at = old.columns.index(column)
-            subnets = [subnet for subnet in subnets if subnet != old]
-            subnets += [_Subnet(old.net, old.columns[:at + 1]), _Subnet(old.net, old.columns[at:])]
+            # every net of the cycle forks, since one net forked leaves the others held between its two wires
+            for old, *parts in forks:
+                subnets = [subnet for subnet in subnets if subnet != old] + [_Subnet(old.net, part) for part in parts]
 
     def dogleg(self, cycle):
         """(subnet, column) of the first split that parts the columns where the cycle enters and leaves a subnet."""
@@ -262,6 +268,28 @@ class _Channel:
                 if max(over) < column < min(under) or max(under) < column < min(over):
                     return subnet, column
         return None
+
+    def fork(self, cycle):
+        """[(subnet, upper columns, lower columns)] that part each subnet of the cycle that can be parted into one wire
+        above the other nets and one below them, both joined at a column of its own that takes part in neither.
+
+        This serves where the cycle enters and leaves a net in neighbouring columns with none of its own between, as
+        two split gate columns with their nets swapped do. The joining column is the one whose strip may reach
+        farthest, such as a drain strip across the channel.
+        """
+        found = []
+        for position, subnet in sorted(enumerate(cycle), key=lambda pair: pair[1]):
+            over = set(self.witnesses(subnet, cycle[(position + 1) % len(cycle)]))
+            under = set(self.witnesses(cycle[position - 1], subnet))
+            rest = [column for column in subnet.columns if column not in over | under]
+            if not rest:
+                continue
+            joint = max(rest, key=lambda column: (self.reach[subnet.net, column][1] - self.reach[subnet.net, column][0],
+                                                  self.start[subnet.net, column][1] - self.start[subnet.net, column][0], -column))
+            upper, lower = tuple(sorted(over | set(rest))), tuple(sorted(under | {joint}))
+            if len(upper) > 1 and len(lower) > 1:
+                found.append((subnet, upper, lower))
+        return found
 
     def place(self, position, extents, placed):
         """Put the subnets from position on in left-edge order, going back to the last choice at a dead end."""

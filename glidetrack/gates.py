@@ -7,6 +7,8 @@ from .router import RouteError
 
 # tries of the channel router: each dogleg and each track looked at for a net counts one
 ROUTE_LIMIT = 10000
+# the group of the psdm that columns carry for compaction, which is not drawn
+IMPLANT = "psdm_of_column"
 
 
 @dataclasses.dataclass
@@ -39,8 +41,7 @@ def _split_pads(template, rules, p_width, n_width):
     """y of the P pad and of the N pad of a split column, or None where the two don't fit between the diffusions."""
     p_bottom = template.bands["p"].top - p_width
     n_top = template.bands["n"].bottom + n_width
-    offset = _pad_offset(rules)
-    high, low = p_bottom - offset, n_top + offset
+    high, low = p_bottom - _pad_offset(rules, "p"), n_top + _pad_offset(rules)
     poly = rules.need("width", "licon") // 2 + rules.need("enclosure", "poly", "licon")
     li1 = cell._pad_height(rules) // 2
     if high - low - 2 * poly < (rules.spacing(["poly"], ["poly"]) or 0):
@@ -50,9 +51,14 @@ def _split_pads(template, rules, p_width, n_width):
     return high, low
 
 
-def _pad_offset(rules):
-    """Distance from a diffusion edge to the centre of the nearest pad, which keeps licon.14 from the diffusion."""
-    return rules.need("spacing", "licon", "diff") + rules.need("width", "licon") // 2
+def _pad_offset(rules, band="n"):
+    """Distance from a diffusion edge to the centre of the nearest pad: licon.14 from N diffusion, and from P
+    diffusion licon.9 from the psdm that encloses it by psd.5a."""
+    half = rules.need("width", "licon") // 2
+    if band == "p":
+        return max(rules.need("spacing", "licon", "diff"),
+                   rules.need("spacing", "poly_licon", "psdm") + rules.need("enclosure", "psdm", "diff")) + half
+    return rules.need("spacing", "licon", "diff") + half
 
 
 def columns(arrangement):
@@ -193,11 +199,14 @@ def build(plan, arrangement, template, rules):
     problems = compactor.violations(items, rules)
     if problems:
         raise compactor.CompactionError(f"{plan.name}: " + "; ".join(problems))
-    shapes = cell._merge_diffusion([shape for item in items for shape in item.placed()])
+    shapes = cell._merge_diffusion([shape for item in items for shape in item.placed() if shape.group != IMPLANT])
     shapes += _segments(routing, ordered, items, rules)
     shapes += cell.fill_gaps(rules, shapes)
     shapes += cell.rails(rules, template, width)
-    shapes += cell._wells(template, width)
+    wells = cell._wells(template, width)
+    band = next(shape for shape in wells if shape.layer == "psdm")
+    wells.remove(band)
+    shapes += wells + _implant(band, shapes, rules, width)
     labels = _pin_labels(plan, template, items, row, pin_columns, extents)
     labels += cell.supply_labels(template, width, plan.ports)
     labels += cell._inner_labels(plan, shapes)
@@ -275,24 +284,24 @@ def _pad_places(column, template, rules, cell, before=()):
     band, and a through gate's pad against whichever band keeps it farther from the pads of the gate column before,
     so that neighbouring pads stagger."""
     p, n = column.p, column.n
-    offset = _pad_offset(rules)
+    offset, p_offset = _pad_offset(rules), _pad_offset(rules, "p")
     p_bottom = template.bands["p"].top - (p.width if p else column.passing.get("p", (None, 0))[1])
     n_top = template.bands["n"].bottom + (n.width if n else column.passing.get("n", (None, 0))[1])
     if p is None or n is None:
         lone = p or n
         if lone.band == "p":
-            y = p_bottom - offset
+            y = p_bottom - p_offset
             if n is None and "n" in column.passing and y - offset < n_top:
                 raise PlanError(f"{cell}: the pad of {lone.name} does not fit above the N diffusion under it")
             column.pads["p"] = (lone.gate, y)
         else:
             y = n_top + offset
-            if "p" in column.passing and y + offset > p_bottom:
+            if "p" in column.passing and y + p_offset > p_bottom:
                 raise PlanError(f"{cell}: the pad of {lone.name} does not fit below the P diffusion over it")
             column.pads["n"] = (lone.gate, y)
         return
     if p.gate == n.gate:
-        low, high = n_top + offset, p_bottom - offset
+        low, high = n_top + offset, p_bottom - p_offset
         if high < low:
             raise PlanError(f"{cell}: no pad fits between {p.name} and {n.name}")
         places = sorted({low, high})
@@ -374,12 +383,54 @@ def _column_shapes(column, index, template, rules, extents, joins):
                 side = rules.need("enclosure", "diff", "licon")
                 half = rules.need("width", "licon") // 2 + side
                 shapes.append(Shape("diff", -half, diff[0], half, diff[1], None, column.strips[band], ("diff", "pdiff" if band == "p" else "ndiff")))
+    # psdm around each P diffusion, for the compactor only: it keeps poly licons of other columns licon.9 away
+    enclosure = rules.need("enclosure", "psdm", "diff")
+    for shape in [shape for shape in shapes if "pdiff" in shape.names]:
+        shapes.append(Shape("psdm", shape.left - enclosure, shape.bottom - enclosure, shape.right + enclosure,
+                            template.height + template.implant_overhang, None, IMPLANT))
+    # one net's tracks nearer than an mcon pitch share one mcon under a met1 bar across both
+    apart = _mcon_apart(rules)
+    last = {}
     for net, y in sorted(set(mcon)):
+        near = last.get(net)
+        if near is not None and y - near[0] < apart:
+            near[1].top = y + (near[1].top - near[0])
+            continue
         for shape in primitives.mcon(rules, net, 0, y, f"{group}.m{y}"):
             if shape.layer == "met1":
                 shape.joins = True
+                last[net] = (y, shape)
             shapes.append(shape)
     return shapes
+
+
+def _implant(band, shapes, rules, width):
+    """The psdm band with a notch under each poly licon that comes within licon.9 of it, notches nearer than psd.2
+    to each other or to a cell edge being drawn as one."""
+    space = rules.need("spacing", "poly_licon", "psdm")
+    least = max(rules.need("width", "psdm"), rules.need("spacing", "psdm", "psdm"))
+    notches = sorted([shape.left - space, shape.right + space, shape.top + space] for shape in shapes
+                     if "poly_licon" in shape.names and shape.top + space > band.bottom)
+    merged = []
+    for notch in notches:
+        if merged and notch[0] - merged[-1][1] < least:
+            merged[-1] = [merged[-1][0], max(merged[-1][1], notch[1]), max(merged[-1][2], notch[2])]
+        else:
+            merged.append(notch)
+    if merged and merged[0][0] < least:
+        merged[0][0] = 0
+    if merged and width - merged[-1][1] < least:
+        merged[-1][1] = width
+    pieces, left = [], 0
+    for low, high, top in merged:
+        if low > left:
+            pieces.append(dataclasses.replace(band, left=left, right=low))
+        if top < band.top:
+            pieces.append(dataclasses.replace(band, left=max(low, 0), right=min(high, width), bottom=top))
+        left = high
+    if left < width:
+        pieces.append(dataclasses.replace(band, left=left, right=width))
+    return pieces
 
 
 def _segments(routing, ordered, items, rules):

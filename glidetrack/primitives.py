@@ -77,7 +77,7 @@ def poly_contact(rules, name, net, y, li1_height):
     li_x = half + rules.need("enclosure_end", "li1", "licon")
     npc = half + rules.need("enclosure", "npc", "licon")
     return [Shape("poly", -poly_x, y - poly_y, poly_x, y + poly_y, net, f"{name}.poly", joins=True),
-            Shape("licon", -half, y - half, half, y + half, net, f"{name}.licon", joins=True),
+            Shape("licon", -half, y - half, half, y + half, net, f"{name}.licon", ("licon", "poly_licon"), joins=True),
             Shape("npc", -npc, y - npc, npc, y + npc, net, f"{name}.npc"),
             Shape("li1", -li_x, y - li1_height // 2, li_x, y + li1_height // 2, net, f"{name}.li1", joins=True)]
 

@@ -150,7 +150,7 @@ def budget(template, rules):
         return
     if t.contact_y - licon // 2 - n.top < to_diff or p.bottom - (t.contact_y + licon // 2) < to_diff:
         yield f"the channel contact at {um(t.contact_y)} is within {um(to_diff)} of a band (licon.14)"
-    if t.psdm_bottom - (t.contact_y + licon // 2) < rules.need("spacing", "licon", "psdm"):
+    if t.psdm_bottom - (t.contact_y + licon // 2) < rules.need("spacing", "poly_licon", "psdm"):
         yield "the channel contact is too near psdm (licon.9)"
     if p.bottom - t.well_bottom < rules.need("enclosure", "nwell", "pdiff"):
         yield f"the n-well at {um(t.well_bottom)} does not enclose the P band by difftap.8"
