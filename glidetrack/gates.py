@@ -9,6 +9,8 @@ from .router import RouteError
 ROUTE_LIMIT = 10000
 # the group of the psdm that columns carry for compaction, which is not drawn
 IMPLANT = "psdm_of_column"
+# the group of every npc: pads' npc may overlap, and gaps under npc.2 between them are filled after placement
+NITRIDE = "npc"
 
 
 @dataclasses.dataclass
@@ -202,6 +204,7 @@ def build(plan, arrangement, template, rules):
     shapes = cell._merge_diffusion([shape for item in items for shape in item.placed() if shape.group != IMPLANT])
     shapes += _segments(routing, ordered, items, rules)
     shapes += cell.fill_gaps(rules, shapes)
+    shapes += _nitride(shapes, rules)
     shapes += cell.rails(rules, template, width)
     wells = cell._wells(template, width)
     band = next(shape for shape in wells if shape.layer == "psdm")
@@ -355,7 +358,7 @@ def _column_shapes(column, index, template, rules, extents, joins):
                 if shape.layer == "poly":
                     shape.group = group
                 if shape.layer == "npc":
-                    shape.net = None
+                    shape.net, shape.group = None, NITRIDE
             shapes += pad
             mcon += [(net, y_track) for y_track in joins.get((index, net), [])]
         if len(pads) == 2:
@@ -365,7 +368,7 @@ def _column_shapes(column, index, template, rules, extents, joins):
                 for shape in npcs:
                     shapes.remove(shape)
                 shapes.append(Shape("npc", min(s.left for s in npcs), min(s.bottom for s in npcs), max(s.right for s in npcs),
-                                    max(s.top for s in npcs), None, f"{group}.npc"))
+                                    max(s.top for s in npcs), None, NITRIDE))
     else:
         for band in ("p", "n"):
             node = getattr(column, band)
@@ -402,6 +405,21 @@ def _column_shapes(column, index, template, rules, extents, joins):
                 last[net] = (y, shape)
             shapes.append(shape)
     return shapes
+
+
+def _nitride(shapes, rules):
+    """npc over each pair of pads' npc that come nearer than npc.2, as one rectangle across both."""
+    space = rules.need("spacing", "npc", "npc")
+    found = [shape for shape in shapes if shape.layer == "npc"]
+    fills = []
+    for number, a in enumerate(found):
+        for b in found[number + 1:]:
+            apart_x = max(a.left, b.left) - min(a.right, b.right)
+            apart_y = max(a.bottom, b.bottom) - min(a.top, b.top)
+            if (apart_x > 0 or apart_y > 0) and max(apart_x, 0) ** 2 + max(apart_y, 0) ** 2 < space ** 2:
+                fills.append(Shape("npc", min(a.left, b.left), max(min(a.bottom, b.bottom), max(a.bottom, b.bottom) - space),
+                                   max(a.right, b.right), min(max(a.top, b.top), min(a.top, b.top) + space), None, NITRIDE))
+    return fills
 
 
 def _implant(band, shapes, rules, width):

@@ -123,12 +123,22 @@ def test_cycle_is_broken_by_a_dogleg_at_the_middle_column():
     assert routing.joins[2] == [0, 2] and routing.extents[2] == (315, 1285)
 
 
-def test_cycle_that_one_dogleg_cannot_break_takes_two():
-    # B lies above A in columns 0 and 4 and below it in column 2
+def test_cycle_that_no_dogleg_breaks_forks_the_net_at_a_column_of_its_own():
+    # B lies above A in columns 0 and 4 and below it in column 2; A forks into a wire under B and one over it, joined in column 1
     terminals = [strip("B", 0, 715, 885), strip("A", 0, 315, 485), strip("A", 1, 315, 485), strip("A", 2, 1115, 1285),
                  strip("B", 2, 715, 885), strip("A", 3, 315, 485), strip("B", 4, 715, 885), strip("A", 4, 315, 485)]
     routing = routed(met1(400, 800, 1200), terminals)
-    assert [segment.track for segment in routing.segments["A"]] == [0, 2, 0]
+    assert sorted((segment.track, segment.first, segment.last) for segment in routing.segments["A"]) == [(0, 0, 4), (2, 1, 3)]
+    assert [segment.track for segment in routing.segments["B"]] == [1]
+
+
+def test_split_columns_with_swapped_nets_fork_both_nets():
+    # two split gate columns side by side, P over N: C over K in column 1 and K over C in column 2, each net's drain
+    # strip across the channel in a column of its own
+    terminals = [strip("C", 0, 315, 1285), strip("C", 1, 1115, 1285), strip("K", 1, 315, 485), strip("K", 2, 1115, 1285),
+                 strip("C", 2, 315, 485), strip("K", 3, 315, 1285)]
+    routing = routed(met1(400, 800, 1200, 1600), terminals)
+    assert len(routing.segments["C"]) == 2 and len(routing.segments["K"]) == 2
 
 
 def test_cycle_without_a_middle_column_names_the_net():
