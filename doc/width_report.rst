@@ -1,4 +1,4 @@
-.. glidetrack widths --source gt9 --target gt12 inv_1 tap_1 trimode_hdr_1 trimode_hdr_4
+.. glidetrack widths --source gt9 --target gt12 inv_1 dff_1 tap_1 trimode_hdr_1 trimode_hdr_4
 
 Width report
 ============
@@ -19,6 +19,10 @@ Library cells
      - 1.84
      - 1.84
      - 1.00
+   * - dff_1
+     - 11.50
+     - 11.04
+     - 0.96
    * - tap_1
      - 0.46
      - 0.46
@@ -91,35 +95,55 @@ The plans under ``tests/cases`` are cells that the library does not hold, and ar
      - 2.76
      - 1.50
    * - pads_aoi211
+     - 5.06
      - 4.60
-     - 4.60
-     - 1.00
+     - 0.91
    * - pads_nand3
+     - 4.14
      - 3.68
-     - 3.68
-     - 1.00
+     - 0.89
    * - pads_nor4
-     - 4.60
-     - 4.60
+     - 5.06
+     - 5.06
      - 1.00
    * - pads_oai211
      - 4.60
+     - 4.14
+     - 0.90
+   * - router_aoi211
+     - 5.06
      - 4.60
-     - 1.00
+     - 0.91
    * - router_buffer
-     - 2.76
-     - 2.76
-     - 1.00
+     - 3.68
+     - 3.22
+     - 0.88
+   * - router_clocked_inverter
+     - none
+     - none
+     - none
    * - router_interleaved
-     - none
-     - none
-     - none
-   * - router_nand2
-     - 2.76
-     - 2.76
+     - 3.22
+     - 3.22
      - 1.00
+   * - router_majority
+     - 6.44
+     - 5.52
+     - 0.86
+   * - router_nand2
+     - 3.22
+     - 2.76
+     - 0.86
+   * - router_oai221
+     - 5.98
+     - 5.98
+     - 1.00
+   * - router_tg_latch
+     - 5.98
+     - 5.52
+     - 0.92
 
 Misses among the test cases:
 
 - foreign_nand2 the target is 0.92 um wider than the source.
-- router_interleaved is not drawn in gt9: router_interleaved: no place for the poly contacts of A, B works: net A can't be routed: its poly bar would cross the gate g3 of net B.
+- router_clocked_inverter is not drawn in gt9: router_clocked_inverter: pin A has no li1 on a pin track.

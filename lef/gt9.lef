@@ -1,4 +1,4 @@
-# glidetrack lef --template gt9 inv_1 tap_1 trimode_hdr_1 trimode_hdr_4
+# glidetrack lef --template gt9 inv_1 dff_1 tap_1 trimode_hdr_1 trimode_hdr_4
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
@@ -16,7 +16,7 @@ MACRO sky130_gt_sc_gt9__inv_1
     ANTENNAGATEAREA 0.229800 ;
     PORT
       LAYER li1 ;
-        RECT 0.525 1.055 0.855 1.265 ;
+        RECT 0.525 1.060 0.855 1.270 ;
     END
   END A
   PIN VGND
@@ -56,20 +56,177 @@ MACRO sky130_gt_sc_gt9__inv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.992700 ;
+    ANTENNADIFFAREA 0.715800 ;
     PORT
       LAYER li1 ;
-        RECT 1.065 0.510 1.235 2.300 ;
+        RECT 1.065 0.300 1.235 2.300 ;
     END
   END Y
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 1.840 0.085 ;
-      RECT 0.175 0.085 0.345 0.840 ;
-      RECT 0.175 1.480 0.345 2.635 ;
+      RECT 0.355 0.085 0.525 0.610 ;
+      RECT 0.355 1.480 0.525 2.635 ;
       RECT 0.000 2.635 1.840 2.805 ;
   END
 END sky130_gt_sc_gt9__inv_1
+
+MACRO sky130_gt_sc_gt9__dff_1
+  CLASS CORE ;
+  FOREIGN sky130_gt_sc_gt9__dff_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 11.500 BY 2.720 ;
+  SYMMETRY X Y ;
+  SITE unithd ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.159000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.985 0.825 1.315 1.035 ;
+    END
+  END CLK
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.825 0.825 3.155 1.035 ;
+    END
+  END D
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 11.500 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 11.500 1.305 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 11.690 2.910 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 11.500 2.960 ;
+    END
+  END VPWR
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.775500 ;
+    PORT
+      LAYER li1 ;
+        RECT 6.585 0.415 6.755 2.300 ;
+    END
+  END Q
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 11.500 0.085 ;
+      RECT 1.280 0.085 1.450 0.610 ;
+      RECT 2.465 0.085 2.635 0.610 ;
+      RECT 5.050 0.085 5.220 0.610 ;
+      RECT 7.425 0.085 7.595 0.610 ;
+      RECT 10.205 0.085 10.375 0.610 ;
+      RECT 0.355 0.300 0.525 2.310 ;
+      RECT 1.945 0.300 2.115 2.310 ;
+      RECT 3.875 0.300 4.045 2.420 ;
+      RECT 5.890 0.300 6.060 1.105 ;
+      RECT 8.815 0.300 8.985 2.420 ;
+      RECT 10.840 0.300 11.010 2.420 ;
+      RECT 6.925 0.425 7.255 1.265 ;
+      RECT 9.705 0.425 10.035 1.035 ;
+      RECT 4.215 0.765 4.545 1.035 ;
+      RECT 8.305 0.765 8.635 1.035 ;
+      RECT 3.365 0.825 3.695 1.275 ;
+      RECT 4.755 0.825 5.085 1.105 ;
+      RECT 9.165 0.825 9.495 1.275 ;
+      RECT 4.755 1.105 6.060 1.275 ;
+      RECT 5.890 1.275 6.060 2.420 ;
+      RECT 1.435 1.420 1.765 1.630 ;
+      RECT 4.215 1.445 4.545 1.850 ;
+      RECT 8.305 1.445 8.635 1.850 ;
+      RECT 10.340 1.445 10.670 1.850 ;
+      RECT 3.365 1.640 3.695 1.955 ;
+      RECT 5.390 1.640 5.720 2.295 ;
+      RECT 7.765 1.640 8.095 2.295 ;
+      RECT 9.165 1.640 9.495 1.955 ;
+      RECT 1.280 1.830 1.450 2.635 ;
+      RECT 2.465 2.110 2.635 2.635 ;
+      RECT 5.050 2.110 5.220 2.635 ;
+      RECT 7.425 2.110 7.595 2.635 ;
+      RECT 10.205 2.110 10.375 2.635 ;
+      RECT 0.000 2.635 11.500 2.805 ;
+    LAYER met1 ;
+      RECT 6.945 0.395 7.235 0.440 ;
+      RECT 9.725 0.395 10.015 0.440 ;
+      RECT 10.780 0.395 11.070 0.440 ;
+      RECT 6.945 0.440 11.070 0.580 ;
+      RECT 6.945 0.580 7.235 0.625 ;
+      RECT 9.725 0.580 10.015 0.625 ;
+      RECT 10.780 0.580 11.070 0.625 ;
+      RECT 1.885 0.735 2.175 0.780 ;
+      RECT 4.235 0.735 4.525 0.780 ;
+      RECT 8.325 0.735 8.615 0.780 ;
+      RECT 1.885 0.780 8.615 0.920 ;
+      RECT 1.885 0.920 2.175 0.965 ;
+      RECT 4.235 0.920 4.525 0.965 ;
+      RECT 8.325 0.920 8.615 0.965 ;
+      RECT 0.295 1.075 0.585 1.120 ;
+      RECT 3.385 1.075 3.675 1.120 ;
+      RECT 9.185 1.075 9.475 1.120 ;
+      RECT 0.295 1.120 9.475 1.260 ;
+      RECT 0.295 1.260 0.585 1.460 ;
+      RECT 3.385 1.260 3.675 1.305 ;
+      RECT 9.185 1.260 9.475 1.305 ;
+      RECT 1.455 1.415 1.745 1.460 ;
+      RECT 4.235 1.415 4.525 1.460 ;
+      RECT 8.325 1.415 8.615 1.460 ;
+      RECT 8.755 1.415 9.045 1.460 ;
+      RECT 10.360 1.415 10.650 1.460 ;
+      RECT 0.295 1.460 8.615 1.600 ;
+      RECT 8.755 1.460 10.650 1.600 ;
+      RECT 0.295 1.600 0.585 1.645 ;
+      RECT 1.455 1.600 1.745 1.645 ;
+      RECT 4.235 1.600 4.525 1.645 ;
+      RECT 8.325 1.600 8.615 1.645 ;
+      RECT 8.755 1.600 9.045 1.645 ;
+      RECT 10.360 1.600 10.650 1.645 ;
+      RECT 1.885 1.755 2.175 1.800 ;
+      RECT 3.385 1.755 3.675 1.800 ;
+      RECT 9.185 1.755 9.475 1.800 ;
+      RECT 1.885 1.800 9.475 1.940 ;
+      RECT 1.885 1.940 2.175 1.985 ;
+      RECT 3.385 1.940 3.675 1.985 ;
+      RECT 9.185 1.940 9.475 1.985 ;
+      RECT 3.815 2.095 4.105 2.140 ;
+      RECT 5.410 2.095 5.700 2.140 ;
+      RECT 7.785 2.095 8.075 2.140 ;
+      RECT 3.815 2.140 8.075 2.280 ;
+      RECT 3.815 2.280 4.105 2.325 ;
+      RECT 5.410 2.280 5.700 2.325 ;
+      RECT 7.785 2.280 8.075 2.325 ;
+  END
+END sky130_gt_sc_gt9__dff_1
 
 MACRO sky130_gt_sc_gt9__tap_1
   CLASS CORE WELLTAP ;
