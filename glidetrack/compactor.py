@@ -63,9 +63,10 @@ def constraints(items, rules):
 
 
 def edge_distance(rules, shape, margins=None):
-    """How far the shape keeps from the cell edges: half its spacing, or its margin where the cell sets one."""
-    distance = max(rules.half_spacing([name]) for name in shape.names)
-    return max([distance] + [(margins or {}).get(name, distance) for name in shape.names])
+    """How far the shape keeps from the cell edges: for each name it counts as, the cell's margin where the cell sets
+    one and half the name's spacing where it does not, the largest of these."""
+    margins = margins or {}
+    return max(margins[name] if name in margins else rules.half_spacing([name]) for name in shape.names)
 
 
 def compact(items, rules, site_width, extra=(), margins=None, found=None):
@@ -112,10 +113,18 @@ def compact(items, rules, site_width, extra=(), margins=None, found=None):
 
 
 def _snap(item, value):
+    """The least x from value on, on the grid, that puts a point of the item's pin grid inside its pin shape.
+
+    snap is (pitch, offset) for a pin shape centred on the item, or (pitch, offset, left, right) for one that spans
+    left to right of the item's x.
+    """
     value = math.ceil(value / GRID) * GRID
     if item.snap:
-        pitch, offset = item.snap
-        value = offset + math.ceil((value - offset) / pitch) * pitch
+        pitch, offset, *span = item.snap
+        left, right = span or (0, 0)
+        point = offset + math.ceil((value + left - offset) / pitch) * pitch
+        if point > value + right:
+            value = point - right
     return value
 
 

@@ -26,6 +26,8 @@ class Column:
     widths: dict = dataclasses.field(default_factory=dict)  # band: diffusion width of a contact or of passing diffusion
     passing: dict = dataclasses.field(default_factory=dict)  # band: (strip name, width) of diffusion under a gate column
     pads: dict = dataclasses.field(default_factory=dict)  # side: (net, y of the pad's centre)
+    narrow: dict = dataclasses.field(default_factory=dict)  # side: whether the pad's li1 is a strip no wider than its licon
+    shift: dict = dataclasses.field(default_factory=dict)  # side: x of the pad's centre from the gate's
 
     @property
     def name(self):
@@ -41,16 +43,68 @@ def split_allowed(template, rules):
 
 def _split_pads(template, rules, p_width, n_width):
     """y of the P pad and of the N pad of a split column, or None where the two don't fit between the diffusions."""
-    p_bottom = template.bands["p"].top - p_width
-    n_top = template.bands["n"].bottom + n_width
+    p_bottom = _diffusion(template, rules, "p", p_width)[0]
+    n_top = _diffusion(template, rules, "n", n_width)[1]
     high, low = p_bottom - _pad_offset(rules, "p"), n_top + _pad_offset(rules)
     poly = rules.need("width", "licon") // 2 + rules.need("enclosure", "poly", "licon")
-    li1 = cell._pad_height(rules) // 2
     if high - low - 2 * poly < (rules.spacing(["poly"], ["poly"]) or 0):
         return None
-    if high - low - 2 * li1 < rules.need("spacing", "li1", "li1"):
+    if _pad_li1(rules, "p", high)[0] - _pad_li1(rules, "n", low)[1] < rules.need("spacing", "li1", "li1"):
         return None
     return high, low
+
+
+def _pad_li1(rules, side, y, narrow=False, template=None):
+    """(bottom, top) of a pad's li1.
+
+    A wide pad's li1 runs li.5 past its licon at both sides in x. A narrow pad's li1 is a strip no wider than the licon,
+    which li.5 allows where the strip runs li.5 past the licon above and below, tall enough for li.6; it serves beside
+    a drain strip across the channel, which a wide pad would keep farther off.
+    """
+    if not narrow:
+        height = cell._pad_height(rules)
+        return (y - height // 2, y - height // 2 + height)
+    half = rules.need("width", "licon") // 2
+    end = rules.need("enclosure_end", "li1", "licon")
+    area = next((rule.value for rule in rules.find("area", "li1")), 0) * 1e6
+    # keep 20% over li.6, so that the area never rests on rounding
+    height = max(2 * half + 2 * end, -(-int(area * 1.2) // rules.need("width", "li1")))
+    height = -(-height // 10) * 10
+    return (y - height // 2, y - height // 2 + height)
+
+
+def _lean(row, extents, rules):
+    """Move each pad along x by as much as it is wider than its gate, away from a neighbour it would crowd and toward
+    one it would not: a gate column always crowds, a contact column where it has li1 of another net near the pad's."""
+    space = rules.need("spacing", "li1", "li1")
+    step = rules.need("width", "licon") // 2 + rules.need("enclosure_end", "poly", "licon")
+    for index, column in enumerate(row):
+        if column.kind != "gate":
+            continue
+        for side, (net, _) in column.pads.items():
+            low, high = extents[index, net] if (index, net) in extents else (None, None)
+            crowded = []
+            for other in (index - 1, index + 1):
+                if not 0 <= other < len(row):
+                    crowded.append(False)
+                elif row[other].kind == "gate":
+                    crowded.append(True)
+                else:
+                    crowded.append(low is not None and any(
+                        key[0] == other and key[1] != net and extent[0] - high < space and low - extent[1] < space
+                        for key, extent in extents.items()))
+            length = max(finger.length for finger in (column.p, column.n) if finger is not None)
+            column.shift[side] = (step - length // 2) * (crowded[0] - crowded[1])
+
+
+def _beside_crossing(row, index, net):
+    """Whether a neighbouring contact column joins a P and an N diffusion of another net across the channel."""
+    for other in (index - 1, index + 1):
+        if 0 <= other < len(row) and row[other].kind == "contact":
+            p, n = row[other].p, row[other].n
+            if p is not None and n is not None and p.net == n.net and p.net != net and p.contacted and n.contacted:
+                return True
+    return False
 
 
 def _pad_offset(rules, band="n"):
@@ -139,13 +193,15 @@ def build(plan, arrangement, template, rules):
     # fixed li1 of each column
     terminals, obstacles, owners = [], [], []
     before = []
-    for index, column in enumerate(row):
+    for column in row:
         if column.kind == "gate":
             _pad_places(column, template, rules, plan.name, before)
             before = [y for _, y in column.pads.values()]
+    for index, column in enumerate(row):
+        if column.kind == "gate":
             for side, (net, y) in column.pads.items():
-                extent = (y - cell._pad_height(rules) // 2, y + cell._pad_height(rules) // 2)
-                owners.append((index, side, net, extent))
+                column.narrow[side] = side == "through" and _beside_crossing(row, index, net)
+                owners.append((index, side, net, _pad_li1(rules, side, y, column.narrow[side])))
         else:
             for band in ("p", "n"):
                 node = getattr(column, band)
@@ -183,6 +239,7 @@ def build(plan, arrangement, template, rules):
         joins.setdefault((terminal.column, terminal.net), []).extend(ordered[k].y for k in joined if ordered[k].layer == "met1")
     for obstacle in obstacles:
         extents.setdefault((obstacle.column, obstacle.net), (obstacle.low, obstacle.high))
+    _lean(row, extents, rules)
 
     items = []
     for index, column in enumerate(row):
@@ -195,9 +252,13 @@ def build(plan, arrangement, template, rules):
             if net in pins and net not in pin_columns:
                 pin_columns[net] = index
     for net, index in pin_columns.items():
-        items[index].snap = template.pin_x
+        shape = next((shape for shape in items[index].shapes if shape.layer == "li1" and shape.net == net), None)
+        if shape is None:
+            raise RouteError(f"{plan.name}: pin {net} has no li1 in its column")
+        items[index].snap = (*template.pin_x, shape.left, shape.right)
     extra = _wider_neighbours(arrangement, row, rules)
-    width = compactor.compact(items, rules, template.site_width, extra)
+    # psdm of a column reaches the cell edge as the drawn band does, so it asks no room there
+    width = compactor.compact(items, rules, template.site_width, extra, margins={"psdm": 0})
     problems = compactor.violations(items, rules)
     if problems:
         raise compactor.CompactionError(f"{plan.name}: " + "; ".join(problems))
@@ -263,17 +324,21 @@ def _mcon_apart(rules):
     return max(size + rules.need("spacing", "mcon", "mcon"), size + 2 * rules.need("enclosure", "met1", "mcon") + rules.need("spacing", "met1", "met1"))
 
 
-def _diffusion(template, band, width):
+def _diffusion(template, rules, band, width):
+    """(bottom, top) of a diffusion of this width: against the rail side of its band, or as near it as lets a contact
+    of a net other than the rail's keep li.3 from the rail's li1."""
+    clear = template.rail_li1_width // 2 + rules.need("spacing", "li1", "li1") + rules.need("enclosure_end", "li1", "licon")
+    needed = clear + rules.need("width", "licon") + rules.need("enclosure_end", "diff", "licon")
     if band == "p":
-        top = template.bands["p"].top
+        top = min(template.bands["p"].top, max(template.height - needed + width, template.bands["p"].bottom + width))
         return (top - width, top)
-    bottom = template.bands["n"].bottom
+    bottom = max(template.bands["n"].bottom, min(needed - width, template.bands["n"].top - width))
     return (bottom, bottom + width)
 
 
 def _contact_li1(template, rules, band, width, rail_net):
     """(bottom, top) of the li1 over the licons of a contact in a diffusion of this width."""
-    diff = _diffusion(template, band, width)
+    diff = _diffusion(template, rules, band, width)
     span = templates.contact_span(template, rules, templates.Band(band, *diff), rail_net)
     if span is None:
         raise PlanError(f"no contact fits a {width / 1000:g} um {band} diffusion")
@@ -288,8 +353,10 @@ def _pad_places(column, template, rules, cell, before=()):
     so that neighbouring pads stagger."""
     p, n = column.p, column.n
     offset, p_offset = _pad_offset(rules), _pad_offset(rules, "p")
-    p_bottom = template.bands["p"].top - (p.width if p else column.passing.get("p", (None, 0))[1])
-    n_top = template.bands["n"].bottom + (n.width if n else column.passing.get("n", (None, 0))[1])
+    p_width = p.width if p else column.passing.get("p", (None, 0))[1]
+    n_width = n.width if n else column.passing.get("n", (None, 0))[1]
+    p_bottom = _diffusion(template, rules, "p", p_width)[0] if p_width else template.height
+    n_top = _diffusion(template, rules, "n", n_width)[1] if n_width else 0
     if p is None or n is None:
         lone = p or n
         if lone.band == "p":
@@ -327,14 +394,14 @@ def _column_shapes(column, index, template, rules, extents, joins):
         p, n = column.p, column.n
         pad_half = (rules.need("width", "licon") // 2 + rules.need("enclosure", "poly", "licon"))
         if p is not None:
-            diff = _diffusion(template, "p", p.width)
+            diff = _diffusion(template, rules, "p", p.width)
             if n is not None and n.gate == p.gate:
-                low = _diffusion(template, "n", n.width)[1]
+                low = _diffusion(template, rules, "n", n.width)[1]
             else:
                 low = column.pads["p"][1] - pad_half
             shapes += primitives.gate(rules, f"{group}.p", "p", column.strips["p"], p.gate, diff, p.length, low, diff[1] + endcap)
         if n is not None:
-            diff = _diffusion(template, "n", n.width)
+            diff = _diffusion(template, rules, "n", n.width)
             high = diff[1] if p is not None and p.gate == n.gate else column.pads["n"][1] + pad_half
             if p is not None and p.gate == n.gate:
                 high = column.pads["through"][1]
@@ -345,22 +412,27 @@ def _column_shapes(column, index, template, rules, extents, joins):
                 shape.exempt = strips
                 shape.group = group
         for band, (strip, width) in column.passing.items():
-            diff = _diffusion(template, band, width)
+            diff = _diffusion(template, rules, band, width)
             half = length // 2 + rules.need("extension", "diff", "poly")
             shapes.append(Shape("diff", -half, diff[0], half, diff[1], None, strip, ("diff", "pdiff" if band == "p" else "ndiff")))
         pads = list(column.pads.items())
         for side, (net, y) in pads:
             pad = primitives.poly_contact(rules, f"{group}.{side}", net, y, cell._pad_height(rules))
-            low, high = extents.get((index, net), (None, None))
+            pad = [shape.moved(column.shift.get(side, 0)) for shape in pad]
+            own = _pad_li1(rules, side, y, column.narrow.get(side, False))
+            low, high = extents.get((index, net), own)
             for shape in pad:
-                if shape.layer == "li1" and low is not None:
-                    shape.bottom, shape.top = min(shape.bottom, low), max(shape.top, high)
+                if shape.layer == "li1":
+                    if column.narrow.get(side):
+                        half = rules.need("width", "li1") // 2
+                        shape.left, shape.right = column.shift.get(side, 0) - half, column.shift.get(side, 0) + half
+                    shape.bottom, shape.top = min(low, own[0]), max(high, own[1])
                 if shape.layer == "poly":
                     shape.group = group
                 if shape.layer == "npc":
                     shape.net, shape.group = None, NITRIDE
             shapes += pad
-            mcon += [(net, y_track) for y_track in joins.get((index, net), [])]
+            mcon += [(net, y_track, column.shift.get(side, 0)) for y_track in joins.get((index, net), [])]
         if len(pads) == 2:
             # the npc of two pads in one column is drawn as one, since a gap under npc.2 between them would be a notch
             npcs = [shape for shape in shapes if shape.layer == "npc"]
@@ -374,14 +446,14 @@ def _column_shapes(column, index, template, rules, extents, joins):
             node = getattr(column, band)
             if node is None:
                 continue
-            diff = _diffusion(template, band, column.widths[band])
+            diff = _diffusion(template, rules, band, column.widths[band])
             rail_net = node.net == RAILS[band]
             span = templates.contact_span(template, rules, templates.Band(band, *diff), rail_net)
             extent = extents.get((index, node.net))
             contacted = extent is not None
             if contacted:
                 shapes += primitives.diffusion_contact(rules, f"{group}", band, column.strips[band], node.net, diff, span, extent)
-                mcon += [(node.net, y_track) for y_track in joins.get((index, node.net), [])]
+                mcon += [(node.net, y_track, 0) for y_track in joins.get((index, node.net), [])]
             else:
                 side = rules.need("enclosure", "diff", "licon")
                 half = rules.need("width", "licon") // 2 + side
@@ -394,12 +466,12 @@ def _column_shapes(column, index, template, rules, extents, joins):
     # one net's tracks nearer than an mcon pitch share one mcon under a met1 bar across both
     apart = _mcon_apart(rules)
     last = {}
-    for net, y in sorted(set(mcon)):
+    for net, y, x in sorted(set(mcon)):
         near = last.get(net)
         if near is not None and y - near[0] < apart:
             near[1].top = y + (near[1].top - near[0])
             continue
-        for shape in primitives.mcon(rules, net, 0, y, f"{group}.m{y}"):
+        for shape in primitives.mcon(rules, net, x, y, f"{group}.m{y}"):
             if shape.layer == "met1":
                 shape.joins = True
                 last[net] = (y, shape)
@@ -480,5 +552,8 @@ def _pin_labels(plan, template, items, row, pin_columns, extents):
         if not ys:
             raise RouteError(f"{plan.name}: pin {net} has no li1 on a pin track")
         middle = min(ys, key=lambda y: abs(y - template.contact_y))
-        labels.append(Label(net, "li1", item.x, middle, (shape.left, shape.bottom, shape.right, shape.top)))
+        x = template.snap_pin_x(shape.left)
+        if x > shape.right:
+            raise RouteError(f"{plan.name}: pin {net} has no li1 on a pin track")
+        labels.append(Label(net, "li1", x, middle, (shape.left, shape.bottom, shape.right, shape.top)))
     return labels

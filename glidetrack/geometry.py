@@ -45,7 +45,7 @@ class Item:
     name: str
     order: float
     shapes: list
-    snap: tuple | None = None  # (pitch, offset) of a pin track
+    snap: tuple | None = None  # (pitch, offset) of a pin track, and the pin shape's left and right where it is not centred
     x: int = 0
 
     def placed(self):
