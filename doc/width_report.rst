@@ -16,13 +16,13 @@ Library cells
      - Target (um)
      - Ratio
    * - inv_1
-     - 1.84
-     - 1.84
+     - 1.38
+     - 1.38
      - 1.00
    * - dff_1
-     - 11.50
-     - 11.04
-     - 0.96
+     - 10.12
+     - 9.66
+     - 0.95
    * - tap_1
      - 0.46
      - 0.46
@@ -92,58 +92,57 @@ The plans under ``tests/cases`` are cells that the library does not hold, and ar
      - 1.00
    * - foreign_nand2
      - 1.84
-     - 2.76
-     - 1.50
-   * - pads_aoi211
-     - 5.06
-     - 4.60
-     - 0.91
-   * - pads_nand3
-     - 4.14
-     - 3.68
-     - 0.89
-   * - pads_nor4
-     - 5.06
-     - 5.06
+     - 1.84
      - 1.00
-   * - pads_oai211
-     - 4.60
-     - 4.14
-     - 0.90
-   * - router_aoi211
-     - 5.06
-     - 4.60
-     - 0.91
-   * - router_buffer
+   * - pads_aoi211
      - 3.68
      - 3.22
      - 0.88
+   * - pads_nand3
+     - 2.76
+     - 2.76
+     - 1.00
+   * - pads_nor4
+     - 4.14
+     - 3.22
+     - 0.78
+   * - pads_oai211
+     - 3.22
+     - 2.76
+     - 0.86
+   * - router_aoi211
+     - 3.68
+     - 3.22
+     - 0.88
+   * - router_buffer
+     - 2.76
+     - 2.76
+     - 1.00
    * - router_clocked_inverter
      - none
      - none
      - none
    * - router_interleaved
-     - 3.22
-     - 3.22
+     - 2.30
+     - 2.30
      - 1.00
    * - router_majority
-     - 6.44
-     - 5.52
-     - 0.86
+     - 5.06
+     - 4.14
+     - 0.82
    * - router_nand2
-     - 3.22
-     - 2.76
-     - 0.86
+     - 2.30
+     - 1.84
+     - 0.80
    * - router_oai221
-     - 5.98
-     - 5.98
-     - 1.00
-   * - router_tg_latch
-     - 5.98
      - 5.52
-     - 0.92
+     - 4.60
+     - 0.83
+   * - router_tg_latch
+     - 5.06
+     - 5.06
+     - 1.00
 
 Misses among the test cases:
 
-- foreign_nand2 the target is 0.92 um wider than the source.
 - router_clocked_inverter is not drawn in gt9: router_clocked_inverter: pin A has no li1 on a pin track.

@@ -201,7 +201,12 @@ def build(plan, arrangement, template, rules):
         if column.kind == "gate":
             for side, (net, y) in column.pads.items():
                 column.narrow[side] = side == "through" and _beside_crossing(row, index, net)
-                owners.append((index, side, net, _pad_li1(rules, side, y, column.narrow[side])))
+                extent = _pad_li1(rules, side, y, column.narrow[side])
+                if net in pins and not template.pin_ys(*extent):
+                    # a pin's pad reaches the nearest pin track
+                    nearest = min(template.pin_ys(extent[0] - template.pin_y[0], extent[1] + template.pin_y[0]), key=lambda found: abs(found - y))
+                    extent = (min(extent[0], nearest - li1_half), max(extent[1], nearest + li1_half))
+                owners.append((index, side, net, extent))
         else:
             for band in ("p", "n"):
                 node = getattr(column, band)

@@ -7,7 +7,7 @@ MACRO sky130_gt_sc_gt12__inv_1
   CLASS CORE ;
   FOREIGN sky130_gt_sc_gt12__inv_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 1.840 BY 4.080 ;
+  SIZE 1.380 BY 4.080 ;
   SYMMETRY X Y ;
   SITE gt12site ;
   PIN A
@@ -16,7 +16,7 @@ MACRO sky130_gt_sc_gt12__inv_1
     ANTENNAGATEAREA 0.229800 ;
     PORT
       LAYER li1 ;
-        RECT 0.525 0.825 0.855 1.035 ;
+        RECT 0.520 0.730 0.690 1.130 ;
     END
   END A
   PIN VGND
@@ -25,7 +25,7 @@ MACRO sky130_gt_sc_gt12__inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 1.840 0.240 ;
+        RECT 0.000 -0.240 1.380 0.240 ;
     END
   END VGND
   PIN VNB
@@ -33,7 +33,7 @@ MACRO sky130_gt_sc_gt12__inv_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 1.840 1.765 ;
+        RECT 0.000 0.000 1.380 1.765 ;
     END
   END VNB
   PIN VPB
@@ -41,7 +41,7 @@ MACRO sky130_gt_sc_gt12__inv_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.765 2.030 4.270 ;
+        RECT -0.190 1.765 1.570 4.270 ;
     END
   END VPB
   PIN VPWR
@@ -50,7 +50,7 @@ MACRO sky130_gt_sc_gt12__inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.840 1.840 4.320 ;
+        RECT 0.000 3.840 1.380 4.320 ;
     END
   END VPWR
   PIN Y
@@ -59,15 +59,15 @@ MACRO sky130_gt_sc_gt12__inv_1
     ANTENNADIFFAREA 0.715800 ;
     PORT
       LAYER li1 ;
-        RECT 1.065 0.300 1.235 3.660 ;
+        RECT 0.980 0.300 1.150 3.660 ;
     END
   END Y
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 1.840 0.085 ;
-      RECT 0.355 0.085 0.525 0.610 ;
-      RECT 0.355 2.840 0.525 3.995 ;
-      RECT 0.000 3.995 1.840 4.165 ;
+      RECT 0.000 -0.085 1.380 0.085 ;
+      RECT 0.175 0.085 0.345 0.610 ;
+      RECT 0.175 2.840 0.345 3.995 ;
+      RECT 0.000 3.995 1.380 4.165 ;
   END
 END sky130_gt_sc_gt12__inv_1
 
@@ -75,7 +75,7 @@ MACRO sky130_gt_sc_gt12__dff_1
   CLASS CORE ;
   FOREIGN sky130_gt_sc_gt12__dff_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 11.040 BY 4.080 ;
+  SIZE 9.660 BY 4.080 ;
   SYMMETRY X Y ;
   SITE gt12site ;
   PIN CLK
@@ -84,7 +84,7 @@ MACRO sky130_gt_sc_gt12__dff_1
     ANTENNAGATEAREA 0.159000 ;
     PORT
       LAYER li1 ;
-        RECT 0.985 0.825 1.315 1.035 ;
+        RECT 0.520 0.730 0.690 1.130 ;
     END
   END CLK
   PIN D
@@ -93,7 +93,7 @@ MACRO sky130_gt_sc_gt12__dff_1
     ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 2.825 0.825 3.155 1.035 ;
+        RECT 2.200 0.825 2.530 1.035 ;
     END
   END D
   PIN VGND
@@ -102,7 +102,7 @@ MACRO sky130_gt_sc_gt12__dff_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 11.040 0.240 ;
+        RECT 0.000 -0.240 9.660 0.240 ;
     END
   END VGND
   PIN VNB
@@ -110,7 +110,7 @@ MACRO sky130_gt_sc_gt12__dff_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 11.040 1.765 ;
+        RECT 0.000 0.000 9.660 1.765 ;
     END
   END VNB
   PIN VPB
@@ -118,7 +118,7 @@ MACRO sky130_gt_sc_gt12__dff_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.765 11.230 4.270 ;
+        RECT -0.190 1.765 9.850 4.270 ;
     END
   END VPB
   PIN VPWR
@@ -127,105 +127,105 @@ MACRO sky130_gt_sc_gt12__dff_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.840 11.040 4.320 ;
+        RECT 0.000 3.840 9.660 4.320 ;
     END
   END VPWR
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.775500 ;
+    ANTENNADIFFAREA 0.495000 ;
     PORT
       LAYER li1 ;
-        RECT 6.585 0.415 6.755 3.660 ;
+        RECT 5.580 0.415 5.750 3.660 ;
     END
   END Q
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 11.040 0.085 ;
-      RECT 1.280 0.085 1.450 0.610 ;
-      RECT 2.465 0.085 2.635 0.610 ;
-      RECT 5.050 0.085 5.220 0.610 ;
-      RECT 7.220 0.085 7.390 0.610 ;
-      RECT 9.805 0.085 9.975 0.610 ;
-      RECT 0.355 0.300 0.525 3.670 ;
-      RECT 1.945 0.300 2.115 3.670 ;
-      RECT 3.875 0.300 4.045 3.780 ;
-      RECT 5.890 0.300 6.060 1.105 ;
-      RECT 8.620 0.300 8.790 3.780 ;
-      RECT 10.460 0.300 10.630 3.780 ;
-      RECT 4.215 0.765 4.545 1.035 ;
-      RECT 8.110 0.765 8.440 1.035 ;
-      RECT 3.365 0.825 3.695 1.275 ;
-      RECT 4.755 0.825 5.085 1.105 ;
-      RECT 8.970 0.825 9.300 1.275 ;
-      RECT 9.510 0.825 9.840 1.615 ;
-      RECT 6.925 1.055 7.255 1.615 ;
-      RECT 4.755 1.105 6.060 1.275 ;
-      RECT 5.890 1.275 6.060 3.780 ;
-      RECT 1.435 2.780 1.765 2.990 ;
-      RECT 4.215 2.805 4.545 3.210 ;
-      RECT 8.110 2.805 8.440 3.210 ;
-      RECT 9.960 2.805 10.290 3.210 ;
-      RECT 3.365 3.000 3.695 3.315 ;
-      RECT 5.390 3.000 5.720 3.655 ;
-      RECT 7.570 3.000 7.900 3.655 ;
-      RECT 8.970 3.000 9.300 3.315 ;
-      RECT 1.280 3.190 1.450 3.995 ;
-      RECT 2.465 3.470 2.635 3.995 ;
-      RECT 5.050 3.470 5.220 3.995 ;
-      RECT 7.220 3.470 7.390 3.995 ;
-      RECT 9.805 3.470 9.975 3.995 ;
-      RECT 0.000 3.995 11.040 4.165 ;
+      RECT 0.000 -0.085 9.660 0.085 ;
+      RECT 0.860 0.085 1.030 0.610 ;
+      RECT 2.150 0.085 2.320 0.610 ;
+      RECT 4.335 0.085 4.505 0.610 ;
+      RECT 6.045 0.085 6.215 0.610 ;
+      RECT 8.540 0.085 8.710 0.610 ;
+      RECT 0.175 0.300 0.345 3.670 ;
+      RECT 1.630 0.300 1.800 3.670 ;
+      RECT 3.250 0.300 3.420 3.780 ;
+      RECT 5.015 0.300 5.185 1.105 ;
+      RECT 7.445 0.300 7.615 3.780 ;
+      RECT 9.220 0.300 9.390 3.780 ;
+      RECT 3.590 0.765 3.920 1.035 ;
+      RECT 6.935 0.765 7.265 1.035 ;
+      RECT 2.740 0.825 3.070 1.275 ;
+      RECT 4.130 0.825 4.460 1.105 ;
+      RECT 7.795 0.825 8.125 1.275 ;
+      RECT 8.335 0.825 8.665 1.615 ;
+      RECT 5.920 0.960 6.090 1.615 ;
+      RECT 4.120 1.105 5.185 1.275 ;
+      RECT 5.015 1.275 5.185 3.780 ;
+      RECT 1.200 2.685 1.370 3.085 ;
+      RECT 3.590 2.805 3.920 3.210 ;
+      RECT 6.935 2.805 7.265 3.210 ;
+      RECT 8.880 2.805 9.050 3.305 ;
+      RECT 4.675 2.905 4.845 3.655 ;
+      RECT 2.740 3.000 3.070 3.315 ;
+      RECT 6.395 3.000 6.725 3.655 ;
+      RECT 7.795 3.000 8.125 3.315 ;
+      RECT 0.860 3.190 1.030 3.995 ;
+      RECT 2.150 3.470 2.320 3.995 ;
+      RECT 4.335 3.470 4.505 3.995 ;
+      RECT 6.045 3.470 6.215 3.995 ;
+      RECT 8.540 3.470 8.710 3.995 ;
+      RECT 0.000 3.995 9.660 4.165 ;
     LAYER met1 ;
-      RECT 1.885 0.735 2.175 0.780 ;
-      RECT 4.235 0.735 4.525 0.780 ;
-      RECT 8.130 0.735 8.420 0.780 ;
-      RECT 1.885 0.780 8.420 0.920 ;
-      RECT 1.885 0.920 2.175 0.965 ;
-      RECT 4.235 0.920 4.525 0.965 ;
-      RECT 8.130 0.920 8.420 0.965 ;
-      RECT 0.295 1.075 0.585 1.120 ;
-      RECT 3.385 1.075 3.675 1.120 ;
-      RECT 8.990 1.075 9.280 1.120 ;
-      RECT 0.295 1.120 9.280 1.260 ;
-      RECT 0.295 1.260 0.585 1.305 ;
-      RECT 3.385 1.260 3.675 1.305 ;
-      RECT 8.990 1.260 9.280 1.305 ;
-      RECT 6.945 1.415 7.235 1.460 ;
-      RECT 9.530 1.415 9.820 1.460 ;
-      RECT 10.400 1.415 10.690 1.460 ;
-      RECT 6.945 1.460 10.690 1.600 ;
-      RECT 6.945 1.600 7.235 1.645 ;
-      RECT 9.530 1.600 9.820 1.645 ;
-      RECT 10.400 1.600 10.690 1.645 ;
-      RECT 0.295 2.775 0.585 2.820 ;
-      RECT 1.455 2.775 1.745 2.820 ;
-      RECT 4.235 2.775 4.525 2.820 ;
-      RECT 8.130 2.775 8.420 2.820 ;
-      RECT 8.560 2.775 8.850 2.820 ;
-      RECT 9.980 2.775 10.270 2.820 ;
-      RECT 0.295 2.820 8.420 2.960 ;
-      RECT 8.560 2.820 10.270 2.960 ;
-      RECT 0.295 2.960 0.585 3.005 ;
-      RECT 1.455 2.960 1.745 3.005 ;
-      RECT 4.235 2.960 4.525 3.005 ;
-      RECT 8.130 2.960 8.420 3.005 ;
-      RECT 8.560 2.960 8.850 3.005 ;
-      RECT 9.980 2.960 10.270 3.005 ;
-      RECT 1.885 3.115 2.175 3.160 ;
-      RECT 3.385 3.115 3.675 3.160 ;
-      RECT 8.990 3.115 9.280 3.160 ;
-      RECT 1.885 3.160 9.280 3.300 ;
-      RECT 1.885 3.300 2.175 3.345 ;
-      RECT 3.385 3.300 3.675 3.345 ;
-      RECT 8.990 3.300 9.280 3.345 ;
-      RECT 3.815 3.455 4.105 3.500 ;
-      RECT 5.410 3.455 5.700 3.500 ;
-      RECT 7.590 3.455 7.880 3.500 ;
-      RECT 3.815 3.500 7.880 3.640 ;
-      RECT 3.815 3.640 4.105 3.685 ;
-      RECT 5.410 3.640 5.700 3.685 ;
-      RECT 7.590 3.640 7.880 3.685 ;
+      RECT 1.570 0.735 1.860 0.780 ;
+      RECT 3.610 0.735 3.900 0.780 ;
+      RECT 6.955 0.735 7.245 0.780 ;
+      RECT 1.570 0.780 7.245 0.920 ;
+      RECT 1.570 0.920 1.860 0.965 ;
+      RECT 3.610 0.920 3.900 0.965 ;
+      RECT 6.955 0.920 7.245 0.965 ;
+      RECT 0.115 1.075 0.405 1.120 ;
+      RECT 2.760 1.075 3.050 1.120 ;
+      RECT 7.815 1.075 8.105 1.120 ;
+      RECT 0.115 1.120 8.105 1.260 ;
+      RECT 0.115 1.260 0.405 1.305 ;
+      RECT 2.760 1.260 3.050 1.305 ;
+      RECT 7.815 1.260 8.105 1.305 ;
+      RECT 5.860 1.415 6.150 1.460 ;
+      RECT 8.355 1.415 8.645 1.460 ;
+      RECT 9.160 1.415 9.450 1.460 ;
+      RECT 5.770 1.460 9.450 1.600 ;
+      RECT 5.860 1.600 6.150 1.645 ;
+      RECT 8.355 1.600 8.645 1.645 ;
+      RECT 9.160 1.600 9.450 1.645 ;
+      RECT 0.115 2.775 0.405 2.820 ;
+      RECT 1.140 2.775 1.430 2.820 ;
+      RECT 3.610 2.775 3.900 2.820 ;
+      RECT 6.955 2.775 7.245 2.820 ;
+      RECT 7.385 2.775 7.675 2.820 ;
+      RECT 8.820 2.775 9.110 2.820 ;
+      RECT 0.115 2.820 7.245 2.960 ;
+      RECT 7.385 2.820 9.110 2.960 ;
+      RECT 0.115 2.960 0.405 3.005 ;
+      RECT 1.140 2.960 1.430 3.005 ;
+      RECT 3.610 2.960 3.900 3.005 ;
+      RECT 6.955 2.960 7.245 3.005 ;
+      RECT 7.385 2.960 7.675 3.005 ;
+      RECT 8.820 2.960 9.110 3.005 ;
+      RECT 1.570 3.115 1.860 3.160 ;
+      RECT 2.760 3.115 3.050 3.160 ;
+      RECT 7.815 3.115 8.105 3.160 ;
+      RECT 1.570 3.160 8.105 3.300 ;
+      RECT 1.570 3.300 1.860 3.345 ;
+      RECT 2.760 3.300 3.050 3.345 ;
+      RECT 7.815 3.300 8.105 3.345 ;
+      RECT 3.190 3.455 3.480 3.500 ;
+      RECT 4.615 3.455 4.905 3.500 ;
+      RECT 6.415 3.455 6.705 3.500 ;
+      RECT 3.190 3.500 6.705 3.640 ;
+      RECT 3.190 3.640 3.480 3.685 ;
+      RECT 4.615 3.640 4.905 3.685 ;
+      RECT 6.415 3.640 6.705 3.685 ;
   END
 END sky130_gt_sc_gt12__dff_1
 

@@ -7,7 +7,7 @@ MACRO sky130_gt_sc_gt9__inv_1
   CLASS CORE ;
   FOREIGN sky130_gt_sc_gt9__inv_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 1.840 BY 2.720 ;
+  SIZE 1.380 BY 2.720 ;
   SYMMETRY X Y ;
   SITE unithd ;
   PIN A
@@ -16,7 +16,7 @@ MACRO sky130_gt_sc_gt9__inv_1
     ANTENNAGATEAREA 0.229800 ;
     PORT
       LAYER li1 ;
-        RECT 0.525 1.060 0.855 1.270 ;
+        RECT 0.520 0.965 0.690 1.365 ;
     END
   END A
   PIN VGND
@@ -25,7 +25,7 @@ MACRO sky130_gt_sc_gt9__inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 1.840 0.240 ;
+        RECT 0.000 -0.240 1.380 0.240 ;
     END
   END VGND
   PIN VNB
@@ -33,7 +33,7 @@ MACRO sky130_gt_sc_gt9__inv_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 1.840 1.305 ;
+        RECT 0.000 0.000 1.380 1.305 ;
     END
   END VNB
   PIN VPB
@@ -41,7 +41,7 @@ MACRO sky130_gt_sc_gt9__inv_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 2.030 2.910 ;
+        RECT -0.190 1.305 1.570 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -50,7 +50,7 @@ MACRO sky130_gt_sc_gt9__inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 1.840 2.960 ;
+        RECT 0.000 2.480 1.380 2.960 ;
     END
   END VPWR
   PIN Y
@@ -59,15 +59,15 @@ MACRO sky130_gt_sc_gt9__inv_1
     ANTENNADIFFAREA 0.715800 ;
     PORT
       LAYER li1 ;
-        RECT 1.065 0.300 1.235 2.300 ;
+        RECT 0.980 0.300 1.150 2.300 ;
     END
   END Y
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 1.840 0.085 ;
-      RECT 0.355 0.085 0.525 0.610 ;
-      RECT 0.355 1.480 0.525 2.635 ;
-      RECT 0.000 2.635 1.840 2.805 ;
+      RECT 0.000 -0.085 1.380 0.085 ;
+      RECT 0.175 0.085 0.345 0.610 ;
+      RECT 0.175 1.480 0.345 2.635 ;
+      RECT 0.000 2.635 1.380 2.805 ;
   END
 END sky130_gt_sc_gt9__inv_1
 
@@ -75,7 +75,7 @@ MACRO sky130_gt_sc_gt9__dff_1
   CLASS CORE ;
   FOREIGN sky130_gt_sc_gt9__dff_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 11.500 BY 2.720 ;
+  SIZE 10.120 BY 2.720 ;
   SYMMETRY X Y ;
   SITE unithd ;
   PIN CLK
@@ -84,7 +84,7 @@ MACRO sky130_gt_sc_gt9__dff_1
     ANTENNAGATEAREA 0.159000 ;
     PORT
       LAYER li1 ;
-        RECT 0.985 0.825 1.315 1.035 ;
+        RECT 0.520 0.730 0.690 1.130 ;
     END
   END CLK
   PIN D
@@ -93,7 +93,7 @@ MACRO sky130_gt_sc_gt9__dff_1
     ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 2.825 0.825 3.155 1.035 ;
+        RECT 2.200 0.825 2.530 1.035 ;
     END
   END D
   PIN VGND
@@ -102,7 +102,7 @@ MACRO sky130_gt_sc_gt9__dff_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 11.500 0.240 ;
+        RECT 0.000 -0.240 10.120 0.240 ;
     END
   END VGND
   PIN VNB
@@ -110,7 +110,7 @@ MACRO sky130_gt_sc_gt9__dff_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 11.500 1.305 ;
+        RECT 0.000 0.000 10.120 1.305 ;
     END
   END VNB
   PIN VPB
@@ -118,7 +118,7 @@ MACRO sky130_gt_sc_gt9__dff_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 11.690 2.910 ;
+        RECT -0.190 1.305 10.310 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -127,104 +127,104 @@ MACRO sky130_gt_sc_gt9__dff_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 11.500 2.960 ;
+        RECT 0.000 2.480 10.120 2.960 ;
     END
   END VPWR
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.775500 ;
+    ANTENNADIFFAREA 0.643500 ;
     PORT
       LAYER li1 ;
-        RECT 6.585 0.415 6.755 2.300 ;
+        RECT 5.580 0.415 5.750 2.300 ;
     END
   END Q
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 11.500 0.085 ;
-      RECT 1.280 0.085 1.450 0.610 ;
-      RECT 2.465 0.085 2.635 0.610 ;
-      RECT 5.050 0.085 5.220 0.610 ;
-      RECT 7.425 0.085 7.595 0.610 ;
-      RECT 10.205 0.085 10.375 0.610 ;
-      RECT 0.355 0.300 0.525 2.310 ;
-      RECT 1.945 0.300 2.115 2.310 ;
-      RECT 3.875 0.300 4.045 2.420 ;
-      RECT 5.890 0.300 6.060 1.105 ;
-      RECT 8.815 0.300 8.985 2.420 ;
-      RECT 10.840 0.300 11.010 2.420 ;
-      RECT 6.925 0.425 7.255 1.265 ;
-      RECT 9.705 0.425 10.035 1.035 ;
-      RECT 4.215 0.765 4.545 1.035 ;
-      RECT 8.305 0.765 8.635 1.035 ;
-      RECT 3.365 0.825 3.695 1.275 ;
-      RECT 4.755 0.825 5.085 1.105 ;
-      RECT 9.165 0.825 9.495 1.275 ;
-      RECT 4.755 1.105 6.060 1.275 ;
-      RECT 5.890 1.275 6.060 2.420 ;
-      RECT 1.435 1.420 1.765 1.630 ;
-      RECT 4.215 1.445 4.545 1.850 ;
-      RECT 8.305 1.445 8.635 1.850 ;
-      RECT 10.340 1.445 10.670 1.850 ;
-      RECT 3.365 1.640 3.695 1.955 ;
-      RECT 5.390 1.640 5.720 2.295 ;
-      RECT 7.765 1.640 8.095 2.295 ;
-      RECT 9.165 1.640 9.495 1.955 ;
-      RECT 1.280 1.830 1.450 2.635 ;
-      RECT 2.465 2.110 2.635 2.635 ;
-      RECT 5.050 2.110 5.220 2.635 ;
-      RECT 7.425 2.110 7.595 2.635 ;
-      RECT 10.205 2.110 10.375 2.635 ;
-      RECT 0.000 2.635 11.500 2.805 ;
+      RECT 0.000 -0.085 10.120 0.085 ;
+      RECT 0.860 0.085 1.030 0.610 ;
+      RECT 2.150 0.085 2.320 0.610 ;
+      RECT 4.335 0.085 4.505 0.610 ;
+      RECT 6.260 0.085 6.430 0.610 ;
+      RECT 9.040 0.085 9.210 0.610 ;
+      RECT 0.175 0.300 0.345 2.310 ;
+      RECT 1.630 0.300 1.800 2.310 ;
+      RECT 3.250 0.300 3.420 2.420 ;
+      RECT 5.015 0.300 5.185 1.105 ;
+      RECT 7.650 0.300 7.820 2.420 ;
+      RECT 9.720 0.300 9.890 2.420 ;
+      RECT 5.920 0.425 6.090 1.360 ;
+      RECT 8.540 0.425 8.870 1.035 ;
+      RECT 3.590 0.765 3.920 1.035 ;
+      RECT 7.140 0.765 7.470 1.035 ;
+      RECT 2.740 0.825 3.070 1.275 ;
+      RECT 4.130 0.825 4.460 1.105 ;
+      RECT 8.000 0.825 8.330 1.275 ;
+      RECT 4.120 1.105 5.185 1.275 ;
+      RECT 5.015 1.275 5.185 2.420 ;
+      RECT 1.200 1.325 1.370 1.725 ;
+      RECT 3.590 1.445 3.920 1.850 ;
+      RECT 7.140 1.445 7.470 1.850 ;
+      RECT 9.380 1.445 9.550 1.945 ;
+      RECT 4.675 1.545 4.845 2.295 ;
+      RECT 2.740 1.640 3.070 1.955 ;
+      RECT 6.600 1.640 6.930 2.295 ;
+      RECT 8.000 1.640 8.330 1.955 ;
+      RECT 0.860 1.830 1.030 2.635 ;
+      RECT 2.150 2.110 2.320 2.635 ;
+      RECT 4.335 2.110 4.505 2.635 ;
+      RECT 6.260 2.110 6.430 2.635 ;
+      RECT 9.040 2.110 9.210 2.635 ;
+      RECT 0.000 2.635 10.120 2.805 ;
     LAYER met1 ;
-      RECT 6.945 0.395 7.235 0.440 ;
-      RECT 9.725 0.395 10.015 0.440 ;
-      RECT 10.780 0.395 11.070 0.440 ;
-      RECT 6.945 0.440 11.070 0.580 ;
-      RECT 6.945 0.580 7.235 0.625 ;
-      RECT 9.725 0.580 10.015 0.625 ;
-      RECT 10.780 0.580 11.070 0.625 ;
-      RECT 1.885 0.735 2.175 0.780 ;
-      RECT 4.235 0.735 4.525 0.780 ;
-      RECT 8.325 0.735 8.615 0.780 ;
-      RECT 1.885 0.780 8.615 0.920 ;
-      RECT 1.885 0.920 2.175 0.965 ;
-      RECT 4.235 0.920 4.525 0.965 ;
-      RECT 8.325 0.920 8.615 0.965 ;
-      RECT 0.295 1.075 0.585 1.120 ;
-      RECT 3.385 1.075 3.675 1.120 ;
-      RECT 9.185 1.075 9.475 1.120 ;
-      RECT 0.295 1.120 9.475 1.260 ;
-      RECT 0.295 1.260 0.585 1.460 ;
-      RECT 3.385 1.260 3.675 1.305 ;
-      RECT 9.185 1.260 9.475 1.305 ;
-      RECT 1.455 1.415 1.745 1.460 ;
-      RECT 4.235 1.415 4.525 1.460 ;
-      RECT 8.325 1.415 8.615 1.460 ;
-      RECT 8.755 1.415 9.045 1.460 ;
-      RECT 10.360 1.415 10.650 1.460 ;
-      RECT 0.295 1.460 8.615 1.600 ;
-      RECT 8.755 1.460 10.650 1.600 ;
-      RECT 0.295 1.600 0.585 1.645 ;
-      RECT 1.455 1.600 1.745 1.645 ;
-      RECT 4.235 1.600 4.525 1.645 ;
-      RECT 8.325 1.600 8.615 1.645 ;
-      RECT 8.755 1.600 9.045 1.645 ;
-      RECT 10.360 1.600 10.650 1.645 ;
-      RECT 1.885 1.755 2.175 1.800 ;
-      RECT 3.385 1.755 3.675 1.800 ;
-      RECT 9.185 1.755 9.475 1.800 ;
-      RECT 1.885 1.800 9.475 1.940 ;
-      RECT 1.885 1.940 2.175 1.985 ;
-      RECT 3.385 1.940 3.675 1.985 ;
-      RECT 9.185 1.940 9.475 1.985 ;
-      RECT 3.815 2.095 4.105 2.140 ;
-      RECT 5.410 2.095 5.700 2.140 ;
-      RECT 7.785 2.095 8.075 2.140 ;
-      RECT 3.815 2.140 8.075 2.280 ;
-      RECT 3.815 2.280 4.105 2.325 ;
-      RECT 5.410 2.280 5.700 2.325 ;
-      RECT 7.785 2.280 8.075 2.325 ;
+      RECT 5.860 0.395 6.150 0.440 ;
+      RECT 8.560 0.395 8.850 0.440 ;
+      RECT 9.660 0.395 9.950 0.440 ;
+      RECT 5.860 0.440 9.950 0.580 ;
+      RECT 5.860 0.580 6.150 0.625 ;
+      RECT 8.560 0.580 8.850 0.625 ;
+      RECT 9.660 0.580 9.950 0.625 ;
+      RECT 1.570 0.735 1.860 0.780 ;
+      RECT 3.610 0.735 3.900 0.780 ;
+      RECT 7.160 0.735 7.450 0.780 ;
+      RECT 1.570 0.780 7.450 0.920 ;
+      RECT 1.570 0.920 1.860 0.965 ;
+      RECT 3.610 0.920 3.900 0.965 ;
+      RECT 7.160 0.920 7.450 0.965 ;
+      RECT 0.115 1.075 0.405 1.120 ;
+      RECT 2.760 1.075 3.050 1.120 ;
+      RECT 8.020 1.075 8.310 1.120 ;
+      RECT 0.115 1.120 8.310 1.260 ;
+      RECT 0.115 1.260 0.405 1.460 ;
+      RECT 2.760 1.260 3.050 1.305 ;
+      RECT 8.020 1.260 8.310 1.305 ;
+      RECT 1.140 1.415 1.430 1.460 ;
+      RECT 3.610 1.415 3.900 1.460 ;
+      RECT 7.160 1.415 7.450 1.460 ;
+      RECT 7.590 1.415 7.880 1.460 ;
+      RECT 9.320 1.415 9.610 1.460 ;
+      RECT 0.115 1.460 7.450 1.600 ;
+      RECT 7.590 1.460 9.610 1.600 ;
+      RECT 0.115 1.600 0.405 1.645 ;
+      RECT 1.140 1.600 1.430 1.645 ;
+      RECT 3.610 1.600 3.900 1.645 ;
+      RECT 7.160 1.600 7.450 1.645 ;
+      RECT 7.590 1.600 7.880 1.645 ;
+      RECT 9.320 1.600 9.610 1.645 ;
+      RECT 1.570 1.755 1.860 1.800 ;
+      RECT 2.760 1.755 3.050 1.800 ;
+      RECT 8.020 1.755 8.310 1.800 ;
+      RECT 1.570 1.800 8.310 1.940 ;
+      RECT 1.570 1.940 1.860 1.985 ;
+      RECT 2.760 1.940 3.050 1.985 ;
+      RECT 8.020 1.940 8.310 1.985 ;
+      RECT 3.190 2.095 3.480 2.140 ;
+      RECT 4.615 2.095 4.905 2.140 ;
+      RECT 6.620 2.095 6.910 2.140 ;
+      RECT 3.190 2.140 6.910 2.280 ;
+      RECT 3.190 2.280 3.480 2.325 ;
+      RECT 4.615 2.280 4.905 2.325 ;
+      RECT 6.620 2.280 6.910 2.325 ;
   END
 END sky130_gt_sc_gt9__dff_1
 
