@@ -2,6 +2,8 @@ PYTHON ?= python3.11
 SIGNOFF ?= signoff
 
 HEADERS := trimode_hdr_1 trimode_hdr_4
+# the cells of the retention bench, whose extracted netlists the planted upset runs on
+UPSET_CELLS := dff_1 trimode_hdr_1 inv_1
 CELLS := inv_1 dff_1 tap_1 $(HEADERS)
 LIBRARIES := gt9 gt12
 
@@ -93,6 +95,12 @@ check: all
 	start=$$(date +%s); \
 	tests/cases/header_between_taps/check $(LIBRARIES) || status=1; \
 	echo "make: the headers between taps took $$(( $$(date +%s) - start )) s"; \
+	for library in $(LIBRARIES); do \
+		start=$$(date +%s); \
+		$(SIGNOFF) extract signoff/$$library.toml $(foreach cell,$(UPSET_CELLS),sky130_gt_sc_$${library}__$(cell)) \
+			&& $(VENV)/bin/python benches/upset $$library || status=1; \
+		echo "make: the planted upset of $$library took $$(( $$(date +%s) - start )) s"; \
+	done; \
 	exit $$status
 
 clean:
