@@ -15,7 +15,9 @@ the retargeter for one-row cells, and resizes inv_1. Its part in findings 1 to 1
 first table. Issue 7 builds the two-row always-on cells, both tri-modal headers in both libraries,
 their mode_map, drowsy and wakeup benches and the three faults that concern them, and its part is
 marked in both tables. Unless a row says otherwise, its figures come from ``signoff run`` on the
-extracted netlists at commit ca7c9de (Datasheet, Measured figures). The findings of the cell-model review (13 to 17) and the defects of the first review
+extracted netlists at commit ca7c9de (Datasheet, Measured figures). Issue 8 builds the gate generator
+of one-row cells with split gates and the channel router with tracks, draws dff_1 in both libraries and
+runs the retention bench, and its part is marked in rows 6, 11, 13 and 14. The findings of the cell-model review (13 to 17) and the defects of the first review
 follow in tables of their own, and so do the three cases of a second review of the plan.
 
 Findings of the design review
@@ -104,12 +106,11 @@ Findings of the design review
        grid. The loader refuses a missing file, a garbled row or an unknown rule.
      - A unit test that the dff_1 stack gap is 0.21 um with poly.2 and less without it, and the
        poly.2 fault.
-     - Partly built in issue 2. The compactor and the loader carry the fix, with unit tests of their
-       own, among them two uncontacted gates placed 0.21 um apart with poly.2 and one grid step
-       apart without it. The fault is caught in gt9 by abutment, where gate ends of facing rows
-       come within one grid step of each other. In gt12 it is not caught, because the fingers of
-       inv_1 sit at the channel side of the taller bands, and that miss is on the pending list. The
-       dff_1 stack test and the catch by DRC inside one cell wait for dff_1.
+     - Built in issues 2 and 8. The compactor and the loader carry the fix, with unit tests of their
+       own. A unit test draws dff_1 with the full rule table and with poly.2 left out of a copy of it,
+       and finds its gates that share diffusion 0.21 um apart and under 0.21 um apart. The poly.2
+       fault is caught by drc inside dff_1 in both libraries, where those gates come one grid step
+       apart (``signoff run`` of both configurations at the commit named in the CI report).
    * - 7
      - One schematic cannot match both the source cell and the retargeted header, whose MS is wider
        and whose subcircuit name differs.
@@ -154,8 +155,12 @@ Findings of the design review
      - The router uses the met1 tracks over the bands with li1 branches to the devices, and
        split-gate contacts stagger by one poly pitch.
      - DRC and LVS of dff_1 in gt9, and the width report.
-     - Partly built in issue 2. The router uses met1 over the bands for inv_1 and tap_1. dff_1 and
-       the width report are not built yet.
+     - Built in issue 8. The channel router takes li1 tracks of the channel and met1 tracks over the
+       bands, six of each in gt9, reached by li1 strips and mcons. dff_1 uses seven wires on six
+       y values, and passes drc and lvs in gt9 and gt12. Split gates carry a pad against each band
+       instead of contacts staggered by a pitch. Its width is in the width report, and its miss
+       against the floorplan budget is on the pending list (Gate generator and channel router,
+       Floorplan of dff_1).
    * - 12
      - With hvt pull-ups, an inverter sized for equal rise and fall misses the FO4 skew of 0.20, and
        one balanced at tt misses at ss.
@@ -193,10 +198,12 @@ channel router with tracks and dff_1 follow in issue 8, and the two-row always-o
        to gates and joins of other nets as compactor constraints. The width of dff_1 is budgeted from
        a drawn floorplan.
      - The router's unit tests, DRC and LVS of dff_1 in gt9, and its width in the width report.
-     - Partly built in issue 6. Every pair of shapes of different nets is a compactor constraint
-       whatever the order of their items, pads in one gap included
-       (``test_pads_of_three_and_four_gate_nets_keep_their_spacing``). Narrow devices at the rail
-       side, the floorplan and dff_1 are not built yet.
+     - Built in issues 6 and 8. Every pair of shapes of different nets is a compactor constraint
+       whatever the order of their items. A narrow device is drawn against the rail side, the pads
+       are items of their gate columns, and nets take the tracks that the pads leave free. The router's
+       unit tests hold a vertical-constraint cycle broken by a dogleg, a net that can't be routed and
+       two nets of unequal span in both orders. The floorplan of dff_1 budgets 9.66 um, and dff_1 is
+       drawn 10.12 um wide in gt9, one site over (Gate generator and channel router).
    * - 14
      - Two contacts of a split gate do not fit one gt9 column at full band height.
      - high
@@ -204,7 +211,11 @@ channel router with tracks and dff_1 follow in issue 8, and the two-row always-o
        offset columns.
      - Cases of a clocked inverter and a transmission-gate latch through DRC and LVS, and dff_1 in
        gt9.
-     - Not built yet.
+     - Built in issue 8. A split column is drawn only where both pads fit between the diffusions,
+       which allows a P gate of up to 0.755 um over an N gate of 0.42 um in gt9, and otherwise the
+       two gates go in lone columns. dff_1 has four split columns. The clocked inverter, the
+       transmission-gate latch and three other router cases pass signoff's drc and lvs in both
+       libraries (Gate generator and channel router, Router cases).
    * - 15
      - The header and aonbuf_2 have two channels and one diffusion across the middle rail, which a
        one-channel cell model can neither draw nor read.

@@ -2,7 +2,7 @@
 
 glidetrack is a standard-cell library for power gating in SKY130, and the Python tool that draws it. The library is built around a tri-modal header switch, whose active, sleep and drowsy modes let a gated block keep its state on a lowered rail. Every cell exists in two templates. Library `gt9` is the source template, 2.72 um high, and abuts the kit's sky130_fd_sc_hd cells. Library `gt12` is the target template, with 12 tracks and 4.08 um high. Cell names follow the kit's pattern, so the 12-track inverter is `sky130_gt_sc_gt12__inv_1`.
 
-The tool draws each cell in gt9 from its device plan and writes GDS, Magic and LEF views. The gt12 cells have no plans. Each is read back from its gt9 layout and drawn again in gt12 by `glidetrack retarget`. The design of the library and of the tool is given in the document titled "glidetrack architecture", which is kept in the folder `shared` beside the repository (`../shared` from its root). The project's record of the design review is `doc/design_review.rst`.
+The tool draws each cell in gt9 from its plan and writes GDS, Magic and LEF views. A one-row gated cell takes its transistors from its gt9 schematic, and its plan keeps only the pins and the labelled inner nets (`doc/generator.rst`). The gt12 cells have no plans. Each is read back from its gt9 layout and drawn again in gt12 by `glidetrack retarget`. The design of the library and of the tool is given in the document titled "glidetrack architecture", which is kept in the folder `shared` beside the repository (`../shared` from its root). The project's record of the design review is `doc/design_review.rst`.
 
 ## Cells
 
@@ -11,6 +11,7 @@ The following cells are built in both libraries.
 | cell | function | ports |
 | --- | --- | --- |
 | inv_1 | inverter in the gated domain, with its n-well on VPB | A, VGND, VNB, VPB, VPWR, Y |
+| dff_1 | positive-edge D flip-flop without reset in the gated domain, a master and a slave of clocked inverters | CLK, D, VGND, VNB, VPB, VPWR, Q |
 | tap_1 | well tap of gated rows, tying the n-well to VPWR and the p-well to VGND | VGND, VPWR |
 | trimode_hdr_1 | tri-modal header for one unit block, two rows high, always on | DROWSY, SLEEP, VDD, VGND, VPWR |
 | trimode_hdr_4 | tri-modal header for four unit blocks, two rows high, always on | DROWSY, SLEEP, VDD, VGND, VPWR |
@@ -26,7 +27,7 @@ make
 make check
 ```
 
-`make` creates a virtual environment in `build/venv` with Python 3.11, installs the package into it, draws every cell in gt9, retargets each to gt12, writes the LEF of each library and the width report. The Makefile names the plan, the schematic and the template of each layout as its prerequisites, so `make` stops and names the file when one of them is missing, rather than keeping the old layout as up to date. `make check` builds what is missing, runs the unit tests and then runs `signoff run` on each library's configuration. Last it runs `tests/cases/header_between_taps/check`, which places each header between two tap_1 stacks and runs signoff's drc on the array, and stands in for the part of the abutment check that the pending list names. The tests and the runs go on after a failure, and the target fails if any of them failed. `make check` exits 0 when both runs end in `SIGNOFF OPEN`, and the library is then not signed off (see Sign-off below).
+`make` creates a virtual environment in `build/venv` with Python 3.11, installs the package into it, draws every cell in gt9, retargets each to gt12, writes the LEF of each library and the width report. The Makefile names the plan, the schematic and the template of each layout as its prerequisites, so `make` stops and names the file when one of them is missing, rather than keeping the old layout as up to date. `make check` builds what is missing, runs the unit tests and then runs `signoff run` on each library's configuration. Then it runs `tests/cases/header_between_taps/check`, which places each header between two tap_1 stacks and runs signoff's drc on the array, and stands in for the part of the abutment check that the pending list names. Last, for each library, it extracts dff_1, trimode_hdr_1 and inv_1 with `signoff extract` and runs `benches/upset` on them. The tests and the runs go on after a failure, and the target fails if any of them failed. `make check` exits 0 when both runs end in `SIGNOFF OPEN`, and the library is then not signed off (see Sign-off below).
 
 | target | what it does |
 | --- | --- |
@@ -96,7 +97,7 @@ Each configuration plants four faults, each a patch under `tests/faults/` whose 
 
 | fault | build | caught by |
 | --- | --- | --- |
-| poly2_dropped | `make all` | abutment |
+| poly2_dropped | `make all` | drc, in dff_1, whose gates that share diffusion with no contact between them come one grid step apart |
 | md1_contact | `make headers` | spec row drowsy_gs_offset |
 | swapped_inputs | `make headers` | spec row mode_map_ok |
 | vpwr_vdd_short | `make gt9-headers` in gt9, `make retarget-headers` in gt12 | lvs |
@@ -108,7 +109,7 @@ A run ends with one verdict line. Only a last line of `SIGNOFF PASS` is signed o
 | view | path | made by |
 | --- | --- | --- |
 | schematic | `cells/CELL/gt9.spice`, `cells/CELL/gt12.spice` | written as SPICE from the circuit, one per library, with the kit's `*.PININFO` line |
-| plan | `cells/CELL/plan.toml` | written for the source template |
+| plan | `cells/CELL/plan.toml` | written for the source template; a one-row gated cell's plan lists no devices, which come from its gt9 schematic |
 | layout | `build/gds/LIB/sky130_gt_sc_LIB__CELL.gds` and `.mag` under `build/mag/LIB/` | `glidetrack build CELL --template gt9`, and `glidetrack retarget` from the gt9 GDS for gt12, not committed |
 | LEF | `lef/LIB.lef`, `lef/gt12_site.lef` | `glidetrack lef --template LIB CELL ...` writes `build/lef/LIB.lef` from the GDS and the schematic, and `make views` copies it to `lef/`, committed |
 | Verilog | `verilog/LIB.v` | functional models, committed |
@@ -137,6 +138,7 @@ The LEF is written from each cell's GDS, read back with klayout.db, and not from
 | `doc/datasheet.rst` | the tri-modal headers: pins, modes, ratings and drowsy targets |
 | `doc/templates.rst` | the two row templates, each band and the rules behind it, the two-row always-on cells, and the width of inv_1 worked from the rule table |
 | `doc/design_review.rst` | the project's table of the design review's findings, of the cell-model findings, of the first review's defects and of the second review's cases |
+| `doc/generator.rst` | the gate generator of one-row cells, the device order search, the channel router, the floorplan of dff_1 and the router cases |
 | `doc/retarget.rst` | the reader and the retargeter, what they recover and what they refuse |
 | `doc/width_report.rst` | the source and target width of each cell and test case, written by `glidetrack widths` |
 | `doc/studies.rst` | the studies of the second review's cases and the FO4 study of inv_1 |
