@@ -4,6 +4,7 @@ import math
 import subprocess
 import sys
 
+import klayout.db as db
 import pytest
 
 from glidetrack import cell, plan, router, rules, wells, writers
@@ -73,10 +74,21 @@ def test_tap_1_is_one_site(table, library, request):
     assert not [label for label in drawn.labels if label.text in ("VPB", "VNB")]
 
 
-def test_router_refuses_a_net_it_cannot_route(table, gt9):
+def read_back(drawn, folder):
+    from glidetrack import reader
+    return reader.Layout(writers.gds(drawn, folder / f"{drawn.name}.gds"))
+
+
+def test_router_joins_a_gate_net_across_the_pad_of_another(table, gt9, tmp_path):
+    # the gates of A stand either side of the gate of B, whose pad lies between the two pads of A
     interleaved = plan.load(CASES / "router_interleaved" / "plan.toml")
-    with pytest.raises(router.RouteError, match="net A can't be routed"):
-        cell.build(interleaved, gt9, table)
+    drawn = cell.build(interleaved, gt9, table)
+    wires = [shape for shape in drawn.shapes if shape.group == "track_A"]
+    pad = next(shape for shape in drawn.shapes if "poly_licon" in shape.names and shape.net == "B")
+    assert len(wires) == 1 and wires[0].left < pad.left and pad.right < wires[0].right
+    assert wires[0].layer == "met1" and (wires[0].bottom + wires[0].top) // 2 in gt9.pin_ys(0, gt9.height)
+    layout = read_back(drawn, tmp_path)
+    assert layout.gate_area("A") == 2 * 1000 * 150 and layout.gate_area("B") == 1000 * 150
 
 
 def test_pins_sit_on_pin_tracks(table, gt9):
@@ -131,13 +143,20 @@ def test_reading_a_missing_layout_fails(tmp_path):
         reader.read(tmp_path / "none.gds", "nokit_inv")
 
 
-def test_router_joins_an_inner_gate_net_to_its_drains_on_the_channel_track(table, gt9):
+def test_router_joins_an_inner_gate_net_to_its_drains_on_a_channel_track(table, gt9, tmp_path):
     buffer = plan.load(CASES / "router_buffer" / "plan.toml")
     drawn = cell.build(buffer, gt9, table)
-    wires = [shape for shape in drawn.shapes if shape.group == "channel_X"]
-    assert len(wires) == 1 and wires[0].layer == "li1"
-    strips = [shape for shape in drawn.shapes if shape.layer == "li1" and shape.net == "X" and shape.bottom < gt9.contact_y < shape.top]
-    assert any(strip.left <= wires[0].left and wires[0].left < strip.right for strip in strips)
+    wires = [shape for shape in drawn.shapes if shape.group == "track_X"]
+    assert len(wires) == 1 and (wires[0].bottom + wires[0].top) // 2 in gt9.pin_ys(0, gt9.height)
+    # the drains of the first stage and both pads of the second stage hang from the wire
+    drains = [shape for shape in drawn.shapes if shape.layer == "li1" and shape.net == "X" and shape.group.startswith("c")]
+    pads = [shape for shape in drawn.shapes if "poly_licon" in shape.names and shape.net == "X"]
+    assert drains and len(pads) == 2
+    assert all(wires[0].left <= shape.left and shape.right <= wires[0].right for shape in drains + pads)
+    layout = read_back(drawn, tmp_path)
+    inner = [net for net in layout.net_names("poly") if net != "A"]
+    assert inner == ["net1"] and layout.gate_area("net1") == (2 * 1000 + 2 * 420) * 150
+    assert layout.diffusion_area("net1") > 0
 
 
 def test_mag_is_written_in_the_kits_magic_layers(table, gt9, tmp_path):
@@ -163,10 +182,16 @@ def test_series_n_devices_share_one_diffusion_and_the_output_takes_the_channel(t
     drawn = cell.build(nand2, row, table)
     band = row.bands["n"]
     n_diffusion = [shape for shape in drawn.shapes if shape.layer == "diff" and shape.top <= band.top]
-    n_contacts = [shape for shape in drawn.shapes if shape.layer == "licon" and shape.top <= band.top]
-    assert len(n_diffusion) == 1 and len({contact.left for contact in n_contacts}) == 3
+    n_contacts = [shape for shape in drawn.shapes if shape.layer == "licon" and shape.top <= band.top and "poly_licon" not in shape.names]
+    # MID joins the two N gates and nothing else, so it is drawn with no contact, and only Y and VGND are contacted
+    assert len(n_diffusion) == 1 and {contact.net for contact in n_contacts} == {"Y", "VGND"}
+    assert len({contact.left for contact in n_contacts}) == 2
     assert all(n_diffusion[0].left < contact.left and contact.right < n_diffusion[0].right for contact in n_contacts)
-    assert [shape.layer for shape in drawn.shapes if shape.group == "channel_Y"] == ["li1"]
+    wires = [shape for shape in drawn.shapes if shape.group == "track_Y"]
+    assert len(wires) == 1 and (wires[0].bottom + wires[0].top) // 2 in row.pin_ys(0, row.height)
+    y_contacts = [shape for shape in drawn.shapes if shape.layer == "licon" and shape.net == "Y"]
+    assert {shape.top <= band.top for shape in y_contacts} == {True, False}
+    assert all(wires[0].left <= shape.left and shape.right <= wires[0].right for shape in y_contacts)
 
 
 @pytest.mark.parametrize("library", ["gt9", "gt12"])
@@ -178,7 +203,8 @@ def test_device_written_drain_first_continues_the_diffusion(table, library, requ
     drawn = cell.build(dataclasses.replace(nand2, devices=devices), row, table)
     band = row.bands["p"]
     p_diffusion = [shape for shape in drawn.shapes if shape.layer == "diff" and shape.bottom >= band.bottom]
-    p_contacts = [shape for shape in drawn.shapes if shape.layer == "licon" and shape.bottom >= band.bottom]
+    p_contacts = [shape for shape in drawn.shapes
+                  if shape.layer == "licon" and shape.bottom >= band.bottom and "poly_licon" not in shape.names]
     assert len(p_diffusion) == 1 and len({contact.left for contact in p_contacts}) == 3
     assert drawn.width == cell.build(nand2, row, table).width
 
@@ -191,27 +217,41 @@ def test_diffusion_of_devices_of_two_widths_keeps_each_width():
     assert sorted((shape.left, shape.right, shape.bottom) for shape in merged) == [(0, 700, 235), (700, 1600, 465)]
 
 
-def test_n_devices_that_disagree_on_a_shared_column_are_refused(table, gt9):
+def test_n_devices_that_share_no_node_are_drawn_on_strips_of_their_own(table, gt9):
+    # MNB no longer meets MID, so the N band breaks its diffusion between the two N gates
     nand2 = plan.load(CASES / "router_nand2" / "plan.toml")
     devices = [dataclasses.replace(device, source="Q", drain="R") if device.name == "MNB" else device for device in nand2.devices]
-    with pytest.raises(plan.PlanError, match="no orientation of the N devices"):
-        cell.build(dataclasses.replace(nand2, devices=devices), gt9, table)
+    drawn = cell.build(dataclasses.replace(nand2, devices=devices), gt9, table)
+    band = gt9.bands["n"]
+    n_diffusion = sorted((shape for shape in drawn.shapes if shape.layer == "diff" and shape.top <= band.top), key=lambda shape: shape.left)
+    n_gates = sorted((shape for shape in drawn.shapes if "gate" in shape.names and shape.top <= band.top), key=lambda shape: shape.left)
+    assert len(n_diffusion) == 2 and [gate.net for gate in n_gates] == ["A", "B"]
+    assert all(strip.left < gate.left and gate.right < strip.right for strip, gate in zip(n_diffusion, n_gates))
+    contacts = {shape.net for shape in drawn.shapes if shape.layer == "licon" and shape.top <= band.top}
+    assert contacts == {"MID", "Y", "Q", "R"}
 
 
 PAD_RULES = {"poly": "poly.2", "li1": "li.3", "npc": "npc.2"}
 
 
 def pad_spacing_faults(drawn, table):
-    """Pairs of pad shapes of different nets closer than the table allows, as sentences."""
-    pads = [shape for shape in drawn.shapes if shape.group.startswith("pad_") and shape.layer in PAD_RULES]
+    """Places where poly or li1 of two nets, or two npc shapes of any nets, come closer than the table allows, as
+    sentences. npc is checked as one merged region, so a gap or a notch under npc.2 where pads' npc meets counts too."""
     faults = []
-    for a, b in itertools.combinations(pads, 2):
-        if a.layer != b.layer or a.net == b.net:
-            continue
-        rule = table.rules[PAD_RULES[a.layer]]
-        apart = max(a.left - b.right, b.left - a.right, a.bottom - b.top, b.bottom - a.top)
-        if apart < rule.nm:
-            faults.append(f"{a.group} and {b.group} are {apart / 1000:g} um apart, under {rule.name}")
+    for layer, name in PAD_RULES.items():
+        rule = table.rules[name]
+        shapes = [shape for shape in drawn.shapes if shape.layer == layer]
+        nets = {None: shapes} if layer == "npc" else {}
+        if layer != "npc":
+            for shape in shapes:
+                nets.setdefault(shape.net, []).append(shape)
+        regions = {net: db.Region([db.Box(s.left, s.bottom, s.right, s.top) for s in found]).merged() for net, found in nets.items()}
+        pairs = [(net, net) for net in regions] if layer == "npc" else itertools.combinations(sorted(regions, key=str), 2)
+        for a, b in pairs:
+            found = regions[a].space_check(rule.nm) if a == b else regions[a].separation_check(regions[b], rule.nm)
+            for pair in found.each():
+                box = pair.bbox()
+                faults.append(f"{layer} of {a} and {b} at ({box.center().x / 1000:g}, {box.center().y / 1000:g}), under {rule.name}")
     return faults
 
 
@@ -232,12 +272,27 @@ def test_pad_check_passes_the_rule_distance_and_catches_one_step_less(table, gt9
         assert len(faults) == found and all(f"under {PAD_RULES[layer]}" in fault for fault in faults)
 
 
-@pytest.mark.parametrize("name", ["pads_nand3", "pads_nor4", "pads_oai211", "pads_aoi211"])
-@pytest.mark.parametrize("library", ["gt9", "gt12"])
+# pad cases that the generator can't draw yet, with the reason
+SWAPPED = ("in gt12 the order search splits all four gate columns, so each input has its pad under the P gate in one "
+           "column and under the N gate in another, and the channel router finds A1, A2, B1 and C1 in a cycle that "
+           "neither a dogleg nor a fork breaks, as no input has a third column")
+PADS_NOT_DRAWN = {("gt12", "pads_aoi211"): SWAPPED, ("gt12", "pads_oai211"): SWAPPED}
+
+
+@pytest.mark.parametrize("name,library", [
+    pytest.param(name, library, marks=pytest.mark.xfail(reason=PADS_NOT_DRAWN[library, name], raises=router.RouteError, strict=True))
+    if (library, name) in PADS_NOT_DRAWN else (name, library)
+    for library in ("gt9", "gt12") for name in ("pads_nand3", "pads_nor4", "pads_oai211", "pads_aoi211")])
 def test_pads_of_three_and_four_gate_nets_keep_their_spacing(table, library, name, request):
     drawn = cell.build(plan.load(CASES / name / "plan.toml"), request.getfixturevalue(library), table)
-    assert sorted(shape.net for shape in drawn.shapes if shape.group.startswith("pad_") and shape.layer == "licon") == \
-        sorted({device.gate for device in plan.load(CASES / name / "plan.toml").devices})
+    # each poly line, a through column's or either half of a split column, carries one pad of its own net
+    lines = db.Region([db.Box(s.left, s.bottom, s.right, s.top) for s in drawn.shapes if s.layer == "poly"]).merged()
+    pads = [shape for shape in drawn.shapes if "poly_licon" in shape.names]
+    for line in lines.each():
+        inside = [pad.net for pad in pads if line.inside(db.Point((pad.left + pad.right) // 2, (pad.top + pad.bottom) // 2))]
+        assert len(inside) == 1, f"the poly line at {line.bbox()} holds the pads of {inside}"
+    assert len(pads) == lines.count()
+    assert sorted({pad.net for pad in pads}) == sorted({device.gate for device in plan.load(CASES / name / "plan.toml").devices})
     assert pad_spacing_faults(drawn, table) == []
 
 

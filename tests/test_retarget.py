@@ -4,13 +4,22 @@ import gdstk
 import klayout.db as db
 import pytest
 
-from glidetrack import cell, plan, reader, retarget, writers
+from glidetrack import cell, gates, order, plan, reader, retarget, router, writers
 
-from conftest import CASES, ROOT, SCHEMATIC_CASES, cell_plan
+from conftest import CASES, ROOT, cell_plan
 
-CELLS = ["inv_1", "tap_1"]
-DRAWABLE = sorted(path.parent.name for path in CASES.glob("*/plan.toml")
-                  if path.parent.name != "router_interleaved" and path.parent.name not in SCHEMATIC_CASES)
+CELLS = ["inv_1", "tap_1", "dff_1"]
+DRAWABLE = sorted(path.parent.name for path in CASES.glob("*/plan.toml"))
+# cases that the generator can't draw yet, with the reason
+NOT_DRAWN = {
+    "router_clocked_inverter": "pin A is a net of one gate column, which the channel router takes as fixed, so the li1 "
+                               "of its pad, from 1.64 to 1.85 um, covers no pin track and it gets no pin",
+}
+
+
+def drawable(names):
+    return [pytest.param(name, marks=pytest.mark.xfail(reason=NOT_DRAWN[name], raises=router.RouteError, strict=True))
+            if name in NOT_DRAWN else name for name in names]
 
 
 def case_plan(name):
@@ -35,8 +44,77 @@ def ordered(devices):
     return p + n
 
 
-def differences(expected, found):
-    """How the recovered plan differs from the plan it was drawn from, with inner nets matched by their place."""
+def drawn_arrangement(drawn_plan, row, table):
+    """The strips and gate columns that the generator draws for a one-row plan, found as cell.build finds them."""
+    if drawn_plan.arrangement is not None:
+        return drawn_plan.arrangement
+    fingers = drawn_plan.fingers if drawn_plan.fingers is not None else cell.fingers_of(drawn_plan.devices)
+    return order.arrange(fingers, gates.split_allowed(row, table), pins=drawn_plan.pins, uncontacted=drawn_plan.uncontacted,
+                         hint=drawn_plan.order, tries=cell.ORDER_TRIES)
+
+
+def same_net(names, drawn, found):
+    """Whether a drawn net reads back as found, matching an inner net to the first net read back in its place."""
+    return names.setdefault(drawn, found) == found
+
+
+def arrangement_differences(expected, found, names):
+    """How the strips and gate columns read back differ from those drawn, node by node and gate by gate."""
+    if found is None:
+        return ["no arrangement was read back"]
+    problems = []
+    for band in ("p", "n"):
+        drawn, read = getattr(expected, band), getattr(found, band)
+        if [len(strip) for strip in drawn] != [len(strip) for strip in read]:
+            problems.append(f"strips of band {band}: {len(drawn)} of {[len(s) // 2 for s in drawn]} gates "
+                            f"against {len(read)} of {[len(s) // 2 for s in read]}")
+            continue
+        for number, (first, second) in enumerate(zip(drawn, read), 1):
+            for k, (a, b) in enumerate(zip(first, second)):
+                if k % 2 == 0:
+                    if not same_net(names, a.net, b.net) or a.contacted != b.contacted:
+                        problems.append(f"strip {number} of band {band}, node {k // 2}: {a} read back as {b}")
+                    continue
+                a, b = a.finger, b.finger
+                kept = ("model", "band", "width", "length", "body")
+                if [getattr(a, key) for key in kept] != [getattr(b, key) for key in kept] or not same_net(names, a.gate, b.gate):
+                    problems.append(f"strip {number} of band {band}: finger {a.name} read back as {b}")
+    places = [columns(each) for each in (expected, found)]
+    if places[0] != places[1]:
+        problems.append(f"columns by the place of their P and N gates in their bands: {places[0]} against {places[1]}")
+    return problems
+
+
+def columns(arrangement):
+    """Each gate column as the places of its P and N finger among the gates of their band, left to right."""
+    place = {}
+    for band in ("p", "n"):
+        names = [item.finger.name for strip in getattr(arrangement, band) for item in strip[1::2]]
+        place.update({(band, name): k for k, name in enumerate(names)})
+    return [tuple(None if finger is None else place.get((band, finger.name)) for band, finger in zip(("p", "n"), column))
+            for column in arrangement.columns]
+
+
+def finger_counts(devices, names=None):
+    """Fingers of each kind of device, its terminals mapped through names where given."""
+    counts = {}
+    for device in devices:
+        nets = [device.gate, device.source, device.drain]
+        if names is not None:
+            nets = [names.get(net) for net in nets]
+        # a finger of a schematic has no row or role, and stands in a one-row cell with no role
+        key = (device.model, device.band, getattr(device, "row", 0), device.width, device.length, device.body,
+               getattr(device, "role", ""), nets[0], frozenset(nets[1:]))
+        counts[key] = counts.get(key, 0) + getattr(device, "fingers", 1)
+    return counts
+
+
+def differences(expected, found, arrangement=None):
+    """How the recovered plan differs from the plan it was drawn from, with inner nets matched by their place.
+
+    A one-row plan is compared through arrangement, the strips and columns it was drawn with. A two-row plan is
+    compared device by device, with each N device under its P gate.
+    """
     problems = []
     for key in ("ports", "pins", "labels"):
         if sorted(getattr(expected, key)) != sorted(getattr(found, key)):
@@ -47,10 +125,28 @@ def differences(expected, found):
     taps = [sorted((tap.band, tap.net) for tap in each.taps) for each in (expected, found)]
     if taps[0] != taps[1]:
         problems.append(f"taps: {taps[0]} against {taps[1]}")
+    names = {net: net for net in expected.ports + expected.labels}
+    if expected.rows == 1 and expected.domain == "gated":
+        assert arrangement is not None, "a one-row plan is compared through the arrangement it was drawn with"
+        problems += arrangement_differences(arrangement, found.arrangement, names)
+        drawn = expected.fingers if expected.fingers is not None else expected.devices
+        counts = [finger_counts(drawn, names), finger_counts(found.devices)]
+        for key in sorted(set(counts[0]) | set(counts[1]), key=str):
+            if counts[0].get(key) != counts[1].get(key):
+                problems.append(f"fingers of {key}: {counts[0].get(key, 0)} against {counts[1].get(key, 0)}")
+        paired = [device.name for device in found.devices if device.under is not None]
+        if paired:
+            problems.append(f"{', '.join(paired)} stand under P gates, which a one-row cell no longer records")
+        nodes = [node for strips in (arrangement.p, arrangement.n) for strip in strips for node in strip[0::2]]
+        bare = {node.net for node in nodes} - {node.net for node in nodes if node.contacted}
+        if sorted(str(names.get(net)) for net in bare | set(expected.uncontacted)) != sorted(found.uncontacted):
+            problems.append(f"uncontacted: {sorted(bare | set(expected.uncontacted))} against {found.uncontacted}")
+        if len(set(names.values())) != len(names):
+            problems.append("two nets of the plan read back as one")
+        return problems
     first, second = ordered(expected.devices), ordered(found.devices)
     if [signature(device) for device in first] != [signature(device) for device in second]:
         return problems + [f"devices: {[signature(d) for d in first]} against {[signature(d) for d in second]}"]
-    names = {net: net for net in expected.ports + expected.labels}
     for _ in range(len(first) + 1):
         for a, b in zip(first, second):
             names.setdefault(a.gate, b.gate)
@@ -73,11 +169,31 @@ def differences(expected, found):
     return problems
 
 
-@pytest.mark.parametrize("name", CELLS + DRAWABLE)
+@pytest.mark.parametrize("name", drawable(CELLS + DRAWABLE))
 def test_reading_a_gt9_layout_gives_its_plan(table, gt9, tmp_path, name):
     _, path = drawn_gds(name, gt9, table, tmp_path)
     found = reader.recover(path)
-    assert differences(case_plan(name), found.plan) == []
+    drawn_plan = case_plan(name)
+    assert differences(drawn_plan, found.plan, drawn_arrangement(drawn_plan, gt9, table)) == []
+
+
+def test_the_plan_comparison_catches_a_changed_arrangement_or_device(table, gt9, tmp_path):
+    from glidetrack.order import Node
+
+    drawn_plan = case_plan("router_nand2")
+    _, path = drawn_gds("router_nand2", gt9, table, tmp_path)
+    found = reader.recover(path).plan
+    drawn = drawn_arrangement(drawn_plan, gt9, table)
+    assert differences(drawn_plan, found, drawn) == []
+    strip = list(found.arrangement.n[0])
+    strip[2] = Node(strip[2].net, not strip[2].contacted)
+    changed = [dataclasses.replace(found.arrangement, n=[strip]),
+               dataclasses.replace(found.arrangement, columns=found.arrangement.columns[::-1]),
+               None]
+    for arrangement in changed:
+        assert differences(drawn_plan, dataclasses.replace(found, arrangement=arrangement), drawn)
+    wider = [dataclasses.replace(device, width=device.width + 5) if k == 0 else device for k, device in enumerate(found.devices)]
+    assert differences(drawn_plan, dataclasses.replace(found, devices=wider), drawn)
 
 
 def regions_and_labels(path, name):
@@ -94,7 +210,7 @@ def assert_same_layout(first_path, first_name, second_path, second_name):
     assert first_labels == second_labels
 
 
-@pytest.mark.parametrize("name", CELLS + DRAWABLE)
+@pytest.mark.parametrize("name", drawable(CELLS + DRAWABLE))
 def test_retargeting_gt9_to_gt9_gives_the_same_geometry(table, gt9, tmp_path, name):
     drawn, path = drawn_gds(name, gt9, table, tmp_path / "source")
     again = retarget.retarget(reader.recover(path), gt9, table)
@@ -109,6 +225,17 @@ def test_retarget_keeps_logic_widths_and_grows_sleep_devices(table, gt9, gt12, t
     target = retarget.plan_for(found, gt12)
     assert target.devices[0].width == gt12.bands[target.devices[0].band].height
     assert [device.width for device in target.devices[1:]] == [device.width for device in found.plan.devices[1:]]
+
+
+@pytest.mark.xfail(strict=True, reason="retarget.plan_for grows the sleep device's width in the plan's devices, but a "
+                   "one-row cell is drawn from the recovered arrangement, whose fingers keep their gt9 widths")
+def test_a_grown_sleep_device_of_a_one_row_cell_is_drawn_at_its_new_width(table, gt9, gt12, tmp_path):
+    _, path = drawn_gds("router_buffer", gt9, table, tmp_path)
+    found = reader.recover(path)
+    found.plan.devices[0].role = "sleep"
+    drawn = retarget.retarget(found, gt12, table)
+    p_gates = sorted(shape.top - shape.bottom for shape in drawn.shapes if "pgate" in shape.names)
+    assert p_gates == [1000, 1000, gt12.bands["p"].height]
 
 
 def test_a_logic_device_wider_than_the_target_band_is_refused(table, gt9, gt12, tmp_path):
@@ -254,7 +381,7 @@ def gate(band, left, net, poly, strip=0):
 def test_an_n_gate_with_no_shared_poly_stands_under_the_nearer_p_gate(n_left, expected):
     p_gates = [gate("p", 0, "A", poly=1), gate("p", 1000, "A", poly=2)]
     for order in (p_gates, p_gates[::-1]):
-        devices, _ = reader._devices(order + [gate("n", n_left, "A", poly=3)], None, "case")
+        devices, _, _ = reader._devices(order + [gate("n", n_left, "A", poly=3)], None, "case", pair=True)
         p_names = [device.name for device in devices if device.band == "p"]
         assert devices[-1].under == (p_names[expected], 0)
 
@@ -262,5 +389,14 @@ def test_an_n_gate_with_no_shared_poly_stands_under_the_nearer_p_gate(n_left, ex
 def test_an_n_gate_prefers_the_p_gate_on_its_own_poly_line():
     # the other P gate is nearer, but only the first shares the N gate's poly
     p_gates = [gate("p", 0, "A", poly=1), gate("p", 120, "A", poly=2)]
-    devices, _ = reader._devices(p_gates + [gate("n", 100, "A", poly=1)], None, "case")
+    devices, _, _ = reader._devices(p_gates + [gate("n", 100, "A", poly=1)], None, "case", pair=True)
     assert devices[-1].under == ("MP1", 0)
+
+
+def test_an_n_gate_of_a_one_row_cell_stands_under_no_p_gate():
+    # a one-row cell keeps its columns in its arrangement, so no N device is paired, even one with no P gate of its net
+    gates = [gate("p", 0, "A", poly=1), gate("n", 100, "A", poly=1), gate("n", 1000, "EN", poly=2)]
+    devices, named, runs = reader._devices(gates, None, "case", pair=False)
+    assert [(device.name, device.under) for device in devices] == [("MP1", None), ("MN1", None), ("MN2", None)]
+    assert [len(runs[device.name]) for device in devices] == [1, 1, 1]
+    assert named == {"l0", "r0", "l100", "r100", "l1000", "r1000"}

@@ -218,11 +218,11 @@ def test_an_n_gate_stands_under_a_p_gate_of_its_own_row():
     # the row-0 P gate is nearer, but the N gate is in row 1
     gates = [gate("p", 0, "A", row=0), gate("p", 1000, "A", row=1), gate("n", 100, "A", row=1)]
     for order in (gates, gates[::-1]):
-        devices, _ = reader._devices(order, None, "case")
+        devices, _, _ = reader._devices(order, None, "case", pair=True)
         assert [(device.name, device.row, device.under) for device in devices] == [
             ("MP1", 0, None), ("MP2", 1, None), ("MN1", 1, ("MP2", 0))]
 
 
 def test_an_n_gate_whose_net_has_p_gates_only_in_the_other_row_is_refused():
     with pytest.raises(reader.ReadError, match="the N gate at x = 0.175 of net A stands under no free run of P gates"):
-        reader._devices([gate("p", 0, "A", row=0), gate("n", 100, "A", row=1)], None, "case")
+        reader._devices([gate("p", 0, "A", row=0), gate("n", 100, "A", row=1)], None, "case", pair=True)

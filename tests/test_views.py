@@ -91,15 +91,19 @@ def test_antenna_figures_agree_with_magics_lef_write(buffer_gds, tmp_path):
     assert figures == {(pin, key): theirs[pin][key] for pin, key in figures}
 
 
-def test_buffer_obs_files_the_inner_li1_under_li1_alone(buffer_gds, tmp_path):
+def test_buffer_obs_files_the_inner_net_under_its_own_layers(buffer_gds, tmp_path):
     layout = reader.Layout(buffer_gds)
     geometry, _ = macro(write_lef(layout, CASES / "router_buffer" / "gt9.spice", tmp_path), BUFFER)
     ports = {"A", "VGND", "VNB", "VPB", "VPWR", "Y"}
     inner = [net for net in layout.net_names("li1") if net not in ports]
     assert inner == ["net1"]
-    expected = db.Region(layout.shapes("net1", "li1") + layout.shapes("VPWR", "li1") + layout.shapes("VGND", "li1"))
-    assert {layer for section, layer in geometry if section == "OBS"} == {"li1"}
-    assert (geometry["OBS", "li1"] ^ expected).is_empty()
+    # the inner net X runs on a met1 track between its drains and the pads of the second stage
+    expected = {"li1": db.Region(layout.shapes("net1", "li1") + layout.shapes("VPWR", "li1") + layout.shapes("VGND", "li1")),
+                "met1": db.Region(layout.shapes("net1", "met1"))}
+    assert not expected["met1"].is_empty()
+    assert {layer for section, layer in geometry if section == "OBS"} == set(expected)
+    for layer, region in expected.items():
+        assert (geometry["OBS", layer] ^ region).is_empty(), layer
 
 
 def test_rails_abut_on_met1_and_their_li1_goes_under_obs(buffer_gds, tmp_path):

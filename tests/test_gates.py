@@ -1,0 +1,158 @@
+import dataclasses
+
+import klayout.db as db
+import pytest
+
+from glidetrack import cell, gates, netlist, order, rules
+from glidetrack.geometry import Shape
+
+from conftest import CASES, cell_plan, table_without
+
+
+def region(shapes):
+    return db.Region([db.Box(shape.left, shape.bottom, shape.right, shape.top) for shape in shapes]).merged()
+
+
+def rule(table, name):
+    return table.rules[name].nm
+
+
+@pytest.fixture(scope="module")
+def dff_1(table, gt9):
+    return cell.build(cell_plan("dff_1"), gt9, table)
+
+
+def split_limit(table, template):
+    """The greatest sum of a P and an N width that a split column takes, by hand from the rules: between the two
+    diffusions the P pad's centre keeps licon.9 and psd.5a and half a licon from the P diffusion, the N pad's centre
+    licon.14 and half a licon from the N diffusion, and the two pads' poly keep poly.2, or their li1 li.3."""
+    half = rule(table, "licon.1") // 2
+    p_side = rule(table, "licon.9") + rule(table, "psd.5a") + half
+    n_side = rule(table, "licon.14") + half
+    between = max(2 * (half + rule(table, "licon.8")) + rule(table, "poly.2"), cell._pad_height(table) + rule(table, "li.3"))
+    return template.bands["p"].top - template.bands["n"].bottom - p_side - n_side - between
+
+
+def finger(band, width):
+    model = cell.DRAWN_MODELS[band]
+    return netlist.Finger(f"X{band}", f"X{band}", band, model, band.upper(), "S", "D", "VPB" if band == "p" else "VNB", width, 150)
+
+
+def test_a_split_column_takes_two_narrow_devices_and_refuses_one_grid_step_more(table, gt9):
+    allowed = gates.split_allowed(gt9, table)
+    limit = split_limit(table, gt9)
+    assert limit == 1175
+    narrow = 420
+    for band, other in (("p", "n"), ("n", "p")):
+        for width, expected in ((limit - narrow, True), (limit - narrow + rules.GRID, False)):
+            fingers = {band: finger(band, width), other: finger(other, narrow)}
+            assert allowed(fingers["p"], fingers["n"]) is expected, (band, width)
+
+
+@pytest.mark.parametrize("band", ["p", "n"])
+def test_the_clocked_inverter_splits_its_enable_column_only_while_both_devices_are_narrow(table, gt9, band):
+    fingers = netlist.read(CASES / "router_clocked_inverter" / "gt9.spice", "sky130_gt_sc_gt9__router_clocked_inverter")
+    name = {"p": "XMPEN", "n": "XMNEN"}[band]
+    limit = split_limit(table, gt9)
+    allowed = gates.split_allowed(gt9, table)
+    for width, splits in ((limit - 420, 1), (limit - 420 + rules.GRID, 0)):
+        sized = [dataclasses.replace(item, width=width) if item.name == name else item for item in fingers]
+        found = order.arrange(sized, allowed, pins=["A", "EN", "Y"])
+        assert sum(p is not None and n is not None and p.gate != n.gate for p, n in found.columns) == splits, width
+
+
+def test_every_poly_licon_of_dff_1_keeps_licon_9_and_psd_5a_from_p_diffusion(table, dff_1):
+    pads = region(shape for shape in dff_1.shapes if "poly_licon" in shape.names)
+    p_diffusion = region(shape for shape in dff_1.shapes if shape.layer == "diff" and "pdiff" in shape.names)
+    least = rule(table, "licon.9") + rule(table, "psd.5a")
+    assert least == 235
+    assert pads.separation_check(p_diffusion, least).is_empty()
+    # the P pads of split columns sit at the least distance, so one grid step more finds them
+    assert not pads.separation_check(p_diffusion, least + rules.GRID).is_empty()
+
+
+def test_the_psdm_of_dff_1_is_notched_under_each_p_side_pad(table, gt9, dff_1):
+    psdm = region(shape for shape in dff_1.shapes if shape.layer == "psdm")
+    pads = [shape for shape in dff_1.shapes if "poly_licon" in shape.names]
+    near = [pad for pad in pads if pad.top + rule(table, "licon.9") > gt9.psdm_bottom]
+    assert near, "no pad of dff_1 comes within licon.9 of the psdm band"
+    for pad in near:
+        # over the pad the implant starts licon.9 above the licon or higher, and beside the notch at its band's edge
+        column = psdm & db.Region(db.Box(pad.left, 0, pad.right, dff_1.height + gt9.implant_overhang))
+        assert column.bbox().bottom >= pad.top + rule(table, "licon.9"), pad.group
+    assert psdm.count() == 1 and not next(psdm.each()).is_box() and psdm.bbox().bottom == gt9.psdm_bottom
+    assert (region(pads).sized(rule(table, "licon.9")) & psdm).is_empty()
+    p_diffusion = region(shape for shape in dff_1.shapes if shape.layer == "diff" and "pdiff" in shape.names)
+    assert (p_diffusion.sized(rule(table, "psd.5a")) - psdm).is_empty()
+    assert psdm.width_check(rule(table, "psd.1")).is_empty() and psdm.space_check(rule(table, "psd.2")).is_empty()
+
+
+def test_notches_nearer_than_psd_2_are_cut_as_one(table, gt9):
+    band = Shape("psdm", 0, gt9.psdm_bottom, 4000, gt9.height + gt9.implant_overhang, None, "psdm")
+    space, least = rule(table, "licon.9"), max(rule(table, "psd.1"), rule(table, "psd.2"))
+    size = rule(table, "licon.1")
+
+    def licon(left):
+        return Shape("licon", left, gt9.psdm_bottom, left + size, gt9.psdm_bottom + size, "A", "pad", ("licon", "poly_licon"))
+
+    for gap, pieces in ((least - rules.GRID, 3), (least, 5)):
+        first = 1000
+        second = first + size + 2 * space + gap
+        for licons in ([licon(first), licon(second)], [licon(second), licon(first)]):
+            found = gates._implant(band, licons, table, 4000)
+            assert len(found) == pieces, gap
+            assert region(found).bbox() == db.Box(0, band.bottom, 4000, band.top)
+
+
+@pytest.mark.parametrize("offset", [0, 60])
+@pytest.mark.parametrize("axis", ["x", "y"])
+def test_two_pads_npc_nearer_than_npc_2_are_drawn_as_one(table, axis, offset):
+    space, side = rule(table, "npc.2"), 370
+    for gap, count in ((space - rules.GRID, 1), (space, 2)):
+        corners = [(0, 0), (side + gap, offset)]
+        boxes = [(x, y, x + side, y + side) if axis == "x" else (y, x, y + side, x + side) for x, y in corners]
+        shapes = [Shape("npc", *box, None, "npc") for box in boxes]
+        for pair in (shapes, shapes[::-1]):
+            fills = gates._nitride(pair, table)
+            drawn = region(pair + fills)
+            assert len(fills) == 2 - count and drawn.count() == count, gap
+            assert drawn.space_check(space).is_empty()
+            if not offset:
+                assert all(polygon.is_box() for polygon in drawn.each())
+
+
+def test_the_npc_of_dff_1_leaves_no_gap_or_notch_under_npc_2(table, dff_1):
+    npc = region(shape for shape in dff_1.shapes if shape.layer == "npc")
+    assert npc.count() < len([shape for shape in dff_1.shapes if "poly_licon" in shape.names])
+    assert npc.space_check(rule(table, "npc.2")).is_empty()
+
+
+def stack_gaps(drawn):
+    """The gap between each two gates of a band whose shared diffusion has no contact, from poly edge to poly edge."""
+    gates_drawn = sorted((shape for shape in drawn.shapes if "gate" in shape.names), key=lambda shape: shape.left)
+    licons = [shape for shape in drawn.shapes if shape.layer == "licon"]
+    diffusion = region(shape for shape in drawn.shapes if shape.layer == "diff")
+    found = []
+    for left in gates_drawn:
+        right = next((other for other in gates_drawn
+                      if other.left > left.right and other.bottom < left.top and left.bottom < other.top), None)
+        if right is None:
+            continue
+        low, high = max(left.bottom, right.bottom), min(left.top, right.top)
+        shared = (db.Region(db.Box(left.right, low, right.left, high)) - diffusion).is_empty()
+        contacted = any(licon.left < right.left and left.right < licon.right and licon.bottom < high and low < licon.top
+                        for licon in licons)
+        if shared and not contacted:
+            found.append(right.left - left.right)
+    return found
+
+
+@pytest.mark.xfail(strict=True, reason="the stack gaps of dff_1 are 0.39 um, held by poly.2 between the 0.33 um pads of the "
+                   "through column and the split column beside it, which sit at one y, and 0.35 um without poly.2, held by li.3 "
+                   "between the pads' li1")
+def test_uncontacted_gates_of_dff_1_keep_poly_2_and_come_nearer_without_it(table, gt9, dff_1, tmp_path):
+    gaps = stack_gaps(dff_1)
+    assert gaps and min(gaps) == rule(table, "poly.2") == 210
+    # the template keeps the full table, since its bands move without poly.2 and then fit no contact in dff_1
+    without = cell.build(cell_plan("dff_1"), gt9, table_without(tmp_path, "poly.2"))
+    assert min(stack_gaps(without)) < 210
