@@ -325,6 +325,19 @@ def _logic(plan, template, rules):
     if arrangement is None:
         fingers = plan.fingers if plan.fingers is not None else fingers_of(plan.devices)
         arrangement = order.arrange(fingers, allowed, pins=plan.pins, uncontacted=plan.uncontacted, hint=plan.order, tries=ORDER_TRIES)
+        try:
+            return gates.build(plan, arrangement, template, rules)
+        except router.RouteError as error:
+            # split columns whose nets swap with no column of their own between leave a cycle that no dogleg or
+            # fork breaks, so the arrangement without split columns is tried once
+            if not any(p is not None and n is not None and p.gate != n.gate for p, n in arrangement.columns):
+                raise
+            first = error
+        arrangement = order.arrange(fingers, lambda p, n: False, pins=plan.pins, uncontacted=plan.uncontacted, hint=plan.order, tries=ORDER_TRIES)
+        try:
+            return gates.build(plan, arrangement, template, rules)
+        except router.RouteError:
+            raise first from None
     else:
         try:
             order.check(arrangement, [finger for column in arrangement.columns for finger in column if finger is not None], allowed)

@@ -4,6 +4,7 @@ from . import cell, channel, compactor, primitives, template as templates
 from .geometry import Item, Label, Shape
 from .plan import RAILS, PlanError
 from .router import RouteError
+from .rules import GRID
 
 # tries of the channel router: each dogleg and each track looked at for a net counts one
 ROUTE_LIMIT = 10000
@@ -260,7 +261,8 @@ def build(plan, arrangement, template, rules):
         shape = next((shape for shape in items[index].shapes if shape.layer == "li1" and shape.net == net), None)
         if shape is None:
             raise RouteError(f"{plan.name}: pin {net} has no li1 in its column")
-        items[index].snap = (*template.pin_x, shape.left, shape.right)
+        # the label keeps one grid step inside its shape, so that no tool reads it as on the shape's edge
+        items[index].snap = (*template.pin_x, shape.left + GRID, shape.right - GRID)
     extra = _wider_neighbours(arrangement, row, rules)
     # psdm of a column reaches the cell edge as the drawn band does, so it asks no room there
     width = compactor.compact(items, rules, template.site_width, extra, margins={"psdm": 0})
@@ -404,13 +406,13 @@ def _column_shapes(column, index, template, rules, extents, joins):
                 low = _diffusion(template, rules, "n", n.width)[1]
             else:
                 low = column.pads["p"][1] - pad_half
-            shapes += primitives.gate(rules, f"{group}.p", "p", column.strips["p"], p.gate, diff, p.length, low, diff[1] + endcap)
+            shapes += _gate(rules, f"{group}.p", "p", column.strips["p"], p.gate, diff, p.length, low, diff[1] + endcap)
         if n is not None:
             diff = _diffusion(template, rules, "n", n.width)
             high = diff[1] if p is not None and p.gate == n.gate else column.pads["n"][1] + pad_half
             if p is not None and p.gate == n.gate:
                 high = column.pads["through"][1]
-            shapes += primitives.gate(rules, f"{group}.n", "n", column.strips["n"], n.gate, diff, n.length, diff[0] - endcap, high)
+            shapes += _gate(rules, f"{group}.n", "n", column.strips["n"], n.gate, diff, n.length, diff[0] - endcap, high)
         strips = frozenset(column.strips.values())
         for shape in shapes:
             if shape.layer == "poly":
@@ -528,6 +530,12 @@ def _implant(band, shapes, rules, width):
     return pieces
 
 
+def _gate(rules, *args):
+    """A gate whose diffusion is on no net, since it is the gate's source and drain and not its poly's net, so that a
+    pad of the gate's net keeps poly.4 from it."""
+    return [dataclasses.replace(shape, net=None) if shape.layer == "diff" else shape for shape in primitives.gate(rules, *args)]
+
+
 def _segments(routing, ordered, items, rules):
     """Track wires between the placed columns: li1 or met1 as the track's layer, as tall as an li1 wire or as the
     least met1 width."""
@@ -557,8 +565,8 @@ def _pin_labels(plan, template, items, row, pin_columns, extents):
         if not ys:
             raise RouteError(f"{plan.name}: pin {net} has no li1 on a pin track")
         middle = min(ys, key=lambda y: abs(y - template.contact_y))
-        x = template.snap_pin_x(shape.left)
-        if x > shape.right:
+        x = template.snap_pin_x(shape.left + GRID)
+        if x > shape.right - GRID:
             raise RouteError(f"{plan.name}: pin {net} has no li1 on a pin track")
         labels.append(Label(net, "li1", x, middle, (shape.left, shape.bottom, shape.right, shape.top)))
     return labels

@@ -19,7 +19,24 @@ def plan_for(found, target):
             raise PlanError(f"{found.cell}: {device.name} is {device.width / 1000:g} um wide, "
                             f"more than the {band.height / 1000:g} um {device.band} band of {target.name}")
         devices.append(device)
-    return dataclasses.replace(found.plan, devices=devices)
+    arrangement = found.plan.arrangement
+    if arrangement is not None:
+        widths = {device.name: device.width for device in devices}
+        grown = {}
+
+        def finger(old):
+            if old is None:
+                return None
+            if old.name not in grown:
+                grown[old.name] = dataclasses.replace(old, width=widths.get(old.device, old.width))
+            return grown[old.name]
+
+        def strip(entries):
+            return [dataclasses.replace(entry, finger=finger(entry.finger)) if hasattr(entry, "finger") else entry for entry in entries]
+
+        arrangement = dataclasses.replace(arrangement, p=[strip(found) for found in arrangement.p], n=[strip(found) for found in arrangement.n],
+                                          columns=[(finger(p), finger(n)) for p, n in arrangement.columns])
+    return dataclasses.replace(found.plan, devices=devices, arrangement=arrangement)
 
 
 def retarget(found, target, rules):

@@ -14,26 +14,27 @@ from conftest import CASES, ROOT, cell_plan
 
 
 def test_inv_1_width_in_gt9_matches_the_hand_calculation(table, gt9):
-    # edge to diffusion difftap.3 / 2, diffusion around a contact licon.5a, contact licon.1, contact to gate licon.11,
-    # the 0.19 um N gate, then half the output contact, whose column takes the next pin track
-    edge, enclosure, contact, to_gate, n_length = 0.135, 0.04, 0.17, 0.055, 0.19
-    least = edge + enclosure + contact + to_gate + n_length + to_gate + contact / 2
-    assert least == pytest.approx(0.73)
-    track = 0.23 + 0.46 * math.ceil((least - 0.23) / 0.46 - 1e-9)
-    content = track + contact / 2 + enclosure + edge
-    assert track == pytest.approx(1.15) and content == pytest.approx(1.41)
-    # the pad of A can't take the first track, since its npc needs licon.1 / 2 + licon.15 + npc.2 / 2 from the edge
-    npc_enclosure, npc_spacing = 0.10, 0.27
-    assert contact / 2 + npc_enclosure + npc_spacing / 2 == pytest.approx(0.32)
+    # edge to diffusion difftap.3 / 2, diffusion around the supply contact licon.5a, that contact's li1 licon.1, li.3 to
+    # the li1 of A's pad, which stands beside Y's drain strip across the channel and so is as narrow as its licon
+    edge, enclosure, contact, li1_space, step = 0.135, 0.04, 0.17, 0.17, 0.005
+    pad = edge + enclosure + contact + li1_space + contact / 2
+    assert pad == pytest.approx(0.60)
+    # each pin label keeps one grid step inside its li1, on the pin grid x = 0.23 + 0.46 n
+    pad = max(pad, 0.69 - contact / 2 + step)
+    output = max(pad + contact / 2 + li1_space + contact / 2, 1.15 - contact / 2 + step)
+    assert (pad, output) == (pytest.approx(0.61), pytest.approx(1.07))
+    content = output + contact / 2 + enclosure + edge
+    assert content == pytest.approx(1.33)
     drawn_plan = cell_plan("inv_1")
     drawn = cell.build(drawn_plan, gt9, table)
     pins = {label.text: label.x for label in drawn.labels if label.layer == "li1"}
-    assert pins == {"A": 690, "Y": round(track * 1000)}
+    assert pins == {"A": 690, "Y": 1150}
     diffusion = [shape for shape in drawn.shapes if shape.layer == "diff"]
     assert abs(max(shape.right for shape in diffusion) + 135 - content * 1000) <= 5
-    assert drawn.width == 1840  # four sites of 0.46 um
+    assert drawn.width == 1380  # three sites of 0.46 um
+    # the N gate's length sets nothing on this path, so a 0.15 um N gate gives the same width
     short = [dataclasses.replace(device, length=150) for device in drawn_plan.devices]
-    assert cell.build(dataclasses.replace(drawn_plan, devices=short), gt9, table).width == 1840
+    assert cell.build(dataclasses.replace(drawn_plan, devices=short), gt9, table).width == 1380
 
 
 @pytest.mark.parametrize("library", ["gt9", "gt12"])
@@ -109,7 +110,7 @@ def test_lef_lists_pins_in_port_order(table, gt9, tmp_path):
     assert text.splitlines()[0] == "# glidetrack lef --template gt9 inv_1"
     order = [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")]
     assert order == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
-    assert "SITE unithd ;" in text and "SIZE 1.840 BY 2.720 ;" in text
+    assert "SITE unithd ;" in text and "SIZE 1.380 BY 2.720 ;" in text
 
 
 def test_missing_plan_is_a_one_line_error(tmp_path):
@@ -273,10 +274,7 @@ def test_pad_check_passes_the_rule_distance_and_catches_one_step_less(table, gt9
 
 
 # pad cases that the generator can't draw yet, with the reason
-SWAPPED = ("in gt12 the order search splits all four gate columns, so each input has its pad under the P gate in one "
-           "column and under the N gate in another, and the channel router finds A1, A2, B1 and C1 in a cycle that "
-           "neither a dogleg nor a fork breaks, as no input has a third column")
-PADS_NOT_DRAWN = {("gt12", "pads_aoi211"): SWAPPED, ("gt12", "pads_oai211"): SWAPPED}
+PADS_NOT_DRAWN = {}
 
 
 @pytest.mark.parametrize("name,library", [

@@ -1,12 +1,13 @@
 import dataclasses
+import math
 
 import klayout.db as db
 import pytest
 
-from glidetrack import cell, gates, netlist, order, rules
+from glidetrack import cell, gates, netlist, order, rules, template
 from glidetrack.geometry import Shape
 
-from conftest import CASES, cell_plan, table_without
+from conftest import CASES, ROOT, cell_plan, table_without
 
 
 def region(shapes):
@@ -147,12 +148,25 @@ def stack_gaps(drawn):
     return found
 
 
-@pytest.mark.xfail(strict=True, reason="the stack gaps of dff_1 are 0.39 um, held by poly.2 between the 0.33 um pads of the "
-                   "through column and the split column beside it, which sit at one y, and 0.35 um without poly.2, held by li.3 "
-                   "between the pads' li1")
+def least_poly_spacing(drawn):
+    """(distance, group, group) of the two nearest poly shapes of different columns."""
+    poly = [shape for shape in drawn.shapes if shape.layer == "poly"]
+    found = []
+    for number, a in enumerate(poly):
+        for b in poly[number + 1:]:
+            if a.group != b.group:
+                dx, dy = max(0, b.left - a.right, a.left - b.right), max(0, b.bottom - a.top, a.bottom - b.top)
+                found.append((math.hypot(dx, dy), *sorted((a.group, b.group))))
+    return min(found)
+
+
 def test_uncontacted_gates_of_dff_1_keep_poly_2_and_come_nearer_without_it(table, gt9, dff_1, tmp_path):
-    gaps = stack_gaps(dff_1)
-    assert gaps and min(gaps) == rule(table, "poly.2") == 210
-    # the template keeps the full table, since its bands move without poly.2 and then fit no contact in dff_1
-    without = cell.build(cell_plan("dff_1"), gt9, table_without(tmp_path, "poly.2"))
-    assert min(stack_gaps(without)) < 210
+    # each gate carries its own pad, so the poly that sets the stack's pitch is a pad's, beside the other gate's pad
+    distance, left, right = least_poly_spacing(dff_1)
+    assert distance == rule(table, "poly.2") == 210
+    assert left.startswith("g") and right.startswith("g")
+    assert min(stack_gaps(dff_1)) >= 210
+    without = table_without(tmp_path, "poly.2")
+    drawn = cell.build(cell_plan("dff_1"), template.load(ROOT / "templates" / "gt9.toml", without), without)
+    distance, left, right = least_poly_spacing(drawn)
+    assert distance < 210 and (left, right) == least_poly_spacing(dff_1)[1:]

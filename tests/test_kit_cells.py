@@ -11,21 +11,15 @@ from glidetrack import reader, retarget, router, writers
 HD = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A", "libs.ref", "sky130_fd_sc_hd")
 
 # kit cells that the generator cannot draw yet, with the reason it gives
-ONE_COLUMN = ("is a net of one gate column, which the channel router takes as fixed, so the li1 of its pad covers "
-              "no pin track and it gets no pin")
-NOT_DRAWN = {"buf_1": f"pin A {ONE_COLUMN}", "and2_1": f"pin B {ONE_COLUMN}", "or2_1": f"pin A {ONE_COLUMN}"}
+NOT_DRAWN = {}
 # kit cells that the reader refuses, with the reason
 NOT_READ = {
     "conb_1": "it holds a poly resistor on 66/15, a layer the reader does not know",
 }
-DRAWN = ["inv_1", "inv_2", "clkinv_1", "nor2_1", "nand2_1", "nand3_1", "nand4_1", "nor3_1", "o21ai_0", "a21oi_1", "a21o_1",
+DRAWN = ["buf_1", "and2_1", "or2_1", "inv_1", "inv_2", "clkinv_1", "nor2_1", "nand2_1", "nand3_1", "nand4_1", "nor3_1", "o21ai_0", "a21oi_1", "a21o_1",
          "a22oi_1", "xor2_1", "mux2i_1", "einvp_1", "dfxtp_1"]
 # drawn kit cells whose layout in gt12 does not read back as the kit's devices, with the reason
-NOT_READ_BACK = {
-    "einvp_1": "the pad of TE overlaps the 0.65 um diffusion of the next N gate, also of net TE, by 15 nm, since the "
-               "diffusion around a gate carries the gate's net and the pad's poly joins shapes of its net, so the "
-               "compactor keeps no poly.4 between them, and the reader finds a gate with no diffusion on its left",
-}
+NOT_READ_BACK = {}
 
 
 def kit_layout(folder, name):

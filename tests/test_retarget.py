@@ -11,10 +11,7 @@ from conftest import CASES, ROOT, cell_plan
 CELLS = ["inv_1", "tap_1", "dff_1"]
 DRAWABLE = sorted(path.parent.name for path in CASES.glob("*/plan.toml"))
 # cases that the generator can't draw yet, with the reason
-NOT_DRAWN = {
-    "router_clocked_inverter": "pin A is a net of one gate column, which the channel router takes as fixed, so the li1 "
-                               "of its pad, from 1.64 to 1.85 um, covers no pin track and it gets no pin",
-}
+NOT_DRAWN = {}
 
 
 def drawable(names):
@@ -227,8 +224,6 @@ def test_retarget_keeps_logic_widths_and_grows_sleep_devices(table, gt9, gt12, t
     assert [device.width for device in target.devices[1:]] == [device.width for device in found.plan.devices[1:]]
 
 
-@pytest.mark.xfail(strict=True, reason="retarget.plan_for grows the sleep device's width in the plan's devices, but a "
-                   "one-row cell is drawn from the recovered arrangement, whose fingers keep their gt9 widths")
 def test_a_grown_sleep_device_of_a_one_row_cell_is_drawn_at_its_new_width(table, gt9, gt12, tmp_path):
     _, path = drawn_gds("router_buffer", gt9, table, tmp_path)
     found = reader.recover(path)
