@@ -252,9 +252,10 @@ channel router with tracks and dff_1 follow in issue 8, and the two-row always-o
      - The sizing is chosen on the extracted netlist with the width in view, and the site count is
        stated.
      - The FO4 study of inv_1, extracted, beside the kit's inv_1, and the width report.
-     - Built in issue 6. inv_1 is one 1.0 um PMOS finger over 0.42 um of NMOS at 0.19 um, four sites
-       wide. Every sizing of the sweep came out at four sites, whatever its NMOS length, because the
-       gate contact of A cannot take the first pin track (Studies, FO4 of inv_1).
+     - Built in issues 6 and 8. inv_1 is one 1.0 um PMOS finger over 0.42 um of NMOS at 0.19 um. The
+       gate generator of issue 8 draws it three sites wide, as wide as the kit's inv_1, whatever its
+       NMOS length (Row templates, inv_1 width in gt9). The sweep of issue 6 chose the sizing when it
+       was four sites wide (Studies, FO4 of inv_1).
 
 Defects found by the first review
 ---------------------------------

@@ -234,16 +234,14 @@ compared as one. The test then retargets each cell to gt12.
 
    * - Result
      - Cells
-   * - Read, devices equal to the CDL, and retargeted to gt12
-     - inv_1, inv_2, clkinv_1, buf_1, nor2_1, nand3_1, nor3_1, a21oi_1, a21o_1
-   * - Read, devices equal to the CDL, but not drawn by the generator
-     - nand2_1, o21ai_0, a22oi_1, and2_1, or2_1, xor2_1, nand4_1, mux2i_1, dfxtp_1
+   * - Read, devices equal to the CDL, retargeted to gt12, and the gt12 layout read back with the
+       kit's devices
+     - inv_1, inv_2, clkinv_1, buf_1, nor2_1, nand2_1, nand3_1, nand4_1, nor3_1, o21ai_0, a21oi_1,
+       a21o_1, a22oi_1, and2_1, or2_1, xor2_1, mux2i_1, einvp_1, dfxtp_1
    * - Refused by the reader
-     - einvp_1, whose enable NMOS has no PMOS of its gate net to stand under, and conb_1, which holds
-       a poly resistor on a layer the reader does not know
+     - conb_1, which holds a poly resistor on a layer the reader does not know
 
-The cells that are not drawn fail in the router, which has one channel track and met1 tracks that must
-reach every strip of a net at one height, or in the placement of N devices under P gates of their own
-net. The reader takes supply labels with pin shapes on li1, which the kit draws, as supplies and not as
-signal pins. They are listed misses of the test (xfail), and wait for the
-channel router with tracks.
+A one-row layout is read as strips and gate columns, and a P gate and an N gate that overlap in x are
+one column whatever their nets, so einvp_1's enable NMOS is read as the lower half of a split column.
+The reader takes supply labels with pin shapes on li1, which the kit draws, as supplies and not as
+signal pins. conb_1 is a listed miss of the test (xfail).

@@ -222,9 +222,10 @@ inv_1 width in gt9
 ------------------
 
 inv_1 has one P finger of 1.0 um at 0.15 um length over one N finger of 0.42 um at 0.19 um length, on
-one poly line. The output Y and the input A both cross the channel, and each is a pin, so the
-output's contact column and the poly contact of A each take a pin track (x = 0.23 + 0.46 n). From
-the left cell edge, across the N diffusion, where the longer gate sets the spacing:
+one poly line. Its contact columns are the supplies' at the left and Y's at the right, whose li1 joins
+the two drains across the channel. The pad of A sits on the gate beside Y's strip, so its li1 is as
+narrow as its licon. Each pin's label stands one grid step inside its li1 on a pin track
+(x = 0.23 + 0.46 n). From the left cell edge:
 
 .. list-table::
    :header-rows: 1
@@ -235,38 +236,36 @@ the left cell edge, across the N diffusion, where the longer gate sets the spaci
    * - Cell edge to diffusion
      - difftap.3 / 2
      - 0.135
-   * - Diffusion around the VGND contact
+   * - Diffusion around the supply contact
      - licon.5a
      - 0.04
-   * - Contact
+   * - The supply contact's li1
      - licon.1
      - 0.17
-   * - Contact to gate
-     - licon.11
-     - 0.055
-   * - N gate
-     - length of MN
-     - 0.19
-   * - Gate to the Y contact, and half that contact
-     - licon.11 + licon.1 / 2
-     - 0.14
-   * - Least x of the Y column
+   * - To the li1 of A's pad, and half of it
+     - li.3 + licon.1 / 2
+     - 0.255
+   * - Least x of the gate
      -
-     - 0.73
-   * - Y column on the next pin track
-     -
-     - 1.15
+     - 0.60
+   * - Gate, with the pin track at 0.69 one grid step inside the pad's li1
+     - 0.69 - 0.085 + 0.005
+     - 0.61
+   * - Least x of the Y column, half the pad's li1, li.3, half Y's li1
+     - 0.085 + li.3 + 0.085
+     - 0.95
+   * - Y column, with the pin track at 1.15 one grid step inside its li1
+     - 1.15 - 0.085 + 0.005
+     - 1.07
    * - Half the Y contact, diffusion around it, edge
      - licon.1 / 2 + licon.5a + difftap.3 / 2
      - 0.26
    * - Sum
      -
-     - 1.41
+     - 1.33
 
-The poly contact of A cannot take the first track at 0.23, because its npc needs 0.085 + 0.10 +
-0.27 / 2 = 0.32 um from the cell edge (licon.1 / 2, licon.15, npc.2 / 2). It takes the track at
-0.69, between the gate and the Y column. The width rounds up to four sites, 1.84 um. The same cell
-with a 0.15 um N gate is also four sites wide, since A's contact and the Y column cannot share a
-track and one of them takes the track at 1.15, so the longer N gate costs no site. ``tests/test_cells.py`` builds inv_1 and compares the pin
-places, the diffusion's edge and the width with these numbers to the grid step, and builds it again
-with a 0.15 um N gate.
+The width rounds up to three sites, 1.38 um, as wide as the kit's inv_1. The N gate's length sets no
+step of this path, since the supply contact's li1 and the pad's li1 hold the gate farther out than
+licon.11 does, so a 0.15 um N gate gives the same width. ``tests/test_cells.py`` builds inv_1 and
+compares the pin places, the diffusion's edge and the width with these numbers to the grid step, and
+builds it again with a 0.15 um N gate.

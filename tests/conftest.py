@@ -37,3 +37,36 @@ def table_without(folder, name):
     path = folder / f"without_{name}.toml"
     path.write_text("[[rule]]".join(kept))
     return rules.load(path)
+
+# inv_1 written in the plan form with device tables, which the plans of the test cases use
+INV_1_DEVICES = """\
+name = "inv_1"
+domain = "gated"
+ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+pins = ["A", "Y"]
+
+[[device]]
+name = "MP"
+model = "sky130_fd_pr__pfet_01v8_hvt"
+band = "p"
+fingers = 1
+width = 1.0
+length = 0.15
+source = "VPWR"
+gate = "A"
+drain = "Y"
+body = "VPB"
+
+[[device]]
+name = "MN"
+model = "sky130_fd_pr__nfet_01v8"
+band = "n"
+fingers = 1
+width = 0.42
+length = 0.19
+source = "VGND"
+gate = "A"
+drain = "Y"
+body = "VNB"
+under = "MP.0"
+"""

@@ -5,7 +5,7 @@ import pytest
 from glidetrack import cell, plan
 from glidetrack.geometry import Shape
 
-from conftest import ROOT, cell_plan
+from conftest import INV_1_DEVICES, ROOT, cell_plan
 
 HEADERS = ["trimode_hdr_1", "trimode_hdr_4"]
 
@@ -101,8 +101,8 @@ def changed(name, **fields):
 
 
 def edited_plan(folder, name, old, new):
-    """A copy of a cell's plan with one text replaced, in a folder of the cell's name."""
-    text = (ROOT / "cells" / name / "plan.toml").read_text()
+    """A copy of a cell's plan with one text replaced, in a folder of the cell's name; inv_1 in the form with device tables."""
+    text = INV_1_DEVICES if name == "inv_1" else (ROOT / "cells" / name / "plan.toml").read_text()
     assert old in text
     (folder / name).mkdir()
     path = folder / name / "plan.toml"

@@ -10,7 +10,7 @@ import pytest
 from glidetrack import cell, plan, router, rules, wells, writers
 from glidetrack.geometry import Shape
 
-from conftest import CASES, ROOT, cell_plan
+from conftest import CASES, INV_1_DEVICES, ROOT, cell_plan
 
 
 def test_inv_1_width_in_gt9_matches_the_hand_calculation(table, gt9):
@@ -33,8 +33,8 @@ def test_inv_1_width_in_gt9_matches_the_hand_calculation(table, gt9):
     assert abs(max(shape.right for shape in diffusion) + 135 - content * 1000) <= 5
     assert drawn.width == 1380  # three sites of 0.46 um
     # the N gate's length sets nothing on this path, so a 0.15 um N gate gives the same width
-    short = [dataclasses.replace(device, length=150) for device in drawn_plan.devices]
-    assert cell.build(dataclasses.replace(drawn_plan, devices=short), gt9, table).width == 1380
+    short = [dataclasses.replace(finger, length=150) for finger in drawn_plan.fingers]
+    assert cell.build(dataclasses.replace(drawn_plan, fingers=short), gt9, table).width == 1380
 
 
 @pytest.mark.parametrize("library", ["gt9", "gt12"])
@@ -123,7 +123,7 @@ def test_missing_plan_is_a_one_line_error(tmp_path):
 def test_garbled_plan_fails(tmp_path):
     path = tmp_path / "inv_1" / "plan.toml"
     path.parent.mkdir()
-    path.write_text((ROOT / "cells" / "inv_1" / "plan.toml").read_text().replace('band = "n"', 'band = "q"'))
+    path.write_text(INV_1_DEVICES.replace('band = "n"', 'band = "q"'))
     with pytest.raises(plan.PlanError, match="band 'q'"):
         plan.load(path)
 
@@ -297,6 +297,6 @@ def test_pads_of_three_and_four_gate_nets_keep_their_spacing(table, library, nam
 @pytest.mark.parametrize("model", ["sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"])
 def test_a_kit_model_that_the_generator_does_not_draw_is_refused(table, gt9, model):
     inverter = cell_plan("inv_1")
-    devices = [dataclasses.replace(device, model=model) if device.band == "p" else device for device in inverter.devices]
-    with pytest.raises(plan.PlanError, match=f"MP is a {model}, which the generator does not draw"):
-        cell.build(dataclasses.replace(inverter, devices=devices), gt9, table)
+    fingers = [dataclasses.replace(finger, model=model) if finger.band == "p" else finger for finger in inverter.fingers]
+    with pytest.raises(plan.PlanError, match=f"XMP is a {model}, which the generator does not draw"):
+        cell.build(dataclasses.replace(inverter, fingers=fingers), gt9, table)

@@ -6,9 +6,9 @@ import pytest
 
 from glidetrack import cli, plan
 
-from conftest import ROOT, SCHEMATIC_CASES
+from conftest import INV_1_DEVICES, ROOT, SCHEMATIC_CASES
 
-INV_1 = (ROOT / "cells" / "inv_1" / "plan.toml").read_text()
+INV_1 = INV_1_DEVICES
 TAP_1 = (ROOT / "cells" / "tap_1" / "plan.toml").read_text()
 
 

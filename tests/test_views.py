@@ -59,9 +59,10 @@ def copy_schematic(folder, old, new):
 
 @pytest.mark.parametrize("library", ["gt9", "gt12"])
 def test_inv_1_gate_antenna_matches_the_hand_calculation(table, library, request, tmp_path):
-    # gate area of A: length times width of every finger whose gate is A
+    # gate area of A: length times width of every finger whose gate is A, 1.0 x 0.15 + 0.42 x 0.19 = 0.2298 um2
     drawn_plan = cell_plan("inv_1")
-    by_hand = sum(device.fingers * device.width * device.length for device in drawn_plan.devices if device.gate == "A") / 1e6
+    by_hand = sum(finger.width * finger.length for finger in drawn_plan.fingers if finger.gate == "A") / 1e6
+    assert by_hand == pytest.approx(0.2298)
     layout = read_back(cell.build(drawn_plan, request.getfixturevalue(library), table), tmp_path)
     text = write_lef(layout, ROOT / "cells" / "inv_1" / f"{library}.spice", tmp_path)
     _, properties = macro(text, layout.cell)
