@@ -38,7 +38,10 @@ labels on li1, met1 and met2. A net with no label is named ``net1``, ``net2`` an
      - neighbouring gates of one diffusion with the same net, size and type, whose terminals alternate
    * - Device order
      - x, within each band
-   * - N device position
+   * - Strips and gate columns of a one-row cell
+     - each band's diffusion strips in x order, and a P and an N gate that overlap in x as one
+       column, whether their poly is one line or cut in the channel
+   * - N device position in a two-row cell
      - the P gate on the same poly line, or else the nearest free P gate of the same net
    * - Body
      - the label on the n-well (VPB) or the p-well (VNB)
@@ -52,6 +55,11 @@ labels on li1, met1 and met2. A net with no label is named ``net1``, ``net2`` an
      - diffusion that no licon reaches, kept under ``uncontacted`` in the plan
    * - Taps
      - tap under psdm (tied to VGND) or nsdm (tied to VPWR)
+
+A one-row cell is drawn again from its strips and gate columns as read, so every gate keeps its
+column, its neighbours and its contacts, and only the template's heights and the compactor's x
+positions change (Gate generator and channel router). A sleep device of a one-row cell grows in its
+strips as in its plan.
 
 The schematic is read for one thing only, the sleep role. A device whose line carries a comment
 ``role=sleep`` (after ``$`` or ``;``) is matched to a recovered device by its gate, source and drain.
@@ -200,25 +208,22 @@ contact column of the output, and the two output contacts of the P band meet onl
 
 ``tests/cases/foreign_nand2/check`` draws it, retargets it to gt12, writes a gt12 schematic and LEF for
 it under ``build/foreign/``, and runs ``signoff run --only drc,lvs`` on a scratch configuration there
-that holds it and tap_1. The run at commit 932910d gave the following.
+that holds it and tap_1. The run at commit 0c2414e gave the following.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - Result
-   * - Recovered plan
-     - P devices B then A, N devices B then A under them, the middle node of the stack kept as an
-       uncontacted net
    * - gt12 width
-     - 2.76 um (six sites), against 1.84 um in gt9
+     - 1.84 um (four sites), as in gt9
    * - drc (KLayout deck and Magic's full rules)
      - no violation in either cell
    * - lvs
      - 4 devices and 7 ports match, port order as configured
 
-The gt12 cell is drawn the generator's way, with each gate contact in a gap of its own on a pin track,
-so it is wider than the layout of the script. That miss is on the pending list. The check is not part of CI.
+The gt12 cell is drawn from the strips and columns read from the script's layout, each gate with a pad
+of its own. The check is not part of CI.
 
 The kit's own cells
 -------------------

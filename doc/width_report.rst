@@ -104,12 +104,12 @@ The plans under ``tests/cases`` are cells that the library does not hold, and ar
      - 1.00
    * - pads_nor4
      - 4.14
-     - 3.22
-     - 0.78
+     - 3.68
+     - 0.89
    * - pads_oai211
      - 3.22
-     - 2.76
-     - 0.86
+     - 3.22
+     - 1.00
    * - router_aoi211
      - 3.68
      - 3.22
@@ -119,9 +119,9 @@ The plans under ``tests/cases`` are cells that the library does not hold, and ar
      - 2.76
      - 1.00
    * - router_clocked_inverter
-     - none
-     - none
-     - none
+     - 2.76
+     - 2.76
+     - 1.00
    * - router_interleaved
      - 2.30
      - 2.30
@@ -145,4 +145,4 @@ The plans under ``tests/cases`` are cells that the library does not hold, and ar
 
 Misses among the test cases:
 
-- router_clocked_inverter is not drawn in gt9: router_clocked_inverter: pin A has no li1 on a pin track.
+None of these cells is a miss.

@@ -16,7 +16,7 @@ MACRO sky130_gt_sc_gt12__inv_1
     ANTENNAGATEAREA 0.229800 ;
     PORT
       LAYER li1 ;
-        RECT 0.520 0.730 0.690 1.130 ;
+        RECT 0.525 0.730 0.695 1.130 ;
     END
   END A
   PIN VGND
@@ -59,7 +59,7 @@ MACRO sky130_gt_sc_gt12__inv_1
     ANTENNADIFFAREA 0.715800 ;
     PORT
       LAYER li1 ;
-        RECT 0.980 0.300 1.150 3.660 ;
+        RECT 0.985 0.300 1.155 3.660 ;
     END
   END Y
   OBS
@@ -84,7 +84,7 @@ MACRO sky130_gt_sc_gt12__dff_1
     ANTENNAGATEAREA 0.159000 ;
     PORT
       LAYER li1 ;
-        RECT 0.520 0.730 0.690 1.130 ;
+        RECT 0.525 0.730 0.695 1.130 ;
     END
   END CLK
   PIN D
@@ -93,7 +93,7 @@ MACRO sky130_gt_sc_gt12__dff_1
     ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 2.200 0.825 2.530 1.035 ;
+        RECT 2.205 0.825 2.535 1.035 ;
     END
   END D
   PIN VGND
@@ -136,96 +136,96 @@ MACRO sky130_gt_sc_gt12__dff_1
     ANTENNADIFFAREA 0.495000 ;
     PORT
       LAYER li1 ;
-        RECT 5.580 0.415 5.750 3.660 ;
+        RECT 5.585 0.415 5.755 3.660 ;
     END
   END Q
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 9.660 0.085 ;
-      RECT 0.860 0.085 1.030 0.610 ;
-      RECT 2.150 0.085 2.320 0.610 ;
-      RECT 4.335 0.085 4.505 0.610 ;
-      RECT 6.045 0.085 6.215 0.610 ;
-      RECT 8.540 0.085 8.710 0.610 ;
+      RECT 0.865 0.085 1.035 0.610 ;
+      RECT 2.155 0.085 2.325 0.610 ;
+      RECT 4.340 0.085 4.510 0.610 ;
+      RECT 6.050 0.085 6.220 0.610 ;
+      RECT 8.545 0.085 8.715 0.610 ;
       RECT 0.175 0.300 0.345 3.670 ;
-      RECT 1.630 0.300 1.800 3.670 ;
-      RECT 3.250 0.300 3.420 3.780 ;
-      RECT 5.015 0.300 5.185 1.105 ;
-      RECT 7.445 0.300 7.615 3.780 ;
-      RECT 9.220 0.300 9.390 3.780 ;
-      RECT 3.590 0.765 3.920 1.035 ;
-      RECT 6.935 0.765 7.265 1.035 ;
-      RECT 2.740 0.825 3.070 1.275 ;
-      RECT 4.130 0.825 4.460 1.105 ;
-      RECT 7.795 0.825 8.125 1.275 ;
-      RECT 8.335 0.825 8.665 1.615 ;
-      RECT 5.920 0.960 6.090 1.615 ;
-      RECT 4.120 1.105 5.185 1.275 ;
-      RECT 5.015 1.275 5.185 3.780 ;
-      RECT 1.200 2.685 1.370 3.085 ;
-      RECT 3.590 2.805 3.920 3.210 ;
-      RECT 6.935 2.805 7.265 3.210 ;
-      RECT 8.880 2.805 9.050 3.305 ;
-      RECT 4.675 2.905 4.845 3.655 ;
-      RECT 2.740 3.000 3.070 3.315 ;
-      RECT 6.395 3.000 6.725 3.655 ;
-      RECT 7.795 3.000 8.125 3.315 ;
-      RECT 0.860 3.190 1.030 3.995 ;
-      RECT 2.150 3.470 2.320 3.995 ;
-      RECT 4.335 3.470 4.505 3.995 ;
-      RECT 6.045 3.470 6.215 3.995 ;
-      RECT 8.540 3.470 8.710 3.995 ;
+      RECT 1.635 0.300 1.805 3.670 ;
+      RECT 3.255 0.300 3.425 3.780 ;
+      RECT 5.020 0.300 5.190 1.105 ;
+      RECT 7.450 0.300 7.620 3.780 ;
+      RECT 9.225 0.300 9.395 3.780 ;
+      RECT 3.595 0.765 3.925 1.035 ;
+      RECT 6.940 0.765 7.270 1.035 ;
+      RECT 2.745 0.825 3.075 1.275 ;
+      RECT 4.135 0.825 4.465 1.105 ;
+      RECT 7.800 0.825 8.130 1.275 ;
+      RECT 8.340 0.825 8.670 1.615 ;
+      RECT 5.925 0.960 6.095 1.615 ;
+      RECT 4.125 1.105 5.190 1.275 ;
+      RECT 5.020 1.275 5.190 3.780 ;
+      RECT 1.205 2.685 1.375 3.085 ;
+      RECT 3.595 2.805 3.925 3.210 ;
+      RECT 6.940 2.805 7.270 3.210 ;
+      RECT 8.885 2.805 9.055 3.305 ;
+      RECT 4.680 2.905 4.850 3.655 ;
+      RECT 2.745 3.000 3.075 3.315 ;
+      RECT 6.400 3.000 6.730 3.655 ;
+      RECT 7.800 3.000 8.130 3.315 ;
+      RECT 0.865 3.190 1.035 3.995 ;
+      RECT 2.155 3.470 2.325 3.995 ;
+      RECT 4.340 3.470 4.510 3.995 ;
+      RECT 6.050 3.470 6.220 3.995 ;
+      RECT 8.545 3.470 8.715 3.995 ;
       RECT 0.000 3.995 9.660 4.165 ;
     LAYER met1 ;
-      RECT 1.570 0.735 1.860 0.780 ;
-      RECT 3.610 0.735 3.900 0.780 ;
-      RECT 6.955 0.735 7.245 0.780 ;
-      RECT 1.570 0.780 7.245 0.920 ;
-      RECT 1.570 0.920 1.860 0.965 ;
-      RECT 3.610 0.920 3.900 0.965 ;
-      RECT 6.955 0.920 7.245 0.965 ;
+      RECT 1.575 0.735 1.865 0.780 ;
+      RECT 3.615 0.735 3.905 0.780 ;
+      RECT 6.960 0.735 7.250 0.780 ;
+      RECT 1.575 0.780 7.250 0.920 ;
+      RECT 1.575 0.920 1.865 0.965 ;
+      RECT 3.615 0.920 3.905 0.965 ;
+      RECT 6.960 0.920 7.250 0.965 ;
       RECT 0.115 1.075 0.405 1.120 ;
-      RECT 2.760 1.075 3.050 1.120 ;
-      RECT 7.815 1.075 8.105 1.120 ;
-      RECT 0.115 1.120 8.105 1.260 ;
+      RECT 2.765 1.075 3.055 1.120 ;
+      RECT 7.820 1.075 8.110 1.120 ;
+      RECT 0.115 1.120 8.110 1.260 ;
       RECT 0.115 1.260 0.405 1.305 ;
-      RECT 2.760 1.260 3.050 1.305 ;
-      RECT 7.815 1.260 8.105 1.305 ;
-      RECT 5.860 1.415 6.150 1.460 ;
-      RECT 8.355 1.415 8.645 1.460 ;
-      RECT 9.160 1.415 9.450 1.460 ;
-      RECT 5.770 1.460 9.450 1.600 ;
-      RECT 5.860 1.600 6.150 1.645 ;
-      RECT 8.355 1.600 8.645 1.645 ;
-      RECT 9.160 1.600 9.450 1.645 ;
+      RECT 2.765 1.260 3.055 1.305 ;
+      RECT 7.820 1.260 8.110 1.305 ;
+      RECT 5.865 1.415 6.155 1.460 ;
+      RECT 8.360 1.415 8.650 1.460 ;
+      RECT 9.165 1.415 9.455 1.460 ;
+      RECT 5.775 1.460 9.455 1.600 ;
+      RECT 5.865 1.600 6.155 1.645 ;
+      RECT 8.360 1.600 8.650 1.645 ;
+      RECT 9.165 1.600 9.455 1.645 ;
       RECT 0.115 2.775 0.405 2.820 ;
-      RECT 1.140 2.775 1.430 2.820 ;
-      RECT 3.610 2.775 3.900 2.820 ;
-      RECT 6.955 2.775 7.245 2.820 ;
-      RECT 7.385 2.775 7.675 2.820 ;
-      RECT 8.820 2.775 9.110 2.820 ;
-      RECT 0.115 2.820 7.245 2.960 ;
-      RECT 7.385 2.820 9.110 2.960 ;
+      RECT 1.145 2.775 1.435 2.820 ;
+      RECT 3.615 2.775 3.905 2.820 ;
+      RECT 6.960 2.775 7.250 2.820 ;
+      RECT 7.390 2.775 7.680 2.820 ;
+      RECT 8.825 2.775 9.115 2.820 ;
+      RECT 0.115 2.820 7.250 2.960 ;
+      RECT 7.390 2.820 9.115 2.960 ;
       RECT 0.115 2.960 0.405 3.005 ;
-      RECT 1.140 2.960 1.430 3.005 ;
-      RECT 3.610 2.960 3.900 3.005 ;
-      RECT 6.955 2.960 7.245 3.005 ;
-      RECT 7.385 2.960 7.675 3.005 ;
-      RECT 8.820 2.960 9.110 3.005 ;
-      RECT 1.570 3.115 1.860 3.160 ;
-      RECT 2.760 3.115 3.050 3.160 ;
-      RECT 7.815 3.115 8.105 3.160 ;
-      RECT 1.570 3.160 8.105 3.300 ;
-      RECT 1.570 3.300 1.860 3.345 ;
-      RECT 2.760 3.300 3.050 3.345 ;
-      RECT 7.815 3.300 8.105 3.345 ;
-      RECT 3.190 3.455 3.480 3.500 ;
-      RECT 4.615 3.455 4.905 3.500 ;
-      RECT 6.415 3.455 6.705 3.500 ;
-      RECT 3.190 3.500 6.705 3.640 ;
-      RECT 3.190 3.640 3.480 3.685 ;
-      RECT 4.615 3.640 4.905 3.685 ;
-      RECT 6.415 3.640 6.705 3.685 ;
+      RECT 1.145 2.960 1.435 3.005 ;
+      RECT 3.615 2.960 3.905 3.005 ;
+      RECT 6.960 2.960 7.250 3.005 ;
+      RECT 7.390 2.960 7.680 3.005 ;
+      RECT 8.825 2.960 9.115 3.005 ;
+      RECT 1.575 3.115 1.865 3.160 ;
+      RECT 2.765 3.115 3.055 3.160 ;
+      RECT 7.820 3.115 8.110 3.160 ;
+      RECT 1.575 3.160 8.110 3.300 ;
+      RECT 1.575 3.300 1.865 3.345 ;
+      RECT 2.765 3.300 3.055 3.345 ;
+      RECT 7.820 3.300 8.110 3.345 ;
+      RECT 3.195 3.455 3.485 3.500 ;
+      RECT 4.620 3.455 4.910 3.500 ;
+      RECT 6.420 3.455 6.710 3.500 ;
+      RECT 3.195 3.500 6.710 3.640 ;
+      RECT 3.195 3.640 3.485 3.685 ;
+      RECT 4.620 3.640 4.910 3.685 ;
+      RECT 6.420 3.640 6.710 3.685 ;
   END
 END sky130_gt_sc_gt12__dff_1
 

@@ -16,7 +16,7 @@ MACRO sky130_gt_sc_gt9__inv_1
     ANTENNAGATEAREA 0.229800 ;
     PORT
       LAYER li1 ;
-        RECT 0.520 0.965 0.690 1.365 ;
+        RECT 0.525 0.965 0.695 1.365 ;
     END
   END A
   PIN VGND
@@ -59,7 +59,7 @@ MACRO sky130_gt_sc_gt9__inv_1
     ANTENNADIFFAREA 0.715800 ;
     PORT
       LAYER li1 ;
-        RECT 0.980 0.300 1.150 2.300 ;
+        RECT 0.985 0.300 1.155 2.300 ;
     END
   END Y
   OBS
@@ -84,7 +84,7 @@ MACRO sky130_gt_sc_gt9__dff_1
     ANTENNAGATEAREA 0.159000 ;
     PORT
       LAYER li1 ;
-        RECT 0.520 0.730 0.690 1.130 ;
+        RECT 0.525 0.730 0.695 1.130 ;
     END
   END CLK
   PIN D
@@ -93,7 +93,7 @@ MACRO sky130_gt_sc_gt9__dff_1
     ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 2.200 0.825 2.530 1.035 ;
+        RECT 2.205 0.825 2.535 1.035 ;
     END
   END D
   PIN VGND
@@ -136,95 +136,95 @@ MACRO sky130_gt_sc_gt9__dff_1
     ANTENNADIFFAREA 0.643500 ;
     PORT
       LAYER li1 ;
-        RECT 5.580 0.415 5.750 2.300 ;
+        RECT 5.585 0.415 5.755 2.300 ;
     END
   END Q
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 10.120 0.085 ;
-      RECT 0.860 0.085 1.030 0.610 ;
-      RECT 2.150 0.085 2.320 0.610 ;
-      RECT 4.335 0.085 4.505 0.610 ;
-      RECT 6.260 0.085 6.430 0.610 ;
-      RECT 9.040 0.085 9.210 0.610 ;
+      RECT 0.865 0.085 1.035 0.610 ;
+      RECT 2.155 0.085 2.325 0.610 ;
+      RECT 4.340 0.085 4.510 0.610 ;
+      RECT 6.265 0.085 6.435 0.610 ;
+      RECT 9.045 0.085 9.215 0.610 ;
       RECT 0.175 0.300 0.345 2.310 ;
-      RECT 1.630 0.300 1.800 2.310 ;
-      RECT 3.250 0.300 3.420 2.420 ;
-      RECT 5.015 0.300 5.185 1.105 ;
-      RECT 7.650 0.300 7.820 2.420 ;
-      RECT 9.720 0.300 9.890 2.420 ;
-      RECT 5.920 0.425 6.090 1.360 ;
-      RECT 8.540 0.425 8.870 1.035 ;
-      RECT 3.590 0.765 3.920 1.035 ;
-      RECT 7.140 0.765 7.470 1.035 ;
-      RECT 2.740 0.825 3.070 1.275 ;
-      RECT 4.130 0.825 4.460 1.105 ;
-      RECT 8.000 0.825 8.330 1.275 ;
-      RECT 4.120 1.105 5.185 1.275 ;
-      RECT 5.015 1.275 5.185 2.420 ;
-      RECT 1.200 1.325 1.370 1.725 ;
-      RECT 3.590 1.445 3.920 1.850 ;
-      RECT 7.140 1.445 7.470 1.850 ;
-      RECT 9.380 1.445 9.550 1.945 ;
-      RECT 4.675 1.545 4.845 2.295 ;
-      RECT 2.740 1.640 3.070 1.955 ;
-      RECT 6.600 1.640 6.930 2.295 ;
-      RECT 8.000 1.640 8.330 1.955 ;
-      RECT 0.860 1.830 1.030 2.635 ;
-      RECT 2.150 2.110 2.320 2.635 ;
-      RECT 4.335 2.110 4.505 2.635 ;
-      RECT 6.260 2.110 6.430 2.635 ;
-      RECT 9.040 2.110 9.210 2.635 ;
+      RECT 1.635 0.300 1.805 2.310 ;
+      RECT 3.255 0.300 3.425 2.420 ;
+      RECT 5.020 0.300 5.190 1.105 ;
+      RECT 7.655 0.300 7.825 2.420 ;
+      RECT 9.725 0.300 9.895 2.420 ;
+      RECT 5.925 0.425 6.095 1.360 ;
+      RECT 8.545 0.425 8.875 1.035 ;
+      RECT 3.595 0.765 3.925 1.035 ;
+      RECT 7.145 0.765 7.475 1.035 ;
+      RECT 2.745 0.825 3.075 1.275 ;
+      RECT 4.135 0.825 4.465 1.105 ;
+      RECT 8.005 0.825 8.335 1.275 ;
+      RECT 4.125 1.105 5.190 1.275 ;
+      RECT 5.020 1.275 5.190 2.420 ;
+      RECT 1.205 1.325 1.375 1.725 ;
+      RECT 3.595 1.445 3.925 1.850 ;
+      RECT 7.145 1.445 7.475 1.850 ;
+      RECT 9.385 1.445 9.555 1.945 ;
+      RECT 4.680 1.545 4.850 2.295 ;
+      RECT 2.745 1.640 3.075 1.955 ;
+      RECT 6.605 1.640 6.935 2.295 ;
+      RECT 8.005 1.640 8.335 1.955 ;
+      RECT 0.865 1.830 1.035 2.635 ;
+      RECT 2.155 2.110 2.325 2.635 ;
+      RECT 4.340 2.110 4.510 2.635 ;
+      RECT 6.265 2.110 6.435 2.635 ;
+      RECT 9.045 2.110 9.215 2.635 ;
       RECT 0.000 2.635 10.120 2.805 ;
     LAYER met1 ;
-      RECT 5.860 0.395 6.150 0.440 ;
-      RECT 8.560 0.395 8.850 0.440 ;
-      RECT 9.660 0.395 9.950 0.440 ;
-      RECT 5.860 0.440 9.950 0.580 ;
-      RECT 5.860 0.580 6.150 0.625 ;
-      RECT 8.560 0.580 8.850 0.625 ;
-      RECT 9.660 0.580 9.950 0.625 ;
-      RECT 1.570 0.735 1.860 0.780 ;
-      RECT 3.610 0.735 3.900 0.780 ;
-      RECT 7.160 0.735 7.450 0.780 ;
-      RECT 1.570 0.780 7.450 0.920 ;
-      RECT 1.570 0.920 1.860 0.965 ;
-      RECT 3.610 0.920 3.900 0.965 ;
-      RECT 7.160 0.920 7.450 0.965 ;
+      RECT 5.865 0.395 6.155 0.440 ;
+      RECT 8.565 0.395 8.855 0.440 ;
+      RECT 9.665 0.395 9.955 0.440 ;
+      RECT 5.865 0.440 9.955 0.580 ;
+      RECT 5.865 0.580 6.155 0.625 ;
+      RECT 8.565 0.580 8.855 0.625 ;
+      RECT 9.665 0.580 9.955 0.625 ;
+      RECT 1.575 0.735 1.865 0.780 ;
+      RECT 3.615 0.735 3.905 0.780 ;
+      RECT 7.165 0.735 7.455 0.780 ;
+      RECT 1.575 0.780 7.455 0.920 ;
+      RECT 1.575 0.920 1.865 0.965 ;
+      RECT 3.615 0.920 3.905 0.965 ;
+      RECT 7.165 0.920 7.455 0.965 ;
       RECT 0.115 1.075 0.405 1.120 ;
-      RECT 2.760 1.075 3.050 1.120 ;
-      RECT 8.020 1.075 8.310 1.120 ;
-      RECT 0.115 1.120 8.310 1.260 ;
+      RECT 2.765 1.075 3.055 1.120 ;
+      RECT 8.025 1.075 8.315 1.120 ;
+      RECT 0.115 1.120 8.315 1.260 ;
       RECT 0.115 1.260 0.405 1.460 ;
-      RECT 2.760 1.260 3.050 1.305 ;
-      RECT 8.020 1.260 8.310 1.305 ;
-      RECT 1.140 1.415 1.430 1.460 ;
-      RECT 3.610 1.415 3.900 1.460 ;
-      RECT 7.160 1.415 7.450 1.460 ;
-      RECT 7.590 1.415 7.880 1.460 ;
-      RECT 9.320 1.415 9.610 1.460 ;
-      RECT 0.115 1.460 7.450 1.600 ;
-      RECT 7.590 1.460 9.610 1.600 ;
+      RECT 2.765 1.260 3.055 1.305 ;
+      RECT 8.025 1.260 8.315 1.305 ;
+      RECT 1.145 1.415 1.435 1.460 ;
+      RECT 3.615 1.415 3.905 1.460 ;
+      RECT 7.165 1.415 7.455 1.460 ;
+      RECT 7.595 1.415 7.885 1.460 ;
+      RECT 9.325 1.415 9.615 1.460 ;
+      RECT 0.115 1.460 7.455 1.600 ;
+      RECT 7.595 1.460 9.615 1.600 ;
       RECT 0.115 1.600 0.405 1.645 ;
-      RECT 1.140 1.600 1.430 1.645 ;
-      RECT 3.610 1.600 3.900 1.645 ;
-      RECT 7.160 1.600 7.450 1.645 ;
-      RECT 7.590 1.600 7.880 1.645 ;
-      RECT 9.320 1.600 9.610 1.645 ;
-      RECT 1.570 1.755 1.860 1.800 ;
-      RECT 2.760 1.755 3.050 1.800 ;
-      RECT 8.020 1.755 8.310 1.800 ;
-      RECT 1.570 1.800 8.310 1.940 ;
-      RECT 1.570 1.940 1.860 1.985 ;
-      RECT 2.760 1.940 3.050 1.985 ;
-      RECT 8.020 1.940 8.310 1.985 ;
-      RECT 3.190 2.095 3.480 2.140 ;
-      RECT 4.615 2.095 4.905 2.140 ;
-      RECT 6.620 2.095 6.910 2.140 ;
-      RECT 3.190 2.140 6.910 2.280 ;
-      RECT 3.190 2.280 3.480 2.325 ;
-      RECT 4.615 2.280 4.905 2.325 ;
-      RECT 6.620 2.280 6.910 2.325 ;
+      RECT 1.145 1.600 1.435 1.645 ;
+      RECT 3.615 1.600 3.905 1.645 ;
+      RECT 7.165 1.600 7.455 1.645 ;
+      RECT 7.595 1.600 7.885 1.645 ;
+      RECT 9.325 1.600 9.615 1.645 ;
+      RECT 1.575 1.755 1.865 1.800 ;
+      RECT 2.765 1.755 3.055 1.800 ;
+      RECT 8.025 1.755 8.315 1.800 ;
+      RECT 1.575 1.800 8.315 1.940 ;
+      RECT 1.575 1.940 1.865 1.985 ;
+      RECT 2.765 1.940 3.055 1.985 ;
+      RECT 8.025 1.940 8.315 1.985 ;
+      RECT 3.195 2.095 3.485 2.140 ;
+      RECT 4.620 2.095 4.910 2.140 ;
+      RECT 6.625 2.095 6.915 2.140 ;
+      RECT 3.195 2.140 6.915 2.280 ;
+      RECT 3.195 2.280 3.485 2.325 ;
+      RECT 4.620 2.280 4.910 2.325 ;
+      RECT 6.625 2.280 6.915 2.325 ;
   END
 END sky130_gt_sc_gt9__dff_1
 
