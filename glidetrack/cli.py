@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -51,7 +52,8 @@ def widths(args):
         elif (folder / "draw.py").is_file():
             cases.append(report.measure_drawing(folder.name, folder / "draw.py", target, table, sys.executable))
     command = f"glidetrack widths --source {args.source} --target {args.target} {' '.join(args.cells)}"
-    text = report.document(command, library, cases, source, target)
+    kit = report.kit_widths(Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef")
+    text = report.document(command, library, cases, source, target, kit)
     if args.output:
         Path(args.output).write_text(text)
     else:

@@ -84,13 +84,49 @@ def _um(value):
     return f"{value / 1000:.2f}" if value is not None else "none"
 
 
-def document(command, library, cases, source, target):
+# library cells with a counterpart of the same function among the kit's hd cells
+KIT_CELLS = {"inv_1": "sky130_fd_sc_hd__inv_1", "dff_1": "sky130_fd_sc_hd__dfxtp_1"}
+
+
+def kit_widths(path):
+    """{kit cell: width in nm} of the cells of KIT_CELLS, read from the SIZE lines of the kit's LEF."""
+    path = Path(path)
+    if not path.is_file():
+        raise reader.ReadError(f"{path}: no such LEF of the kit")
+    found, macro = {}, None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["MACRO"] and len(words) > 1:
+            macro = words[1]
+        elif words[:1] == ["SIZE"] and macro in KIT_CELLS.values():
+            try:
+                found[macro] = round(float(words[1]) * 1000)
+            except (IndexError, ValueError):
+                raise reader.ReadError(f"{path}: the SIZE of {macro} is not a number: {line.strip()}") from None
+    missing = sorted(set(KIT_CELLS.values()) - set(found))
+    if missing:
+        raise reader.ReadError(f"{path}: has no SIZE for {', '.join(missing)}")
+    return found
+
+
+def document(command, library, cases, source, target, kit=None):
     lines = [f".. {command}", "", "Width report", "============", "",
              f"Each cell is drawn in {source.name} and read back from its layout, then drawn again in {target.name} by "
              f"retarget. The widths are those of the two layouts, and the ratio is the target's over the source's. A cell "
              f"whose target is wider than its source, or that fails to retarget, is a miss.", "",
              "Library cells", "-------------", ""]
     lines += table(library) + ["", "Misses among the library cells:", ""] + misses(library)
+    if kit is not None:
+        lines += ["", "Against the kit", "---------------", "",
+                  f"Each cell with a counterpart among the kit's sky130_fd_sc_hd cells, in {source.name}, which abuts them, "
+                  f"against the counterpart's width in the kit's LEF.", "",
+                  ".. list-table::", "   :header-rows: 1", "", "   * - Cell", "     - Kit cell", f"     - {source.name} (um)",
+                  "     - Kit (um)", "     - Ratio"]
+        for row in library:
+            if row.cell in KIT_CELLS and row.source:
+                width = kit[KIT_CELLS[row.cell]]
+                lines += [f"   * - {row.cell}", f"     - {KIT_CELLS[row.cell]}", f"     - {_um(row.source)}", f"     - {_um(width)}",
+                          f"     - {row.source / width:.2f}"]
     sleepers = [(row.cell, *device) for row in library for device in row.sleep]
     if sleepers:
         lines += ["", "Sleep devices", "-------------", "",

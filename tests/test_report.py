@@ -53,3 +53,39 @@ def test_a_cell_without_sleep_devices_adds_no_sleep_table(table, gt9, gt12, tmp_
     drawn = cell.build(cell_plan("inv_1"), gt9, table)
     row = report.measure("inv_1", writers.gds(drawn, tmp_path / f"{drawn.name}.gds"), gt12, table)
     assert row.sleep == [] and "Sleep devices" not in report.document("glidetrack widths", [row], [], gt9, gt12)
+
+
+KIT_LEF = """MACRO sky130_fd_sc_hd__inv_1
+  CLASS CORE ;
+  SIZE 1.380 BY 2.720 ;
+END sky130_fd_sc_hd__inv_1
+MACRO sky130_fd_sc_hd__dfxtp_1
+  SIZE 7.360 BY 2.720 ;
+END sky130_fd_sc_hd__dfxtp_1
+"""
+
+
+def test_kit_widths_come_from_the_size_lines(tmp_path):
+    path = tmp_path / "kit.lef"
+    path.write_text(KIT_LEF)
+    assert report.kit_widths(path) == {"sky130_fd_sc_hd__inv_1": 1380, "sky130_fd_sc_hd__dfxtp_1": 7360}
+
+
+@pytest.mark.parametrize("text,message", [
+    (None, "no such LEF"),
+    (KIT_LEF.replace("SIZE 7.360", "SIZE seven"), "SIZE of sky130_fd_sc_hd__dfxtp_1 is not a number"),
+    (KIT_LEF.replace("  SIZE 1.380 BY 2.720 ;\n", ""), "has no SIZE for sky130_fd_sc_hd__inv_1"),
+])
+def test_a_missing_or_garbled_kit_lef_is_refused(tmp_path, text, message):
+    path = tmp_path / "kit.lef"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(reader.ReadError, match=message):
+        report.kit_widths(path)
+
+
+def test_the_report_sets_each_cell_against_its_kit_counterpart(table, gt9, gt12):
+    library = [report.Row("inv_1", 1380, 1380), report.Row("dff_1", 10120, 9660), report.Row("tap_1", 460, 460)]
+    text = report.document("glidetrack widths", library, [], gt9, gt12, {"sky130_fd_sc_hd__inv_1": 1380, "sky130_fd_sc_hd__dfxtp_1": 7360})
+    kit = text[text.index("Against the kit"):text.index("Test cases")]
+    assert "     - 1.38\n     - 1.38\n     - 1.00" in kit and "     - 10.12\n     - 7.36\n     - 1.38" in kit and "tap_1" not in kit
