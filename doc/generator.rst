@@ -225,8 +225,8 @@ once, at commit b2d11f7.
      - pass in both
      - pass in both
 
-Track count by hand
--------------------
+Track count from the net spans
+------------------------------
 
 router_oai221 in gt9 has five routed nets. Their spans over the row's columns are B1 from 1 to 11, C1
 from 1 to 9, N1 from 2 to 6, N2 from 0 to 8 and Y from 0 to 10. All five span column 6, so the density is

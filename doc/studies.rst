@@ -274,12 +274,11 @@ in gt12, against 2.75 ms on the stand-in, so the 6 ms hold has 1.28 ms in hand a
 retention_vpwr_error ends at 2.90 mV against its limit of 10 mV.
 
 On the extracted netlists of dff_1, trimode_hdr_1 and inv_1, ``signoff run`` of both configurations
-gives retained = 1 at tt and ss in both libraries. retention_vpwr_error is 0.40 mV in gt9 and 0.38 mV
-in gt12 at ss, but 12.46 mV in gt9 and 11.61 mV in gt12 at tt, over the limit of 10 mV. At the end of
-the 6 ms hold at tt, VPWR stands at 1.5487 V in gt9 against a drowsy DC level of 1.5363 V, still falling
-toward it. ``benches/upset`` on the same extracted netlists gives retained = 0 at both corners in gt9,
-with retention_vpwr_error at 8.92 mV at tt and 0.82 mV at ss. The figures of this paragraph come from the
-signoff runs and the upset run at the commit named in the CI report.
+at commit e6b4ae9 gives retained = 1 at tt and ss in both libraries. retention_vpwr_error is 0.38 mV in
+gt9 and 0.34 mV in gt12 at ss, but 11.97 mV in gt9 and 11.03 mV in gt12 at tt, over the limit of 10 mV.
+At the end of the 6 ms hold at tt, VPWR stands at 1.5482 V in gt9 against a drowsy DC level of
+1.5362 V, still falling toward it. ``benches/upset`` on the same extracted netlists gives retained = 0
+at both corners in both libraries.
 
 Verdict: built. The bench runs in one transient, keeps both bits and loses the planted upset on the
 extracted cells. retention_vpwr_error misses its limit at tt in both libraries, because VPWR is still

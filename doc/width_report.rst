@@ -40,6 +40,30 @@ Misses among the library cells:
 
 None of these cells is a miss.
 
+Against the kit
+---------------
+
+Each cell with a counterpart among the kit's sky130_fd_sc_hd cells, in gt9, which abuts them, against the counterpart's width in the kit's LEF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Kit cell
+     - gt9 (um)
+     - Kit (um)
+     - Ratio
+   * - inv_1
+     - sky130_fd_sc_hd__inv_1
+     - 1.38
+     - 1.38
+     - 1.00
+   * - dff_1
+     - sky130_fd_sc_hd__dfxtp_1
+     - 10.12
+     - 7.36
+     - 1.38
+
 Sleep devices
 -------------
 

@@ -24,7 +24,7 @@ def dff_1(table, gt9):
 
 
 def split_limit(table, template):
-    """The greatest sum of a P and an N width that a split column takes, by hand from the rules: between the two
+    """The greatest sum of a P and an N width that a split column takes, worked out from the rules: between the two
     diffusions the P pad's centre keeps licon.9 and psd.5a and half a licon from the P diffusion, the N pad's centre
     licon.14 and half a licon from the N diffusion, and the two pads' poly keep poly.2, or their li1 li.3."""
     half = rule(table, "licon.1") // 2
