@@ -239,7 +239,7 @@ class _Channel:
                 and self.start[upper.net, column][0] > self.start[lower.net, column][1]]
 
     def untangle(self, subnets):
-        """(subnets split by doglegs, None) once the vertical constraint graph has no cycle, else (subnets, a cycle)."""
+        """(subnets split by doglegs and forks, None) once the vertical constraint graph has no cycle, else (subnets, a cycle)."""
         while True:
             cycle = _cycle(sorted(subnets), self.graph(subnets))
             if cycle is None:

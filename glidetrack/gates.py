@@ -249,9 +249,7 @@ def build(plan, arrangement, template, rules):
 
     items = []
     for index, column in enumerate(row):
-        shapes = _column_shapes(column, index, template, rules, extents, joins)
-        snap = None
-        items.append(Item(column.name, index, shapes, snap))
+        items.append(Item(column.name, index, _column_shapes(column, index, template, rules, extents, joins)))
     pin_columns = {}
     for index, column in enumerate(row):
         for net in _column_nets(column):
@@ -278,7 +276,7 @@ def build(plan, arrangement, template, rules):
     band = next(shape for shape in wells if shape.layer == "psdm")
     wells.remove(band)
     shapes += wells + _implant(band, shapes, rules, width)
-    labels = _pin_labels(plan, template, items, row, pin_columns, extents)
+    labels = _pin_labels(plan, template, items, pin_columns)
     labels += cell.supply_labels(template, width, plan.ports)
     labels += cell._inner_labels(plan, shapes)
     return cell.Drawn(cell.full_name(template, plan.name), template, width, height, shapes, labels, plan.ports, plan.domain, "core")
@@ -553,7 +551,7 @@ def _segments(routing, ordered, items, rules):
     return shapes
 
 
-def _pin_labels(plan, template, items, row, pin_columns, extents):
+def _pin_labels(plan, template, items, pin_columns):
     labels = []
     for net in plan.pins:
         if net not in pin_columns:
