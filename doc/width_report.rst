@@ -124,12 +124,12 @@ The plans under ``tests/cases`` are cells that the library does not hold, and ar
      - 0.88
    * - pads_nand3
      - 2.76
-     - 2.76
-     - 1.00
+     - 2.30
+     - 0.83
    * - pads_nor4
      - 4.14
-     - 3.68
-     - 0.89
+     - 3.22
+     - 0.78
    * - pads_oai211
      - 3.22
      - 3.22
@@ -163,8 +163,8 @@ The plans under ``tests/cases`` are cells that the library does not hold, and ar
      - 4.60
      - 0.83
    * - router_tg_latch
-     - 5.06
-     - 5.06
+     - 4.60
+     - 4.60
      - 1.00
 
 Misses among the test cases:

@@ -55,12 +55,12 @@ def _split_pads(template, rules, p_width, n_width):
     return high, low
 
 
-def _pad_li1(rules, side, y, narrow=False, template=None):
+def _pad_li1(rules, side, y, narrow=False):
     """(bottom, top) of a pad's li1.
 
     A wide pad's li1 runs li.5 past its licon at both sides in x. A narrow pad's li1 is a strip no wider than the licon,
-    which li.5 allows where the strip runs li.5 past the licon above and below, tall enough for li.6; it serves beside
-    a drain strip across the channel, which a wide pad would keep farther off.
+    which li.5 allows where the strip runs li.5 past the licon above and below, tall enough for li.6. A split column's
+    narrow P pad runs down and its N pad up, away from the diffusion contacts of their bands.
     """
     if not narrow:
         height = cell._pad_height(rules)
@@ -71,7 +71,42 @@ def _pad_li1(rules, side, y, narrow=False, template=None):
     # keep 20% over li.6, so that the area never rests on rounding
     height = max(2 * half + 2 * end, -(-int(area * 1.2) // rules.need("width", "li1")))
     height = -(-height // 10) * 10
+    if side == "p":
+        return (y + half + end - height, y + half + end)
+    if side == "n":
+        return (y - half - end, y - half - end + height)
     return (y - height // 2, y - height // 2 + height)
+
+
+def _narrow_pads(row, index, fixed, rules):
+    """The sides of a gate column's pads whose li1 is better narrow: those that a neighbouring contact column's li1 of
+    another net would keep less far off narrow than wide. A split column's two pads stay wide where narrow ones would
+    not keep li.3 from each other."""
+    column = row[index]
+    space = rules.need("spacing", "li1", "li1")
+    half = rules.need("width", "li1") // 2
+    wide_half = rules.need("width", "licon") // 2 + rules.need("enclosure_end", "li1", "licon")
+    narrow = set()
+    for side, (net, y) in column.pads.items():
+        cost = {}
+        for shape, extra in ((False, wide_half), (True, half)):
+            low, high = _pad_li1(rules, side, y, shape)
+            cost[shape] = sum(extra for (other, other_net), (bottom, top) in fixed.items()
+                              if abs(other - index) == 1 and other_net != net and bottom - high < space and low - top < space)
+        if cost[True] < cost[False]:
+            narrow.add(side)
+    if {"p", "n"} <= narrow:
+        low = _pad_li1(rules, "p", column.pads["p"][1], True)[0]
+        high = _pad_li1(rules, "n", column.pads["n"][1], True)[1]
+        if low - high < space:
+            narrow -= {"p", "n"}
+    elif "p" in column.pads and "n" in column.pads and narrow:
+        side = next(iter(narrow))
+        other = "n" if side == "p" else "p"
+        low, high = sorted((_pad_li1(rules, side, column.pads[side][1], True), _pad_li1(rules, other, column.pads[other][1])))
+        if high[0] - low[1] < space:
+            narrow = set()
+    return narrow
 
 
 def _lean(row, extents, rules):
@@ -96,16 +131,6 @@ def _lean(row, extents, rules):
                         for key, extent in extents.items()))
             length = max(finger.length for finger in (column.p, column.n) if finger is not None)
             column.shift[side] = (step - length // 2) * (crowded[0] - crowded[1])
-
-
-def _beside_crossing(row, index, net):
-    """Whether a neighbouring contact column joins a P and an N diffusion of another net across the channel."""
-    for other in (index - 1, index + 1):
-        if 0 <= other < len(row) and row[other].kind == "contact":
-            p, n = row[other].p, row[other].n
-            if p is not None and n is not None and p.net == n.net and p.net != net and p.contacted and n.contacted:
-                return True
-    return False
 
 
 def _pad_offset(rules, band="n"):
@@ -200,25 +225,32 @@ def build(plan, arrangement, template, rules):
             before = [y for _, y in column.pads.values()]
     for index, column in enumerate(row):
         if column.kind == "gate":
+            continue
+        for band in ("p", "n"):
+            node = getattr(column, band)
+            if node is None or node.net in plan.uncontacted:
+                continue
+            extent = _contact_li1(template, rules, band, column.widths[band], node.net in supply)
+            if node.net in rails and rails[node.net] == band:
+                extent = (extent[0], height) if band == "p" else (0, extent[1])
+            elif node.net in supply:
+                raise PlanError(f"{plan.name}: {node.net} meets the {band} band, where the rail is {RAILS[band]}")
+            owners.append((index, band, node.net, extent))
+    fixed = {}
+    for index, _, net, extent in owners:
+        low, high = fixed.get((index, net), extent)
+        fixed[index, net] = (min(low, extent[0]), max(high, extent[1]))
+    for index, column in enumerate(row):
+        if column.kind == "gate":
+            narrow = _narrow_pads(row, index, fixed, rules)
             for side, (net, y) in column.pads.items():
-                column.narrow[side] = side == "through" and _beside_crossing(row, index, net)
+                column.narrow[side] = side in narrow
                 extent = _pad_li1(rules, side, y, column.narrow[side])
                 if net in pins and not template.pin_ys(*extent):
                     # a pin's pad reaches the nearest pin track
                     nearest = min(template.pin_ys(extent[0] - template.pin_y[0], extent[1] + template.pin_y[0]), key=lambda found: abs(found - y))
                     extent = (min(extent[0], nearest - li1_half), max(extent[1], nearest + li1_half))
                 owners.append((index, side, net, extent))
-        else:
-            for band in ("p", "n"):
-                node = getattr(column, band)
-                if node is None or node.net in plan.uncontacted:
-                    continue
-                extent = _contact_li1(template, rules, band, column.widths[band], node.net in supply)
-                if node.net in rails and rails[node.net] == band:
-                    extent = (extent[0], height) if band == "p" else (0, extent[1])
-                elif node.net in supply:
-                    raise PlanError(f"{plan.name}: {node.net} meets the {band} band, where the rail is {RAILS[band]}")
-                owners.append((index, band, node.net, extent))
     # a net's strips in one column are one strip, such as a P and an N drain joined across the channel
     hulls = {}
     for index, _, net, extent in owners:
