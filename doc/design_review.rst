@@ -108,9 +108,8 @@ Findings of the design review
        poly.2 fault.
      - Built in issues 2 and 8. The compactor and the loader carry the fix, with unit tests of their
        own. A unit test draws dff_1 with the full rule table and with poly.2 left out of a copy of it.
-       Its nearest poly of two gate columns, a pad beside the other gate of a stack whose gates
-       share diffusion with no contact between them, is 0.21 um apart with poly.2 and 0.17 um apart
-       without it. The gaps between the gates of such stacks are 0.30 and 0.39 um, not 0.21 um as
+       Its nearest poly of two gate columns is 0.21 um apart with poly.2. Without it, the pads of
+       a stack whose gates share diffusion with no contact between them come 0.09 um apart. The gaps between the gates of such stacks are 0.30 and 0.39 um, not 0.21 um as
        the plan's test reads, since each gate carries a pad of its own. The poly.2
        fault is caught by drc inside dff_1 in both libraries, where those gates come one grid step
        apart (``signoff run`` of both configurations at the commit named in the CI report).

@@ -70,8 +70,9 @@ through pad sits against the N or the P end of its range, whichever lies farther
 gate column before it, so that neighbouring pads stagger. Each pad moves along x by as much as it is
 wider than its gate, 0.09 um, away from a neighbour that it would crowd. A neighbouring gate column
 always crowds, and a contact column crowds where it has li1 of another net at the pad's height. A
-through pad beside a drain strip across the channel has a narrow li1, a strip no wider than its licon
-that runs li.5 past it above and below.
+pad's li1 is narrow, a strip no wider than its licon that runs li.5 past it above and below, where that
+keeps it nearer to the li1 of its neighbouring contact columns than a wide pad's would, as beside a
+drain strip across the channel.
 
 psdm is drawn as the template's band with a notch under each poly licon that comes within licon.9 of
 it. Notches nearer than psd.2 to each other or to a cell edge are drawn as one. For the compactor, each
@@ -200,8 +201,8 @@ once, at commit b2d11f7.
      - drc
      - lvs
    * - router_tg_latch, a transmission-gate latch
-     - 5.06
-     - 5.06
+     - 4.60
+     - 4.60
      - pass in both
      - pass in both
    * - router_clocked_inverter

@@ -153,7 +153,7 @@ def test_router_joins_an_inner_gate_net_to_its_drains_on_a_channel_track(table, 
     drains = [shape for shape in drawn.shapes if shape.layer == "li1" and shape.net == "X" and shape.group.startswith("c")]
     pads = [shape for shape in drawn.shapes if "poly_licon" in shape.names and shape.net == "X"]
     assert drains and len(pads) == 2
-    assert all(wires[0].left <= shape.left and shape.right <= wires[0].right for shape in drains + pads)
+    assert all(wires[0].left <= (shape.left + shape.right) // 2 <= wires[0].right for shape in drains + pads)
     layout = read_back(drawn, tmp_path)
     inner = [net for net in layout.net_names("poly") if net != "A"]
     assert inner == ["net1"] and layout.gate_area("net1") == (2 * 1000 + 2 * 420) * 150

@@ -169,4 +169,4 @@ def test_uncontacted_gates_of_dff_1_keep_poly_2_and_come_nearer_without_it(table
     without = table_without(tmp_path, "poly.2")
     drawn = cell.build(cell_plan("dff_1"), template.load(ROOT / "templates" / "gt9.toml", without), without)
     distance, left, right = least_poly_spacing(drawn)
-    assert distance < 210 and (left, right) == least_poly_spacing(dff_1)[1:]
+    assert distance < 210 and left.startswith("g") and right.startswith("g")
