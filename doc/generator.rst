@@ -189,8 +189,8 @@ Router cases
 
 ``tests/cases`` holds five plans written for the router, each with its schematic. The unit tests draw
 each in both templates. ``tests/cases/router_signoff/check`` draws each in gt9, retargets it to gt12,
-runs signoff's drc on it between two tap_1 and its lvs alone, each in a scratch configuration. It was run
-once, at commit 8573c04.
+runs signoff's drc on it between two tap_1 and its lvs alone, each in a scratch configuration. It is not
+part of CI. Its run at commit 8573c04 gave the following.
 
 .. list-table::
    :header-rows: 1
