@@ -83,8 +83,10 @@ poly contact with 0.19 to diffusion on each side (licon.14), which takes 0.55.
      - 1.53, 1.87, 2.21
      - 2.21, 2.55, 2.89, 3.23, 3.57
 
-A logic device keeps its width in both templates. A P device sits at the channel side of the P band,
-and an N device at the channel side of the N band, so that drains reach the channel with the least li1.
+A logic device keeps its width in both templates. In a one-row cell a device narrower than its band
+sits against the rail side of the band, so the channel widens by the difference (Gate generator and
+channel router). In the two-row always-on cells a device sits at the channel side of its band, so that
+drains reach the channel with the least li1.
 
 A sleep device grows to the height of its band. In a two-row always-on cell its finger runs across both
 P bands and the middle VPWR rail, from the lower row's P band bottom to its mirror in the upper row.
@@ -114,7 +116,8 @@ Wells and implants
      - up to 1.015
      - up to 1.36
    * - psdm
-     - 0.125 past the P band (psd.5a), 0.11 from the channel contact (licon.9)
+     - 0.125 past the P band (psd.5a), 0.11 from the channel contact (licon.9); a one-row cell cuts a
+       notch under each poly licon nearer than licon.9
      - from 1.355
      - from 1.82
    * - hvtp
