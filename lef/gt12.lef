@@ -16,7 +16,7 @@ MACRO sky130_gt_sc_gt12__inv_1
     ANTENNAGATEAREA 0.229800 ;
     PORT
       LAYER li1 ;
-        RECT 0.525 0.730 0.695 1.130 ;
+        RECT 0.365 0.825 0.695 1.035 ;
     END
   END A
   PIN VGND
@@ -56,7 +56,7 @@ MACRO sky130_gt_sc_gt12__inv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.715800 ;
+    ANTENNADIFFAREA 0.730000 ;
     PORT
       LAYER li1 ;
         RECT 0.985 0.300 1.155 3.660 ;
@@ -84,7 +84,7 @@ MACRO sky130_gt_sc_gt12__dff_1
     ANTENNAGATEAREA 0.159000 ;
     PORT
       LAYER li1 ;
-        RECT 0.525 0.730 0.695 1.130 ;
+        RECT 0.515 0.825 0.845 1.035 ;
     END
   END CLK
   PIN D
@@ -93,7 +93,7 @@ MACRO sky130_gt_sc_gt12__dff_1
     ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 2.205 0.825 2.535 1.035 ;
+        RECT 1.950 0.825 2.280 1.035 ;
     END
   END D
   PIN VGND
@@ -142,89 +142,89 @@ MACRO sky130_gt_sc_gt12__dff_1
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 9.660 0.085 ;
-      RECT 0.865 0.085 1.035 0.610 ;
-      RECT 2.155 0.085 2.325 0.610 ;
-      RECT 4.340 0.085 4.510 0.610 ;
+      RECT 0.720 0.085 0.890 0.610 ;
+      RECT 1.905 0.085 2.075 0.610 ;
+      RECT 4.005 0.085 4.175 0.610 ;
       RECT 6.050 0.085 6.220 0.610 ;
       RECT 8.545 0.085 8.715 0.610 ;
       RECT 0.175 0.300 0.345 3.670 ;
-      RECT 1.635 0.300 1.805 3.670 ;
-      RECT 3.255 0.300 3.425 3.780 ;
-      RECT 5.020 0.300 5.190 1.105 ;
+      RECT 1.385 0.300 1.555 3.670 ;
+      RECT 3.000 0.300 3.170 3.780 ;
+      RECT 4.845 0.300 5.015 1.105 ;
       RECT 7.450 0.300 7.620 3.780 ;
-      RECT 9.225 0.300 9.395 3.780 ;
-      RECT 3.595 0.765 3.925 1.035 ;
-      RECT 6.940 0.765 7.270 1.035 ;
-      RECT 2.745 0.825 3.075 1.275 ;
-      RECT 4.135 0.825 4.465 1.105 ;
-      RECT 7.800 0.825 8.130 1.275 ;
+      RECT 9.200 0.300 9.370 3.780 ;
+      RECT 2.570 0.765 2.740 1.275 ;
+      RECT 3.340 0.765 3.510 1.165 ;
+      RECT 7.020 0.765 7.190 1.165 ;
+      RECT 7.880 0.765 8.050 1.275 ;
+      RECT 3.800 0.825 4.130 1.105 ;
       RECT 8.340 0.825 8.670 1.615 ;
       RECT 5.925 0.960 6.095 1.615 ;
-      RECT 4.125 1.105 5.190 1.275 ;
-      RECT 5.020 1.275 5.190 3.780 ;
-      RECT 1.205 2.685 1.375 3.085 ;
-      RECT 3.595 2.805 3.925 3.210 ;
-      RECT 6.940 2.805 7.270 3.210 ;
-      RECT 8.885 2.805 9.055 3.305 ;
-      RECT 4.680 2.905 4.850 3.655 ;
-      RECT 2.745 3.000 3.075 3.315 ;
+      RECT 3.790 1.105 5.015 1.275 ;
+      RECT 4.845 1.275 5.015 3.780 ;
+      RECT 0.875 2.780 1.205 2.990 ;
+      RECT 3.340 2.805 3.510 3.270 ;
+      RECT 7.020 2.805 7.190 3.270 ;
+      RECT 8.700 2.805 9.030 3.210 ;
+      RECT 2.570 2.870 2.740 3.315 ;
+      RECT 7.880 2.870 8.050 3.315 ;
+      RECT 4.345 3.000 4.675 3.655 ;
       RECT 6.400 3.000 6.730 3.655 ;
-      RECT 7.800 3.000 8.130 3.315 ;
-      RECT 0.865 3.190 1.035 3.995 ;
-      RECT 2.155 3.470 2.325 3.995 ;
-      RECT 4.340 3.470 4.510 3.995 ;
+      RECT 0.720 3.190 0.890 3.995 ;
+      RECT 1.905 3.470 2.075 3.995 ;
+      RECT 4.005 3.470 4.175 3.995 ;
       RECT 6.050 3.470 6.220 3.995 ;
       RECT 8.545 3.470 8.715 3.995 ;
       RECT 0.000 3.995 9.660 4.165 ;
     LAYER met1 ;
-      RECT 1.575 0.735 1.865 0.780 ;
-      RECT 3.615 0.735 3.905 0.780 ;
+      RECT 1.325 0.735 1.615 0.780 ;
+      RECT 3.280 0.735 3.570 0.780 ;
       RECT 6.960 0.735 7.250 0.780 ;
-      RECT 1.575 0.780 7.250 0.920 ;
-      RECT 1.575 0.920 1.865 0.965 ;
-      RECT 3.615 0.920 3.905 0.965 ;
+      RECT 1.325 0.780 7.250 0.920 ;
+      RECT 1.325 0.920 1.615 0.965 ;
+      RECT 3.280 0.920 3.570 0.965 ;
       RECT 6.960 0.920 7.250 0.965 ;
       RECT 0.115 1.075 0.405 1.120 ;
-      RECT 2.765 1.075 3.055 1.120 ;
+      RECT 2.510 1.075 2.800 1.120 ;
       RECT 7.820 1.075 8.110 1.120 ;
       RECT 0.115 1.120 8.110 1.260 ;
       RECT 0.115 1.260 0.405 1.305 ;
-      RECT 2.765 1.260 3.055 1.305 ;
+      RECT 2.510 1.260 2.800 1.305 ;
       RECT 7.820 1.260 8.110 1.305 ;
       RECT 5.865 1.415 6.155 1.460 ;
       RECT 8.360 1.415 8.650 1.460 ;
-      RECT 9.165 1.415 9.455 1.460 ;
-      RECT 5.775 1.460 9.455 1.600 ;
+      RECT 9.140 1.415 9.430 1.460 ;
+      RECT 5.775 1.460 9.430 1.600 ;
       RECT 5.865 1.600 6.155 1.645 ;
       RECT 8.360 1.600 8.650 1.645 ;
-      RECT 9.165 1.600 9.455 1.645 ;
+      RECT 9.140 1.600 9.430 1.645 ;
       RECT 0.115 2.775 0.405 2.820 ;
-      RECT 1.145 2.775 1.435 2.820 ;
-      RECT 3.615 2.775 3.905 2.820 ;
+      RECT 0.895 2.775 1.185 2.820 ;
+      RECT 3.280 2.775 3.570 2.820 ;
       RECT 6.960 2.775 7.250 2.820 ;
       RECT 7.390 2.775 7.680 2.820 ;
-      RECT 8.825 2.775 9.115 2.820 ;
+      RECT 8.720 2.775 9.010 2.820 ;
       RECT 0.115 2.820 7.250 2.960 ;
-      RECT 7.390 2.820 9.115 2.960 ;
+      RECT 7.390 2.820 9.100 2.960 ;
       RECT 0.115 2.960 0.405 3.005 ;
-      RECT 1.145 2.960 1.435 3.005 ;
-      RECT 3.615 2.960 3.905 3.005 ;
+      RECT 0.895 2.960 1.185 3.005 ;
+      RECT 3.280 2.960 3.570 3.005 ;
       RECT 6.960 2.960 7.250 3.005 ;
       RECT 7.390 2.960 7.680 3.005 ;
-      RECT 8.825 2.960 9.115 3.005 ;
-      RECT 1.575 3.115 1.865 3.160 ;
-      RECT 2.765 3.115 3.055 3.160 ;
+      RECT 8.720 2.960 9.010 3.005 ;
+      RECT 1.325 3.115 1.615 3.160 ;
+      RECT 2.510 3.115 2.800 3.160 ;
       RECT 7.820 3.115 8.110 3.160 ;
-      RECT 1.575 3.160 8.110 3.300 ;
-      RECT 1.575 3.300 1.865 3.345 ;
-      RECT 2.765 3.300 3.055 3.345 ;
+      RECT 1.325 3.160 8.110 3.300 ;
+      RECT 1.325 3.300 1.615 3.345 ;
+      RECT 2.510 3.300 2.800 3.345 ;
       RECT 7.820 3.300 8.110 3.345 ;
-      RECT 3.195 3.455 3.485 3.500 ;
-      RECT 4.620 3.455 4.910 3.500 ;
+      RECT 2.940 3.455 3.230 3.500 ;
+      RECT 4.365 3.455 4.655 3.500 ;
       RECT 6.420 3.455 6.710 3.500 ;
-      RECT 3.195 3.500 6.710 3.640 ;
-      RECT 3.195 3.640 3.485 3.685 ;
-      RECT 4.620 3.640 4.910 3.685 ;
+      RECT 2.940 3.500 6.710 3.640 ;
+      RECT 2.940 3.640 3.230 3.685 ;
+      RECT 4.365 3.640 4.655 3.685 ;
       RECT 6.420 3.640 6.710 3.685 ;
   END
 END sky130_gt_sc_gt12__dff_1

@@ -16,7 +16,7 @@ MACRO sky130_gt_sc_gt9__inv_1
     ANTENNAGATEAREA 0.229800 ;
     PORT
       LAYER li1 ;
-        RECT 0.525 0.965 0.695 1.365 ;
+        RECT 0.365 1.060 0.695 1.270 ;
     END
   END A
   PIN VGND
@@ -56,7 +56,7 @@ MACRO sky130_gt_sc_gt9__inv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.715800 ;
+    ANTENNADIFFAREA 0.730000 ;
     PORT
       LAYER li1 ;
         RECT 0.985 0.300 1.155 2.300 ;
@@ -84,7 +84,7 @@ MACRO sky130_gt_sc_gt9__dff_1
     ANTENNAGATEAREA 0.159000 ;
     PORT
       LAYER li1 ;
-        RECT 0.525 0.730 0.695 1.130 ;
+        RECT 0.515 0.825 0.845 1.035 ;
     END
   END CLK
   PIN D
@@ -93,7 +93,7 @@ MACRO sky130_gt_sc_gt9__dff_1
     ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 2.205 0.825 2.535 1.035 ;
+        RECT 1.950 0.825 2.280 1.035 ;
     END
   END D
   PIN VGND
@@ -142,88 +142,88 @@ MACRO sky130_gt_sc_gt9__dff_1
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 10.120 0.085 ;
-      RECT 0.865 0.085 1.035 0.610 ;
-      RECT 2.155 0.085 2.325 0.610 ;
-      RECT 4.340 0.085 4.510 0.610 ;
+      RECT 0.720 0.085 0.890 0.610 ;
+      RECT 1.905 0.085 2.075 0.610 ;
+      RECT 4.005 0.085 4.175 0.610 ;
       RECT 6.265 0.085 6.435 0.610 ;
       RECT 9.045 0.085 9.215 0.610 ;
       RECT 0.175 0.300 0.345 2.310 ;
-      RECT 1.635 0.300 1.805 2.310 ;
-      RECT 3.255 0.300 3.425 2.420 ;
-      RECT 5.020 0.300 5.190 1.105 ;
+      RECT 1.385 0.300 1.555 2.310 ;
+      RECT 3.000 0.300 3.170 2.420 ;
+      RECT 4.845 0.300 5.015 1.105 ;
       RECT 7.655 0.300 7.825 2.420 ;
-      RECT 9.725 0.300 9.895 2.420 ;
+      RECT 9.590 0.300 9.760 2.420 ;
       RECT 5.925 0.425 6.095 1.360 ;
       RECT 8.545 0.425 8.875 1.035 ;
-      RECT 3.595 0.765 3.925 1.035 ;
-      RECT 7.145 0.765 7.475 1.035 ;
-      RECT 2.745 0.825 3.075 1.275 ;
-      RECT 4.135 0.825 4.465 1.105 ;
-      RECT 8.005 0.825 8.335 1.275 ;
-      RECT 4.125 1.105 5.190 1.275 ;
-      RECT 5.020 1.275 5.190 2.420 ;
-      RECT 1.205 1.325 1.375 1.725 ;
-      RECT 3.595 1.445 3.925 1.850 ;
-      RECT 7.145 1.445 7.475 1.850 ;
-      RECT 9.385 1.445 9.555 1.945 ;
-      RECT 4.680 1.545 4.850 2.295 ;
-      RECT 2.745 1.640 3.075 1.955 ;
+      RECT 2.570 0.765 2.740 1.275 ;
+      RECT 3.340 0.765 3.510 1.165 ;
+      RECT 7.225 0.765 7.395 1.165 ;
+      RECT 8.085 0.765 8.255 1.275 ;
+      RECT 3.800 0.825 4.130 1.105 ;
+      RECT 3.790 1.105 5.015 1.275 ;
+      RECT 4.845 1.275 5.015 2.420 ;
+      RECT 0.875 1.420 1.205 1.630 ;
+      RECT 3.340 1.445 3.510 1.910 ;
+      RECT 7.225 1.445 7.395 1.910 ;
+      RECT 9.090 1.445 9.420 1.850 ;
+      RECT 2.570 1.510 2.740 1.955 ;
+      RECT 8.085 1.510 8.255 1.955 ;
+      RECT 4.345 1.640 4.675 2.295 ;
       RECT 6.605 1.640 6.935 2.295 ;
-      RECT 8.005 1.640 8.335 1.955 ;
-      RECT 0.865 1.830 1.035 2.635 ;
-      RECT 2.155 2.110 2.325 2.635 ;
-      RECT 4.340 2.110 4.510 2.635 ;
+      RECT 0.720 1.830 0.890 2.635 ;
+      RECT 1.905 2.110 2.075 2.635 ;
+      RECT 4.005 2.110 4.175 2.635 ;
       RECT 6.265 2.110 6.435 2.635 ;
       RECT 9.045 2.110 9.215 2.635 ;
       RECT 0.000 2.635 10.120 2.805 ;
     LAYER met1 ;
       RECT 5.865 0.395 6.155 0.440 ;
       RECT 8.565 0.395 8.855 0.440 ;
-      RECT 9.665 0.395 9.955 0.440 ;
-      RECT 5.865 0.440 9.955 0.580 ;
+      RECT 9.530 0.395 9.820 0.440 ;
+      RECT 5.865 0.440 9.820 0.580 ;
       RECT 5.865 0.580 6.155 0.625 ;
       RECT 8.565 0.580 8.855 0.625 ;
-      RECT 9.665 0.580 9.955 0.625 ;
-      RECT 1.575 0.735 1.865 0.780 ;
-      RECT 3.615 0.735 3.905 0.780 ;
+      RECT 9.530 0.580 9.820 0.625 ;
+      RECT 1.325 0.735 1.615 0.780 ;
+      RECT 3.280 0.735 3.570 0.780 ;
       RECT 7.165 0.735 7.455 0.780 ;
-      RECT 1.575 0.780 7.455 0.920 ;
-      RECT 1.575 0.920 1.865 0.965 ;
-      RECT 3.615 0.920 3.905 0.965 ;
+      RECT 1.325 0.780 7.455 0.920 ;
+      RECT 1.325 0.920 1.615 0.965 ;
+      RECT 3.280 0.920 3.570 0.965 ;
       RECT 7.165 0.920 7.455 0.965 ;
       RECT 0.115 1.075 0.405 1.120 ;
-      RECT 2.765 1.075 3.055 1.120 ;
+      RECT 2.510 1.075 2.800 1.120 ;
       RECT 8.025 1.075 8.315 1.120 ;
       RECT 0.115 1.120 8.315 1.260 ;
       RECT 0.115 1.260 0.405 1.460 ;
-      RECT 2.765 1.260 3.055 1.305 ;
+      RECT 2.510 1.260 2.800 1.305 ;
       RECT 8.025 1.260 8.315 1.305 ;
-      RECT 1.145 1.415 1.435 1.460 ;
-      RECT 3.615 1.415 3.905 1.460 ;
+      RECT 0.895 1.415 1.185 1.460 ;
+      RECT 3.280 1.415 3.570 1.460 ;
       RECT 7.165 1.415 7.455 1.460 ;
       RECT 7.595 1.415 7.885 1.460 ;
-      RECT 9.325 1.415 9.615 1.460 ;
+      RECT 9.110 1.415 9.400 1.460 ;
       RECT 0.115 1.460 7.455 1.600 ;
-      RECT 7.595 1.460 9.615 1.600 ;
+      RECT 7.595 1.460 9.490 1.600 ;
       RECT 0.115 1.600 0.405 1.645 ;
-      RECT 1.145 1.600 1.435 1.645 ;
-      RECT 3.615 1.600 3.905 1.645 ;
+      RECT 0.895 1.600 1.185 1.645 ;
+      RECT 3.280 1.600 3.570 1.645 ;
       RECT 7.165 1.600 7.455 1.645 ;
       RECT 7.595 1.600 7.885 1.645 ;
-      RECT 9.325 1.600 9.615 1.645 ;
-      RECT 1.575 1.755 1.865 1.800 ;
-      RECT 2.765 1.755 3.055 1.800 ;
+      RECT 9.110 1.600 9.400 1.645 ;
+      RECT 1.325 1.755 1.615 1.800 ;
+      RECT 2.510 1.755 2.800 1.800 ;
       RECT 8.025 1.755 8.315 1.800 ;
-      RECT 1.575 1.800 8.315 1.940 ;
-      RECT 1.575 1.940 1.865 1.985 ;
-      RECT 2.765 1.940 3.055 1.985 ;
+      RECT 1.325 1.800 8.315 1.940 ;
+      RECT 1.325 1.940 1.615 1.985 ;
+      RECT 2.510 1.940 2.800 1.985 ;
       RECT 8.025 1.940 8.315 1.985 ;
-      RECT 3.195 2.095 3.485 2.140 ;
-      RECT 4.620 2.095 4.910 2.140 ;
+      RECT 2.940 2.095 3.230 2.140 ;
+      RECT 4.365 2.095 4.655 2.140 ;
       RECT 6.625 2.095 6.915 2.140 ;
-      RECT 3.195 2.140 6.915 2.280 ;
-      RECT 3.195 2.280 3.485 2.325 ;
-      RECT 4.620 2.280 4.910 2.325 ;
+      RECT 2.940 2.140 6.915 2.280 ;
+      RECT 2.940 2.280 3.230 2.325 ;
+      RECT 4.365 2.280 4.655 2.325 ;
       RECT 6.625 2.280 6.915 2.325 ;
   END
 END sky130_gt_sc_gt9__dff_1
