@@ -55,7 +55,7 @@ Device order
 ``glidetrack/order.py`` finds each band's strips as trails through the band's diffusion graph, whose
 nodes are nets and whose edges are fingers. Only trail sets with the fewest strips are tried. Candidates
 come in a fixed order from a search of limited discrepancy, with the plan's hint first where it gives
-one, and at most 32 candidates of each band are taken (``ORDER_TRIES`` in ``glidetrack/cell.py``). Each
+one, and at most 32 candidates of each band are taken (``TRIES`` in ``glidetrack/order.py``). Each
 pair of candidates is aligned into columns by dynamic programming, through columns being best, split
 columns next and lone columns last. The arrangement with the least estimated width wins. The estimate
 counts a gate pitch for each column and, in each gap, the larger of the P and N needs. These are 0.21 um

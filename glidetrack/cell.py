@@ -1,13 +1,11 @@
 import dataclasses
 import itertools
 
-from . import always_on, compactor, primitives, router, template as templates
+from . import always_on, compactor, order, primitives, router, template as templates
 from .geometry import Item, Label, Shape
 from .plan import RAILS, PlanError
 
 LIBRARY_PREFIX = "sky130_gt_sc"
-# candidate trail sets of each band in the device order search
-ORDER_TRIES = 32
 
 
 def full_name(template, short):
@@ -27,6 +25,7 @@ class Drawn:
     ports: list
     domain: str
     kind: str  # "core" or "welltap"
+    arrangement: object = None  # the strips and gate columns of a one-row gated cell, as drawn
 
 
 # the devices whose layers the generator draws: hvtp over every P band, thin oxide, no lvt or high-voltage marker
@@ -318,13 +317,14 @@ def _placements(row, template, rules, others=(), margins=None):
 
 
 def _logic(plan, template, rules):
-    from . import gates, order
+    from . import gates
 
     arrangement = plan.arrangement
     allowed = gates.split_allowed(template, rules)
     if arrangement is None:
         fingers = plan.fingers if plan.fingers is not None else fingers_of(plan.devices)
-        arrangement = order.arrange(fingers, allowed, pins=plan.pins, uncontacted=plan.uncontacted, hint=plan.order, tries=ORDER_TRIES)
+        arrange = lambda can_split: order.arrange(fingers, can_split, pins=plan.pins, uncontacted=plan.uncontacted, hint=plan.order)  # noqa: E731
+        arrangement = arrange(allowed)
         try:
             return gates.build(plan, arrangement, template, rules)
         except router.RouteError as error:
@@ -333,7 +333,7 @@ def _logic(plan, template, rules):
             if not any(p is not None and n is not None and p.gate != n.gate for p, n in arrangement.columns):
                 raise
             first = error
-        arrangement = order.arrange(fingers, lambda p, n: False, pins=plan.pins, uncontacted=plan.uncontacted, hint=plan.order, tries=ORDER_TRIES)
+        arrangement = arrange(lambda p, n: False)
         try:
             return gates.build(plan, arrangement, template, rules)
         except router.RouteError:
@@ -418,12 +418,15 @@ def _wire(rules, template, items, gates, topology, pins, others=()):
     return shapes, router.pin_labels(template, items, topology, pins, shapes)
 
 
-def _pad_height(rules):
-    """li1 over a poly contact, tall enough for the least li1 area."""
-    width = rules.need("width", "licon") + 2 * rules.need("enclosure_end", "li1", "licon")
+def _pad_height(rules, narrow=False):
+    """li1 over a poly contact, tall enough for the least li1 area: as wide as its licon and li.5 past it at both
+    sides, or, where narrow, as wide as the licon and li.5 past it above and below."""
+    end = rules.need("enclosure_end", "li1", "licon")
+    width = rules.need("width", "li1") if narrow else rules.need("width", "licon") + 2 * end
+    least = rules.need("width", "licon") + 2 * end if narrow else rules.need("width", "li1")
     area = next((rule.value for rule in rules.find("area", "li1")), 0) * 1e6
     # keep 20% over li.6, so that the area never rests on rounding
-    height = max(rules.need("width", "li1"), -(-int(area * 1.2) // width))
+    height = max(least, -(-int(area * 1.2) // width))
     return -(-height // 10) * 10
 
 
@@ -537,4 +540,6 @@ def _tap(plan, template, rules):
     width = compactor.compact(items, rules, template.site_width)
     placed = items[0].placed() + rails(rules, template, width) + _wells(template, width, implants)
     labels = supply_labels(template, width, plan.ports)
-    return Drawn(full_name(template, plan.name), template, width, template.height, placed, labels, plan.ports, plan.domain, "welltap")
+    # a tap holds no strip and no gate column, as its layout reads back
+    return Drawn(full_name(template, plan.name), template, width, template.height, placed, labels, plan.ports, plan.domain, "welltap",
+                 order.Arrangement([], [], [], 0))

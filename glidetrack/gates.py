@@ -67,10 +67,7 @@ def _pad_li1(rules, side, y, narrow=False):
         return (y - height // 2, y - height // 2 + height)
     half = rules.need("width", "licon") // 2
     end = rules.need("enclosure_end", "li1", "licon")
-    area = next((rule.value for rule in rules.find("area", "li1")), 0) * 1e6
-    # keep 20% over li.6, so that the area never rests on rounding
-    height = max(2 * half + 2 * end, -(-int(area * 1.2) // rules.need("width", "li1")))
-    height = -(-height // 10) * 10
+    height = cell._pad_height(rules, narrow=True)
     if side == "p":
         return (y + half + end - height, y + half + end)
     if side == "n":
@@ -311,7 +308,8 @@ def build(plan, arrangement, template, rules):
     labels = _pin_labels(plan, template, items, pin_columns)
     labels += cell.supply_labels(template, width, plan.ports)
     labels += cell._inner_labels(plan, shapes)
-    return cell.Drawn(cell.full_name(template, plan.name), template, width, height, shapes, labels, plan.ports, plan.domain, "core")
+    return cell.Drawn(cell.full_name(template, plan.name), template, width, height, shapes, labels, plan.ports, plan.domain, "core",
+                      arrangement)
 
 
 def _wider_neighbours(arrangement, row, rules):
@@ -346,8 +344,7 @@ def _column_nets(column):
 
 def _tracks(template, rules):
     """Tracks on the pin y grid clear of the rails: one in li1 and one in met1 at each y."""
-    half = rules.need("width", "mcon") // 2 + rules.need("enclosure", "met1", "mcon")
-    clear = template.rail_width // 2 + rules.need("spacing", "met1", "met1") + half
+    clear = templates.met1_clearance(template, rules)
     ys = template.pin_ys(clear, template.height - clear)
     li1_clear = template.rail_li1_width // 2 + rules.need("spacing", "li1", "li1") + rules.need("width", "li1") // 2
     found = [channel.Track(y, "met1") for y in ys]
@@ -364,8 +361,7 @@ def _mcon_apart(rules):
 def _diffusion(template, rules, band, width):
     """(bottom, top) of a diffusion of this width: against the rail side of its band, or as near it as lets a contact
     of a net other than the rail's keep li.3 from the rail's li1."""
-    clear = template.rail_li1_width // 2 + rules.need("spacing", "li1", "li1") + rules.need("enclosure_end", "li1", "licon")
-    needed = clear + rules.need("width", "licon") + rules.need("enclosure_end", "diff", "licon")
+    needed = templates.rail_clearance(template, rules) + rules.need("width", "licon") + rules.need("enclosure_end", "diff", "licon")
     if band == "p":
         top = min(template.bands["p"].top, max(template.height - needed + width, template.bands["p"].bottom + width))
         return (top - width, top)

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .netlist import Finger
+from .order import Arrangement, Gate as Entry, Node
 from .plan import ISLAND_SUPPLY, RAILS, Device, Plan, Tap
 from .writers import GDS, LABEL, PIN
 

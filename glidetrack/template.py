@@ -190,12 +190,23 @@ def tap_implants(template, rules):
             ("psdm", t.height + over - psdm_width, t.height + over)]
 
 
+def rail_clearance(template, rules):
+    """How far from a row edge a licon of a net other than the rail's starts, its li1 keeping li.3 from the rail's li1."""
+    return template.rail_li1_width // 2 + rules.need("spacing", "li1", "li1") + rules.need("enclosure_end", "li1", "licon")
+
+
+def met1_clearance(template, rules):
+    """How far from a row edge an mcon's centre stands, its met1 cover keeping m1.2 from the met1 rail."""
+    half = rules.need("width", "mcon") // 2 + rules.need("enclosure", "met1", "mcon")
+    return template.rail_width // 2 + rules.need("spacing", "met1", "met1") + half
+
+
 def contact_span(template, rules, band, rail_net):
     """(bottom, top) for contacts in a band's full diffusion. Contacts of other nets than the band's rail keep li.3 from it."""
     t = template
     end = rules.need("enclosure_end", "diff", "licon")
     low, high = band.bottom + end, band.top - end
-    clear = t.rail_li1_width // 2 + rules.need("spacing", "li1", "li1") + rules.need("enclosure_end", "li1", "licon")
+    clear = rail_clearance(template, rules)
     if not rail_net:
         if band.kind == "n":
             low = max(low, clear)
@@ -207,8 +218,7 @@ def contact_span(template, rules, band, rail_net):
 def met1_tracks(template, rules):
     """y of the met1 tracks over each band, clear of the met1 rails."""
     t = template
-    half = rules.need("width", "mcon") // 2 + rules.need("enclosure", "met1", "mcon")
-    clear = t.rail_width // 2 + rules.need("spacing", "met1", "met1") + half
+    clear = met1_clearance(template, rules)
     tracks = {}
     for kind, band in t.bands.items():
         low, high = max(band.bottom, clear), min(band.top, t.height - clear)

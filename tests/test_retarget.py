@@ -4,7 +4,7 @@ import gdstk
 import klayout.db as db
 import pytest
 
-from glidetrack import cell, gates, order, plan, reader, retarget, router, writers
+from glidetrack import cell, plan, reader, retarget, router, writers
 
 from conftest import CASES, ROOT, cell_plan
 
@@ -39,15 +39,6 @@ def ordered(devices):
     place = {device.name: n for n, device in enumerate(p)}
     n = sorted((device for device in devices if device.band == "n"), key=lambda device: (place[device.under[0]], device.under[1]))
     return p + n
-
-
-def drawn_arrangement(drawn_plan, row, table):
-    """The strips and gate columns that the generator draws for a one-row plan, found as cell.build finds them."""
-    if drawn_plan.arrangement is not None:
-        return drawn_plan.arrangement
-    fingers = drawn_plan.fingers if drawn_plan.fingers is not None else cell.fingers_of(drawn_plan.devices)
-    return order.arrange(fingers, gates.split_allowed(row, table), pins=drawn_plan.pins, uncontacted=drawn_plan.uncontacted,
-                         hint=drawn_plan.order, tries=cell.ORDER_TRIES)
 
 
 def same_net(names, drawn, found):
@@ -168,19 +159,18 @@ def differences(expected, found, arrangement=None):
 
 @pytest.mark.parametrize("name", drawable(CELLS + DRAWABLE))
 def test_reading_a_gt9_layout_gives_its_plan(table, gt9, tmp_path, name):
-    _, path = drawn_gds(name, gt9, table, tmp_path)
+    drawn, path = drawn_gds(name, gt9, table, tmp_path)
     found = reader.recover(path)
-    drawn_plan = case_plan(name)
-    assert differences(drawn_plan, found.plan, drawn_arrangement(drawn_plan, gt9, table)) == []
+    assert differences(case_plan(name), found.plan, drawn.arrangement) == []
 
 
 def test_the_plan_comparison_catches_a_changed_arrangement_or_device(table, gt9, tmp_path):
     from glidetrack.order import Node
 
     drawn_plan = case_plan("router_nand2")
-    _, path = drawn_gds("router_nand2", gt9, table, tmp_path)
+    built, path = drawn_gds("router_nand2", gt9, table, tmp_path)
     found = reader.recover(path).plan
-    drawn = drawn_arrangement(drawn_plan, gt9, table)
+    drawn = built.arrangement
     assert differences(drawn_plan, found, drawn) == []
     strip = list(found.arrangement.n[0])
     strip[2] = Node(strip[2].net, not strip[2].contacted)
