@@ -2,7 +2,7 @@ import dataclasses
 import re
 from pathlib import Path
 
-from .plan import KIT_MODELS
+from .kit import KIT_MODELS
 from .rules import GRID
 
 # the parameters of a device line that the generator reads; any other one would change the device unseen

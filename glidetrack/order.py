@@ -1,7 +1,7 @@
 import dataclasses
 import re
 
-from .plan import ISLAND_SUPPLY, RAILS
+from .kit import ISLAND_SUPPLY, RAILS
 
 # the width estimate in nm at a gap between gate columns, by what a band holds there
 SHARED = 210  # a node that joins its two gates and needs no contact

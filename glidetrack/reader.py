@@ -4,9 +4,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .kit import ISLAND_SUPPLY, RAILS
 from .netlist import Finger
 from .order import Arrangement, Gate as Entry, Node
-from .plan import ISLAND_SUPPLY, RAILS, Device, Plan, Tap
+from .plan import Device, Plan, Tap
 from .writers import GDS, LABEL, PIN
 
 SUPPLIES = ("VDD", "VGND", "VNB", "VPB", "VPWR")
@@ -389,9 +390,6 @@ def _devices(gates, nets, where, pair=True):
 def _arrangement(gates, devices, runs, nets):
     """The strips and gate columns of a one-row layout as drawn: each gate a finger, each band's strips in x order,
     and a P and an N gate that overlap in x one column, whether their poly is one line or cut in the channel."""
-    from .netlist import Finger
-    from .order import Arrangement, Gate as Entry, Node
-
     fingers = {}
     for device in devices:
         for k, gate in enumerate(runs[device.name]):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from glidetrack import cli, plan
+from glidetrack import cli, kit, plan
 
 from conftest import INV_1_DEVICES, ROOT, SCHEMATIC_CASES
 
@@ -109,4 +109,4 @@ def test_kit_models_are_the_mos_devices_of_the_installed_kit():
     for path in models.rglob("*.spice"):
         found |= set(re.findall(r"^\.subckt\s+(sky130_fd_pr__\w*[np]fet\w*)", path.read_text(errors="replace"), re.M | re.I))
     # the _base subcircuits are parts that the kit's g5v0d16v0 devices are built from
-    assert plan.KIT_MODELS == {name for name in found if not name.endswith("_base")}
+    assert kit.KIT_MODELS == {name for name in found if not name.endswith("_base")}
