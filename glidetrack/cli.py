@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from . import cell, compactor, plan, reader, report, retarget, router, rules, schematic, template, writers
+from .row import full_name
 
 ROOT = Path.cwd()
 
@@ -42,7 +43,7 @@ def widths(args):
     target = template.load(ROOT / "templates" / f"{args.target}.toml", table)
     library = []
     for name in args.cells:
-        gds = ROOT / "build" / "gds" / source.name / f"{cell.full_name(source, name)}.gds"
+        gds = ROOT / "build" / "gds" / source.name / f"{full_name(source, name)}.gds"
         circuit = ROOT / "cells" / name / f"{source.name}.spice"
         library.append(report.measure(name, gds, target, table, circuit if circuit.is_file() else None))
     cases = []
@@ -64,7 +65,7 @@ def lef(args):
     row = template.load(ROOT / "templates" / f"{args.template}.toml", rules.load(ROOT / "rules" / "sky130.toml"))
     cells = []
     for name in args.cells:
-        full = cell.full_name(row, name)
+        full = full_name(row, name)
         layout = reader.Layout(ROOT / "build" / "gds" / row.name / f"{full}.gds")
         if layout.cell != full:
             raise reader.ReadError(f"{layout.where}: holds {layout.cell}, where {full} is expected")

@@ -1,9 +1,11 @@
 import dataclasses
 
-from . import cell, channel, compactor, primitives, template as templates
+from . import channel, compactor, order, primitives, template as templates
 from .geometry import Item, Label, Shape
-from .plan import RAILS, PlanError
+from .kit import RAILS
+from .plan import PlanError
 from .router import RouteError
+from .row import Drawn, fill_gaps, full_name, inner_labels, merge_diffusion, pad_height, rails, supply_labels, tap_region, wells
 from .rules import GRID
 
 # tries of the channel router: each dogleg and each track looked at for a net counts one
@@ -63,11 +65,11 @@ def _pad_li1(rules, side, y, narrow=False):
     narrow P pad runs down and its N pad up, away from the diffusion contacts of their bands.
     """
     if not narrow:
-        height = cell._pad_height(rules)
+        height = pad_height(rules)
         return (y - height // 2, y - height // 2 + height)
     half = rules.need("width", "licon") // 2
     end = rules.need("enclosure_end", "li1", "licon")
-    height = cell._pad_height(rules, narrow=True)
+    height = pad_height(rules, narrow=True)
     if side == "p":
         return (y + half + end - height, y + half + end)
     if side == "n":
@@ -205,8 +207,8 @@ def build(plan, arrangement, template, rules):
     """Draw a one-row gated cell from an arrangement of strips and gate columns."""
     row = columns(arrangement)
     height = template.height
-    rails = {RAILS["p"]: "p", RAILS["n"]: "n"}
-    supply = set(rails)
+    rail_band = {RAILS["p"]: "p", RAILS["n"]: "n"}
+    supply = set(rail_band)
     pins = set(plan.pins)
     li1_half = rules.need("width", "li1") // 2
     space = rules.need("spacing", "li1", "li1")
@@ -228,7 +230,7 @@ def build(plan, arrangement, template, rules):
             if node is None or node.net in plan.uncontacted:
                 continue
             extent = _contact_li1(template, rules, band, column.widths[band], node.net in supply)
-            if node.net in rails and rails[node.net] == band:
+            if node.net in rail_band and rail_band[node.net] == band:
                 extent = (extent[0], height) if band == "p" else (0, extent[1])
             elif node.net in supply:
                 raise PlanError(f"{plan.name}: {node.net} meets the {band} band, where the rail is {RAILS[band]}")
@@ -296,20 +298,20 @@ def build(plan, arrangement, template, rules):
     problems = compactor.violations(items, rules)
     if problems:
         raise compactor.CompactionError(f"{plan.name}: " + "; ".join(problems))
-    shapes = cell._merge_diffusion([shape for item in items for shape in item.placed() if shape.group != IMPLANT])
+    shapes = merge_diffusion([shape for item in items for shape in item.placed() if shape.group != IMPLANT])
     shapes += _segments(routing, ordered, items, rules)
-    shapes += cell.fill_gaps(rules, shapes)
+    shapes += fill_gaps(rules, shapes)
     shapes += _nitride(shapes, rules)
-    shapes += cell.rails(rules, template, width)
-    wells = cell._wells(template, width)
-    band = next(shape for shape in wells if shape.layer == "psdm")
-    wells.remove(band)
-    shapes += wells + _implant(band, shapes, rules, width)
+    shapes += rails(rules, template, width)
+    layers = wells(template, width)
+    band = next(shape for shape in layers if shape.layer == "psdm")
+    layers.remove(band)
+    shapes += layers + _implant(band, shapes, rules, width)
     labels = _pin_labels(plan, template, items, pin_columns)
-    labels += cell.supply_labels(template, width, plan.ports)
-    labels += cell._inner_labels(plan, shapes)
-    return cell.Drawn(cell.full_name(template, plan.name), template, width, height, shapes, labels, plan.ports, plan.domain, "core",
-                      arrangement)
+    labels += supply_labels(template, width, plan.ports)
+    labels += inner_labels(plan, shapes)
+    return Drawn(full_name(template, plan.name), template, width, height, shapes, labels, plan.ports, plan.domain, "core",
+                 arrangement)
 
 
 def _wider_neighbours(arrangement, row, rules):
@@ -450,7 +452,7 @@ def _column_shapes(column, index, template, rules, extents, joins):
             shapes.append(Shape("diff", -half, diff[0], half, diff[1], None, strip, ("diff", "pdiff" if band == "p" else "ndiff")))
         pads = list(column.pads.items())
         for side, (net, y) in pads:
-            pad = primitives.poly_contact(rules, f"{group}.{side}", net, y, cell._pad_height(rules))
+            pad = primitives.poly_contact(rules, f"{group}.{side}", net, y, pad_height(rules))
             pad = [shape.moved(column.shift.get(side, 0)) for shape in pad]
             own = _pad_li1(rules, side, y, column.narrow.get(side, False))
             low, high = extents.get((index, net), own)
@@ -596,3 +598,19 @@ def _pin_labels(plan, template, items, pin_columns):
             raise RouteError(f"{plan.name}: pin {net} has no li1 on a pin track")
         labels.append(Label(net, "li1", x, middle, (shape.left, shape.bottom, shape.right, shape.top)))
     return labels
+
+
+def tap_cell(plan, template, rules):
+    """A one-row cell of well taps, with the template's tap implants in place of the row's."""
+    shapes = []
+    implants = templates.tap_implants(template, rules)
+    for tap in plan.taps:
+        reach = (template.height, template.height) if tap.band == "p" else (0, 0)
+        shapes += primitives.well_tap(rules, f"t_{tap.band}", tap.band, tap.net, tap_region(template, rules, tap.band, implants), reach)
+    items = [Item("tap", 0, shapes, template.pin_x)]
+    width = compactor.compact(items, rules, template.site_width)
+    placed = items[0].placed() + rails(rules, template, width) + wells(template, width, implants)
+    labels = supply_labels(template, width, plan.ports)
+    # a tap holds no strip and no gate column, as its layout reads back
+    return Drawn(full_name(template, plan.name), template, width, template.height, placed, labels, plan.ports, plan.domain, "welltap",
+                 order.Arrangement([], [], [], 0))

@@ -4,6 +4,7 @@ import pytest
 
 from glidetrack import cell, plan
 from glidetrack.geometry import Shape
+from glidetrack.row import fill_gaps
 
 from conftest import INV_1_DEVICES, ROOT, cell_plan
 
@@ -168,7 +169,7 @@ def test_gaps_of_one_net_under_li3_are_filled(table, gap, filled):
     left = Shape("li1", 0, 0, 170, 500, "A", "left")
     right = Shape("li1", 170 + gap, 100, 340 + gap, 600, "A", "right")
     for pair in ([left, right], [right, left]):
-        fills = cell.fill_gaps(table, pair)
+        fills = fill_gaps(table, pair)
         assert bool(fills) == filled
         if filled:
             assert [(fill.left, fill.bottom, fill.right, fill.top) for fill in fills] == [(170, 100, 170 + gap, 500)]
@@ -176,4 +177,4 @@ def test_gaps_of_one_net_under_li3_are_filled(table, gap, filled):
 
 def test_gaps_between_two_nets_are_not_filled(table):
     shapes_of_two = [Shape("li1", 0, 0, 170, 500, "A", "left"), Shape("li1", 300, 0, 470, 500, "B", "right")]
-    assert cell.fill_gaps(table, shapes_of_two) == []
+    assert fill_gaps(table, shapes_of_two) == []

@@ -9,6 +9,7 @@ import pytest
 
 from glidetrack import cell, plan, router, rules, wells, writers
 from glidetrack.geometry import Shape
+from glidetrack.row import Drawn
 
 from conftest import CASES, INV_1_DEVICES, ROOT, cell_plan
 
@@ -211,10 +212,10 @@ def test_device_written_drain_first_continues_the_diffusion(table, library, requ
 
 
 def test_diffusion_of_devices_of_two_widths_keeps_each_width():
-    from glidetrack.cell import _merge_diffusion
+    from glidetrack.row import merge_diffusion
     wide = [Shape("diff", left, 235, left + 400, 885, None, "n1") for left in (0, 300)]
     narrow = [Shape("diff", left, 465, left + 400, 885, None, "n1") for left in (900, 1200)]
-    merged = _merge_diffusion(wide + narrow)
+    merged = merge_diffusion(wide + narrow)
     assert sorted((shape.left, shape.right, shape.bottom) for shape in merged) == [(0, 700, 235), (700, 1600, 465)]
 
 
@@ -268,7 +269,7 @@ def test_pad_check_passes_the_rule_distance_and_catches_one_step_less(table, gt9
             spans = [(-high, -low, net) for low, high, net in spans]
         pads = [Shape(layer, low, 1000, high, 1300, net, f"pad_{net}.{layer}") if axis == "x" else
                 Shape(layer, 1000, low, 1300, high, net, f"pad_{net}.{layer}") for low, high, net in spans]
-        drawn = cell.Drawn("probe", gt9, 2000, gt9.height, pads, [], [], "gated", "core")
+        drawn = Drawn("probe", gt9, 2000, gt9.height, pads, [], [], "gated", "core")
         faults = pad_spacing_faults(drawn, table)
         assert len(faults) == found and all(f"under {PAD_RULES[layer]}" in fault for fault in faults)
 

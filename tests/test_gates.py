@@ -6,6 +6,7 @@ import pytest
 
 from glidetrack import cell, gates, netlist, order, rules, template
 from glidetrack.geometry import Shape
+from glidetrack.row import pad_height
 
 from conftest import CASES, ROOT, cell_plan, table_without
 
@@ -30,7 +31,7 @@ def split_limit(table, template):
     half = rule(table, "licon.1") // 2
     p_side = rule(table, "licon.9") + rule(table, "psd.5a") + half
     n_side = rule(table, "licon.14") + half
-    between = max(2 * (half + rule(table, "licon.8")) + rule(table, "poly.2"), cell._pad_height(table) + rule(table, "li.3"))
+    between = max(2 * (half + rule(table, "licon.8")) + rule(table, "poly.2"), pad_height(table) + rule(table, "li.3"))
     return template.bands["p"].top - template.bands["n"].bottom - p_side - n_side - between
 
 
