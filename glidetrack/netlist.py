@@ -33,41 +33,73 @@ class Finger:
 def read(path, cell):
     """The fingers of the devices of .subckt cell, in the order of their lines."""
     path = Path(path)
-    if not path.is_file():
-        raise NetlistError(f"{path}: no such schematic")
-    inside, fingers, devices = False, [], {}
-    for number, line in _statements(path.read_text()):
-        words = line.split()
-        keyword = words[0].lower()
-        if not inside:
-            inside = keyword == ".subckt" and len(words) > 1 and words[1] == cell
+    _, body = subcircuit(path, cell)
+    fingers, devices = [], {}
+    for number, text, _ in body:
+        words = text.split()
+        if not words or words[0].startswith("*"):
             continue
-        if keyword == ".ends":
-            return fingers
         where = f"{path}:{number}"
         found = _device(words, where)
         if found[0].device.lower() in devices:
             raise NetlistError(f"{where}: device {found[0].device} is given twice, first on line {devices[found[0].device.lower()]}")
         devices[found[0].device.lower()] = number
         fingers += found
-    if inside:
-        raise NetlistError(f"{path}: .subckt {cell} has no .ends")
-    raise NetlistError(f"{path}: no .subckt {cell}")
+    return fingers
 
 
-def _statements(text):
-    """(line number, text) of each statement, with comments dropped and continuation lines joined to the line they continue."""
-    statements = []
+def subcircuit(path, cell, error=NetlistError):
+    """The ports of .subckt cell, in the order of its line, and the statements between that line and its .ends."""
+    path = Path(path)
+    found = statements(path, error)
+    keywords = [text.split()[0].lower() if text.split() else "" for _, text, _ in found]
+    for start, (_, text, _) in enumerate(found):
+        words = text.split()
+        if keywords[start] == ".subckt" and len(words) > 1 and words[1] == cell:
+            if ".ends" not in keywords[start + 1:]:
+                raise error(f"{path}: .subckt {cell} has no .ends")
+            end = keywords.index(".ends", start + 1)
+            return _ports(words[2:]), found[start + 1:end]
+    raise error(f"{path}: no .subckt {cell}")
+
+
+def statements(path, error=NetlistError):
+    """(line number, text, comment) of each statement of a SPICE file.
+
+    A continuation line is joined to the statement it continues, and what follows $ or ; on any of its lines is the
+    statement's comment. A line that opens with * is a statement of its own, whole and with no comment.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no such schematic")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError as problem:
+        raise error(f"{path}: not a text file: {problem}") from None
+    found, last = [], None
     for number, line in enumerate(text.splitlines(), 1):
         if line.strip().startswith("*"):
+            found.append([number, line, "", True])
             continue
-        line = re.split(r"[$;]", line, maxsplit=1)[0]
-        if line.startswith("+") and statements:
-            statements[-1][1] += " " + line[1:]
-        elif line.strip():
-            statements.append([number, line])
+        body, *comment = re.split(r"[$;]", line, maxsplit=1)
+        comment = comment[0].strip() if comment else ""
+        if line.startswith("+") and last is not None:
+            last[1] += " " + body[1:]
+            last[2] = f"{last[2]} {comment}".strip()
+        elif body.strip() or comment:
+            last = [number, body, comment, False]
+            found.append(last)
     # keep "w = 1" together as one word
-    return [(number, re.sub(r"\s*=\s*", "=", line)) for number, line in statements]
+    return [(number, line if remark else re.sub(r"\s*=\s*", "=", line), comment) for number, line, comment, remark in found]
+
+
+def _ports(words):
+    ports = []
+    for word in words:
+        if word.lower() == "params:" or "=" in word:
+            break
+        ports.append(word)
+    return ports
 
 
 def _device(words, where):

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import netlist
 from .kit import ISLAND_SUPPLY, RAILS
-from .netlist import Finger
 from .order import Arrangement, Gate as Entry, Node
 from .plan import Device, Plan, Tap
 from .writers import GDS, LABEL, PIN
@@ -394,7 +394,7 @@ def _arrangement(gates, devices, runs, nets):
     for device in devices:
         for k, gate in enumerate(runs[device.name]):
             name = device.name if device.fingers == 1 else f"{device.name}.{k}"
-            fingers[id(gate)] = Finger(name, device.name, device.band, device.model, gate.net, gate.left, gate.right, device.body,
+            fingers[id(gate)] = netlist.Finger(name, device.name, device.band, device.model, gate.net, gate.left, gate.right, device.body,
                                        gate.box.height(), gate.box.width())
     strips = {"p": [], "n": []}
     for band in ("p", "n"):
@@ -463,14 +463,12 @@ def _sleep_roles(devices, schematic, named, where):
     schematic = Path(schematic)
     if not schematic.is_file():
         raise ReadError(f"{where}: no schematic {schematic} for the sleep roles")
-    for line in schematic.read_text().splitlines():
-        mark = re.search(r"[$;]", line)
-        text, comment = (line[:mark.start()], line[mark.end():]) if mark else (line, "")
+    for number, text, comment in netlist.statements(schematic, ReadError):
         if "role=sleep" not in comment:
             continue
         words = text.split()
         if len(words) < 5 or words[0][0].upper() not in "XM":
-            raise ReadError(f"{schematic}: role=sleep stands on a line that is no transistor: {line.strip()}")
+            raise ReadError(f"{schematic}:{number}: role=sleep stands on a line that is no transistor: {text.strip() or comment}")
         drain, gate, source = words[1:4]
         matches = [device for device in devices if _same(device.gate, gate, named)
                    and any(_same(device.source, a, named) and _same(device.drain, b, named) for a, b in ((source, drain), (drain, source)))]

@@ -1,5 +1,6 @@
 import re
-from pathlib import Path
+
+from . import netlist
 
 # the letters of the kit's CDL *.PININFO comment
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
@@ -11,25 +12,8 @@ class SchematicError(Exception):
 
 def pins(path, cell):
     """[(port, direction letter)] of the cell's .subckt, in the order of its .subckt line, with the directions of its *.PININFO line."""
-    path = Path(path)
-    if not path.is_file():
-        raise SchematicError(f"{path}: no such schematic")
-    ports, info = None, []
-    for line in _lines(path.read_text()):
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if ports is None:
-            if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
-                ports = _ports(words[2:])
-            continue
-        if keyword == ".ends":
-            break
-        if keyword == "*.pininfo":
-            info.append(words[1:])
-    if ports is None:
-        raise SchematicError(f"{path}: no .subckt {cell}")
+    ports, body = netlist.subcircuit(path, cell, SchematicError)
+    info = [words[1:] for words in (text.split() for _, text, _ in body) if words and words[0].lower() == "*.pininfo"]
     if not info:
         raise SchematicError(f"{path}: .subckt {cell} has no *.PININFO line giving its pin directions")
     if len(info) > 1:
@@ -49,23 +33,3 @@ def pins(path, cell):
         problems = ([f"leaves out {', '.join(missing)}"] if missing else []) + ([f"names {', '.join(extra)}, which the .subckt line does not"] if extra else [])
         raise SchematicError(f"{path}: *.PININFO of {cell} disagrees with its ports: it {' and '.join(problems)}")
     return [(port, directions[port]) for port in ports]
-
-
-def _lines(text):
-    """The lines of a SPICE file with each continuation line joined to the line it continues."""
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    return joined
-
-
-def _ports(words):
-    ports = []
-    for word in words:
-        if word.lower() == "params:" or "=" in word:
-            break
-        ports.append(word)
-    return ports

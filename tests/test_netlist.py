@@ -133,6 +133,33 @@ def test_unclosed_subckt_is_refused(tmp_path):
         netlist.read(path, "cut")
 
 
+def test_statements_join_continuations_and_keep_comments(tmp_path):
+    path = tmp_path / "cut.spice"
+    path.write_text(f"* a note $ kept whole\nXMS Y GS VDD VDD\n+ {P} w = 1 $ role=sleep\n* between\n+ l=0.15 ; second\n$ alone\n")
+    found = [(number, text.split(), comment) for number, text, comment in netlist.statements(path)]
+    assert found == [(1, ["*", "a", "note", "$", "kept", "whole"], ""), (2, ["XMS", "Y", "GS", "VDD", "VDD", P, "w=1", "l=0.15"], "role=sleep second"),
+                     (4, ["*", "between"], ""), (6, [], "alone")]
+
+
+def test_a_schematic_that_is_not_text_is_refused_naming_it(tmp_path):
+    path = tmp_path / "cut.spice"
+    path.write_bytes(b".subckt cut A Y\n\xff\n.ends\n")
+    with pytest.raises(NetlistError, match=f"{re.escape(str(path))}: not a text file"):
+        netlist.read(path, "cut")
+    with pytest.raises(schematic.SchematicError, match=f"{re.escape(str(path))}: not a text file"):
+        schematic.pins(path, "cut")
+
+
+def test_pins_and_devices_come_from_one_reading_of_the_subckt(tmp_path):
+    path = written(tmp_path, "*.PININFO A:I VGND:I VNB:I VPB:I VPWR:I Y:O", f"XMP Y A VPWR VPB {P} w=1 l=0.15 $ role=sleep")
+    path.write_text(path.read_text().replace(" Y\n", " Y $ the output\n", 1))
+    assert schematic.pins(path, "cut")[-1] == ("Y", "O")
+    assert [finger.name for finger in netlist.read(path, "cut")] == ["XMP"]
+    path.write_text(path.read_text().replace(".ends\n", ""))
+    with pytest.raises(schematic.SchematicError, match="has no .ends"):
+        schematic.pins(path, "cut")
+
+
 @pytest.mark.parametrize("name", NEW)
 def test_new_case_reads_within_the_sizes_of_its_brief(name):
     fingers = case(name)

@@ -240,6 +240,14 @@ def test_sleep_role_is_read_from_the_schematic(table, gt9, tmp_path):
     assert roles == {("p", True): "", ("p", False): "sleep", ("n", True): "", ("n", False): ""}
 
 
+def test_sleep_role_is_read_from_a_continued_line(table, gt9, tmp_path):
+    _, path = drawn_gds("router_buffer", gt9, table, tmp_path)
+    schematic = tmp_path / "buffer.spice"
+    schematic.write_text(".subckt buffer A VGND VNB VPB VPWR Y\nXMP2 Y X VPWR VPB\n+ sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 $ role=sleep\n.ends\n")
+    devices = reader.recover(path, schematic).plan.devices
+    assert [(device.band, device.gate in ("A", "Y")) for device in devices if device.role == "sleep"] == [("p", False)]
+
+
 def test_a_sleep_device_that_the_layout_lacks_is_refused(table, gt9, tmp_path):
     _, path = drawn_gds("router_buffer", gt9, table, tmp_path)
     schematic = tmp_path / "buffer.spice"
