@@ -23,6 +23,8 @@ def build(plan, template, rules):
     """
     if plan.rows != 2:
         raise PlanError(f"{plan.name}: an always-on cell is two rows high, and the plan gives {plan.rows}")
+    if not template.met1_tracks["p"]:
+        raise templates.TemplateError(f"{template.path}: no met1 track lies over the P band, where an always-on cell lands its VDD")
     top = 2 * template.height
     supplies = {"p": {RAILS["p"], ISLAND_SUPPLY}, "n": {RAILS["n"]}}
     row_nets = []
@@ -248,7 +250,6 @@ def _row(plan, template, rules, p_devices, n_devices, supplies, merged=(), rises
         risers.append((index, net, order[min(used)] - 0.25))
 
     items = []
-    p_band, n_band = template.bands["p"], template.bands["n"]
     length = rules.need("width", "poly")
     endcap = rules.need("extension", "poly", "diff")
     y = template.contact_y
@@ -300,8 +301,8 @@ def _row(plan, template, rules, p_devices, n_devices, supplies, merged=(), rises
                 reach = (y - length // 2, y + length // 2)
             if rising.get(nets["p"]) == n:
                 reach = (min(reach[0], template.height) if reach else template.height, template.height)
-        span = templates.contact_span(template, rules, dataclasses.replace(p_band, bottom=p_diff[0], top=p_diff[1]), nets["p"] == RAILS["p"])
         if nets["p"] not in plan.uncontacted:
+            span = _contact_span(plan, template, rules, p_device, p_diff, nets["p"] == RAILS["p"])
             shapes += primitives.diffusion_contact(rules, f"c{n}", "p", f"p{strip}", nets["p"], p_diff, span, reach)
             if landing:
                 shapes += _supply_drop(rules, template, nets["p"], landing_y, f"c{n}.p")
@@ -316,7 +317,7 @@ def _row(plan, template, rules, p_devices, n_devices, supplies, merged=(), rises
                 reach = (0, 0)
             elif topology.crossing.get(nets["n"]) == n or (n, "n") in topology.channel.get(nets["n"], []):
                 reach = (y - length // 2, y + length // 2)
-            span = templates.contact_span(template, rules, dataclasses.replace(n_band, bottom=n_diff[0], top=n_diff[1]), nets["n"] == RAILS["n"])
+            span = _contact_span(plan, template, rules, n_device, n_diff, nets["n"] == RAILS["n"])
             shapes += primitives.diffusion_contact(rules, f"c{n}", "n", n_strips[n_device.name], nets["n"], n_diff, span, reach)
         snap = template.pin_x if topology.crossing.get(nets["p"]) == n and nets["p"] in pins else None
         items.append(Item(f"c{n}", order[n], shapes, snap))
@@ -375,6 +376,14 @@ def _orient(places, slots):
         if best is None or score > best[0]:
             best = (score, chosen)
     return best[1] if best else None
+
+
+def _contact_span(plan, template, rules, device, diff, rail_net):
+    """Where the licons of a contact column may sit in a device's diffusion (bottom, top)."""
+    span = templates.contact_span(template, rules, dataclasses.replace(template.bands[device.band], bottom=diff[0], top=diff[1]), rail_net)
+    if span is None:
+        raise PlanError(f"{plan.name}: no contact fits the {(diff[1] - diff[0]) / 1000:g} um diffusion of {device.name}")
+    return span
 
 
 def _merged_contact(rules, template, column, strip, net, supply):

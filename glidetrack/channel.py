@@ -1,12 +1,13 @@
 import dataclasses
 import heapq
 
+from .errors import GlidetrackError
 from .router import RouteError
 
 LAYERS = ("li1", "met1")
 
 
-class ProblemError(ValueError):
+class ProblemError(GlidetrackError):
     pass
 
 

@@ -3,7 +3,8 @@ import os
 import sys
 from pathlib import Path
 
-from . import cell, compactor, plan, reader, report, retarget, router, rules, schematic, template, writers
+from . import cell, plan, reader, report, retarget, rules, schematic, template, writers
+from .errors import GlidetrackError
 from .row import full_name
 
 ROOT = Path.cwd()
@@ -103,8 +104,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (rules.RuleError, template.TemplateError, plan.PlanError, compactor.CompactionError, router.RouteError,
-            reader.ReadError, schematic.SchematicError, writers.LefError, RuntimeError, ValueError) as error:
+    except GlidetrackError as error:
         print(f"glidetrack: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,9 +1,10 @@
 import math
 
+from .errors import GlidetrackError
 from .rules import GRID
 
 
-class CompactionError(Exception):
+class CompactionError(GlidetrackError):
     pass
 
 

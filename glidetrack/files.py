@@ -9,5 +9,7 @@ def read_toml(path, noun, error):
         raise error(f"{path}: no such {noun}")
     try:
         return tomllib.loads(path.read_text())
+    except UnicodeDecodeError as problem:
+        raise error(f"{path}: not a text file: {problem}") from None
     except tomllib.TOMLDecodeError as problem:
         raise error(f"{path}: not TOML: {problem}") from None

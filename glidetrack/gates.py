@@ -304,6 +304,7 @@ def build(plan, arrangement, template, rules):
     shapes += _nitride(shapes, rules)
     shapes += rails(rules, template, width)
     layers = wells(template, width)
+    # wells draws one psdm band across a one-row cell
     band = next(shape for shape in layers if shape.layer == "psdm")
     layers.remove(band)
     shapes += layers + _implant(band, shapes, rules, width)

@@ -2,6 +2,7 @@ import dataclasses
 import re
 from pathlib import Path
 
+from .errors import GlidetrackError
 from .kit import KIT_MODELS
 from .rules import GRID
 
@@ -10,7 +11,7 @@ READ = ("w", "l", "m")
 NUMBER = re.compile(r"[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?")
 
 
-class NetlistError(Exception):
+class NetlistError(GlidetrackError):
     pass
 
 

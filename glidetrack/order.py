@@ -1,6 +1,7 @@
 import dataclasses
 import re
 
+from .errors import GlidetrackError
 from .kit import ISLAND_SUPPLY, RAILS
 
 # the width estimate in nm at a gap between gate columns, by what a band holds there
@@ -15,7 +16,7 @@ SPLIT = 1
 SCALE = 1000
 
 
-class OrderError(Exception):
+class OrderError(GlidetrackError):
     pass
 
 

@@ -3,6 +3,7 @@ import re
 from pathlib import Path
 
 from . import netlist, schematic
+from .errors import GlidetrackError
 from .files import read_toml
 from .kit import ISLAND_SUPPLY, KIT_MODELS, RAILS
 from .rules import GRID
@@ -56,7 +57,7 @@ KEYS = {
 }
 
 
-class PlanError(Exception):
+class PlanError(GlidetrackError):
     pass
 
 

@@ -5,6 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import netlist
+from .errors import GlidetrackError
 from .kit import ISLAND_SUPPLY, RAILS
 from .order import Arrangement, Gate as Entry, Node
 from .plan import Device, Plan, Tap
@@ -17,7 +18,7 @@ MOS = {("p", True): "sky130_fd_pr__pfet_01v8_hvt", ("p", False): "sky130_fd_pr__
 LETTERS = {"p": "P", "n": "N", "merged": "M"}
 
 
-class ReadError(Exception):
+class ReadError(GlidetrackError):
     pass
 
 
@@ -177,7 +178,7 @@ def _middle(read_back):
     def rail(y):
         line = db.Region(db.Box(0, y - 1, width, y + 1))
         if (line - read_back.layers["met1"]).is_empty():
-            return next(nets.name(k) for k in nets.by_layer.get("met1", []) if _touches(nets.pieces[k][1], width // 2, y))
+            return next((nets.name(k) for k in nets.by_layer.get("met1", []) if _touches(nets.pieces[k][1], width // 2, y)), None)
         return None
 
     if height % 2 or rail(height // 2) is None:
@@ -331,6 +332,7 @@ def _gates(layers, nets, where, middle=None):
             if len(found) != 1:
                 raise ReadError(f"{where}: the gate at {_at(box)} has {'no diffusion' if not found else 'broken diffusion'} on its {'left' if edge.left < box.left else 'right'}")
             sides.append(found[0])
+        # the gate is poly over diffusion, so a poly and a strip of diffusion each hold its centre
         polys = [k for k in nets.by_layer["poly"] if nets.pieces[k][1].inside(box.center())]
         poly = polys[0]
         strip = next(n for n, diff in enumerate(strips) if not (db.Region(diff) & centre).is_empty())

@@ -3,8 +3,8 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from . import cell, compactor, plan, reader, retarget, router, writers
-from .template import TemplateError
+from . import cell, plan, reader, retarget, writers
+from .errors import GlidetrackError
 
 
 @dataclasses.dataclass
@@ -28,9 +28,6 @@ class Row:
         return ""
 
 
-FAILURES = (reader.ReadError, plan.PlanError, compactor.CompactionError, router.RouteError, TemplateError, ValueError)
-
-
 def measure(name, source_gds, target, rules, schematic=None):
     """The width row of one cell: its source layout's width and that of its retargeted layout."""
     read_back = reader.Layout(source_gds)
@@ -38,7 +35,7 @@ def measure(name, source_gds, target, rules, schematic=None):
         found = reader.recover(read_back, schematic)
         grown = retarget.plan_for(found, target)
         drawn = retarget.retarget(found, target, rules)
-    except FAILURES as error:
+    except GlidetrackError as error:
         return Row(name, read_back.width, None, f"fails to retarget: {error}")
     sleep = [(device.name, device.fingers, device.width, after.width)
              for device, after in zip(found.plan.devices, grown.devices) if device.role == "sleep"]
@@ -49,7 +46,7 @@ def measure_plan(name, path, source, target, rules):
     """The width row of a plan drawn in the source template and retargeted."""
     try:
         drawn = cell.build(plan.load(path), source, rules)
-    except FAILURES as error:
+    except GlidetrackError as error:
         return Row(name, None, None, f"is not drawn in {source.name}: {error}")
     with tempfile.TemporaryDirectory() as folder:
         return measure(name, writers.gds(drawn, Path(folder) / f"{drawn.name}.gds"), target, rules)
@@ -93,8 +90,12 @@ def kit_widths(path):
     path = Path(path)
     if not path.is_file():
         raise reader.ReadError(f"{path}: no such LEF of the kit")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError as problem:
+        raise reader.ReadError(f"{path}: not a text file: {problem}") from None
     found, macro = {}, None
-    for line in path.read_text().splitlines():
+    for line in text.splitlines():
         words = line.split()
         if words[:1] == ["MACRO"] and len(words) > 1:
             macro = words[1]

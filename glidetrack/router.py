@@ -1,11 +1,12 @@
 import dataclasses
 
 from . import primitives
+from .errors import GlidetrackError
 from .geometry import Label, Shape
 from .rules import GRID
 
 
-class RouteError(Exception):
+class RouteError(GlidetrackError):
     pass
 
 
@@ -117,6 +118,8 @@ def straps(rules, template, items, topology, shapes):
         strips = []
         for index in indexes:
             strip = next((shape for shape in by_name[f"c{index}"].placed() if shape.layer == "li1" and shape.group == f"c{index}.{band}.li1"), None)
+            if strip is None:
+                raise RouteError(f"net {net} can't be routed: it has no contact in column c{index} of the {band} band for a met1 strap to land on")
             strips.append(strip)
         for y in template.met1_tracks[band]:
             if not all(strip.bottom <= y - half and y + half <= strip.top for strip in strips):
@@ -139,8 +142,7 @@ def pin_labels(template, items, topology, pins, shapes):
     labels = []
     for net in pins:
         if net in topology.pads:
-            pad = next(shape for shape in by_name[topology.pads[net]].placed() if shape.layer == "li1")
-            candidates = [pad]
+            candidates = [shape for shape in by_name[topology.pads[net]].placed() if shape.layer == "li1"]
         else:
             candidates = [shape for shape in shapes if shape.layer == "li1" and shape.net == net]
             if net in topology.crossing:

@@ -1,7 +1,9 @@
 import dataclasses
 
+from . import primitives
 from .geometry import Label, Shape
 from .plan import PlanError
+from .template import TemplateError
 
 LIBRARY_PREFIX = "sky130_gt_sc"
 
@@ -168,12 +170,20 @@ def flip(shape, height):
 
 def tap_region(template, rules, band, implants):
     """(bottom, top) of a well tap's diffusion in a band: inside the tap's implant, in the n-well for the P band and
-    clear of it for the N band."""
+    clear of it for the N band, and tall enough for a contact."""
     layer = "psdm" if band == "n" else "nsdm"
     edges = template.bands[band]
-    low, high = next((lo, hi) for name, lo, hi in implants if name == layer and lo < edges.top and hi > edges.bottom)
+    found = next(((lo, hi) for name, lo, hi in implants if name == layer and lo < edges.top and hi > edges.bottom), None)
+    if found is None:
+        raise TemplateError(f"{template.path}: no {layer} of a tap reaches the {band} band, so its well tap has no implant")
     enclosure = rules.need("enclosure", layer, "diff")
-    region = (low + enclosure, high - enclosure)
+    low, high = found[0] + enclosure, found[1] - enclosure
     if band == "p":
-        return (max(region[0], template.well_bottom + rules.need("enclosure", "nwell", "ntap")), region[1])
-    return (region[0], min(region[1], template.well_bottom - rules.need("spacing", "ptap", "nwell")))
+        low = max(low, template.well_bottom + rules.need("enclosure", "nwell", "ntap"))
+    else:
+        high = min(high, template.well_bottom - rules.need("spacing", "ptap", "nwell"))
+    end = rules.need("enclosure_end", "tap", "licon")
+    if not primitives.contact_stack(rules, low + end, high - end):
+        raise TemplateError(f"{template.path}: the well tap of the {band} band, from {low / 1000:g} to {high / 1000:g} um, "
+                            f"holds no contact")
+    return (low, high)

@@ -2,6 +2,7 @@ import dataclasses
 import math
 from pathlib import Path
 
+from .errors import GlidetrackError
 from .files import read_toml
 
 GRID = 5  # nm, the manufacturing grid
@@ -25,7 +26,7 @@ KNOWN = frozenset("""
 """.split())
 
 
-class RuleError(Exception):
+class RuleError(GlidetrackError):
     pass
 
 

@@ -1,12 +1,13 @@
 import re
 
 from . import netlist
+from .errors import GlidetrackError
 
 # the letters of the kit's CDL *.PININFO comment
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 
 
-class SchematicError(Exception):
+class SchematicError(GlidetrackError):
     pass
 
 

@@ -1,12 +1,13 @@
 import dataclasses
 from pathlib import Path
 
+from .errors import GlidetrackError
 from .files import read_toml
 
 from .rules import GRID
 
 
-class TemplateError(Exception):
+class TemplateError(GlidetrackError):
     pass
 
 

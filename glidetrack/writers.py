@@ -8,6 +8,7 @@ from pathlib import Path
 import gdstk
 import klayout.db as db
 
+from .errors import GlidetrackError
 from .schematic import DIRECTIONS
 
 # the kit's GDS layers and purposes
@@ -20,6 +21,10 @@ LEF_LAYERS = ("li1", "met1", "met2")
 SUPPLIES = {"VPWR": "POWER", "VPB": "POWER", "VDD": "POWER", "VGND": "GROUND", "VNB": "GROUND"}
 # gdstk stamps the time of writing unless given one; a fixed stamp makes two builds of one source the same bytes
 STAMP = datetime.datetime(1970, 1, 1)
+
+
+class WriteError(GlidetrackError):
+    pass
 
 
 def um(value):
@@ -50,7 +55,7 @@ def mag(drawn, gds_path, path):
     magic = shutil.which("magic")
     rc = Path(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.tech", "magic", "sky130A.magicrc")
     if not magic or not rc.is_file():
-        raise RuntimeError("writing .mag needs magic on PATH and $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc")
+        raise WriteError("writing .mag needs magic on PATH and $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc")
     path = Path(path).resolve()
     path.parent.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory() as folder:
@@ -60,7 +65,7 @@ def mag(drawn, gds_path, path):
         result = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rc), str(script)], cwd=folder,
                                 capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if result.returncode or not path.is_file():
-        raise RuntimeError(f"magic did not write {path}: {(result.stderr or result.stdout)[-400:]}")
+        raise WriteError(f"magic did not write {path}: {(result.stderr or result.stdout)[-400:]}")
     return path
 
 
@@ -84,7 +89,7 @@ def views(drawn, gds_path, mag_path=None):
     return targets
 
 
-class LefError(Exception):
+class LefError(GlidetrackError):
     pass
 
 

@@ -2,6 +2,7 @@ import pytest
 
 from glidetrack import channel
 from glidetrack.channel import Obstacle, Rules, Terminal, Track
+from glidetrack.errors import GlidetrackError
 from glidetrack.router import RouteError
 
 
@@ -294,7 +295,7 @@ def test_density_counts_nets_over_the_busiest_column(terminals, result):
 def test_garbled_input_is_refused(make):
     with pytest.raises(channel.ProblemError):
         make()
-    assert issubclass(channel.ProblemError, ValueError)
+    assert issubclass(channel.ProblemError, GlidetrackError)
 
 
 def tampered(routing, segments=None, extents=None, joins=None):

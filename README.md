@@ -62,7 +62,7 @@ build/venv/bin/glidetrack lef --template gt9 inv_1 tap_1
 | `widths CELL ...` | each cell's gt9 GDS, and every case under `tests/cases` | the width report, to standard output or the file given by `--output` |
 | `lef --template LIB CELL ...` | each cell's GDS under `build/gds/LIB/` and its schematic `cells/CELL/LIB.spice` | `build/lef/LIB.lef`, or the file given by `--output` |
 
-`build` and `retarget` write the GDS and the .mag under temporary names beside their targets and moves both into place only when Magic has written the .mag, so a failed build leaves the old pair as it was. The GDS carries a fixed timestamp, so two builds of the same source give the same GDS byte for byte. Magic stamps the .mag with the time it writes it. A command that fails prints one line naming the cause and exits 1.
+`build` and `retarget` write the GDS and the .mag under temporary names beside their targets and moves both into place only when Magic has written the .mag, so a failed build leaves the old pair as it was. The GDS carries a fixed timestamp, so two builds of the same source give the same GDS byte for byte. Magic stamps the .mag with the time it writes it. A command that refuses its input, or cannot run Magic, prints one line naming the file and the cause and exits 1. Any other exception is a fault of the tool and ends in a Python traceback.
 
 ## Tools
 
