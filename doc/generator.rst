@@ -235,3 +235,16 @@ from 1 to 9, N1 from 2 to 6, N2 from 0 to 8 and Y from 0 to 10. All five span co
 meets the bound. router_majority has a density of 4 and used five tracks, the fifth because its vertical
 constraints stack five nets in one order. dff_1 has a density of 4 and uses seven wires on six y values,
 since CLKN and CLKP each fork into two.
+
+Refused input
+-------------
+
+``glidetrack build`` checks every device of the plan, or of the schematic where the plan lists none,
+against the rule table and the template before it draws. A device narrower than the least transistor
+width (difftap.2), shorter than the least poly width (poly.1a) or wider than its band is refused, and the
+line names the plan or the schematic that gives the device. A plan that lists no devices, whose schematic
+holds none either, is refused rather than drawn as a cell of no width. A plan whose name differs from its
+folder is refused before its schematic is looked up by that name. A byte that is not UTF-8 in a plan, a
+schematic, a template or the rule table is refused with the file and the line, and ``--output`` naming a
+folder is refused before anything is written. Each refusal is one line, and the command exits 1. The
+cases are in ``tests/test_bad_input.py``.

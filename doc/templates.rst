@@ -221,6 +221,10 @@ with the same bands, is refused by the height budget, and an island one grid ste
 than nwell.2a allows, or a VDD pin with no distance from the edge, is refused too
 (``tests/test_template.py``).
 
+Each template gives its number of tracks as ``tracks``, and the loader refuses a template whose tracks
+of ``track_pitch`` do not make its height. It also refuses a key that no template holds, and a height,
+pitch, band or width of zero or less, before any budget is worked out (``tests/test_bad_input.py``).
+
 inv_1 width in gt9
 ------------------
 

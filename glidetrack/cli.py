@@ -11,7 +11,7 @@ ROOT = Path.cwd()
 def _load(name, template_name):
     table = rules.load(ROOT / "rules" / "sky130.toml")
     row = template.load(ROOT / "templates" / f"{template_name}.toml", table)
-    return plan.load(ROOT / "cells" / name / "plan.toml"), row, table
+    return plan.load(ROOT / "cells" / name / "plan.toml", row, table), row, table
 
 
 def build(args):
@@ -55,7 +55,7 @@ def widths(args):
     kit = report.kit_widths(Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef")
     text = report.document(command, library, cases, source, target, kit)
     if args.output:
-        Path(args.output).write_text(text)
+        writers.write(args.output, text)
     else:
         print(text, end="")
 
@@ -103,7 +103,7 @@ def main(argv=None):
     try:
         args.run(args)
     except (rules.RuleError, template.TemplateError, plan.PlanError, compactor.CompactionError, router.RouteError,
-            reader.ReadError, schematic.SchematicError, writers.LefError, RuntimeError, ValueError) as error:
+            reader.ReadError, schematic.SchematicError, writers.LefError, writers.OutputError, RuntimeError, ValueError) as error:
         print(f"glidetrack: {error}", file=sys.stderr)
         return 1
     return 0

@@ -2,6 +2,7 @@ import dataclasses
 import re
 from pathlib import Path
 
+from .files import read_text
 from .plan import KIT_MODELS
 from .rules import GRID
 
@@ -33,10 +34,8 @@ class Finger:
 def read(path, cell):
     """The fingers of the devices of .subckt cell, in the order of their lines."""
     path = Path(path)
-    if not path.is_file():
-        raise NetlistError(f"{path}: no such schematic")
     inside, fingers, devices = False, [], {}
-    for number, line in _statements(path.read_text()):
+    for number, line in _statements(read_text(path, "schematic", NetlistError)):
         words = line.split()
         keyword = words[0].lower()
         if not inside:

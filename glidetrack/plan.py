@@ -118,7 +118,8 @@ class Plan:
         return ISLAND_SUPPLY if band == "p" and self.domain == "always-on" else RAILS.get(band)
 
 
-def load(path):
+def load(path, template=None, rules=None):
+    """The plan at path. Where a template and a rule table are given, its devices are checked against both."""
     path = Path(path)
     data = read_toml(path, "plan", PlanError)
     problems = list(_entry_problems("the plan", data, "plan"))
@@ -135,19 +136,51 @@ def load(path):
     taps = [Tap(entry["band"], entry["net"]) for entry in data.get("tap", [])]
     plan = Plan(data["name"], data["domain"], list(data.get("ports", [])), list(data.get("pins", [])), devices, taps,
                 list(data.get("uncontacted", [])), list(data.get("labels", [])), data.get("rows", 1), order=data.get("order"))
+    # the schematic is found by the plan's name, so a name that differs from the folder is refused first
+    if plan.name != path.parent.name:
+        raise PlanError(f"{path}: name {plan.name!r} differs from its folder {path.parent.name}")
+    schematic = path.parent / f"{SOURCE}.spice"
     if not devices and not taps:
-        _from_schematic(plan, path.parent / f"{SOURCE}.spice")
+        _from_schematic(plan, path, schematic)
+        if not plan.fingers:
+            raise PlanError(f"{path}: the plan lists no devices, and .subckt sky130_gt_sc_{SOURCE}__{plan.name} of {schematic} holds none")
     elif "ports" not in data:
         raise PlanError(f"{path}: the plan has no key ports")
     problems = list(_problems(plan))
-    if plan.name != path.parent.name:
-        problems.insert(0, f"name {plan.name!r} differs from its folder {path.parent.name}")
     if problems:
         raise PlanError(f"{path}: " + "; ".join(problems))
+    if template is not None and rules is not None:
+        for where, found in ((path, [(f"device {device.name}", device) for device in plan.devices]),
+                             (schematic, [(finger.device, finger) for finger in plan.fingers or ()])):
+            problems = list(dict.fromkeys(_size_problems(found, template, rules)))
+            if problems:
+                raise PlanError(f"{where}: " + "; ".join(problems))
     return plan
 
 
-def _from_schematic(plan, path):
+def _size_problems(devices, template, rules):
+    """Each device of [(name, device)] that the rule table's least sizes or the template's bands do not allow, as a sentence."""
+    um = lambda value: f"{value / 1000:g} um"  # noqa: E731
+    width, width_rule = _least(rules, "gate_diff")
+    length, length_rule = _least(rules, "poly")
+    bands = dict(template.bands, merged=template.merged)
+    for name, device in devices:
+        if device.width < width:
+            yield f"{name} is {um(device.width)} wide, under the least transistor width of {um(width)} ({width_rule})"
+        if device.length < length:
+            yield f"{name} is {um(device.length)} long, under the least poly width of {um(length)} ({length_rule})"
+        band = bands[device.band]
+        if device.width > band.height:
+            yield f"{name} is {um(device.width)} wide, more than the {um(band.height)} {device.band} band of {template.name}"
+
+
+def _least(rules, layer):
+    """The least width in nm on a layer, and the name of the rule that sets it."""
+    value = rules.need("width", layer)
+    return value, next(rule.name for rule in rules.find("width", layer) if rule.nm == value)
+
+
+def _from_schematic(plan, where, path):
     """Take the devices and ports of a plan that lists no devices from its cell's schematic."""
     from . import netlist, schematic
 
@@ -156,15 +189,15 @@ def _from_schematic(plan, path):
         plan.fingers = netlist.read(path, name)
         ports = [port for port, _ in schematic.pins(path, name)]
     except (netlist.NetlistError, schematic.SchematicError) as error:
-        raise PlanError(f"{plan.name}: the plan lists no devices, and its schematic can't give them: {error}") from None
+        raise PlanError(f"{where}: the plan lists no devices, and its schematic can't give them: {error}") from None
     if plan.ports and plan.ports != ports:
-        raise PlanError(f"{plan.name}: the plan's ports {' '.join(plan.ports)} differ from its schematic's {' '.join(ports)}")
+        raise PlanError(f"{where}: the plan's ports {' '.join(plan.ports)} differ from its schematic's {' '.join(ports)}")
     plan.ports = ports
     names = {finger.device for finger in plan.fingers}
     for band, listed in (plan.order or {}).items():
         unknown = [device for device in listed if device not in names]
         if unknown:
-            raise PlanError(f"{plan.name}: the order hint names {', '.join(unknown)}, which the schematic does not hold")
+            raise PlanError(f"{where}: the order hint names {', '.join(unknown)}, which the schematic does not hold")
 
 
 def _entry_problems(where, entry, section):

@@ -33,6 +33,7 @@ class Template:
     path: Path
     height: int
     track_pitch: int
+    tracks: int
     site: str
     site_width: int
     site_lef: str
@@ -75,7 +76,7 @@ class Template:
 
 
 FIELDS = {
-    "name": str, "height": float, "track_pitch": float,
+    "name": str, "height": float, "track_pitch": float, "tracks": int,
     "site.name": str, "site.width": float, "site.lef": str,
     "rails.met1_width": float, "rails.li1_width": float, "rails.mcon_pitch": float, "rails.mcon_offset": float,
     "pins.x_pitch": float, "pins.x_offset": float, "pins.y_pitch": float, "pins.y_offset": float,
@@ -84,9 +85,23 @@ FIELDS = {
     "implant.nsdm_top": float, "implant.psdm_bottom": float, "implant.overhang": float,
     "hvtp.bottom": float, "tap.pitch": float, "vdd.edge": float,
 }
+# pitches that the loader divides by or steps along, and sizes that no budget reaches
+POSITIVE = ("height", "track_pitch", "tracks", "site.width", "rails.met1_width", "rails.li1_width", "rails.mcon_pitch",
+            "pins.x_pitch", "pins.y_pitch", "bands.n", "bands.p", "tap.pitch")
+
+
+def _keys(data, prefix=""):
+    for key, value in data.items():
+        if isinstance(value, dict):
+            yield from _keys(value, f"{prefix}{key}.")
+        else:
+            yield f"{prefix}{key}"
 
 
 def _fields(data, path):
+    unknown = [key for key in _keys(data) if key not in FIELDS and not any(field.startswith(f"{key}.") for field in FIELDS)]
+    if unknown:
+        raise TemplateError(f"{path}: unknown key {', '.join(unknown)}")
     found = {}
     for key, kind in FIELDS.items():
         value = data
@@ -96,8 +111,12 @@ def _fields(data, path):
             raise TemplateError(f"{path}: {key} is missing")
         if kind is float and (isinstance(value, bool) or not isinstance(value, (int, float))):
             raise TemplateError(f"{path}: {key} must be a number of um, found {value!r}")
+        if kind is int and (isinstance(value, bool) or not isinstance(value, int)):
+            raise TemplateError(f"{path}: {key} must be a whole number, found {value!r}")
         if kind is str and not isinstance(value, str):
             raise TemplateError(f"{path}: {key} must be a string")
+        if key in POSITIVE and value <= 0:
+            raise TemplateError(f"{path}: {key} must be positive, found {value!r}")
         found[key] = value
     return found
 
@@ -106,13 +125,13 @@ def load(path, rules):
     path = Path(path)
     data = read_toml(path, "template", TemplateError)
     field = _fields(data, path)
-    value = {key: nm(number) if isinstance(number, float | int) else number for key, number in field.items()}
+    value = {key: nm(number) if FIELDS[key] is float else number for key, number in field.items()}
     edge = rules.half_spacing(["poly"]) + rules.need("extension", "poly", "diff")
     height = value["height"]
     n_bottom = edge
     p_top = height - edge
     template = Template(
-        name=field["name"], path=path, height=height, track_pitch=value["track_pitch"],
+        name=field["name"], path=path, height=height, track_pitch=value["track_pitch"], tracks=value["tracks"],
         site=field["site.name"], site_width=value["site.width"], site_lef=field["site.lef"],
         rail_width=value["rails.met1_width"], rail_li1_width=value["rails.li1_width"],
         mcon_pitch=value["rails.mcon_pitch"], mcon_offset=value["rails.mcon_offset"],
@@ -133,8 +152,10 @@ def budget(template, rules):
     """Each budget of the template that the rule table does not allow, as a sentence."""
     t, n, p = template, template.bands["n"], template.bands["p"]
     um = lambda value: f"{value / 1000:g} um"  # noqa: E731
-    if t.height % t.track_pitch or t.height % t.pin_y[0]:
-        yield f"the height {um(t.height)} is no whole number of tracks"
+    if t.tracks * t.track_pitch != t.height:
+        yield f"{t.tracks} tracks of {um(t.track_pitch)} make {um(t.tracks * t.track_pitch)}, and the row is {um(t.height)}"
+    if t.height % t.pin_y[0]:
+        yield f"the height {um(t.height)} is no whole number of pin tracks"
     if t.site_width % GRID or t.pin_x[0] % t.site_width:
         yield "the pin pitch is no whole number of sites"
     least = rules.need("width", "gate_diff")

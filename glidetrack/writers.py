@@ -88,16 +88,30 @@ class LefError(Exception):
     pass
 
 
+class OutputError(Exception):
+    pass
+
+
+def write(path, text):
+    """Write text to the file at path, making its folder; a path that is a folder or can't be written raises OutputError."""
+    path = Path(path)
+    if path.is_dir():
+        raise OutputError(f"{path}: is a folder, where a file is to be written")
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    except OSError as problem:
+        raise OutputError(f"{path}: can't be written: {problem.strerror or problem}") from None
+    return path
+
+
 def lef(cells, site, path, command):
     """One LEF for a library's cells, each given as (reader.Layout, schematic.pins of its schematic)."""
     lines = [f"# {command}", "VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
     for layout, pins in cells:
         lines += _macro(layout, pins, site)
     lines += ["END LIBRARY", ""]
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines))
-    return path
+    return write(path, "\n".join(lines))
 
 
 def _macro(layout, pins, site):

@@ -9,6 +9,8 @@ def shorter(folder, name, tracks):
     text = (ROOT / "templates" / f"{name}.toml").read_text()
     height = float(text.split("height = ")[1].split("\n")[0])
     path = folder / f"{name}_short.toml"
+    count = int(text.split("tracks = ")[1].split("\n")[0])
+    text = text.replace(f"tracks = {count}", f"tracks = {count - tracks}")
     path.write_text(text.replace(f"height = {height}", f"height = {round(height - 0.34 * tracks, 2)}"))
     return path
 
