@@ -1,6 +1,8 @@
 import klayout.db as db
+import pytest
 
 from glidetrack import cell, plan, reader, writers
+from glidetrack.router import RouteError
 
 # row 0 holds a NAND3, whose N devices are listed out of their order along the strip, and beside it an inverter of
 # a strip of its own; row 1 holds an inverter
@@ -57,3 +59,9 @@ def test_n_devices_joined_out_of_order_share_one_diffusion_and_a_strip_of_its_ow
         assert fits, f"{name}: drawn {source}, {drain}, read back {device.source}, {device.drain}, known {names}"
         names.update(zip(fits[0], (device.source, device.drain)))
     assert len(set(names.values())) == len(names), names
+
+
+@pytest.mark.xfail(strict=True, raises=RouteError,
+                   reason="listed miss: gt9's P band of a two-row cell has no met1 track that reaches all of Y's strips")
+def test_the_same_cell_draws_in_gt9(table, gt9, tmp_path):
+    cell.build(strip_plan(tmp_path), gt9, table)
