@@ -25,6 +25,13 @@ Each band holds strips of diffusion. A strip runs node, gate, node and so on, ea
 source and drain are its two neighbouring nodes. A node that joins exactly two fingers and nothing else is
 drawn with no contact. Every other node has a contact column.
 
+A strip's diffusion runs without a break from its first column to its last. Where a band ends one strip
+and starts the next in the same gap, the contact column of the end stands left of that of the start, and
+a P and an N node of one net share a column only where this order holds in both bands. The compactor
+keeps the diffusions of two strips difftap.3 (0.27 um) apart in the order in which the strips start,
+over the whole run of each, so a contact that falls inside another strip's run is refused as a positive
+cycle instead of being drawn into it.
+
 A gate column holds a P gate, an N gate or both.
 
 .. list-table::

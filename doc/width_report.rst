@@ -166,6 +166,10 @@ The plans under ``tests/cases`` are cells that the library does not hold, and ar
      - 4.60
      - 4.60
      - 1.00
+   * - strips_o2bb2ai
+     - 5.06
+     - 4.14
+     - 0.82
 
 Misses among the test cases:
 

@@ -35,11 +35,18 @@ def separation(rules, a, b, spacings=None):
 def constraints(items, rules):
     """(left item, right item, least distance between their positions) for every pair that must keep apart.
 
-    Items of equal order, such as two pads in one gap between columns, are taken left to right by name.
+    Items of equal order, such as two pads in one gap between columns, are taken left to right by name. Diffusion of
+    one group is a strip, drawn continuous from its first item to its last, so two strips keep apart in the order in
+    which they start: an item that holds diffusion of a later strip inside an earlier strip's run is a positive cycle.
     """
     found, spacings = {}, {}
     reach = rules.largest_spacing()
     ranked = sorted(items, key=lambda item: (item.order, item.name))
+    starts = {}
+    for rank, item in enumerate(ranked):
+        for shape in item.shapes:
+            if shape.layer == "diff":
+                starts.setdefault(shape.group, rank)
     spans = {item.name: (min((shape.bottom for shape in item.shapes), default=0), max((shape.top for shape in item.shapes), default=0))
              for item in items}
     for i, first in enumerate(ranked):
@@ -54,11 +61,14 @@ def constraints(items, rules):
                     if max(a.bottom, b.bottom) - min(a.top, b.top) >= reach:
                         continue
                     needed = separation(rules, a, b, spacings)
-                    if needed is not None:
-                        distance = a.right + needed - b.left
-                        key = (first.name, second.name)
-                        if distance > found.get(key, (-math.inf,))[0]:
-                            found[key] = (distance, a, b)
+                    if needed is None:
+                        continue
+                    key, left, right = (first.name, second.name), a, b
+                    if a.layer == b.layer == "diff" and starts[b.group] < starts[a.group]:
+                        key, left, right = (second.name, first.name), b, a
+                    distance = left.right + needed - right.left
+                    if distance > found.get(key, (-math.inf,))[0]:
+                        found[key] = (distance, left, right)
     return found
 
 

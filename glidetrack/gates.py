@@ -175,10 +175,12 @@ def columns(arrangement):
     for gap, bands in sorted(contacts.items()):
         p_nodes = sorted(bands.get("p", []), key=lambda entry: entry[0])
         n_nodes = sorted(bands.get("n", []), key=lambda entry: entry[0])
-        # a P and an N node of one net share a column, so one li1 strip joins them
+        # a P and an N node of one net share a column, so one li1 strip joins them, unless that puts the end of a
+        # strip of one band right of the start of the next strip of that band
         pairs = []
         for entry in p_nodes:
-            match = next((other for other in n_nodes if other[1].net == entry[1].net), None)
+            match = next((other for other in n_nodes if other[1].net == entry[1].net
+                          and not any(pair[1] is not None and (entry[0] - pair[0][0]) * (other[0] - pair[1][0]) < 0 for pair in pairs)), None)
             if match is not None:
                 n_nodes.remove(match)
             pairs.append([entry, match])
@@ -188,7 +190,8 @@ def columns(arrangement):
                 free[1] = entry
             else:
                 pairs.append([None, entry])
-        pairs.sort(key=lambda pair: min(entry[0] for entry in pair if entry is not None))
+        # each band's strip end, rank 0, comes before its next strip's start, rank 1
+        pairs.sort(key=lambda pair: (max(entry[0] for entry in pair if entry is not None), min(entry[0] for entry in pair if entry is not None)))
         for k, pair in enumerate(pairs):
             column = Column("contact", 2 * gap - 0.5 + (k + 1) / (len(pairs) + 1))
             for band, entry in zip(("p", "n"), pair):

@@ -7,7 +7,8 @@ from glidetrack import plan, rules, template
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 # cases whose plans list no devices, which come from their schematics and an ordering search instead
-SCHEMATIC_CASES = ["router_aoi211", "router_clocked_inverter", "router_majority", "router_oai221", "router_tg_latch"]
+SCHEMATIC_CASES = ["router_aoi211", "router_clocked_inverter", "router_majority", "router_oai221", "router_tg_latch",
+                   "strips_o2bb2ai"]
 
 
 @pytest.fixture(scope="session")

@@ -111,3 +111,26 @@ def test_pads_of_equal_order_one_step_too_close_are_caught(table):
     items[1].x -= rules.GRID
     found = compactor.violations(items, table)
     assert len(found) == 1 and "npc of pad_A and npc of pad_B" in found[0] and "0.005 um too close" in found[0]
+
+
+def diffusion_item(name, order, strip, net=None):
+    shapes = [Shape("diff", -200, 0, 200, 650, None, strip, ("diff", "ndiff"))]
+    if net:
+        shapes.append(Shape("li1", -85, 0, 85, 650, net, f"{name}.li1"))
+    return Item(name, order, shapes)
+
+
+@pytest.mark.parametrize("first", ["a", "b"])
+def test_a_strip_that_starts_later_keeps_difftap_3_right_of_the_earlier_strips_last_item(table, first):
+    # b's one item ranks between a's two, where a's diffusion runs on under it
+    later = "b" if first == "a" else "a"
+    items = [diffusion_item("x0", 0, first), diffusion_item("x1", 1, later), diffusion_item("x2", 2, first)]
+    compactor.compact(items, table, 460)
+    assert items[1].x - 200 - (items[2].x + 200) == table.rules["difftap.3"].nm
+    assert compactor.violations(items, table) == []
+
+
+def test_a_later_strip_held_inside_an_earlier_strips_run_is_a_positive_cycle(table):
+    items = [diffusion_item("x0", 0, "a"), diffusion_item("x1", 1, "b", "Y"), diffusion_item("x2", 2, "a", "VGND")]
+    with pytest.raises(compactor.CompactionError, match="positive cycle through .*diff a to diff b"):
+        compactor.compact(items, table, 460)

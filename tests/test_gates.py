@@ -4,7 +4,7 @@ import math
 import klayout.db as db
 import pytest
 
-from glidetrack import cell, gates, netlist, order, rules, template
+from glidetrack import cell, gates, netlist, order, plan, rules, template
 from glidetrack.geometry import Shape
 
 from conftest import CASES, ROOT, cell_plan, table_without
@@ -170,3 +170,52 @@ def test_uncontacted_gates_of_dff_1_keep_poly_2_and_come_nearer_without_it(table
     drawn = cell.build(cell_plan("dff_1"), template.load(ROOT / "templates" / "gt9.toml", without), without)
     distance, left, right = least_poly_spacing(drawn)
     assert distance < 210 and left.startswith("g") and right.startswith("g")
+
+
+
+def strip_order_faults(row):
+    """Strips of a band whose columns do not all stand left of every column of the band's next strip."""
+    faults = []
+    for band in ("p", "n"):
+        places = {}
+        for column in row:
+            if band in column.strips and (getattr(column, band) is not None or band in column.passing):
+                places.setdefault(column.strips[band], []).append(column.order)
+        runs = sorted(places.items(), key=lambda item: min(item[1]))
+        for (first, before), (second, after) in zip(runs, runs[1:]):
+            if max(before) >= min(after):
+                faults.append(f"strip {first} ends at {max(before):g}, right of {second}'s start at {min(after):g}")
+    return faults
+
+
+def crossed_arrangement():
+    """One gap where each band ends a strip and starts the next, each band ending on the net that the other starts."""
+    ends = {"p": (("A", "X"), ("Y", "B")), "n": (("C", "Y"), ("X", "D"))}
+    made = {band: [netlist.Finger(f"X{band}{k}", f"X{band}{k}", band, cell.DRAWN_MODELS[band], f"G{k}", source, drain,
+                                  "VPB" if band == "p" else "VNB", 650, 150) for k, (source, drain) in enumerate(pairs)]
+            for band, pairs in ends.items()}
+    strips = {band: [[order.Node(finger.source, True), order.Gate(finger), order.Node(finger.drain, True)] for finger in fingers]
+              for band, fingers in made.items()}
+    return order.Arrangement(strips["p"], strips["n"], list(zip(made["p"], made["n"])), 0)
+
+
+def test_a_strips_end_stands_left_of_the_next_strips_start_where_the_bands_cross_nets():
+    row = gates.columns(crossed_arrangement())
+    assert strip_order_faults(row) == []
+    # the P end and the N start of X still share a column
+    assert [(column.p and column.p.net, column.n and column.n.net) for column in row if column.kind == "contact"] == \
+        [("A", "C"), (None, "Y"), ("X", "X"), ("Y", None), ("B", "D")]
+
+
+def test_the_strip_order_check_catches_an_end_right_of_a_start():
+    row = gates.columns(crossed_arrangement())
+    end, start = (next(column for column in row if column.kind == "contact" and (column.p and column.p.net, column.n and column.n.net) == nets)
+                  for nets in ((None, "Y"), ("X", "X")))
+    end.order, start.order = start.order, end.order
+    assert strip_order_faults(row) == ["strip n0 ends at 2, right of n1's start at 1.75"]
+
+
+def test_the_o2bb2ai_case_ends_its_first_n_strip_before_the_second_starts(table, gt9):
+    drawn = cell.build(plan.load(CASES / "strips_o2bb2ai" / "plan.toml"), gt9, table)
+    assert len(drawn.arrangement.n) == 2 and len(drawn.arrangement.p) == 1
+    assert strip_order_faults(gates.columns(drawn.arrangement)) == []

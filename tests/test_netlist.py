@@ -181,6 +181,7 @@ LOGIC = {
     "router_oai221": (["A1", "A2", "B1", "B2", "C1"], lambda a1, a2, b1, b2, c1: {"Y": not ((a1 or a2) and (b1 or b2) and c1)}),
     "router_majority": (["A", "B", "CIN"], lambda a, b, cin: {"COUT": a + b + cin >= 2}),
     "router_nand2": (["A", "B"], lambda a, b: {"Y": not (a and b)}),
+    "strips_o2bb2ai": (["A1_N", "A2_N", "B1", "B2"], lambda a1, a2, b1, b2: {"Y": not ((not a1 or not a2) and (b1 or b2))}),
     # with EN low Y floats, and the 10 Mohm load that every output has holds it at half the supply
     "router_clocked_inverter": (["A", "EN"], lambda a, en: {"Y": (not a) if en else None}),
 }
