@@ -13,7 +13,7 @@ ROOT = Path.cwd()
 def _load(name, template_name):
     table = rules.load(ROOT / "rules" / "sky130.toml")
     row = template.load(ROOT / "templates" / f"{template_name}.toml", table)
-    return plan.load(ROOT / "cells" / name / "plan.toml"), row, table
+    return plan.load(ROOT / "cells" / name / "plan.toml", row, table), row, table
 
 
 def build(args):
@@ -57,7 +57,7 @@ def widths(args):
     kit = report.kit_widths(Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef")
     text = report.document(command, library, cases, source, target, kit)
     if args.output:
-        Path(args.output).write_text(text)
+        writers.write(args.output, text)
     else:
         print(text, end="")
 

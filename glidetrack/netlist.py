@@ -3,6 +3,7 @@ import re
 from pathlib import Path
 
 from .errors import GlidetrackError
+from .files import read_text
 from .kit import KIT_MODELS
 from .rules import GRID
 
@@ -71,12 +72,7 @@ def statements(path, error=NetlistError):
     statement's comment. A line that opens with * is a statement of its own, whole and with no comment.
     """
     path = Path(path)
-    if not path.is_file():
-        raise error(f"{path}: no such schematic")
-    try:
-        text = path.read_text()
-    except UnicodeDecodeError as problem:
-        raise error(f"{path}: not a text file: {problem}") from None
+    text = read_text(path, "schematic", error)
     found, last = [], None
     for number, line in enumerate(text.splitlines(), 1):
         if line.strip().startswith("*"):

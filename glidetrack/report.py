@@ -5,6 +5,7 @@ from pathlib import Path
 
 from . import cell, plan, reader, retarget, writers
 from .errors import GlidetrackError
+from .files import read_text
 
 
 @dataclasses.dataclass
@@ -88,12 +89,7 @@ KIT_CELLS = {"inv_1": "sky130_fd_sc_hd__inv_1", "dff_1": "sky130_fd_sc_hd__dfxtp
 def kit_widths(path):
     """{kit cell: width in nm} of the cells of KIT_CELLS, read from the SIZE lines of the kit's LEF."""
     path = Path(path)
-    if not path.is_file():
-        raise reader.ReadError(f"{path}: no such LEF of the kit")
-    try:
-        text = path.read_text()
-    except UnicodeDecodeError as problem:
-        raise reader.ReadError(f"{path}: not a text file: {problem}") from None
+    text = read_text(path, "LEF of the kit", reader.ReadError)
     found, macro = {}, None
     for line in text.splitlines():
         words = line.split()

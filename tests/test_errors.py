@@ -145,7 +145,7 @@ def test_a_template_that_is_not_text_is_named(tmp_path, monkeypatch, capsys):
     text = (ROOT / "templates" / "gt9.toml").read_bytes()
     folder = project(tmp_path, gt9=text.replace(b"# source template", b"# source \xff template"))
     error = refusal(monkeypatch, capsys, folder, ["build", "inv_1", "--template", "gt9", "--no-mag"])
-    assert f"{folder / 'templates' / 'gt9.toml'}: not a text file" in error
+    assert f"{folder / 'templates' / 'gt9.toml'}: line 1 holds byte 0xff, which is not UTF-8" in error
 
 
 def test_an_unreadable_layout_is_named(tmp_path, monkeypatch, capsys):
@@ -158,5 +158,5 @@ def test_an_unreadable_layout_is_named(tmp_path, monkeypatch, capsys):
 def test_a_kit_lef_that_is_not_text_is_named(tmp_path):
     path = tmp_path / "kit.lef"
     path.write_bytes(b"MACRO sky130_fd_sc_hd__inv_1\n  SIZE \xff BY 2.72 ;\n")
-    with pytest.raises(reader.ReadError, match=f"{re.escape(str(path))}: not a text file"):
+    with pytest.raises(reader.ReadError, match=f"{re.escape(str(path))}: line 2 holds byte 0xff"):
         report.kit_widths(path)

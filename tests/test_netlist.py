@@ -144,9 +144,9 @@ def test_statements_join_continuations_and_keep_comments(tmp_path):
 def test_a_schematic_that_is_not_text_is_refused_naming_it(tmp_path):
     path = tmp_path / "cut.spice"
     path.write_bytes(b".subckt cut A Y\n\xff\n.ends\n")
-    with pytest.raises(NetlistError, match=f"{re.escape(str(path))}: not a text file"):
+    with pytest.raises(NetlistError, match=f"{re.escape(str(path))}: line 2 holds byte 0xff"):
         netlist.read(path, "cut")
-    with pytest.raises(schematic.SchematicError, match=f"{re.escape(str(path))}: not a text file"):
+    with pytest.raises(schematic.SchematicError, match=f"{re.escape(str(path))}: line 2 holds byte 0xff"):
         schematic.pins(path, "cut")
 
 
@@ -208,6 +208,7 @@ LOGIC = {
     "router_oai221": (["A1", "A2", "B1", "B2", "C1"], lambda a1, a2, b1, b2, c1: {"Y": not ((a1 or a2) and (b1 or b2) and c1)}),
     "router_majority": (["A", "B", "CIN"], lambda a, b, cin: {"COUT": a + b + cin >= 2}),
     "router_nand2": (["A", "B"], lambda a, b: {"Y": not (a and b)}),
+    "strips_o2bb2ai": (["A1_N", "A2_N", "B1", "B2"], lambda a1, a2, b1, b2: {"Y": not ((not a1 or not a2) and (b1 or b2))}),
     # with EN low Y floats, and the 10 Mohm load that every output has holds it at half the supply
     "router_clocked_inverter": (["A", "EN"], lambda a, en: {"Y": (not a) if en else None}),
 }
