@@ -3,7 +3,7 @@ import itertools
 import klayout.db as db
 import pytest
 
-from glidetrack import cell, plan, reader, retarget, rules, writers
+from glidetrack import cell, plan, reader, retarget, row, rules, writers
 from glidetrack.geometry import Shape
 
 from conftest import CASES, ROOT, table_without
@@ -60,7 +60,7 @@ def test_no_two_strips_come_within_difftap_3(table, gt9, gt12, tmp_path, name, l
 
 
 def probe(gt9, shapes):
-    return cell.Drawn("probe", gt9, 4000, gt9.height, shapes, [], [], "gated", "core")
+    return row.Drawn("probe", gt9, 4000, gt9.height, shapes, [], [], "gated", "core")
 
 
 @pytest.mark.parametrize("axis", ["x", "y"])
