@@ -1,7 +1,8 @@
 import dataclasses
 import re
 
-from .plan import ISLAND_SUPPLY, RAILS
+from .errors import GlidetrackError
+from .kit import ISLAND_SUPPLY, RAILS
 
 # the width estimate in nm at a gap between gate columns, by what a band holds there
 SHARED = 210  # a node that joins its two gates and needs no contact
@@ -15,7 +16,7 @@ SPLIT = 1
 SCALE = 1000
 
 
-class OrderError(Exception):
+class OrderError(GlidetrackError):
     pass
 
 

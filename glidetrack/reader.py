@@ -4,9 +4,11 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .netlist import Finger
+from . import netlist
+from .errors import GlidetrackError
+from .kit import ISLAND_SUPPLY, RAILS
 from .order import Arrangement, Gate as Entry, Node
-from .plan import ISLAND_SUPPLY, RAILS, Device, Plan, Tap
+from .plan import Device, Plan, Tap
 from .writers import GDS, LABEL, PIN
 
 SUPPLIES = ("VDD", "VGND", "VNB", "VPB", "VPWR")
@@ -16,7 +18,7 @@ MOS = {("p", True): "sky130_fd_pr__pfet_01v8_hvt", ("p", False): "sky130_fd_pr__
 LETTERS = {"p": "P", "n": "N", "merged": "M"}
 
 
-class ReadError(Exception):
+class ReadError(GlidetrackError):
     pass
 
 
@@ -176,7 +178,7 @@ def _middle(read_back):
     def rail(y):
         line = db.Region(db.Box(0, y - 1, width, y + 1))
         if (line - read_back.layers["met1"]).is_empty():
-            return next(nets.name(k) for k in nets.by_layer.get("met1", []) if _touches(nets.pieces[k][1], width // 2, y))
+            return next((nets.name(k) for k in nets.by_layer.get("met1", []) if _touches(nets.pieces[k][1], width // 2, y)), None)
         return None
 
     if height % 2 or rail(height // 2) is None:
@@ -330,6 +332,7 @@ def _gates(layers, nets, where, middle=None):
             if len(found) != 1:
                 raise ReadError(f"{where}: the gate at {_at(box)} has {'no diffusion' if not found else 'broken diffusion'} on its {'left' if edge.left < box.left else 'right'}")
             sides.append(found[0])
+        # the gate is poly over diffusion, so a poly and a strip of diffusion each hold its centre
         polys = [k for k in nets.by_layer["poly"] if nets.pieces[k][1].inside(box.center())]
         poly = polys[0]
         strip = next(n for n, diff in enumerate(strips) if not (db.Region(diff) & centre).is_empty())
@@ -389,14 +392,11 @@ def _devices(gates, nets, where, pair=True):
 def _arrangement(gates, devices, runs, nets):
     """The strips and gate columns of a one-row layout as drawn: each gate a finger, each band's strips in x order,
     and a P and an N gate that overlap in x one column, whether their poly is one line or cut in the channel."""
-    from .netlist import Finger
-    from .order import Arrangement, Gate as Entry, Node
-
     fingers = {}
     for device in devices:
         for k, gate in enumerate(runs[device.name]):
             name = device.name if device.fingers == 1 else f"{device.name}.{k}"
-            fingers[id(gate)] = Finger(name, device.name, device.band, device.model, gate.net, gate.left, gate.right, device.body,
+            fingers[id(gate)] = netlist.Finger(name, device.name, device.band, device.model, gate.net, gate.left, gate.right, device.body,
                                        gate.box.height(), gate.box.width())
     strips = {"p": [], "n": []}
     for band in ("p", "n"):
@@ -465,14 +465,12 @@ def _sleep_roles(devices, schematic, named, where):
     schematic = Path(schematic)
     if not schematic.is_file():
         raise ReadError(f"{where}: no schematic {schematic} for the sleep roles")
-    for line in schematic.read_text().splitlines():
-        mark = re.search(r"[$;]", line)
-        text, comment = (line[:mark.start()], line[mark.end():]) if mark else (line, "")
+    for number, text, comment in netlist.statements(schematic, ReadError):
         if "role=sleep" not in comment:
             continue
         words = text.split()
         if len(words) < 5 or words[0][0].upper() not in "XM":
-            raise ReadError(f"{schematic}: role=sleep stands on a line that is no transistor: {line.strip()}")
+            raise ReadError(f"{schematic}:{number}: role=sleep stands on a line that is no transistor: {text.strip() or comment}")
         drain, gate, source = words[1:4]
         matches = [device for device in devices if _same(device.gate, gate, named)
                    and any(_same(device.source, a, named) and _same(device.drain, b, named) for a, b in ((source, drain), (drain, source)))]
