@@ -20,8 +20,13 @@ HOLD_LIMIT_MV = 10
 WAKE_WINDOW = 50e-9
 WAKE_STEP = 0.1e-9
 EDGE = 0.1e-9
-# retention: two writes, drowsy entry, a fixed hold, wake and read, as one transient
-RETENTION_HOLD = 6e-3
+# retention: two writes, drowsy entry, a hold, wake and read, as one transient
+# the hold counts time constants of the rail on the rated block at tt, the slower corner (Studies, retention hold):
+# those in which VPWR comes within the limit of its drowsy point from entry, and a margin after them
+RAIL_TIME_CONSTANT = 1.28e-3
+SETTLING_TIME_CONSTANTS = 5.4
+MARGIN_TIME_CONSTANTS = 3
+RETENTION_HOLD = (SETTLING_TIME_CONSTANTS + MARGIN_TIME_CONSTANTS) * RAIL_TIME_CONSTANT
 RETENTION_STEP = 10e-6
 RETENTION_STEP_LIMIT = 5000
 RETENTION_LOAD = "2f"

@@ -21,3 +21,10 @@ fo4_sweep:
 	../build/venv/bin/python fo4_inv_1/sweep.py
 
 .PHONY: fo4_sweep
+
+# the retention bench's hold on the extracted cells: run make and signoff extract of dff_1, trimode_hdr_1 and inv_1 first
+retention_hold:
+	retention_hold/run tt
+	retention_hold/run ss
+
+.PHONY: retention_hold

@@ -14,6 +14,7 @@ TABLE = {"tt_025C_1v80": {"vdd": 1.8, "temp": 25.0, "sleep_max": 0.9, "drowsy_ba
                           "trimode_hdr_1": 1.5414, "trimode_hdr_4": 1.5414}}
 # lines that void a run in signoff's reading of an ngspice log
 VOIDING = re.compile(r"^\s*(Error|error:)|^Warning from checkvalid")
+STOP = write_benches.retention_times()["stop"]
 
 
 def judged(values, lines, tmp_path):
@@ -180,7 +181,7 @@ def retention(values, tmp_path):
 
 def written(**changes):
     """Vectors of a retention run at tt in which both flops were written, held and read back."""
-    values = {"vdd_level": 1.8, "retention_end": 6.00007e-3, "retention_stop": 6.00007e-3, "retention_steps": 800,
+    values = {"vdd_level": 1.8, "retention_end": STOP, "retention_stop": STOP, "retention_steps": 800,
               "first_q0": 1.8, "first_q1": 0.0, "second_q0": 0.0, "second_q1": 1.8, "read_q0": 0.0, "read_q1": 1.8,
               "hold_end_vpwr": 1.5371, "drowsy_dc_vpwr": 1.5342, "dc_sb0": 0.0, "dc_s0": 1.5342, "dc_sb1": 1.5342, "dc_s1": 0.0}
     return values | changes
@@ -211,7 +212,7 @@ def test_retained_at_the_rail_share(tmp_path, changes, kept):
 
 
 def test_retention_cut_short(tmp_path):
-    _, voiding = retention(written(retention_end=6.00007e-3 * 0.9999), tmp_path)
+    _, voiding = retention(written(retention_end=STOP * 0.9999), tmp_path)
     assert any("retention transient stopped" in line for line in voiding)
 
 
@@ -252,14 +253,14 @@ def test_retention_deck_is_one_transient(library):
     text = (ROOT / "benches" / library / "retention.sp").read_text()
     circuit, control = text.split("\n.control\n")
     assert re.findall(r"(?m)^(?:tran|op|reset|\.ic|\.nodeset)\b.*", control) == [
-        "tran 1e-10 0.00600007 0 1e-05", "op"]
+        f"tran 1e-10 {STOP:.12g} 0 {write_benches.RETENTION_STEP:.12g}", "op"]
     assert not re.search(r"(?i)\buic\b|^\.ic\b|\.tran\b", text)
     assert re.search(r"(?m)^set num_threads=1\nstop after \d+$", control.replace("* bound the transient by its accepted steps\n", ""))
     # the only seed is the written data, which the first write overwrites
     assert re.findall(r"(?m)^\.nodeset.*", circuit) == [".nodeset v(XFF0.SB)=0 v(XFF0.S)={vdd} v(XFF1.SB)={vdd} v(XFF1.S)=0"]
     flop = f"sky130_gt_sc_{library}__dff_1"
     assert re.findall(rf"(?m)^XFF(\d) CLK D\1 VGND VGND VPWR_HDR1 VPWR_HDR1 Q\1 {flop}$", circuit) == ["0", "1"]
-    # SLEEP is high for the fixed hold
+    # SLEEP is high for the hold
     sleep = re.search(r"(?m)^VSLEEP SLEEP 0 pwl\((.*)\)$", circuit).group(1).split()
     assert float(sleep[6]) - float(sleep[2]) == pytest.approx(write_benches.RETENTION_HOLD, rel=1e-9)
 

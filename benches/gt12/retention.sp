@@ -9,10 +9,10 @@ VGND VGND 0 0
 * the first edge writes 1 into XFF0 and 0 into XFF1, the second 0 and 1, and CLK then stays low
 VCLK CLK 0 pwl(0 0 2e-09 0 2.1e-09 {vdd} 4e-09 {vdd} 4.1e-09 0 8e-09 0 8.1e-09 {vdd} 1e-08 {vdd} 1.01e-08 0)
 * D goes to the complement of the stored bit before the wake
-VD0 D0 0 pwl(0 {vdd} 5e-09 {vdd} 5.1e-09 0 0.00599998 0 0.0059999801 {vdd})
-VD1 D1 0 pwl(0 0 5e-09 0 5.1e-09 {vdd} 0.00599998 {vdd} 0.0059999801 0)
-VDROWSY DROWSY 0 pwl(0 0 2e-08 0 2.01e-08 {vdd} 0.00600005 {vdd} 0.0060000501 0)
-VSLEEP SLEEP 0 pwl(0 0 3e-08 0 3.01e-08 {vdd} 0.00600003 {vdd} 0.0060000301 0)
+VD0 D0 0 pwl(0 {vdd} 5e-09 {vdd} 5.1e-09 0 0.01075198 0 0.0107519801 {vdd})
+VD1 D1 0 pwl(0 0 5e-09 0 5.1e-09 {vdd} 0.01075198 {vdd} 0.0107519801 0)
+VDROWSY DROWSY 0 pwl(0 0 2e-08 0 2.01e-08 {vdd} 0.01075205 {vdd} 0.0107520501 0)
+VSLEEP SLEEP 0 pwl(0 0 3e-08 0 3.01e-08 {vdd} 0.01075203 {vdd} 0.0107520301 0)
 VDD_HDR1 VDD_HDR1 0 {vdd}
 XHDR1 DROWSY SLEEP VDD_HDR1 VGND VPWR_HDR1 sky130_gt_sc_gt12__trimode_hdr_1
 * unit block 0: half of the inputs at VPWR, half at VGND
@@ -91,7 +91,7 @@ set num_threads=1
 * bound the transient by its accepted steps
 stop after 5000
 * write, drowsy entry, hold, wake and read, with no nodeset, ic or restart after the write
-tran 1e-10 0.00600007 0 1e-05
+tran 1e-10 0.01075207 0 1e-05
 let last = length(time) - 1
 let run_end = time[last]
 let steps = length(time)
@@ -100,13 +100,13 @@ meas tran first_q0 find v(Q0) at=4.5e-09
 meas tran first_q1 find v(Q1) at=4.5e-09
 meas tran second_q0 find v(Q0) at=1.05e-08
 meas tran second_q1 find v(Q1) at=1.05e-08
-meas tran hold_vpwr find v(VPWR_HDR1) at=0.00599997
-meas tran read_q0 find v(Q0) at=0.00600006
-meas tran read_q1 find v(Q1) at=0.00600006
+meas tran hold_vpwr find v(VPWR_HDR1) at=0.01075197
+meas tran read_q0 find v(Q0) at=0.01075206
+meas tran read_q1 find v(Q1) at=0.01075206
 set state_plot = $curplot
 setplot const
 let retention_end = {$state_plot}.run_end
-let retention_stop = 0.00600007
+let retention_stop = 0.01075207
 let retention_steps = {$state_plot}.steps
 let vdd_level = {$state_plot}.vdd_at
 let first_q0 = {$state_plot}.first_q0
