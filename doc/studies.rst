@@ -186,8 +186,9 @@ of about 1 ms of hold at tt is short, since VPWR is still 101 mV above its DC le
 comes within 10 mV only after 2.75 ms.
 
 The retention bench follows this rule. It runs the write, the drowsy entry, the hold, the wake and
-the read as one transient, with no ``.nodeset``, ``.ic`` or restart after the write. The hold has a
-fixed length of 6 ms at a maximum step of 10 us, which is about 780 accepted steps. The drowsy DC
+the read as one transient, with no ``.nodeset``, ``.ic`` or restart after the write. The hold lasts
+until VPWR has come within the limit of its drowsy point, and a margin after that, counted in time
+constants of the rail (Retention hold, below). It runs at a maximum step of 10 us. The drowsy DC
 point is solved separately and serves only as the reference for retention_vpwr_error, VPWR at the
 end of the hold against that point. Q is read before any clock edge with D at the complement. The
 bench uses the simulator settings above. The same hold for trimode_hdr_4 was not simulated.
@@ -270,19 +271,176 @@ on one thread, with two runs side by side.
 The schematic flops keep both bits at both corners in both libraries, and the planted upset flips
 the stored 1 in all four runs. VPWR settles more slowly on the header's schematic than on the
 stand-in. At tt it comes within 10 mV of its DC level 4.72 ms after SLEEP rises in gt9 and 4.45 ms
-in gt12, against 2.75 ms on the stand-in, so the 6 ms hold has 1.28 ms in hand at tt, and
-retention_vpwr_error ends at 2.90 mV against its limit of 10 mV.
+in gt12, against 2.75 ms on the stand-in, so the bench's hold, then 6 ms, had 1.28 ms in hand at tt,
+and retention_vpwr_error ended at 2.90 mV against its limit of 10 mV.
 
-On the extracted netlists of dff_1, trimode_hdr_1 and inv_1, ``signoff run`` of both configurations
-at commit e6b4ae9 gives retained = 1 at tt and ss in both libraries. retention_vpwr_error is 0.38 mV in
-gt9 and 0.34 mV in gt12 at ss, but 11.97 mV in gt9 and 11.03 mV in gt12 at tt, over the limit of 10 mV.
-At the end of the 6 ms hold at tt, VPWR stands at 1.5482 V in gt9 against a drowsy DC level of
-1.5362 V, still falling toward it. ``benches/upset`` on the same extracted netlists gives retained = 0
-at both corners in both libraries.
+On the extracted netlists of dff_1, trimode_hdr_1 and inv_1, a hold of 6 ms was too short.
+``signoff run`` of both configurations at commit e6b4ae9 gave retained = 1 at tt and ss in both
+libraries, and retention_vpwr_error of 0.38 mV in gt9 and 0.34 mV in gt12 at ss, but 11.97 mV in gt9
+and 11.03 mV in gt12 at tt, over the limit of 10 mV. At the end of the hold at tt, VPWR stood at
+1.5482 V in gt9 against a drowsy DC level of 1.5362 V, still falling toward it. ``signoff run
+signoff/gt9.toml --only spec`` and the same for gt12 at commit cbebbbd gave 11.89 and 11.46 mV at tt.
 
-Verdict: built. The bench runs in one transient, keeps both bits and loses the planted upset on the
-extracted cells. retention_vpwr_error misses its limit at tt in both libraries, because VPWR is still
-settling when the fixed hold ends, and stays on the pending list with the measured value.
+Retention hold
+~~~~~~~~~~~~~~
+
+In drowsy, MS is a diode from VDD to VPWR, since MS2 and MD1 tie its gate to VPWR. When SLEEP rises,
+VPWR stands at VDD, where MS carries almost nothing, and the leakage of the block and the flops
+discharges the rail. MS's current grows by a factor of e for each I/g_MS that VPWR falls, where I is
+its current and g_MS its small-signal conductance at the drowsy point, so the fall turns into an
+exponential approach to the drowsy point. Its time constant is that of the rail, ``C / (g_MS +
+g_L)``, where C is the capacitance on VPWR and g_L the slope of the block's leakage against VPWR,
+all at the drowsy point.
+
+``studies/retention_hold/run`` runs the committed bench on the extracted netlists of dff_1,
+trimode_hdr_1 and inv_1, as ``benches/upset`` does but without the upset, and adds three steps after
+the bench's own figures. First, a current of 1 A AC into VPWR at 100 Hz, at the drowsy DC point,
+gives the rail's admittance. Its real part is g_MS + g_L, its imaginary part over the angular
+frequency is C, and the part of the current that flows through VDD gives g_MS alone. The DC point
+gives I. Second, a model of the settling from these four figures, ``C dx/dt = -(I (1 - exp(-x g_MS
+/ I)) + g_L x)``, with x the height of VPWR above its drowsy point, is integrated from x equal to VDD
+less the drowsy level. Third, the bench's own waveform is timed where it falls through 20, 10 and
+5 mV above the drowsy point, and its decay time between 20 and 10 mV, the time between the two
+crossings over ln 2, is set against the model's over the same levels. Times run from SLEEP rising.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - gt9 tt
+     - gt9 ss
+     - gt12 tt
+     - gt12 ss
+   * - C, capacitance on VPWR, pF
+     - 0.461
+     - 0.465
+     - 0.493
+     - 0.497
+   * - I, current from VDD through the header, pA
+     - 13.6
+     - 175.9
+     - 14.2
+     - 175.4
+   * - g_MS, nS
+     - 0.287
+     - 4.12
+     - 0.309
+     - 4.06
+   * - g_L, nS
+     - 0.073
+     - 0.030
+     - 0.078
+     - 0.032
+   * - time constant of the rail, ms
+     - 1.280
+     - 0.112
+     - 1.274
+     - 0.121
+   * - model, VPWR within 10 mV of the drowsy point, ms
+     - 6.87
+     - 0.72
+     - 6.80
+     - 0.73
+   * - the same, in time constants
+     - 5.36
+     - 6.43
+     - 5.34
+     - 6.04
+   * - waveform, VPWR within 10 mV of the drowsy point, ms
+     - 6.26
+     - 0.69
+     - 6.21
+     - 0.70
+   * - model, decay time from 20 to 10 mV, ms
+     - 1.44
+     - 0.132
+     - 1.44
+     - 0.143
+   * - waveform, decay time from 20 to 10 mV, ms
+     - 1.51
+     - 0.137
+     - 1.54
+     - 0.148
+
+Every row is from ``studies/retention_hold/run tt`` and ``studies/retention_hold/run ss`` at commit
+8c6c933, which the target ``retention_hold`` of ``studies/Makefile`` runs, after ``signoff run`` of
+both configurations had extracted the cells.
+
+By hand, in gt9 at tt, the rail's time constant is 0.461 pF over 0.287 + 0.073 nS, which is 1.28 ms.
+The rated rail capacitor gives 0.25 pF of the 0.461 pF, and the devices and wiring of the block, the
+flops and the header the rest. I over g_MS is 47.5 mV at tt and 42.7 mV at ss, the step in VPWR that
+changes MS's current by a factor of e.
+
+The model and the bench's waveform give the same decay between 20 and 10 mV within 8% in all four
+runs, 1.44 against 1.51 ms in gt9 at tt. Both lie 12 to 22% above the rail's time constant, since MS
+is not yet linear 10 to 20 mV above the drowsy point. A time constant wrong by a factor of 2, through
+C or through either conductance, would move the model's decay by that factor against the waveform's.
+The model comes within 10 mV later than the waveform, 6.87 against 6.26 ms in gt9 at tt, because the
+block's leakage grows faster than the straight line of g_L above the drowsy point. At VDD the block
+and the flops draw 64.8 pA from the header at tt, at the first DC point of the bench's transient, where
+the line gives 32.9 pA. The model's settling errs on the long side, which is the side that a hold
+may take.
+
+The hold is counted in time constants of the rail at tt, the slower corner, where the rail takes
+6.87 ms against 0.73 ms at ss. ``benches/write_benches.py`` holds three figures. The time constant
+is 1.28 ms, the larger of the two libraries. The settling takes 5.4 time constants, the larger of
+5.36 and 5.34 rounded up. The margin is 3 time constants, after which an exponential tail has come
+to 5% of the limit. The hold is 8.4 time constants, 10.75 ms, fixed when the deck is written. The
+study stops with an error when the bench's hold is shorter than the model's settling and three time
+constants in either library at the corner that it runs, so a change of the cells that slows the rail
+shows when the study is run again. At the maximum step of 10 us, the transient takes about 1276
+accepted steps, against about 800 with the 6 ms hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Library and corner
+     - retention_vpwr_error, mV
+     - retained
+     - hold, ms
+     - time constant, ms
+     - retained, with the planted upset
+   * - gt9 tt
+     - 0.43
+     - 1
+     - 10.75
+     - 1.280
+     - 0
+   * - gt9 ss
+     - 0.45
+     - 1
+     - 10.75
+     - 0.112
+     - 0
+   * - gt12 tt
+     - 0.67
+     - 1
+     - 10.75
+     - 1.274
+     - 0
+   * - gt12 ss
+     - 0.44
+     - 1
+     - 10.75
+     - 0.121
+     - 0
+
+retention_vpwr_error and retained are from ``signoff run signoff/gt9.toml`` and ``signoff run
+signoff/gt12.toml`` at commit 8c6c933, on the netlists that those runs extracted. The time constants
+are from the study above, and the last column is from ``benches/upset gt9`` and ``benches/upset
+gt12`` at the same commit, after the sign-off runs. The study's own runs of the bench print
+retention_vpwr_error within 0.1 mV of signoff's. At ss the hold lasts more than 80 time constants,
+so the 0.4 mV that remains there is a standing difference between the end of the transient and the
+DC point, not settling.
+
+The decks that signoff ran at cbebbbd and 8c6c933 were copied and timed in ngspice on one thread,
+one after another, in two passes on the eight-core machine with other work running on it. One run of
+the bench took 3.3 to 6.1 s with the 6 ms hold, of which the analyses took 1.6 to 3.0 s, and 4.3 to
+6.6 s with the hold of 10.75 ms, of which the analyses took 2.6 to 4.1 s.
+
+Verdict: built. The bench runs in one transient, holds until VPWR has settled, keeps both bits and
+loses the planted upset on the extracted cells, and retention_vpwr_error meets its limit at both
+corners in both libraries.
 
 Constraint bracket
 ------------------
@@ -951,8 +1109,8 @@ studies -j7`` at commit 68aeb92 gives the following, and the rows
 The block leaks less, so VPWR settles higher in drowsy and decays more than twice as slowly in
 sleep. The stand-in header with 7.5 um of MS then misses the drowsy_saving limit at ss, and
 ``sleep.sp`` fails at both corners, since the receiver's crowbar current has not fallen to a tenth
-of its peak by the end of its run, 200 ms at tt and 20 ms at ss. The retention bench's hold of 6 ms
-still covers the settling. inv_1 now has a single PMOS finger, so ``multiplier_lines.sp`` no longer shows that
+of its peak by the end of its run, 200 ms at tt and 20 ms at ss. The retention bench's hold, then 6 ms,
+still covered the settling. inv_1 now has a single PMOS finger, so ``multiplier_lines.sp`` no longer shows that
 separate finger lines ignore an instance's m=.
 
 
@@ -1271,7 +1429,8 @@ Runs
 One pass of ``make -C studies -j7`` runs 21 ngspice sessions, each on one thread. Two passes on
 eight cores took 58.6 and 59.4 s and printed the same figures. The constraint searches took 108
 transients at tt, 112 at ss and 118 on the kit's ss grid, counting the reference runs and the
-replays of the plan's search. The targets ``fo4`` and ``fo4_sweep`` are not part of a pass.
-``fo4`` runs eight ngspice sessions. ``fo4_sweep`` draws and extracts 14 sizings and the kit's
-inv_1 and runs 30 ngspice sessions, four points at a time, in 74 s on eight cores, and two runs
-printed the same table. The runs were not repeated on two cores.
+replays of the plan's search. The targets ``fo4``, ``fo4_sweep`` and ``retention_hold`` are not
+part of a pass. ``fo4`` runs eight ngspice sessions, and ``retention_hold`` four, one for each
+library and corner. ``fo4_sweep`` draws and extracts 14 sizings and the kit's inv_1 and runs 30
+ngspice sessions, four points at a time, in 74 s on eight cores, and two runs printed the same
+table. The runs were not repeated on two cores.

@@ -91,7 +91,7 @@ Each library has one configuration, `signoff/gt9.toml` and `signoff/gt12.toml`. 
 
 Signoff runs the benches under `benches/LIB/` on the extracted netlists at both corners. `mode_map.sp`, `drowsy.sp` and `wakeup.sp` hold each header with its rated block and print the figures of the specification's rows. They are written by `benches/write_benches.py` from the drowsy targets in `benches/drowsy_targets.csv` and the mode levels in `benches/mode_levels.csv`, so a deck is written again with that script after either file changes. The targets come from the drowsy target study, which runs after `make` and `signoff extract` of inv_1 in both libraries (`make -C studies drowsy_target/tt drowsy_target/ss`).
 
-`retention.sp`, written by the same script, holds two dff_1 on trimode_hdr_1 and its rated block. It writes 0 into one flop and 1 into the other, enters drowsy, holds for 6 ms, wakes and reads Q, all in one transient, and prints retention_vpwr_error and retained (Studies, retention entry). `benches/upset LIB` runs that deck at both corners on the extracted netlists of dff_1, trimode_hdr_1 and inv_1, with the planted upset of `tests/faults/retention_upset.patch` applied to a copy, and fails unless the run prints retained = 0. It stops with the name of the file when an extracted netlist is missing, is older than its layout or has other ports than its schematic, so it runs after `signoff run` or `signoff extract` of those cells.
+`retention.sp`, written by the same script, holds two dff_1 on trimode_hdr_1 and its rated block. It writes 0 into one flop and 1 into the other, enters drowsy, holds for 10.75 ms, wakes and reads Q, all in one transient, and prints retention_vpwr_error and retained. The hold is 8.4 time constants of the rail at tt, the settling of VPWR to within 10 mV of its drowsy point and three time constants more, worked out by `studies/retention_hold/run` (Studies, retention entry). `benches/upset LIB` runs that deck at both corners on the extracted netlists of dff_1, trimode_hdr_1 and inv_1, with the planted upset of `tests/faults/retention_upset.patch` applied to a copy, and fails unless the run prints retained = 0. It stops with the name of the file when an extracted netlist is missing, is older than its layout or has other ports than its schematic, so it runs after `signoff run` or `signoff extract` of those cells.
 
 Each configuration plants four faults, each a patch under `tests/faults/` whose build redraws only the layouts that it touches, and signoff checks that each one turns a passing item into a failing one.
 
