@@ -9,19 +9,24 @@ HEADERS = ["trimode_hdr_1", "trimode_hdr_4"]
 KIT = ["sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__fill_1"]
 
 
-def main(library, output):
+def main(library, output, *others):
+    """The array of each header, or of each two-row cell of the GDS files others, between taps and neighbours."""
     height = LIBRARIES[library]
     layout = db.Layout()
     layout.dbu = 0.001
-    names = [f"sky130_gt_sc_{library}__{cell}" for cell in ["inv_1", "tap_1"] + HEADERS]
-    for name in names:
-        layout.read(f"build/gds/{library}/{name}.gds")
+    names = []
+    paths = [f"build/gds/{library}/sky130_gt_sc_{library}__{cell}.gds" for cell in ["inv_1", "tap_1"]]
+    paths += others or [f"build/gds/{library}/sky130_gt_sc_{library}__{header}.gds" for header in HEADERS]
+    for path in paths:
+        before = set(layout.each_top_cell())
+        layout.read(path)
+        names += [layout.cell(index).name for index in layout.each_top_cell() if index not in before]
     neighbours = names[:2]
     if library == "gt9":
         kit = Path(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd", "gds", "sky130_fd_sc_hd.gds")
         layout.read(str(kit))
         neighbours += KIT
-    top = layout.create_cell(f"header_between_taps_{library}")
+    top = layout.create_cell(Path(output).stem)
     tap = layout.cell(names[1])
     y = 0.0
     for header in names[2:]:
@@ -29,8 +34,7 @@ def main(library, output):
             x = 0.0
             for cell, mirrored in ((neighbour, False), (tap.name, False), (header, None), (tap.name, True), (neighbour, True)):
                 found = layout.cell(cell)
-                width = found.bbox().width() * layout.dbu if cell != neighbour else _width(found, layout)
-                x = _place(top, found, x, y, height, mirrored, width)
+                x = _place(top, found, x, y, height, mirrored, _width(found, layout))
             y += 2 * height + 4 * height
     for cell in list(layout.each_cell()):
         if cell.is_top() and cell.cell_index() != top.cell_index():
@@ -63,4 +67,6 @@ def _place(top, cell, x, y, height, mirrored, width):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) < 3:
+        sys.exit("usage: place.py LIBRARY OUTPUT [GDS ...]")
+    main(*sys.argv[1:])
