@@ -1,4 +1,5 @@
 .subckt sky130_gt_sc_gt12__pads_aoi211 A1 A2 B1 C1 VGND VNB VPB VPWR Y
+*.PININFO A1:I A2:I B1:I C1:I VGND:I VNB:I VPB:I VPWR:I Y:O
 XMPC1 P2 C1 Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 XMPB1 P1 B1 P2 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 XMPA1 P1 A1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
