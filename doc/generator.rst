@@ -79,6 +79,14 @@ it. Notches nearer than psd.2 to each other or to a cell edge are drawn as one. 
 column carries psdm around its own P diffusion, so a pad of another column keeps licon.9 from it. The npc
 of two pads nearer than npc.2 is drawn as one rectangle across both, so pads are not spaced for npc.
 
+Every other layer keeps half its spacing from the sides of the cell, so that two cells of the library
+abut cleanly. npc keeps the whole of npc.2 (0.27 um) from either side instead, because the kit's cells
+draw their npc up to their sides at the height of their pads. Carrying a pad's npc to the side, as the
+kit does, would cost no width, but two cells whose npc reaches the side at different heights would break
+npc.1 or npc.2 where they abut. The margin widens pads_oai211 in gt9 by one site, to 3.68 um, and no
+cell of the library. ``tests/test_npc_edge.py`` requires of the one-row library cells and of every
+drawn case, in both templates, that no npc ends nearer than npc.2 to a side without reaching it.
+
 Channel router
 --------------
 

@@ -131,9 +131,9 @@ The plans under ``tests/cases`` are cells that the library does not hold, and ar
      - 3.22
      - 0.78
    * - pads_oai211
+     - 3.68
      - 3.22
-     - 3.22
-     - 1.00
+     - 0.88
    * - router_aoi211
      - 3.68
      - 3.22

@@ -291,8 +291,10 @@ def build(plan, arrangement, template, rules):
         # the label keeps one grid step inside its shape, so that no tool reads it as on the shape's edge
         items[index].snap = (*template.pin_x, shape.left + GRID, shape.right - GRID)
     extra = _wider_neighbours(arrangement, row, rules)
-    # psdm of a column reaches the cell edge as the drawn band does, so it asks no room there
-    width = compactor.compact(items, rules, template.site_width, extra, margins={"psdm": 0})
+    # psdm of a column reaches the cell edge as the drawn band does, so it asks no room there; npc keeps the whole
+    # of npc.2 from the edge, since the kit's cells draw theirs up to their edge
+    margins = {"psdm": 0, "npc": rules.need("spacing", "npc", "npc")}
+    width = compactor.compact(items, rules, template.site_width, extra, margins=margins)
     problems = compactor.violations(items, rules)
     if problems:
         raise compactor.CompactionError(f"{plan.name}: " + "; ".join(problems))
