@@ -98,6 +98,9 @@ check: all
 	start=$$(date +%s); \
 	tests/cases/router_signoff/check || status=1; \
 	echo "make: the drawn cases took $$(( $$(date +%s) - start )) s"; \
+	start=$$(date +%s); \
+	tests/cases/kit_cells/check || status=1; \
+	echo "make: the kit's cells in gt12 took $$(( $$(date +%s) - start )) s"; \
 	for library in $(LIBRARIES); do \
 		start=$$(date +%s); \
 		$(SIGNOFF) extract signoff/$$library.toml $(foreach cell,$(UPSET_CELLS),sky130_gt_sc_$${library}__$(cell)) \
