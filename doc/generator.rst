@@ -196,9 +196,8 @@ Router cases
 ------------
 
 ``tests/cases`` holds five plans written for the router, each with its schematic. The unit tests draw
-each in both templates. ``tests/cases/router_signoff/check`` draws each in gt9, retargets it to gt12,
-runs signoff's drc on it between two tap_1 and its lvs alone, each in a scratch configuration. It is not
-part of CI. Its run at commit 8573c04 gave the following.
+each in both templates. ``tests/cases/router_signoff/check``, which then judged these five alone in drc
+between two tap_1 and in lvs, gave the following at commit 8573c04.
 
 .. list-table::
    :header-rows: 1
@@ -233,6 +232,67 @@ part of CI. Its run at commit 8573c04 gave the following.
      - 4.60
      - pass in both
      - pass in both
+
+Sign-off of the test cases
+--------------------------
+
+``tests/cases/router_signoff/check`` judges every drawn case under ``tests/cases`` with signoff, in
+both libraries, and ``make check`` runs it. A case is found by its files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Files
+     - gt9 layout
+   * - gated one-row cell, such as the router and pads cases
+     - ``plan.toml`` and ``gt9.spice``
+     - drawn by the generator
+   * - two-row always-on cell
+     - ``plan.toml`` and ``schematic.spice``
+     - drawn by the generator
+   * - layout that the generator did not draw
+     - ``draw.py`` and ``schematic.spice``
+     - written by the script
+
+Each gt9 layout is retargeted to gt12. The check writes each case's schematic under its cell name in
+each library, taking a case's own ``gt12.spice`` where it has one, and a LEF of the cases, and runs
+signoff in scratch configurations of kind cells that hold the cases with tap_1. One run in each library
+judges drc, with each cell between taps, and lvs. Abutment is judged in batches, since signoff lays at
+most 500 side-by-side junctions in a row height and samples beyond that. A batch holds two groups of the
+one-row cases, tap_1 and every two-row case, so every two cases meet in some batch. In gt9, with the
+kit's nand2_1, dfxtp_1 and fill_1 beside them, this gives three batches of up to 330 junctions, and gt12
+needs one batch of 406. Each two-row case is also set between two tap_1 stacks with neighbours beyond
+them, as ``tests/cases/header_between_taps`` sets the headers, for signoff's drc.
+
+``tests/cases/verdicts.py`` reads each run's ``report.json`` and the list of expected misses,
+``tests/cases/router_signoff/misses.toml``, whose rows give the case, the library, the failing item and
+the reason. The check fails on a failure that the list does not name, on a listed miss that passes, on a
+crash, a missing or garbled report or list, a case or check that the report leaves unjudged and an
+abutment run that was sampled. An item of abutment names a row height and no cell, so it is charged to
+every case of that height in its batch.
+
+Run at commit e8adf75 with ``taskset -c 0,1 tests/cases/router_signoff/check``, the check took 84 s on
+two cores and passed. All fifteen cases pass drc and lvs in both libraries and abutment in one-row rows.
+The listed misses are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Library
+     - Item
+     - Reason
+   * - always_on_buffer, always_on_fanout
+     - gt9
+     - abutment:rows_5.44um/nwell.4
+     - The check stacks one-row cells two high beside the two-row cell with no tap between, so their
+       n-well holds no tap. Always-on cells stand between tap_1 stacks, and between them each case
+       passes drc beside inv_1, tap_1, nand2_1, dfxtp_1 and fill_1.
+   * - always_on_buffer, always_on_fanout
+     - gt12
+     - abutment:rows_8.16um/nwell.4
+     - The same, with inv_1 and tap_1 beyond the taps.
 
 Track count from the net spans
 ------------------------------

@@ -179,9 +179,9 @@ made by ``make`` pass ``signoff run signoff/gt12.toml --only drc,lvs``, and the 
 
 Two further always-on cells are test cases. ``always_on_buffer`` holds an inverter in each row, so its
 middle net is a drain in row 0 and only a gate in row 1, and ``always_on_fanout`` drives a gate in each
-row from one input. The round trip covers both. ``tests/cases/always_on_buffer/check`` draws both in gt9,
-retargets them to gt12 and runs signoff's drc and lvs on the four layouts in a scratch configuration.
-That check was run once, at commit fe4f992, where all four passed, and it is not part of CI.
+row from one input. The round trip covers both. ``tests/cases/router_signoff/check`` draws both in gt9,
+retargets them to gt12 and judges the four layouts in signoff's drc, lvs and abutment in CI (Gate
+generator and channel router, Sign-off of the test cases). At commit e8adf75 all four pass drc and lvs.
 
 Round trip
 ----------
@@ -206,9 +206,10 @@ the middle, the middle node of its N stack has no contact, the gate contact of B
 contact column of the output, and the two output contacts of the P band meet only on met1. It is
 1.84 um (four sites) wide and passes signoff's drc and lvs in gt9.
 
-``tests/cases/foreign_nand2/check`` draws it, retargets it to gt12, writes a gt12 schematic and LEF for
-it under ``build/foreign/``, and runs ``signoff run --only drc,lvs`` on a scratch configuration there
-that holds it and tap_1. The run at commit 0c2414e gave the following.
+``tests/cases/router_signoff/check`` draws it, retargets it to gt12 and judges it in both libraries
+beside tap_1 (Gate generator and channel router, Sign-off of the test cases). At commit e8adf75 it passes
+drc, lvs and abutment in both. An earlier check of the gt12 layout alone gave the following at commit
+0c2414e.
 
 .. list-table::
    :header-rows: 1
@@ -223,7 +224,7 @@ that holds it and tap_1. The run at commit 0c2414e gave the following.
      - 4 devices and 7 ports match, port order as configured
 
 The gt12 cell is drawn from the strips and columns read from the script's layout, each gate with a pad
-of its own. The check is not part of CI.
+of its own.
 
 The kit's own cells
 -------------------
@@ -250,3 +251,28 @@ A one-row layout is read as strips and gate columns, and a P gate and an N gate 
 one column whatever their nets, so einvp_1's enable NMOS is read as the lower half of a split column.
 The reader takes supply labels with pin shapes on li1, which the kit draws, as supplies and not as
 signal pins. conb_1 is a listed miss of the test (xfail).
+
+``tests/cases/kit_cells/check`` retargets the same nineteen cells to gt12 and runs signoff's drc and lvs
+on them beside tap_1, in a scratch configuration of kind cells. The schematic of each is the kit's CDL of
+the cell under its gt12 name, with its devices as they are, since none is a sleep device. ``make check``
+runs it, and ``tests/cases/verdicts.py`` judges its report against the expected misses of
+``tests/cases/kit_cells/misses.toml``. Run at commit e8adf75 with ``taskset -c 0,1
+tests/cases/kit_cells/check``, it took 15 s on two cores. All nineteen cells pass lvs and seventeen pass
+drc. The two misses are on the pending list as ``glidetrack:retarget:kit_cells``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Failing item
+     - Cause
+   * - einvp_1
+     - drc:poly.2, in the KLayout deck and in Magic
+     - The kit draws the gates of TE as a P-only and an N-only column side by side. In gt12 their pads,
+       both of TE, come 0.18 um apart and are not merged, under 0.21 um.
+   * - mux2i_1
+     - drc:m1.2 in the KLayout deck, drc:met1.2 in Magic
+     - The met1 that joins the mcons of one inner net in neighbouring columns leaves a notch 0.07 um
+       wide between their covers, under 0.14 um.
+
+Both are shapes of one net in neighbouring columns that the retargeter neither merges nor spaces.

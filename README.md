@@ -27,7 +27,7 @@ make
 make check
 ```
 
-`make` creates a virtual environment in `build/venv` with Python 3.11, installs the package into it, draws every cell in gt9, retargets each to gt12, writes the LEF of each library and the width report. The Makefile names the plan, the schematic and the template of each layout as its prerequisites, so `make` stops and names the file when one of them is missing, rather than keeping the old layout as up to date. `make check` builds what is missing, runs the unit tests and then runs `signoff run` on each library's configuration. Then it runs `tests/cases/header_between_taps/check`, which places each header between two tap_1 stacks and runs signoff's drc on the array, and stands in for the part of the abutment check that the pending list names. Last, for each library, it extracts dff_1, trimode_hdr_1 and inv_1 with `signoff extract` and runs `benches/upset` on them. The tests and the runs go on after a failure, and the target fails if any of them failed. `make check` exits 0 when both runs end in `SIGNOFF OPEN`, and the library is then not signed off (see Sign-off below).
+`make` creates a virtual environment in `build/venv` with Python 3.11, installs the package into it, draws every cell in gt9, retargets each to gt12, writes the LEF of each library and the width report. The Makefile names the plan, the schematic and the template of each layout as its prerequisites, so `make` stops and names the file when one of them is missing, rather than keeping the old layout as up to date. `make check` builds what is missing, runs the unit tests and then runs `signoff run` on each library's configuration. Then it runs `tests/cases/header_between_taps/check`, which places each header between two tap_1 stacks and runs signoff's drc on the array, and stands in for the part of the abutment check that the pending list names. It then runs `tests/cases/router_signoff/check`, which judges every drawn case under `tests/cases` in signoff's drc, lvs and abutment in both libraries, and `tests/cases/kit_cells/check`, which judges the kit's nineteen hd cells retargeted to gt12 in drc and lvs. Each fails on any miss that its list `misses.toml` does not name, and on a listed miss that passes. Last, for each library, it extracts dff_1, trimode_hdr_1 and inv_1 with `signoff extract` and runs `benches/upset` on them. The tests and the runs go on after a failure, and the target fails if any of them failed. `make check` exits 0 when both runs end in `SIGNOFF OPEN`, and the library is then not signed off (see Sign-off below).
 
 | target | what it does |
 | --- | --- |
@@ -39,7 +39,7 @@ make check
 | `make views` | copies the LEF just built over the committed LEF |
 | `make report` | copies the width report just built over `doc/width_report.rst` |
 | `make test` | runs the unit tests |
-| `make check` | runs the unit tests and both sign-off runs |
+| `make check` | runs the unit tests, both sign-off runs and the checks of the test cases |
 | `make clean` | removes `build/` |
 
 The cell list is the variable `CELLS` in the Makefile. A new cell is added there and in both configurations under `signoff/`.
