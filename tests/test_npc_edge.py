@@ -3,7 +3,7 @@ import sys
 
 import pytest
 
-from glidetrack import cell, plan, reader, retarget, rules, writers
+from glidetrack import cell, plan, reader, retarget, row, rules, writers
 from glidetrack.geometry import Shape
 
 from conftest import CASES, cell_plan
@@ -67,7 +67,7 @@ def test_npc_edge_check_passes_npc_2_and_the_edge_and_catches_one_step_less(tabl
     for gap, found in ((space, 0), (space - rules.GRID, 1), (0, 0), (rules.GRID, 1)):
         left, right = (gap, gap + 370) if side == "left" else (width - gap - 370, width - gap)
         shapes = [Shape("npc", left, 975, right, 1345), Shape("boundary", 0, 0, width, gt9.height)]
-        drawn = cell.Drawn("sky130_gt_sc_gt9__probe", gt9, width, gt9.height, shapes, [], [], "gated", "core")
+        drawn = row.Drawn("sky130_gt_sc_gt9__probe", gt9, width, gt9.height, shapes, [], [], "gated", "core")
         faults = npc_edge_faults(reader.Layout(writers.gds(drawn, tmp_path / f"probe_{gap}.gds")), table)
         assert len(faults) == found and all(side in fault for fault in faults)
 
@@ -76,5 +76,5 @@ def test_npc_edge_check_reads_the_npc_as_merged(table, gt9, tmp_path):
     # a pad's npc 0.1 um from the side that another npc carries to the side is one shape that reaches it
     width = 2 * gt9.site_width
     shapes = [Shape("npc", 100, 975, 470, 1345), Shape("npc", 0, 975, 200, 1345), Shape("boundary", 0, 0, width, gt9.height)]
-    drawn = cell.Drawn("sky130_gt_sc_gt9__probe", gt9, width, gt9.height, shapes, [], [], "gated", "core")
+    drawn = row.Drawn("sky130_gt_sc_gt9__probe", gt9, width, gt9.height, shapes, [], [], "gated", "core")
     assert npc_edge_faults(reader.Layout(writers.gds(drawn, tmp_path / "probe.gds")), table) == []
