@@ -83,10 +83,14 @@ poly contact with 0.19 to diffusion on each side (licon.14), which takes 0.55.
      - 1.53, 1.87, 2.21
      - 2.21, 2.55, 2.89, 3.23, 3.57
 
-A logic device keeps its width in both templates. In a one-row cell a device narrower than its band
-sits against the rail side of the band, so the channel widens by the difference (Gate generator and
-channel router). In the two-row always-on cells a device sits at the channel side of its band, so that
-drains reach the channel with the least li1.
+A logic device keeps its width in both templates. In a one-row cell a device narrower than the logic
+part of its band sits against the rail side of that part, so the channel widens by the difference (Gate
+generator and channel router). The logic part is the whole band in gt9. In gt12 it is the 0.65 um of
+the N band and the 1.0 um of the P band next to the channel, as tall as gt9's bands, from 0.585 to
+1.235 and from 1.945 to 2.945, so that a retargeted gate's poly crosses a channel about as tall as in
+gt9. Where a cell can only be drawn, or is drawn narrower, with its devices against the rail side of
+the whole bands, it is drawn so. In the two-row always-on cells a device sits at the channel side of
+its band, so that drains reach the channel with the least li1.
 
 A sleep device grows to the height of its band. In a two-row always-on cell its finger runs across both
 P bands and the middle VPWR rail, from the lower row's P band bottom to its mirror in the upper row.

@@ -36,10 +36,17 @@ class Column:
 
 
 def split_allowed(template, rules):
-    """Whether a P gate and an N gate of different nets fit one column, each with its own pad in the channel."""
+    """Whether a P gate and an N gate of different nets fit one column, each with its own pad in the channel, with the
+    devices in their whole bands, as build draws them where the logic part of the bands does not fit."""
+    whole = _whole_bands(template)
+
     def allowed(p, n):
-        return _split_pads(template, rules, p.width, n.width) is not None
+        return _split_pads(whole, rules, p.width, n.width) is not None
     return allowed
+
+
+def _whole_bands(template):
+    return dataclasses.replace(template, logic=dict(template.bands))
 
 
 def _split_pads(template, rules, p_width, n_width):
@@ -202,7 +209,27 @@ def columns(arrangement):
 
 
 def build(plan, arrangement, template, rules):
-    """Draw a one-row gated cell from an arrangement of strips and gate columns."""
+    """Draw a one-row gated cell from an arrangement of strips and gate columns, its logic devices in the logic part
+    of each band, or in the whole band where only that draws the cell or draws it narrower."""
+    whole = _whole_bands(template)
+    if whole.logic == template.logic:
+        return _draw(plan, arrangement, template, rules)
+    try:
+        near = _draw(plan, arrangement, template, rules)
+    except (PlanError, RouteError, compactor.CompactionError):
+        near = None
+    try:
+        far = _draw(plan, arrangement, whole, rules)
+    except (PlanError, RouteError, compactor.CompactionError):
+        if near is None:
+            raise
+        return near
+    if near is not None and near.width <= far.width:
+        return near
+    return dataclasses.replace(far, template=template)
+
+
+def _draw(plan, arrangement, template, rules):
     row = columns(arrangement)
     height = template.height
     rails = {RAILS["p"]: "p", RAILS["n"]: "n"}
@@ -359,13 +386,17 @@ def _mcon_apart(rules):
 
 
 def _diffusion(template, rules, band, width):
-    """(bottom, top) of a diffusion of this width: against the rail side of its band, or as near it as lets a contact
-    of a net other than the rail's keep li.3 from the rail's li1."""
+    """(bottom, top) of a diffusion of this width: against the rail side of the logic part of its band, or as near it
+    as lets a contact of a net other than the rail's keep li.3 from the rail's li1. A device wider than the logic part
+    takes as much more of the band as it needs."""
     needed = templates.rail_clearance(template, rules) + rules.need("width", "licon") + rules.need("enclosure_end", "diff", "licon")
+    whole, logic = template.bands[band], template.logic[band]
     if band == "p":
-        top = min(template.bands["p"].top, max(template.height - needed + width, template.bands["p"].bottom + width))
+        edge = min(whole.top, whole.bottom + max(logic.height, width))
+        top = min(edge, max(template.height - needed + width, whole.bottom + width))
         return (top - width, top)
-    bottom = max(template.bands["n"].bottom, min(needed - width, template.bands["n"].top - width))
+    edge = max(whole.bottom, whole.top - max(logic.height, width))
+    bottom = max(edge, min(needed - width, whole.top - width))
     return (bottom, bottom + width)
 
 

@@ -53,6 +53,7 @@ class Template:
     hvtp_bottom: int
     tap_pitch: int
     vdd_edge: int = 0
+    logic: dict = dataclasses.field(default_factory=dict)  # kind: Band, the part of each band by the channel
     met1_tracks: dict = dataclasses.field(default_factory=dict)  # band kind: [y]
 
     @property
@@ -79,7 +80,7 @@ FIELDS = {
     "site.name": str, "site.width": float, "site.lef": str,
     "rails.met1_width": float, "rails.li1_width": float, "rails.mcon_pitch": float, "rails.mcon_offset": float,
     "pins.x_pitch": float, "pins.x_offset": float, "pins.y_pitch": float, "pins.y_offset": float,
-    "bands.n": float, "bands.p": float, "channel.contact_y": float,
+    "bands.n": float, "bands.p": float, "logic.n": float, "logic.p": float, "channel.contact_y": float,
     "well.bottom": float, "well.overhang": float, "island.inset": float,
     "implant.nsdm_top": float, "implant.psdm_bottom": float, "implant.overhang": float,
     "hvtp.bottom": float, "tap.pitch": float, "vdd.edge": float,
@@ -122,6 +123,8 @@ def load(path, rules):
         island_inset=value["island.inset"], nsdm_top=value["implant.nsdm_top"], psdm_bottom=value["implant.psdm_bottom"],
         implant_overhang=value["implant.overhang"], hvtp_bottom=value["hvtp.bottom"], tap_pitch=value["tap.pitch"],
         vdd_edge=value["vdd.edge"])
+    n, p = template.bands["n"], template.bands["p"]
+    template.logic = {"n": Band("n", n.top - value["logic.n"], n.top), "p": Band("p", p.bottom, p.bottom + value["logic.p"])}
     failed = list(budget(template, rules))
     if failed:
         raise TemplateError(f"{path}: the template does not fit under {rules.source}: " + "; ".join(failed))
@@ -141,6 +144,11 @@ def budget(template, rules):
     for band in (n, p):
         if band.height < least:
             yield f"the {band.kind} band of {um(band.height)} is under the least transistor width {um(least)} (difftap.2)"
+        logic = t.logic[band.kind]
+        if logic.height < least:
+            yield f"the logic part of the {band.kind} band, {um(logic.height)}, is under the least transistor width {um(least)} (difftap.2)"
+        if logic.height > band.height:
+            yield f"the logic part of the {band.kind} band, {um(logic.height)}, is taller than the band's {um(band.height)}"
     licon, to_diff = rules.need("width", "licon"), rules.need("spacing", "licon", "diff")
     channel = to_diff * 2 + licon
     if p.bottom - n.top < channel:

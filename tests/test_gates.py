@@ -50,6 +50,53 @@ def test_a_split_column_takes_two_narrow_devices_and_refuses_one_grid_step_more(
             assert allowed(fingers["p"], fingers["n"]) is expected, (band, width)
 
 
+@pytest.mark.parametrize("band, width, expected", [("p", 1000, (1945, 2945)), ("p", 420, (2525, 2945)), ("p", 1500, (1945, 3445)),
+                                                    ("n", 420, (585, 1005)), ("n", 650, (585, 1235)), ("n", 800, (435, 1235))])
+def test_a_gt12_logic_device_stands_at_the_rail_side_of_the_logic_part_and_a_wider_one_takes_more_band(table, gt12, band, width, expected):
+    assert gates._diffusion(gt12, table, band, width) == expected
+
+
+@pytest.mark.parametrize("band, width, expected", [("p", 1000, (1485, 2485)), ("p", 420, (2065, 2485)), ("n", 420, (235, 655))])
+def test_a_gt9_device_stands_at_the_rail_side_of_its_whole_band(table, gt9, band, width, expected):
+    assert gates._diffusion(gt9, table, band, width) == expected
+
+
+@pytest.mark.parametrize("logic, whole, expected", [(1380, 1840, "logic"), (1840, 1380, "whole"), (1380, 1380, "logic"),
+                                                    (None, 1380, "whole"), (1380, None, "logic")])
+def test_build_keeps_the_logic_part_unless_only_the_whole_band_draws_or_draws_narrower(table, gt12, monkeypatch, logic, whole, expected):
+    def draw(plan, arrangement, template, rules):
+        width = logic if template.logic != template.bands else whole
+        if width is None:
+            raise gates.RouteError("no route")
+        return cell.Drawn("case", template, width, template.height, [], [], [], "gated", "core", arrangement)
+
+    monkeypatch.setattr(gates, "_draw", draw)
+    drawn = gates.build(None, None, gt12, table)
+    assert drawn.width == (logic if expected == "logic" else whole)
+    assert drawn.template is gt12
+
+
+def test_build_raises_the_whole_bands_refusal_where_neither_draws(table, gt12, monkeypatch):
+    def draw(plan, arrangement, template, rules):
+        raise gates.RouteError("logic part" if template.logic != template.bands else "whole band")
+
+    monkeypatch.setattr(gates, "_draw", draw)
+    with pytest.raises(gates.RouteError, match="whole band"):
+        gates.build(None, None, gt12, table)
+
+
+def test_gt9_draws_once(table, gt9, monkeypatch):
+    calls = []
+
+    def draw(plan, arrangement, template, rules):
+        calls.append(template)
+        return cell.Drawn("case", template, 1380, template.height, [], [], [], "gated", "core", arrangement)
+
+    monkeypatch.setattr(gates, "_draw", draw)
+    gates.build(None, None, gt9, table)
+    assert calls == [gt9]
+
+
 @pytest.mark.parametrize("band", ["p", "n"])
 def test_the_clocked_inverter_splits_its_enable_column_only_while_both_devices_are_narrow(table, gt9, band):
     fingers = netlist.read(CASES / "router_clocked_inverter" / "gt9.spice", "sky130_gt_sc_gt9__router_clocked_inverter")

@@ -223,6 +223,13 @@ def test_a_grown_sleep_device_of_a_one_row_cell_is_drawn_at_its_new_width(table,
     assert p_gates == [1000, 1000, gt12.bands["p"].height]
 
 
+def test_inv_1_in_gt12_draws_its_devices_in_the_logic_parts_by_the_channel(table, gt9, gt12, tmp_path):
+    source, path = drawn_gds("inv_1", gt9, table, tmp_path)
+    drawn = retarget.retarget(reader.recover(path), gt12, table)
+    diffusions = [sorted((shape.bottom, shape.top) for shape in found.shapes if shape.layer == "diff") for found in (source, drawn)]
+    assert diffusions == [[(235, 655), (1485, 2485)], [(585, 1005), (1945, 2945)]]
+
+
 def test_a_logic_device_wider_than_the_target_band_is_refused(table, gt9, gt12, tmp_path):
     _, path = drawn_gds("router_buffer", gt12, table, tmp_path)
     wide = [dataclasses.replace(device, width=1900) if device.band == "p" else device for device in case_plan("router_buffer").devices]

@@ -23,6 +23,40 @@ def test_gt12_bands(gt12):
     assert (gt12.bands["p"].bottom, gt12.bands["p"].top) == (1945, 3845)
 
 
+def test_gt9_logic_parts_are_the_whole_bands(gt9):
+    assert gt9.logic == gt9.bands
+
+
+def test_gt12_logic_parts_stand_by_the_channel(gt12):
+    assert (gt12.logic["n"].bottom, gt12.logic["n"].top) == (585, 1235)
+    assert (gt12.logic["p"].bottom, gt12.logic["p"].top) == (1945, 2945)
+
+
+def with_logic(folder, band, height):
+    """gt12 with the logic part of one band set to height um."""
+    parts = {"n": 0.65, "p": 1.0} | {band: height}
+    return replaced(folder, "gt12", "[logic]\nn = 0.65\np = 1.0", f"[logic]\nn = {parts['n']}\np = {parts['p']}")
+
+
+def test_a_template_without_logic_parts_is_refused(tmp_path, table):
+    with pytest.raises(template.TemplateError, match="logic.n is missing"):
+        template.load(replaced(tmp_path, "gt12", "[logic]\nn = 0.65\np = 1.0", ""), table)
+
+
+@pytest.mark.parametrize("band, height", [("n", 1.0), ("p", 1.9)])
+def test_a_logic_part_one_grid_step_taller_than_its_band_is_refused(tmp_path, table, band, height):
+    template.load(with_logic(tmp_path, band, height), table)
+    with pytest.raises(template.TemplateError, match=f"logic part of the {band} band, {height + 0.005:g} um, is taller"):
+        template.load(with_logic(tmp_path, band, round(height + 0.005, 3)), table)
+
+
+@pytest.mark.parametrize("band", ["n", "p"])
+def test_a_logic_part_under_the_least_transistor_width_is_refused(tmp_path, table, band):
+    template.load(with_logic(tmp_path, band, 0.42), table)
+    with pytest.raises(template.TemplateError, match=f"logic part of the {band} band, 0.415 um, is under the least transistor width"):
+        template.load(with_logic(tmp_path, band, 0.415), table)
+
+
 @pytest.mark.parametrize("name", ["gt9", "gt12"])
 def test_template_one_track_short_is_refused(tmp_path, table, name):
     with pytest.raises(template.TemplateError, match="bands: .* need .* and the row is"):
