@@ -10,7 +10,8 @@ $(RUNS):
 
 .PHONY: all $(RUNS)
 
-# inv_1 after extraction: run make and signoff extract on both configurations first
+# inv_1 after extraction beside the kit's: run make, signoff extract on both configurations, and
+# signoff extract signoff/gt9.toml sky130_fd_sc_hd__inv_1 first
 fo4:
 	fo4_inv_1/run
 

@@ -1,4 +1,5 @@
 import importlib.util
+import subprocess
 
 import pytest
 
@@ -105,3 +106,53 @@ def test_schematic_writes_one_line_for_each_finger():
                           "XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.7 l=0.15",
                           "XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.19"]
     assert not any(" m=" in line for line in lines)
+
+
+INPUT = ROOT / "studies" / "fo4_inv_1" / "input_capacitance.awk"
+EXTRACTED = CASES / "fo4_sweep" / "inv_1_extracted.spice"
+
+
+def input_capacitance(path):
+    return subprocess.run(["awk", "-f", str(INPUT), str(path)], capture_output=True, text=True)
+
+
+def test_the_input_capacitance_is_the_gate_oxide_and_the_wiring_on_a():
+    # 1.0 x 0.15 um at 8.163 fF/um2, 0.42 x 0.19 um at 8.325 fF/um2, and 0.03 + 0.15 fF on A
+    result = input_capacitance(EXTRACTED)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "2.0688\n"
+
+
+@pytest.mark.parametrize("change, expected", [
+    (("Cw1 VNB A", "Cw1 A VNB"), "2.0688\n"),
+    (("Cw2 VNB Y 1e-16", "Cw2 VNB A 1e-16"), "2.1688\n"),
+    (("Cw0 A VGND 3e-17", "Cw0 Y VGND 3e-17"), "2.0388\n"),
+])
+def test_only_capacitors_on_a_count_whichever_node_they_name_first(tmp_path, change, expected):
+    path = tmp_path / "inv_1.spice"
+    path.write_text(EXTRACTED.read_text().replace(*change))
+    assert input_capacitance(path).stdout == expected
+
+
+@pytest.mark.parametrize("change, reason", [
+    (("sky130_fd_pr__nfet_01v8 ", "sky130_fd_pr__nfet_01v8_lvt "), "no oxide capacitance for sky130_fd_pr__nfet_01v8_lvt"),
+    ((" l=0.19", ""), "no plain w and l on X1"),
+    (("w=0.42", "w=0.42u"), "no plain w and l on X1"),
+    (("3e-17", "3e-17f"), "the value of Cw0 is not a plain number"),
+])
+def test_a_garbled_device_or_capacitor_fails(tmp_path, change, reason):
+    path = tmp_path / "inv_1.spice"
+    text = EXTRACTED.read_text()
+    assert change[0] in text
+    path.write_text(text.replace(*change))
+    result = input_capacitance(path)
+    assert result.returncode != 0 and result.stdout == ""
+    assert reason in result.stderr
+
+
+def test_a_netlist_with_no_device_or_no_file_fails(tmp_path):
+    path = tmp_path / "inv_1.spice"
+    path.write_text("".join(line + "\n" for line in EXTRACTED.read_text().splitlines() if not line.startswith("X")))
+    result = input_capacitance(path)
+    assert result.returncode != 0 and "no device" in result.stderr
+    assert input_capacitance(tmp_path / "none.spice").returncode != 0

@@ -69,6 +69,7 @@ let input_rise_slew_ps = input_rise_slew*1e12
 let input_fall_slew_ps = input_fall_slew*1e12
 * charges per volt of swing, the supply's with its crowbar current in it
 let fanout_ff = fanout_charge/vddv*1e15
+let input_ff = fanout_ff/4
 let supply_ff = -supply_charge/vddv*1e15
 * energy from the supply of the device under test over one rise and one fall of its output
 let switching_fj = -cycle_charge*vddv*1e15
@@ -80,6 +81,7 @@ echo fall_slew_ps = $&fall_slew_ps
 echo input_rise_slew_ps = $&input_rise_slew_ps
 echo input_fall_slew_ps = $&input_fall_slew_ps
 echo fanout_ff = $&fanout_ff
+echo input_ff = $&input_ff
 echo supply_ff = $&supply_ff
 echo switching_fj = $&switching_fj
 .endc
