@@ -108,6 +108,13 @@ def test_schematic_writes_one_line_for_each_finger():
     assert not any(" m=" in line for line in lines)
 
 
+def test_a_sizing_is_drawn_from_a_plan_in_a_folder_of_its_name(tmp_path):
+    sizing = (1, 1.00, 0.42, 0.19)
+    width, sites = sweep.draw(sizing, tmp_path / sweep.label_of(sizing))
+    assert (width, sites) == (1.38, 3)
+    assert (tmp_path / sweep.label_of(sizing) / "sky130_gt_sc_gt9__inv_1.gds").is_file()
+
+
 INPUT = ROOT / "studies" / "fo4_inv_1" / "input_capacitance.awk"
 EXTRACTED = CASES / "fo4_sweep" / "inv_1_extracted.spice"
 

@@ -200,13 +200,14 @@ def extract(folder, cell, schematic_text=None):
 def draw(sizing, folder):
     from glidetrack import cell, compactor, plan, router, rules, template, writers
     fingers, p_width, n_width, n_length = sizing
-    folder.mkdir(parents=True)
-    (folder / "plan.toml").write_text(PLAN.format(fingers=fingers, p_width=p_width, n_width=n_width, n_length=n_length,
-                                                  under=(fingers - 1) // 2))
+    # a plan is named after its folder
+    (folder / "inv_1").mkdir(parents=True)
+    (folder / "inv_1" / "plan.toml").write_text(PLAN.format(fingers=fingers, p_width=p_width, n_width=n_width, n_length=n_length,
+                                                            under=(fingers - 1) // 2))
     table = rules.load(ROOT / "rules" / "sky130.toml")
     row = template.load(ROOT / "templates" / "gt9.toml", table)
     try:
-        drawn = cell.build(plan.load(folder / "plan.toml"), row, table)
+        drawn = cell.build(plan.load(folder / "inv_1" / "plan.toml"), row, table)
     except (plan.PlanError, compactor.CompactionError, router.RouteError, ValueError) as error:
         raise SweepError(f"{folder.name} can't be drawn: {error}") from None
     writers.gds(drawn, folder / f"{drawn.name}.gds")
