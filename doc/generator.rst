@@ -52,15 +52,14 @@ and 0.525 um over 0.65 um. Everywhere else the two gates go in lone columns.
 Each template also gives the logic part of each band, the part next to the channel in which one-row
 cells draw their logic devices, and "band" above means that part. In gt9 it is the whole band. In gt12
 it is as tall as gt9's bands (Row templates, Bands), since the taller gt12 bands are there for sleep
-devices. Against the rail side of the whole gt12 band, the 1.0 um P device of inv_1 stood 2.19 um
-above its N device, and every through gate's poly crossed that channel, which gave A of inv_1 0.47 fF
-of wiring against 0.29 fF in gt9 (Studies, FO4 of inv_1). In the logic part the channel of inv_1 is
-0.94 um, 0.11 um more than in gt9. A device wider than the logic part takes as much more of the band
-as it needs. Because the narrower channel holds fewer li1 tracks and staggers fewer pads, a cell in a
-template whose logic part is not its whole band is drawn a second time with its devices in the whole
-bands. That drawing is kept where only it can be drawn or where it is narrower, and otherwise the
-first. Split columns are allowed as for the whole bands, and a split that does not fit the logic part
-leaves the cell to the second drawing.
+devices. Against the rail side of the whole gt12 band, a narrow device stood far from the channel, and
+the poly of every through gate crossed the channel so widened, which gave the input of inv_1 more
+wiring capacitance in gt12 than in gt9 (Studies, FO4 of inv_1). A device wider than the logic part
+takes as much more of the band as it needs. Because the narrower channel holds fewer li1 tracks and
+staggers fewer pads, a cell in a template whose logic part is not its whole band is drawn a second time
+with its devices in the whole bands. That drawing is kept where only it can be drawn or where it is
+narrower, and otherwise the first. Split columns are allowed as for the whole bands, and a split that
+does not fit the logic part leaves the cell to the second drawing.
 
 Device order
 ------------

@@ -573,18 +573,276 @@ FO4 of inv_1
 inv_1 is sized for the least FO4 delay that meets the bound of the specification, fo4_skew of at most
 0.20 at tt and ss, with margin at both corners, on the extracted netlist (glidetrack architecture,
 Core cells, Design review of the architecture, finding 12, and Review of the cell-model change,
-finding 17). It has one pfet_01v8_hvt
-finger of 1.0 um at 0.15 um length over one nfet_01v8 finger of 0.42 um at 0.19 um length. The fo4
-bench covers inv_1 and aonbuf_2 together and waits for aonbuf_2, so this study shows the sizing of
+finding 17). It has one pfet_01v8_hvt finger of 1.0 um at 0.15 um length over one nfet_01v8 finger of
+0.42 um at 0.19 um length, and is three sites (1.38 um) wide in both libraries, as wide as the kit's
+inv_1. The fo4 bench covers inv_1 and aonbuf_2 together and waits for aonbuf_2, so this study shows
 inv_1 alone.
 
 ``studies/fo4_inv_1/fo4.sp`` has an inv_1 drive four inv_1 inputs. Its input comes from an inv_1
 fed by a 100 ps ramp, which also drives three more inputs, so the input edge is that of an FO4 stage
 too, and every inverter of the chain is of the kind under test. Delays are taken at 50% of VDD and
-slews from 20% to 80%. Rise is the delay to the rising output and fall to the falling one, the mean
+slews from 20% to 80%. Rise is the delay to the rising output and fall to the falling one, the FO4
 delay is their mean, and fo4_skew is abs(rise - fall) over the mean. The switching energy is the
 energy drawn from the supply of the device under test over one rise and one fall of its output,
 from 0.9 to 4.9 ns, so the charge that its input's coupling returns during the fall is netted out.
+The input capacitance is a quarter of the charge per volt that the four loads draw while the output
+rises.
+
+Figures
+~~~~~~~
+
+``studies/fo4_inv_1/run`` (``make -C studies fo4``) runs the deck at tt and ss on inv_1 of both
+libraries, once on the netlist that ``signoff extract`` writes and once on the schematic, and on the
+kit's sky130_fd_sc_hd__inv_1 as extracted by ``signoff extract signoff/gt9.toml
+sky130_fd_sc_hd__inv_1``. ``make`` and those extractions come first. The ratio is the FO4 delay over
+that of the kit's inv_1 at the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Rise (ps)
+     - Fall (ps)
+     - fo4_skew
+     - FO4 delay (ps)
+     - Ratio to the kit's inv_1
+     - Energy (fJ)
+     - Input (fF)
+   * - gt9 inv_1, extracted
+     - tt
+     - 125.2
+     - 104.7
+     - 0.178
+     - 114.9
+     - 1.15
+     - 33.76
+     - 2.13
+   * - gt9 inv_1, extracted
+     - ss
+     - 190.8
+     - 166.8
+     - 0.134
+     - 178.8
+     - 1.20
+     - 26.59
+     - 2.09
+   * - gt12 inv_1, extracted
+     - tt
+     - 125.3
+     - 104.8
+     - 0.178
+     - 115.0
+     - 1.15
+     - 33.80
+     - 2.13
+   * - gt12 inv_1, extracted
+     - ss
+     - 190.9
+     - 167.0
+     - 0.134
+     - 179.0
+     - 1.20
+     - 26.62
+     - 2.09
+   * - sky130_fd_sc_hd__inv_1, extracted
+     - tt
+     - 114.8
+     - 84.7
+     - 0.302
+     - 99.8
+     - 1.00
+     - 37.65
+     - 2.42
+   * - sky130_fd_sc_hd__inv_1, extracted
+     - ss
+     - 164.7
+     - 133.0
+     - 0.213
+     - 148.8
+     - 1.00
+     - 29.53
+     - 2.37
+   * - inv_1 of both libraries, schematic
+     - tt
+     - 100.7
+     - 81.7
+     - 0.209
+     - 91.2
+     - 0.91
+     - 26.43
+     - 1.82
+   * - inv_1 of both libraries, schematic
+     - ss
+     - 149.7
+     - 128.8
+     - 0.150
+     - 139.2
+     - 0.94
+     - 20.54
+     - 1.77
+
+Every row comes from ``make -C studies fo4`` at commit 60854d8. The gt9 rows agree with the chosen
+row of the sweep below. The two libraries' inv_1 differ by at most 0.2 ps, since both take 0.29 fF of
+wiring on A. inv_1 is 1.15 times slower than the kit's at tt and 1.20 at ss, and draws 0.90 times its
+energy. The kit's inv_1 exceeds the bound itself. The schematic gives no diffusion areas and so
+carries no junction capacitance. It reads 21% to 22% fast, and its skew at tt, 0.209, is past the
+bound, so the margin rests on the extracted drains. The extracted rows are the ones that stand.
+
+Input wiring in gt12
+~~~~~~~~~~~~~~~~~~~~
+
+Before commit 7abff1d, gt12 drew each logic device against the rail side of a band sized for the
+sleep devices. The 1.0 um P diffusion of inv_1 then stood at 2.845 to 3.845 um over an N diffusion
+at 0.235 to 0.655 um, and the poly of A crossed 2.19 um of channel over the p-well and the n-well.
+gt12 now draws logic devices in the logic part of each band, next to the channel (Row templates,
+Bands), where the channel of inv_1 is 0.94 um against 0.83 um in gt9. The extracted capacitors on A
+are summed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - gt12, cbebbbd
+     - gt12, 7abff1d
+     - gt9
+     - Kit's inv_1
+   * - wiring on A to VNB (fF)
+     - 0.252
+     - 0.166
+     - 0.154
+     - 0.133
+   * - wiring on A to VPB (fF)
+     - 0.115
+     - 0.046
+     - 0.040
+     - 0.045
+   * - all wiring on A (fF)
+     - 0.471
+     - 0.286
+     - 0.286
+     - 0.319
+   * - input by hand, gate oxide and wiring on A (fF)
+     - 2.36
+     - 2.17
+     - 2.17
+     - 2.36
+   * - input in the deck at tt (fF)
+     - 2.33
+     - 2.13
+     - 2.13
+     - 2.42
+   * - rise and fall at tt (ps)
+     - 136.0 and 114.4
+     - 125.3 and 104.8
+     - 125.2 and 104.7
+     - 114.8 and 84.7
+   * - rise and fall at ss (ps)
+     - 207.4 and 182.4
+     - 190.9 and 167.0
+     - 190.8 and 166.8
+     - 164.7 and 133.0
+   * - ratio to the kit's inv_1, tt and ss
+     - 1.26 and 1.31
+     - 1.15 and 1.20
+     - 1.15 and 1.20
+     - 1.00
+
+The wiring comes from the netlists of ``signoff extract signoff/gt12.toml`` at each commit, of
+``signoff extract signoff/gt9.toml`` and of ``signoff extract signoff/gt9.toml
+sky130_fd_sc_hd__inv_1``. The delays at cbebbbd come from ``make -C studies fo4`` at that commit, set
+against the kit's figures of the run at 60854d8, and the other delays from the run at 60854d8. The
+input by hand is that of ``studies/fo4_inv_1/input_capacitance.awk``, and the input in the deck at
+cbebbbd a quarter of that run's fanout_ff. At cbebbbd, fo4_skew of gt12 was 0.172 at tt and 0.128 at
+ss, and the energy 36.75 and 28.95 fJ. The gt12 wiring on Y fell with the channel too, from 0.388 to
+0.263 fF.
+
+Second estimate
+~~~~~~~~~~~~~~~
+
+``studies/fo4_inv_1/lumped.sp`` runs the same stage with each inv_1 load replaced by a capacitor of
+the input worked out by hand, the gate oxide of both devices at the tt models' oxide thickness
+(4.148 nm for nfet_01v8 and 4.23 nm for pfet_01v8_hvt, so 8.325 and 8.163 fF/um2) and the extracted
+wiring on A. The run script takes that input from each extracted netlist with
+``input_capacitance.awk`` and runs the deck after ``fo4.sp``. The device under test keeps its
+extracted netlist, and its input edge still comes from an inv_1, whose three side loads are
+capacitors as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Load (fF)
+     - Rise, FO4 and lumped (ps)
+     - Fall, FO4 and lumped (ps)
+   * - gt9 inv_1
+     - tt
+     - 8.70
+     - 125.2 and 125.1
+     - 104.7 and 114.3
+   * - gt9 inv_1
+     - ss
+     - 8.70
+     - 190.8 and 194.1
+     - 166.8 and 184.6
+   * - gt12 inv_1
+     - tt
+     - 8.70
+     - 125.3 and 125.1
+     - 104.8 and 114.4
+   * - gt12 inv_1
+     - ss
+     - 8.70
+     - 190.9 and 194.2
+     - 167.0 and 184.6
+   * - sky130_fd_sc_hd__inv_1
+     - tt
+     - 9.42
+     - 114.8 and 113.8
+     - 84.7 and 84.9
+   * - sky130_fd_sc_hd__inv_1
+     - ss
+     - 9.42
+     - 164.7 and 168.0
+     - 133.0 and 134.9
+
+The figures are from the same run at commit 60854d8. The rise agrees within 2.1% in every row, and
+the kit's fall within 1.5%. The fall of the library's inv_1 is 9% to 11% slower with the capacitors
+than in the FO4 stage, which the kit's inv_1 does not show, so the capacitors stand for the loads'
+falling edge less well. A load or a delay off by a factor of two would still show, and so would
+exchanged edges, since the FO4 fall lies 16% under the lumped rise at tt and 14% at ss. The input by
+hand lies 2% above the deck's figure for the library's inv_1 and 3% below it for the kit's.
+
+The energy was checked against C VDD^2 from the extracted gt9 netlist at 7abff1d and the models. At
+tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - fF
+   * - gate oxide of the four inputs, 4 x (1.0 x 0.15 x 8.163 + 0.42 x 0.19 x 8.325)
+     - 7.56
+   * - extracted wiring of A in the four loads, 4 x 0.286
+     - 1.14
+   * - extracted wiring of Y in the device under test
+     - 0.26
+   * - lower sum, 29.0 fJ at 1.80 V and 22.9 fJ at 1.60 V
+     - 8.96
+   * - drain junctions on Y at zero bias, from the extracted ad and pd and the tt models' cjs,
+       cjsws and cjswgs (NMOS 0.43, PMOS 0.83)
+     - 1.27
+   * - gate-drain overlap of the device under test, cgdo x W, counted twice for the opposite swing
+       of A
+     - 0.32
+   * - upper sum, 34.2 fJ at 1.80 V and 27.0 fJ at 1.60 V
+     - 10.55
+
+The simulated 33.76 fJ at tt and 26.59 fJ at ss fall between the sums, whose ratio is 1.18, so an
+energy off by a factor of two, a load counted twice or a lost input would show. The charge that the
+device under test delivers to its four loads over VDD is 8.53 fF at tt, 2.0% under the gate oxide
+and A wiring of the loads (8.70 fF).
 
 Sweep
 ~~~~~
@@ -601,8 +859,9 @@ bins.
 The rule of choice is stated in the script. A sizing must give fo4_skew of at most 0.18 at both
 corners, a margin of a tenth of the bound. Of those, the one with the least mean delay at tt is
 taken, unless a sizing of fewer sites comes within 5% of that delay, in which case the fastest of
-the fewest sites is taken. Every new sizing is four sites wide, so the width rule had nothing to
-choose between them and only set them against the first sizing's five.
+the fewest sites is taken. The one-finger sizings are three sites wide, the two-finger sizings five,
+the three-finger sizing six and the first sizing eight. The chosen sizing is both the fastest that
+meets the margin and one of the narrowest, so the width rule does not decide.
 
 .. list-table::
    :header-rows: 1
@@ -616,117 +875,117 @@ choose between them and only set them against the first sizing's five.
      - fo4_skew, ss
      - Energy, ss (fJ)
    * - 4 x 1.00 / 0.42 at 0.15, the first sizing
-     - 5
-     - 147.7
-     - 0.098
-     - 85.25
-     - 240.8
-     - 0.078
-     - 66.94
+     - 8
+     - 177.5
+     - 0.074
+     - 102.77
+     - 291.2
+     - 0.060
+     - 81.06
    * - 2 x 0.70 / 0.42 at 0.19
-     - 4
-     - 122.2
-     - 0.139
-     - 42.62
-     - 193.4
-     - 0.117
-     - 33.45
-   * - 2 x 0.70 / 0.42 at 0.15
-     - 4
-     - 106.6
-     - 0.197
-     - 39.37
-     - 170.3
-     - 0.136
-     - 30.72
-   * - 2 x 0.70 / 0.42 at 0.17
-     - 4
-     - 117.7
-     - 0.153
-     - 41.89
-     - 193.7
-     - 0.104
-     - 32.88
-   * - 2 x 0.70 / 0.42 at 0.22
-     - 4
-     - 126.4
-     - 0.152
-     - 43.69
-     - 197.7
-     - 0.142
-     - 34.29
-   * - 2 x 0.60 / 0.42 at 0.17
-     - 4
-     - 117.0
-     - 0.165
-     - 38.37
-     - 193.4
-     - 0.108
-     - 30.06
-   * - 2 x 0.60 / 0.42 at 0.19
-     - 4
-     - 121.7
-     - 0.151
-     - 39.10
-     - 193.6
-     - 0.123
-     - 30.63
-   * - 2 x 0.80 / 0.42 at 0.17
-     - 4
-     - 119.0
-     - 0.145
-     - 45.19
-     - 195.8
-     - 0.103
-     - 35.53
-   * - 2 x 1.00 / 0.42 at 0.15
-     - 4
-     - 112.3
-     - 0.1802
-     - 49.07
-     - 179.7
-     - 0.138
-     - 38.47
-   * - 3 x 0.70 / 0.42 at 0.15
-     - 4
-     - 118.9
-     - 0.155
-     - 53.29
-     - 191.9
+     - 5
+     - 141.9
      - 0.118
-     - 41.64
-   * - 1 x 1.00 / 0.42 at 0.17
-     - 4
-     - 112.2
-     - 0.192
-     - 33.68
-     - 181.8
-     - 0.117
-     - 26.62
-   * - 1 x 1.00 / 0.42 at 0.19, chosen
-     - 4
-     - 116.8
-     - 0.176
-     - 34.40
-     - 182.4
-     - 0.132
-     - 27.18
-   * - 1 x 1.00 / 0.42 at 0.21
-     - 4
-     - 119.6
-     - 0.187
-     - 35.11
-     - 185.1
-     - 0.152
-     - 27.74
-   * - 1 x 0.90 / 0.42 at 0.19
-     - 4
-     - 117.0
-     - 0.184
-     - 32.62
-     - 182.7
+     - 49.64
+     - 224.7
+     - 0.101
+     - 38.97
+   * - 2 x 0.70 / 0.42 at 0.15
+     - 5
+     - 129.3
+     - 0.164
+     - 48.17
+     - 208.5
+     - 0.110
+     - 37.84
+   * - 2 x 0.70 / 0.42 at 0.17
+     - 5
+     - 136.9
+     - 0.130
+     - 48.91
+     - 225.6
+     - 0.088
+     - 38.41
+   * - 2 x 0.70 / 0.42 at 0.22
+     - 5
+     - 146.1
      - 0.134
-     - 25.75
+     - 50.71
+     - 228.9
+     - 0.128
+     - 39.82
+   * - 2 x 0.60 / 0.42 at 0.17
+     - 5
+     - 144.5
+     - 0.132
+     - 47.72
+     - 239.3
+     - 0.085
+     - 37.42
+   * - 2 x 0.60 / 0.42 at 0.19
+     - 5
+     - 149.7
+     - 0.121
+     - 48.46
+     - 238.6
+     - 0.100
+     - 38.00
+   * - 2 x 0.80 / 0.42 at 0.17
+     - 5
+     - 139.3
+     - 0.123
+     - 53.23
+     - 229.5
+     - 0.091
+     - 41.86
+   * - 2 x 1.00 / 0.42 at 0.15
+     - 5
+     - 132.7
+     - 0.148
+     - 58.45
+     - 213.9
+     - 0.111
+     - 46.11
+   * - 3 x 0.70 / 0.42 at 0.15
+     - 6
+     - 138.9
+     - 0.128
+     - 62.43
+     - 225.5
+     - 0.094
+     - 49.01
+   * - 1 x 1.00 / 0.42 at 0.17
+     - 3
+     - 110.0
+     - 0.195
+     - 32.92
+     - 177.5
+     - 0.119
+     - 25.92
+   * - 1 x 1.00 / 0.42 at 0.19, chosen
+     - 3
+     - 114.9
+     - 0.178
+     - 33.76
+     - 178.8
+     - 0.134
+     - 26.59
+   * - 1 x 1.00 / 0.42 at 0.21
+     - 3
+     - 118.0
+     - 0.188
+     - 34.58
+     - 182.2
+     - 0.153
+     - 27.24
+   * - 1 x 0.90 / 0.42 at 0.19
+     - 3
+     - 116.4
+     - 0.182
+     - 32.34
+     - 180.7
+     - 0.133
+     - 25.41
    * - sky130_fd_sc_hd__inv_1, 1 x 1.00 / 0.65 at 0.15
      - 3
      - 99.8
@@ -736,11 +995,13 @@ choose between them and only set them against the first sizing's five.
      - 0.213
      - 29.53
 
-Every row comes from one run of ``studies/fo4_inv_1/sweep.py`` at commit 68aeb92, which printed the
-same table at 78f098d, on the extracted netlists. Nine sizings meet the margin at both corners. The
-chosen one is the fastest of them at tt and also at ss, where it is 5% faster than the next. Three
-sizings are faster at tt but exceed 0.18 there, from 0.1802 to 0.197, and none of the library's
-sizings exceeds 0.18 at ss. The kit's inv_1 exceeds the bound itself, at 0.302 and 0.213.
+Every row comes from one run of ``studies/fo4_inv_1/sweep.py --jobs 3`` at commit 3dcfd7d, on the
+extracted netlists. The first run at commit 68aeb92 chose the same sizing, which was then four sites
+wide, as were the two- and three-finger sizings, and the first sizing five. Eleven sizings meet the
+margin at both corners. The chosen one is the fastest of them at tt and also at ss, where it is 14%
+faster than the next. Of the other one-finger sizings, the one at 0.17 um is faster at tt but exceeds
+0.18 there at 0.195, and those at 0.21 um and at 0.90 um are slower and exceed it too. None of the
+library's sizings exceeds 0.18 at ss.
 
 .. list-table::
    :header-rows: 1
@@ -750,157 +1011,49 @@ sizings exceeds 0.18 at ss. The kit's inv_1 exceeds the bound itself, at 0.302 a
      - inv_1
      - Kit's inv_1
    * - rise, tt and ss (ps)
-     - 154.9 and 250.2
-     - 127.1 and 194.4
+     - 184.1 and 299.9
+     - 125.2 and 190.8
      - 114.8 and 164.7
    * - fall, tt and ss (ps)
-     - 140.5 and 231.5
-     - 106.5 and 170.3
+     - 170.9 and 282.5
+     - 104.7 and 166.8
      - 84.7 and 133.0
    * - mean delay, tt and ss (ps)
-     - 147.7 and 240.8
-     - 116.8 and 182.4
+     - 177.5 and 291.2
+     - 114.9 and 178.8
      - 99.8 and 148.8
    * - fo4_skew, tt and ss
-     - 0.098 and 0.078
-     - 0.176 and 0.132
+     - 0.074 and 0.060
+     - 0.178 and 0.134
      - 0.302 and 0.213
    * - switching energy, tt and ss (fJ)
-     - 85.25 and 66.94
-     - 34.40 and 27.18
+     - 102.77 and 81.06
+     - 33.76 and 26.59
      - 37.65 and 29.53
    * - width in gt9 (um), and sites of 0.46 um
-     - 2.30, 5
-     - 1.84, 4
+     - 3.68, 8
+     - 1.38, 3
      - 1.38, 3
    * - cell area in gt9 (um2)
-     - 6.26
-     - 5.00
+     - 10.01
+     - 3.75
      - 3.75
    * - gate area (um2)
      - 0.663
      - 0.230
      - 0.248
 
-At tt inv_1 is 21% faster than the first sizing (24% at ss), draws 40% of its energy, and takes one
-site less. Against the kit's inv_1 it is 1.17 times slower at tt (1.23 at ss), draws 0.91 times its
-energy, and is one site wider. The pin tracks of A and Y set its width, not the longer N gate
-(Row templates, inv_1 width in gt9).
+The figures are from the same sweep. At tt inv_1 is 35% faster than the first sizing (39% at ss),
+draws a third of its energy, and takes five sites less. The pin tracks of A and Y set its width, not
+the longer N gate (Row templates, inv_1 width in gt9).
 
-``studies/fo4_inv_1/run`` (``make -C studies fo4``) runs the deck on the committed cell in both
-libraries at tt and ss, once on the netlist that ``signoff extract`` writes and once on the
-schematic, so ``make`` and ``signoff extract`` on both configurations come first.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Library
-     - Corner
-     - Netlist
-     - Rise (ps)
-     - Fall (ps)
-     - fo4_skew
-     - Rise slew (ps)
-     - Fall slew (ps)
-     - Energy (fJ)
-   * - gt9
-     - tt
-     - extracted
-     - 127.1
-     - 106.5
-     - 0.176
-     - 127.0
-     - 90.5
-     - 34.40
-   * - gt9
-     - ss
-     - extracted
-     - 194.4
-     - 170.3
-     - 0.132
-     - 168.9
-     - 140.8
-     - 27.18
-   * - gt12
-     - tt
-     - extracted
-     - 127.1
-     - 106.5
-     - 0.176
-     - 127.1
-     - 90.5
-     - 34.40
-   * - gt12
-     - ss
-     - extracted
-     - 194.4
-     - 170.3
-     - 0.132
-     - 169.0
-     - 140.8
-     - 27.18
-   * - both
-     - tt
-     - schematic
-     - 100.7
-     - 81.7
-     - 0.209
-     - 95.6
-     - 74.4
-     - 26.43
-   * - both
-     - ss
-     - schematic
-     - 149.7
-     - 128.8
-     - 0.150
-     - 132.7
-     - 116.2
-     - 20.54
-
-Every row comes from ``studies/fo4_inv_1/run`` at commit 68aeb92. The gt9 rows agree with the
-sweep's chosen row. The schematic gives no diffusion areas and so carries no junction capacitance.
-It reads 21% to 24% fast, and its skew at tt, 0.209, is past the bound, so the margin rests on the
-extracted drains. The extracted rows are the ones that stand.
-
-The energy was checked against C VDD^2 from the extracted netlist and the models. With the models'
-oxide thickness (4.148 nm for nfet_01v8 and 4.23 nm for pfet_01v8_hvt, so 8.32 and 8.16 fF/um2) and
-the extracted netlist of inv_1, at tt:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Part
-     - fF
-   * - gate oxide of the four inputs, 4 x (1.0 x 0.15 x 8.16 + 0.42 x 0.19 x 8.32)
-     - 7.56
-   * - extracted wiring of A in the four loads, 4 x 0.275
-     - 1.10
-   * - extracted wiring of Y in the device under test
-     - 0.25
-   * - lower sum, 28.9 fJ at 1.80 V and 22.8 fJ at 1.60 V
-     - 8.91
-   * - drain junctions on Y at zero bias, from the extracted ad and pd and the tt models' cjs,
-       cjsws and cjswgs (NMOS 0.55, PMOS 1.00)
-     - 1.55
-   * - gate-drain overlap of the device under test, cgdo x W, counted twice for the opposite swing
-       of A
-     - 0.32
-   * - upper sum, 35.0 fJ at 1.80 V and 27.6 fJ at 1.60 V
-     - 10.79
-
-The simulated 34.40 fJ at tt and 27.18 fJ at ss fall between the sums, whose ratio is 1.21, so an
-energy off by a factor of two, a load counted twice or a lost input would show. The charge that the
-device under test delivers to its four loads over VDD is 8.51 fF at tt, 1.7% under the gate oxide
-and A wiring of the loads (8.66 fF).
-
-The skew margin of the chosen sizing is the smallest of the nine that meet it, 0.004 under 0.18 at
-tt. Its neighbours in length, 0.17 and 0.21 um, and in width, 0.90 um, give 0.184 to 0.192 at tt,
-past the margin but inside the bound. The deck's on-current of the 0.42 um NMOS is 185.4, 171.1,
-165.1, 164.8 and 164.0 uA at lengths of 0.15, 0.17, 0.19, 0.21 and 0.22 um at tt, and 99.6, 89.5,
-91.6, 92.7 and 92.7 uA at ss, where it rises again past 0.18 um, the edge of two of the models'
-length bins. Past 0.19 um a longer NMOS therefore slows the fall mostly through its own gate load,
-which slows the rise of the stage before as well, and the skew grows again.
+The skew margin of the chosen sizing is 0.002 under 0.18 at tt. Its neighbours in length, 0.17 and
+0.21 um, and in width, 0.90 um, give 0.182 to 0.195 at tt, past the margin but inside the bound. The
+deck's on-current of the 0.42 um NMOS is 185.4, 171.1, 165.1, 164.8 and 164.0 uA at lengths of 0.15,
+0.17, 0.19, 0.21 and 0.22 um at tt, and 99.6, 89.5, 91.6, 92.7 and 92.7 uA at ss, where it rises
+again past 0.18 um, the edge of two of the models' length bins. Past 0.19 um a longer NMOS therefore
+slows the fall mostly through its own gate load, which slows the rise of the stage before as well,
+and the skew grows again.
 
 Effect on the other studies
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1272,6 +1425,9 @@ One pass of ``make -C studies -j7`` runs 21 ngspice sessions, each on one thread
 eight cores took 58.6 and 59.4 s and printed the same figures. The constraint searches took 108
 transients at tt, 112 at ss and 118 on the kit's ss grid, counting the reference runs and the
 replays of the plan's search. The targets ``fo4`` and ``fo4_sweep`` are not part of a pass.
-``fo4`` runs eight ngspice sessions. ``fo4_sweep`` draws and extracts 14 sizings and the kit's
-inv_1 and runs 30 ngspice sessions, four points at a time, in 74 s on eight cores, and two runs
-printed the same table. The runs were not repeated on two cores.
+``fo4`` runs 16 ngspice sessions one after another, the FO4 deck on ten netlists and corners and the
+lumped deck on the six extracted ones, and took 153 s at commit 60854d8. ``fo4_sweep`` draws and
+extracts 14 sizings and the kit's inv_1 and runs 30 ngspice sessions. At commit 68aeb92 it ran four
+points at a time in 74 s on eight cores, and two runs printed the same table. At commit 3dcfd7d,
+three points at a time took 96 s on a machine shared with other work, in one run. The runs were not
+repeated on two cores.
