@@ -58,8 +58,9 @@ Findings of the design review
      - Partly built in issue 7. The mode_map, drowsy and wakeup benches start each mode from its own
        DC point and hold it until VPWR is within 10 mV of that point, and each deck prints the distance
        and voids its run otherwise. Both wake rows have a crossing at both corners. The retention
-       bench waits for dff_1. The retention entry study adds that the sequence runs as one transient
-       and that the hold is 6 ms (Studies, retention entry).
+       bench runs as one transient (Studies, retention entry). Issue 13 lengthens its hold from 6 ms
+       to 10.75 ms, the settling of VPWR and three time constants of the rail at tt, and
+       retention_vpwr_error is then at most 0.67 mV in both libraries at both corners.
    * - 3
      - The drowsy window held the sleep level and the level with MD1's contact missing, so it told
        neither fault apart.
