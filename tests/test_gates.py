@@ -4,7 +4,7 @@ import math
 import klayout.db as db
 import pytest
 
-from glidetrack import cell, gates, netlist, order, plan, rules, template
+from glidetrack import cell, gates, netlist, order, plan, row, rules, template
 from glidetrack.geometry import Shape
 from glidetrack.row import pad_height
 
@@ -69,7 +69,7 @@ def test_build_keeps_the_logic_part_unless_only_the_whole_band_draws_or_draws_na
         width = logic if template.logic != template.bands else whole
         if width is None:
             raise gates.RouteError("no route")
-        return cell.Drawn("case", template, width, template.height, [], [], [], "gated", "core", arrangement)
+        return row.Drawn("case", template, width, template.height, [], [], [], "gated", "core", arrangement)
 
     monkeypatch.setattr(gates, "_draw", draw)
     drawn = gates.build(None, None, gt12, table)
@@ -91,7 +91,7 @@ def test_gt9_draws_once(table, gt9, monkeypatch):
 
     def draw(plan, arrangement, template, rules):
         calls.append(template)
-        return cell.Drawn("case", template, 1380, template.height, [], [], [], "gated", "core", arrangement)
+        return row.Drawn("case", template, 1380, template.height, [], [], [], "gated", "core", arrangement)
 
     monkeypatch.setattr(gates, "_draw", draw)
     gates.build(None, None, gt9, table)
