@@ -2,6 +2,7 @@ PYTHON ?= python3.11
 SIGNOFF ?= signoff
 
 HEADERS := trimode_hdr_1 trimode_hdr_4
+ONE_ROW := inv_1 dff_1 tap_1
 # the cells of the retention bench, whose extracted netlists the planted upset runs on
 UPSET_CELLS := dff_1 trimode_hdr_1 inv_1
 CELLS := inv_1 dff_1 tap_1 $(HEADERS)
@@ -19,12 +20,15 @@ LAYOUTS := $(foreach library,$(LIBRARIES),$(foreach cell,$(CELLS),\
 	build/mag/$(library)/$(call cell_name,$(library),$(cell)).mag))
 LEFS := $(LIBRARIES:%=build/lef/%.lef)
 
-.PHONY: all venv headers gt9-headers retarget-headers views report test check clean
+.PHONY: all venv one-row headers gt9-headers retarget-headers views report test check clean
 .DELETE_ON_ERROR:
 
 all: $(LAYOUTS) $(LEFS) build/width_report.rst
 
 venv: $(INSTALLED)
+
+# the one-row layouts alone; without poly.2 the merged band is narrower than MS, and the headers are refused
+one-row: $(foreach library,$(LIBRARIES),$(foreach cell,$(ONE_ROW),build/gds/$(library)/$(call cell_name,$(library),$(cell)).gds))
 
 # the header layouts alone, which is all that a fault in a header's plan or wiring changes
 headers: $(foreach library,$(LIBRARIES),$(foreach cell,$(HEADERS),build/gds/$(library)/$(call cell_name,$(library),$(cell)).gds))

@@ -168,8 +168,8 @@ The plans under ``tests/cases`` are cells that the library does not hold, and ar
      - 1.00
    * - strips_o2bb2ai
      - 5.06
-     - 4.14
-     - 0.82
+     - 4.60
+     - 0.91
 
 Misses among the test cases:
 

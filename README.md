@@ -33,6 +33,7 @@ make check
 | --- | --- |
 | `make` | installs the package and draws every cell and view |
 | `make venv` | installs the package and its test tools only |
+| `make one-row` | draws inv_1, dff_1 and tap_1 in both libraries, as the poly2_dropped fault asks |
 | `make headers` | draws the two headers in both libraries, as a fault in a header's plan asks |
 | `make gt9-headers` | draws the two headers in gt9 only |
 | `make retarget-headers` | retargets the gt9 headers to gt12 as they stand, without drawing them anew |
@@ -97,7 +98,7 @@ Each configuration plants four faults, each a patch under `tests/faults/` whose 
 
 | fault | build | caught by |
 | --- | --- | --- |
-| poly2_dropped | `make all` | drc, in dff_1, whose gates that share diffusion with no contact between them come one grid step apart |
+| poly2_dropped | `make one-row` | drc, in dff_1, whose gates that share diffusion with no contact between them come one grid step apart |
 | md1_contact | `make headers` | spec row drowsy_gs_offset |
 | swapped_inputs | `make headers` | spec row mode_map_ok |
 | vpwr_vdd_short | `make gt9-headers` in gt9, `make retarget-headers` in gt12 | lvs |
