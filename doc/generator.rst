@@ -75,7 +75,10 @@ keeps it nearer to the li1 of its neighbouring contact columns than a wide pad's
 drain strip across the channel.
 
 psdm is drawn as the template's band with a notch under each poly licon that comes within licon.9 of
-it. Notches nearer than psd.2 to each other or to a cell edge are drawn as one. For the compactor, each
+it. Notches nearer than psd.2 to each other or to a cell edge are drawn as one, whose top steps with the
+notches in it and takes the lower of two neighbouring tops between them. A notch under a pad beside a
+narrow device therefore never reaches into the wider diffusion next to it, and psdm covers every P
+contact whole. For the compactor, each
 column carries psdm around its own P diffusion, so a pad of another column keeps licon.9 from it. The npc
 of two pads nearer than npc.2 is drawn as one rectangle across both, so pads are not spaced for npc.
 

@@ -528,32 +528,58 @@ def _nitride(shapes, rules):
 
 
 def _implant(band, shapes, rules, width):
-    """The psdm band with a notch under each poly licon that comes within licon.9 of it, notches nearer than psd.2
-    to each other or to a cell edge being drawn as one."""
+    """The psdm band with a notch under each poly licon that comes within licon.9 of it.
+
+    Notches nearer than psd.2 to each other or to a cell edge are drawn as one. Its top steps with the notches in
+    it and takes the lower top of two neighbours between them, so that psdm still encloses a P diffusion beside a
+    shallower notch by psd.5a and covers each of its contacts whole.
+    """
     space = rules.need("spacing", "poly_licon", "psdm")
     least = max(rules.need("width", "psdm"), rules.need("spacing", "psdm", "psdm"))
-    notches = sorted([shape.left - space, shape.right + space, shape.top + space] for shape in shapes
+    notches = sorted((shape.left - space, shape.right + space, shape.top + space) for shape in shapes
                      if "poly_licon" in shape.names and shape.top + space > band.bottom)
-    merged = []
+    groups = []
     for notch in notches:
-        if merged and notch[0] - merged[-1][1] < least:
-            merged[-1] = [merged[-1][0], max(merged[-1][1], notch[1]), max(merged[-1][2], notch[2])]
+        if groups and notch[0] - max(high for _, high, _ in groups[-1]) < least:
+            groups[-1].append(notch)
         else:
-            merged.append(notch)
-    if merged and merged[0][0] < least:
-        merged[0][0] = 0
-    if merged and width - merged[-1][1] < least:
-        merged[-1][1] = width
+            groups.append([notch])
     pieces, left = [], 0
-    for low, high, top in merged:
+    for number, group in enumerate(groups):
+        low, high = group[0][0], max(notch[1] for notch in group)
+        if number == 0 and low < least:
+            low = 0
+        if number == len(groups) - 1 and width - high < least:
+            high = width
         if low > left:
             pieces.append(dataclasses.replace(band, left=left, right=low))
-        if top < band.top:
-            pieces.append(dataclasses.replace(band, left=max(low, 0), right=min(high, width), bottom=top))
+        for step_left, step_right, top in _steps(group, low, high):
+            if top < band.top:
+                pieces.append(dataclasses.replace(band, left=max(step_left, 0), right=min(step_right, width), bottom=top))
         left = high
     if left < width:
         pieces.append(dataclasses.replace(band, left=left, right=width))
     return pieces
+
+
+def _steps(notches, low, high):
+    """(left, right, top) of the runs of one merged notch from low to high: under each notch the highest top over it,
+    in a gap between notches the lower of the two tops beside it, and past the first and last notch their tops."""
+    edges = sorted({low, high} | {x for notch in notches for x in notch[:2] if low < x < high})
+    runs = []
+    for left, right in zip(edges, edges[1:]):
+        over = [top for start, end, top in notches if start <= left and right <= end]
+        if over:
+            top = max(over)
+        else:
+            beside = [max((top for start, end, top in notches if end == left), default=None),
+                      max((top for start, end, top in notches if start == right), default=None)]
+            top = min(top for top in beside if top is not None)
+        if runs and runs[-1][2] == top and runs[-1][1] == left:
+            runs[-1] = (runs[-1][0], right, top)
+        else:
+            runs.append((left, right, top))
+    return runs
 
 
 def _gate(rules, *args):

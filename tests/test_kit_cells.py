@@ -8,6 +8,8 @@ import pytest
 
 from glidetrack import reader, retarget, router, writers
 
+from drawn_rules import cut_contacts
+
 HD = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A", "libs.ref", "sky130_fd_sc_hd")
 
 # kit cells that the generator cannot draw yet, with the reason it gives
@@ -17,7 +19,7 @@ NOT_READ = {
     "conb_1": "it holds a poly resistor on 66/15, a layer the reader does not know",
 }
 DRAWN = ["buf_1", "and2_1", "or2_1", "inv_1", "inv_2", "clkinv_1", "nor2_1", "nand2_1", "nand3_1", "nand4_1", "nor3_1", "o21ai_0", "a21oi_1", "a21o_1",
-         "a22oi_1", "xor2_1", "mux2i_1", "einvp_1", "dfxtp_1"]
+         "a22oi_1", "xor2_1", "mux2i_1", "einvp_1", "dfxtp_1", "mux4_2"]
 # drawn kit cells whose layout in gt12 does not read back as the kit's devices, with the reason
 NOT_READ_BACK = {}
 
@@ -101,3 +103,21 @@ def test_a_kit_cell_retargeted_to_gt12_reads_back_as_the_kits_devices(table, gt1
     drawn = retarget.retarget(reader.recover(kit_layout(tmp_path, name)), gt12, table)
     again = reader.recover(writers.gds(drawn, tmp_path / f"{drawn.name}.gds"))
     assert read_devices(again.plan) == kit_devices(name)
+
+
+@pytest.fixture(scope="module")
+def gt12_retargets(tmp_path_factory, table, gt12):
+    """The gt12 retarget of a kit cell by name, drawn once for the module."""
+    folder = tmp_path_factory.mktemp("kit_retargets")
+    found = {}
+
+    def drawn(name):
+        if name not in found:
+            found[name] = retarget.retarget(reader.recover(kit_layout(folder, name)), gt12, table)
+        return found[name]
+    return drawn
+
+
+@pytest.mark.parametrize("name", DRAWN)
+def test_every_licon_of_a_kit_cell_retargeted_to_gt12_is_whole(table, gt12_retargets, name):
+    assert cut_contacts(gt12_retargets(name).shapes, table) == []
