@@ -113,6 +113,39 @@ The recovered plan is drawn by the same generator as a gt9 plan. Each device kee
 count. A logic device keeps its width, and one wider than its band in the target template is refused. A
 sleep device grows to the height of its band, so the switch devices get wider.
 
+Shapes of one net in neighbouring columns
+-----------------------------------------
+
+The kit draws some gates without lining them up in x, so a P gate and an N gate of one net may be read
+as a lone P column and a lone N column side by side. The compactor lets the pads of one net, their li1
+and their mcon covers come as near to each other as it likes, and in the target template such columns
+may then end up closer than the spacing rule of their layer without touching. The generator closes these
+gaps on li1, poly and met1 after placement.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Two shapes of one net nearer than their spacing
+     - What the generator does
+   * - facing each other across at least the layer's width
+     - fills the gap at the height or width that the two share
+   * - facing across less than the layer's width, or only corner to corner
+     - keeps them the spacing apart, the later column to the right, and places the row again, at most 20
+       times (``SPACING_LIMIT`` in ``glidetrack/gates.py``)
+
+A fill that would come nearer than its spacing to a shape of another net is refused with an error that
+names the net, and no layout is written. A layer with no spacing row in the rule table is left as drawn,
+so the poly2_dropped fault still reaches drc. Two further rules keep a retargeted row clean. A channel
+track wire ends inside the li1 or the mcon cover of its end columns, which a leaning pad moves off the
+column's centre, and no longer reaches past it toward a contact of another net. A gate column under
+which a strip only passes stays between that strip's own gates, so that the narrow passing diffusion
+reaches past neither.
+
+The psdm notches under pads are drawn with stepped tops (Gate generator and channel router, Pads and
+implants), so that a merged notch under a pad beside a narrow device no longer reaches into the wider
+diffusion next to it. Before this, a P contact of such a diffusion could lie partly outside psdm, which
+Magic reports as a P-diffusion contact narrower than licon.1.
+
 Two-row cells
 -------------
 
@@ -225,14 +258,28 @@ that holds it and tap_1. The run at commit 0c2414e gave the following.
 The gt12 cell is drawn from the strips and columns read from the script's layout, each gate with a pad
 of its own. The check is not part of CI.
 
+``tests/cases/foreign_offset_nand2/draw.py`` draws a two-input NAND of two fingers an input, 3.22 um (seven
+sites) wide, in the kit's manner of offset gates. The first fingers of A and B are straight poly lines
+through both bands. The second B finger of the N band stands left of the second B finger of the P band, and
+the second A finger of the P band left of that of the N band, each pair joined by a poly jog in the channel.
+The reader takes it as the columns A, B, lone N B, lone P B, lone P A and lone N A. Its check draws it,
+retargets it to gt12, and runs ``signoff run --only drc,lvs`` on scratch configurations of both layouts
+under ``build/foreign_offset/``.
+
+``tests/test_foreign.py`` requires of the gt12 retarget of both foreign cases that no two
+shapes of one net on poly, li1, met1 or met2 leave a gap or notch narrower than the layer's spacing row in
+``rules/sky130.toml``, that every licon is whole, and that every track wire ends inside its end columns.
+
 The kit's own cells
 -------------------
 
-``tests/test_kit_cells.py`` copies twenty of the kit's sky130_fd_sc_hd cells from the kit's GDS under
+``tests/test_kit_cells.py`` copies twenty-one of the kit's sky130_fd_sc_hd cells from the kit's GDS under
 ``$PDK_ROOT``, each flat under a glidetrack name, and reads them back. Nothing of them is committed. For
 each cell that is read, the recovered devices are compared with the kit's CDL by model, width, length
 and gate net, one entry per finger. The CDL's special_nfet_01v8 is drawn as a plain nfet_01v8 and is
-compared as one. The test then retargets each cell to gt12.
+compared as one. The test then retargets each cell to gt12, and requires of the gt12 layout that every
+licon is a whole square of licon.1's width, wholly on its diffusion, tap or poly and wholly in one implant,
+and that no two shapes of one net come nearer than their spacing.
 
 .. list-table::
    :header-rows: 1
@@ -242,11 +289,14 @@ compared as one. The test then retargets each cell to gt12.
    * - Read, devices equal to the CDL, retargeted to gt12, and the gt12 layout read back with the
        kit's devices
      - inv_1, inv_2, clkinv_1, buf_1, nor2_1, nand2_1, nand3_1, nand4_1, nor3_1, o21ai_0, a21oi_1,
-       a21o_1, a22oi_1, and2_1, or2_1, xor2_1, mux2i_1, einvp_1, dfxtp_1
+       a21o_1, a22oi_1, and2_1, or2_1, xor2_1, mux2i_1, einvp_1, dfxtp_1, mux4_2
    * - Refused by the reader
      - conb_1, which holds a poly resistor on a layer the reader does not know
 
 A one-row layout is read as strips and gate columns, and a P gate and an N gate that overlap in x are
 one column whatever their nets, so einvp_1's enable NMOS is read as the lower half of a split column.
 The reader takes supply labels with pin shapes on li1, which the kit draws, as supplies and not as
-signal pins. conb_1 is a listed miss of the test (xfail).
+signal pins. conb_1 is a listed miss of the test (xfail). mux4_2 is in the list because its gt12 layout
+had P contacts cut by a merged psdm notch, which the stepped notches now keep whole. Before the joining
+of shapes of one net, the gt12 layouts of mux2i_1 and einvp_1 had mcon covers and pads of one net nearer
+than their spacing.

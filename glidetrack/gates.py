@@ -1,4 +1,5 @@
 import dataclasses
+import math
 
 from . import cell, channel, compactor, primitives, template as templates
 from .geometry import Item, Label, Shape
@@ -8,8 +9,12 @@ from .rules import GRID
 
 # tries of the channel router: each dogleg and each track looked at for a net counts one
 ROUTE_LIMIT = 10000
+# compactions that may each space more shapes of one net that no fill can join
+SPACING_LIMIT = 20
 # the group of the psdm that columns carry for compaction, which is not drawn
 IMPLANT = "psdm_of_column"
+# layers whose shapes of one net are joined where they come nearer than their spacing
+JOINED = ("li1", "poly", "met1")
 # the group of every npc: pads' npc may overlap, and gaps under npc.2 between them are filled after placement
 NITRIDE = "npc"
 
@@ -290,15 +295,22 @@ def build(plan, arrangement, template, rules):
             raise RouteError(f"{plan.name}: pin {net} has no li1 in its column")
         # the label keeps one grid step inside its shape, so that no tool reads it as on the shape's edge
         items[index].snap = (*template.pin_x, shape.left + GRID, shape.right - GRID)
-    extra = _wider_neighbours(arrangement, row, rules)
-    # psdm of a column reaches the cell edge as the drawn band does, so it asks no room there
-    width = compactor.compact(items, rules, template.site_width, extra, margins={"psdm": 0})
+    extra = _wider_neighbours(arrangement, row, rules) + _passing(row)
+    for _ in range(SPACING_LIMIT):
+        # psdm of a column reaches the cell edge as the drawn band does, so it asks no room there
+        width = compactor.compact(items, rules, template.site_width, extra, margins={"psdm": 0})
+        crowded = [found for found in _crowded(items, rules) if found not in extra]
+        if not crowded:
+            break
+        extra += crowded
+    else:
+        raise compactor.CompactionError(f"{plan.name}: shapes of one net still crowd each other after {SPACING_LIMIT} compactions")
     problems = compactor.violations(items, rules)
     if problems:
         raise compactor.CompactionError(f"{plan.name}: " + "; ".join(problems))
     shapes = cell._merge_diffusion([shape for item in items for shape in item.placed() if shape.group != IMPLANT])
     shapes += _segments(routing, ordered, items, rules)
-    shapes += cell.fill_gaps(rules, shapes)
+    shapes += _joined(rules, shapes, plan.name)
     shapes += _nitride(shapes, rules)
     shapes += cell.rails(rules, template, width)
     wells = cell._wells(template, width)
@@ -310,6 +322,22 @@ def build(plan, arrangement, template, rules):
     labels += cell._inner_labels(plan, shapes)
     return cell.Drawn(cell.full_name(template, plan.name), template, width, height, shapes, labels, plan.ports, plan.domain, "core",
                       arrangement)
+
+
+def _passing(row):
+    """Constraints that keep a gate column under which a strip only passes between that strip's gates on either side,
+    so that the passing diffusion, as narrow as the narrower of the two, reaches past neither gate's own."""
+    found = []
+    for column in row:
+        for band, (strip, _) in column.passing.items():
+            owners = [other for other in row if other.kind == "gate" and other.strips.get(band) == strip]
+            before = [other for other in owners if other.order < column.order]
+            after = [other for other in owners if other.order > column.order]
+            if before:
+                found.append((before[-1].name, column.name, 0))
+            if after:
+                found.append((column.name, after[0].name, 0))
+    return found
 
 
 def _wider_neighbours(arrangement, row, rules):
@@ -512,6 +540,58 @@ def _column_shapes(column, index, template, rules, extents, joins):
     return shapes
 
 
+def _crowded(items, rules):
+    """Constraints that keep two shapes of one net in different columns their spacing apart, where they come nearer
+    and a fill as wide as the layer's least width can't join them: they face each other across less than that
+    width, or only corner to corner. The column later in the row goes right, as every other constraint has it. A layer
+    with no spacing row in the table asks none."""
+    found = []
+    for layer in JOINED:
+        space, least = rules.get("spacing", layer, layer), rules.get("width", layer, default=GRID)
+        if space is None:
+            continue
+        placed = [(item, shape, shape.moved(item.x)) for item in items for shape in item.shapes if shape.layer == layer and shape.net]
+        for number, (first, a, a_at) in enumerate(placed):
+            for second, b, b_at in placed[number + 1:]:
+                if first is second or a.net != b.net:
+                    continue
+                apart_x = max(b_at.left - a_at.right, a_at.left - b_at.right, 0)
+                apart_y = max(b_at.bottom - a_at.top, a_at.bottom - b_at.top, 0)
+                if not 0 < math.hypot(apart_x, apart_y) < space:
+                    continue
+                facing_x = min(a_at.top, b_at.top) - max(a_at.bottom, b_at.bottom)
+                facing_y = min(a_at.right, b_at.right) - max(a_at.left, b_at.left)
+                if (apart_x and facing_x >= least) or (apart_y and facing_y >= least):
+                    continue
+                (left, one), (right, other) = sorted(((first, a), (second, b)), key=lambda pair: pair[0].order)
+                found.append((left.name, right.name, one.right + space - other.left))
+    return found
+
+
+def _joined(rules, shapes, cell_name):
+    """Fills that join shapes of one net on li1, poly and met1 which come nearer than their spacing, such as the pads
+    of one net in neighbouring columns and their mcon covers. A fill that one shape of its net holds already is left
+    out, and one too near another shape is refused, since its gap would stay open. A layer with no spacing row in
+    the table is left as it is."""
+    fills = []
+    for layer in (layer for layer in JOINED if rules.get("spacing", layer, layer) is not None):
+        for fill in cell.fill_gaps(rules, shapes + fills, layer):
+            if any(shape.layer == layer and shape.net == fill.net and shape.left <= fill.left and shape.right >= fill.right
+                   and shape.bottom <= fill.bottom and shape.top >= fill.top for shape in shapes + fills):
+                continue
+            for shape in shapes + fills:
+                if shape.layer == layer and shape.net == fill.net:
+                    continue
+                needed = rules.spacing(fill.names, shape.names)
+                apart_x = max(shape.left - fill.right, fill.left - shape.right, 0)
+                apart_y = max(shape.bottom - fill.top, fill.bottom - shape.top, 0)
+                if needed is not None and math.hypot(apart_x, apart_y) < needed:
+                    raise RouteError(f"{cell_name}: {layer} of {fill.net} comes nearer than its spacing to itself at "
+                                     f"({fill.left / 1000:g}, {fill.bottom / 1000:g}), where a fill would come too near {shape.net or shape.layer}")
+            fills.append(fill)
+    return fills
+
+
 def _nitride(shapes, rules):
     """npc over each pair of pads' npc that come nearer than npc.2, as one rectangle across both."""
     space = rules.need("spacing", "npc", "npc")
@@ -590,19 +670,31 @@ def _gate(rules, *args):
 
 def _segments(routing, ordered, items, rules):
     """Track wires between the placed columns: li1 or met1 as the track's layer, as tall as an li1 wire or as the
-    least met1 width."""
+    least met1 width, each end inside its column's li1 or mcon cover of the net."""
     shapes = []
     for segment in (segment for found in routing.segments.values() for segment in found):
         track = ordered[segment.track]
-        left, right = items[segment.first].x, items[segment.last].x
         if track.layer == "li1":
             half = rules.need("width", "li1") // 2
-            shapes.append(Shape("li1", left - half, track.y - half, right + half, track.y + half, segment.net, f"track_{segment.net}"))
+            reach = half
         else:
             half = rules.need("width", "met1") // 2
-            cover = rules.need("width", "mcon") // 2 + rules.need("enclosure_end", "met1", "mcon")
-            shapes.append(Shape("met1", left - cover, track.y - half, right + cover, track.y + half, segment.net, f"track_{segment.net}"))
+            reach = rules.need("width", "mcon") // 2 + rules.need("enclosure_end", "met1", "mcon")
+        band = (track.y - half, track.y + half)
+        first, last = items[segment.first], items[segment.last]
+        left = max(first.x - reach, _ends(first, segment.net, track.layer, band)[0])
+        right = min(last.x + reach, _ends(last, segment.net, track.layer, band)[1])
+        shapes.append(Shape(track.layer, left, band[0], right, band[1], segment.net, f"track_{segment.net}"))
     return shapes
+
+
+def _ends(item, net, layer, band):
+    """(left, right) of the item's shapes of the net on the layer across band, which a pad's lean moves off the
+    column's centre, or no bound where the item has none."""
+    found = [shape for shape in item.placed() if shape.layer == layer and shape.net == net and shape.bottom <= band[0] and shape.top >= band[1]]
+    if not found:
+        return (-math.inf, math.inf)
+    return (min(shape.left for shape in found), max(shape.right for shape in found))
 
 
 def _pin_labels(plan, template, items, pin_columns):

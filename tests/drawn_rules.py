@@ -1,5 +1,7 @@
 import klayout.db as db
 
+# drawn layers whose shapes carry nets, each spaced to itself by a row of the rule table
+NET_LAYERS = ("poly", "li1", "met1", "met2")
 # the layers under a licon whose overlap with it magic reads as one contact, with the implant that names its kind
 CONTACT_LAYERS = (("diff", "psdm"), ("diff", "nsdm"), ("tap", "psdm"), ("tap", "nsdm"), ("poly", None))
 
@@ -9,6 +11,22 @@ def region(shapes):
     for shape in shapes:
         found.insert(db.Box(shape.left, shape.bottom, shape.right, shape.top))
     return found.merged()
+
+
+def crowded(shapes, table, layers=NET_LAYERS):
+    """(layer, net, distance, (x, y)) in nm of each gap or notch narrower than the layer's spacing between shapes of
+    one net, whether the shapes are apart or joined through others."""
+    found = []
+    for layer in layers:
+        space = table.need("spacing", layer, layer)
+        nets = {}
+        for shape in shapes:
+            if shape.layer == layer and shape.net is not None:
+                nets.setdefault(shape.net, []).append(shape)
+        for net, own in sorted(nets.items()):
+            for pair in region(own).space_check(space).each():
+                found.append((layer, net, pair.distance(), (pair.first.p1.x, pair.first.p1.y)))
+    return found
 
 
 def cut_contacts(shapes, table):
@@ -23,4 +41,18 @@ def cut_contacts(shapes, table):
         partial = any(not (cut & cover).is_empty() and not (cut - cover).is_empty() for cover in covers)
         if partial or (shape.width, shape.height) != (size, size):
             found.append((shape.left, shape.bottom))
+    return found
+
+
+def loose_track_ends(shapes):
+    """(layer, net, x, y) in nm of each end of a channel track wire that no other shape of its net on its layer covers,
+    so that the wire reaches past its column's own li1 or mcon cover."""
+    found = []
+    for wire in (shape for shape in shapes if shape.group.startswith("track_")):
+        own = region(shape for shape in shapes if shape is not wire and shape.layer == wire.layer and shape.net == wire.net
+                     and not shape.group.startswith(("track_", "fill_")))
+        for x in (wire.left, wire.right - 1):
+            end = db.Region(db.Box(x, wire.bottom, x + 1, wire.top))
+            if not (end - own).is_empty():
+                found.append((wire.layer, wire.net, x, wire.bottom))
     return found

@@ -4,7 +4,37 @@ from glidetrack.geometry import Shape
 from glidetrack.rules import RuleError
 
 from conftest import table_without
-from drawn_rules import cut_contacts
+from drawn_rules import crowded, cut_contacts, loose_track_ends
+
+
+def li1(left, right, net="A", bottom=0, top=500, group=""):
+    return Shape("li1", left, bottom, right, top, net, group)
+
+
+@pytest.mark.parametrize("gap, found", [(165, 1), (170, 0), (0, 0), (-50, 0)])
+def test_a_gap_of_one_net_is_crowded_only_under_its_spacing(table, gap, found):
+    shapes = [li1(0, 200), li1(200 + gap, 400 + gap)]
+    assert len(crowded(shapes, table)) == found
+    assert len(crowded(shapes[::-1], table)) == found
+
+
+def test_shapes_of_two_nets_are_not_judged(table):
+    assert crowded([li1(0, 200), li1(300, 500, net="B")], table) == []
+
+
+def test_a_notch_between_shapes_joined_through_a_third_is_crowded(table):
+    shapes = [li1(0, 200), li1(300, 500), li1(0, 500, top=100)]
+    assert crowded(shapes, table)
+
+
+def test_corners_of_one_net_nearer_than_the_spacing_are_crowded(table):
+    assert crowded([li1(0, 200, top=200), li1(300, 500, bottom=300, top=500)], table)
+    assert not crowded([li1(0, 200, top=200), li1(330, 500, bottom=330, top=500)], table)
+
+
+def test_crowding_needs_the_layers_spacing_row(tmp_path):
+    with pytest.raises(RuleError):
+        crowded([li1(0, 200)], table_without(tmp_path, "li.3"))
 
 
 def contact(left=0, size=170):
@@ -30,3 +60,13 @@ def test_a_licon_of_another_size_is_found(table):
 def test_cut_contacts_need_the_licon_width_row(tmp_path):
     with pytest.raises(RuleError):
         cut_contacts(contact(), table_without(tmp_path, "licon.1"))
+
+
+def test_a_track_end_past_its_columns_li1_is_loose():
+    column = li1(0, 170, bottom=0, top=1000)
+    inside = li1(0, 800, bottom=400, top=570, group="track_A")
+    past = li1(-10, 800, bottom=400, top=570, group="track_A")
+    other_end = li1(630, 800, bottom=0, top=1000)
+    assert loose_track_ends([column, other_end, inside]) == []
+    assert loose_track_ends([column, other_end, past]) == [("li1", "A", -10, 400)]
+    assert loose_track_ends([column, past, other_end]) == [("li1", "A", -10, 400)]

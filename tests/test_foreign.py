@@ -4,7 +4,10 @@ import sys
 import gdstk
 import pytest
 
+from glidetrack import reader, retarget
+
 from conftest import CASES
+from drawn_rules import crowded, cut_contacts, loose_track_ends
 
 NAME = "sky130_gt_sc_gt9__foreign_nand2"
 SCRIPT = CASES / "foreign_nand2" / "draw.py"
@@ -65,3 +68,47 @@ def test_gates_cross_both_bands_and_the_stack_middle_has_no_contact(drawn):
 def test_draw_without_an_output_path_fails():
     result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True)
     assert result.returncode != 0 and "usage" in result.stderr
+
+
+OFFSET = "sky130_gt_sc_gt9__foreign_offset_nand2"
+OFFSET_SCRIPT = CASES / "foreign_offset_nand2" / "draw.py"
+
+
+def draw_case(folder, script, name):
+    path = folder / f"{name}.gds"
+    subprocess.run([sys.executable, str(script), str(path)], check=True, capture_output=True, text=True)
+    return path
+
+
+@pytest.fixture(scope="module")
+def retargets(tmp_path_factory, table, gt12):
+    """The gt9 layout and its gt12 retarget of each foreign case, by case name."""
+    folder = tmp_path_factory.mktemp("foreign_retargets")
+    found = {}
+    for case, script, name in (("foreign_nand2", SCRIPT, NAME), ("foreign_offset_nand2", OFFSET_SCRIPT, OFFSET)):
+        source = draw_case(folder, script, name)
+        recovered = reader.recover(source)
+        found[case] = (source, recovered, retarget.retarget(recovered, gt12, table))
+    return found
+
+
+def test_the_offset_nand2_reads_as_a_p_and_an_n_gate_column_of_each_input_side_by_side(retargets):
+    columns = retargets["foreign_offset_nand2"][1].plan.arrangement.columns
+    lone = [(p.gate, "p") if p else (n.gate, "n") for p, n in columns if (p is None) != (n is None)]
+    assert lone == [("B", "n"), ("B", "p"), ("A", "p"), ("A", "n")]
+    assert [p.gate for p, n in columns if p is not None and n is not None] == ["A", "B"]
+
+
+@pytest.mark.parametrize("case", ["foreign_nand2", "foreign_offset_nand2"])
+def test_no_two_shapes_of_one_net_in_a_foreign_retarget_come_nearer_than_their_spacing(retargets, table, case):
+    assert crowded(retargets[case][2].shapes, table) == []
+
+
+@pytest.mark.parametrize("case", ["foreign_nand2", "foreign_offset_nand2"])
+def test_every_licon_of_a_foreign_retarget_is_whole(retargets, table, case):
+    assert cut_contacts(retargets[case][2].shapes, table) == []
+
+
+@pytest.mark.parametrize("case", ["foreign_nand2", "foreign_offset_nand2"])
+def test_each_track_wire_of_a_foreign_retarget_ends_inside_its_columns(retargets, case):
+    assert loose_track_ends(retargets[case][2].shapes) == []
