@@ -266,6 +266,25 @@ The reader takes it as the columns A, B, lone N B, lone P B, lone P A and lone N
 retargets it to gt12, and runs ``signoff run --only drc,lvs`` on scratch configurations of both layouts
 under ``build/foreign_offset/``.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Run of the check
+     - gt9 layout
+     - gt12 retarget
+   * - on a copy of cbebbbd with the case's three files added
+     - drc and lvs clean
+     - lvs clean, and drc fails poly.2 (pads of B 0.01 um apart), li.3 (an li1 track of B 0.16 um from
+       a contact of Y) and m1.2 (mcon covers of A 0.07 um apart)
+   * - at 1a81372
+     - drc and lvs clean
+     - drc and lvs clean
+
+The gt12 retarget is 3.68 um wide in both runs, one site wider than the gt9 layout. The gt9 layout joins
+each offset pair by a jog with one pad, where the retarget draws each gate as a lone column with a pad of
+its own, but which of these costs the site has not been measured. The width report lists the case as a
+miss. The check is not part of CI.
+
 ``tests/test_foreign.py`` requires of the gt12 retarget of both foreign cases that no two
 shapes of one net on poly, li1, met1 or met2 leave a gap or notch narrower than the layer's spacing row in
 ``rules/sky130.toml``, that every licon is whole, and that every track wire ends inside its end columns.

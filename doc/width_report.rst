@@ -118,6 +118,10 @@ The plans under ``tests/cases`` are cells that the library does not hold, and ar
      - 1.84
      - 1.84
      - 1.00
+   * - foreign_offset_nand2
+     - 3.22
+     - 3.68
+     - 1.14
    * - pads_aoi211
      - 3.68
      - 3.22
@@ -169,4 +173,4 @@ The plans under ``tests/cases`` are cells that the library does not hold, and ar
 
 Misses among the test cases:
 
-None of these cells is a miss.
+- foreign_offset_nand2 the target is 0.46 um wider than the source.

@@ -160,7 +160,7 @@ MACRO sky130_gt_sc_gt12__dff_1
       RECT 3.800 0.825 4.130 1.105 ;
       RECT 8.340 0.825 8.670 1.615 ;
       RECT 5.925 0.960 6.095 1.615 ;
-      RECT 3.790 1.105 5.015 1.275 ;
+      RECT 3.800 1.105 5.015 1.275 ;
       RECT 4.845 1.275 5.015 3.780 ;
       RECT 0.875 2.780 1.205 2.990 ;
       RECT 3.340 2.805 3.510 3.270 ;
@@ -194,7 +194,7 @@ MACRO sky130_gt_sc_gt12__dff_1
       RECT 5.865 1.415 6.155 1.460 ;
       RECT 8.360 1.415 8.650 1.460 ;
       RECT 9.140 1.415 9.430 1.460 ;
-      RECT 5.775 1.460 9.430 1.600 ;
+      RECT 5.865 1.460 9.430 1.600 ;
       RECT 5.865 1.600 6.155 1.645 ;
       RECT 8.360 1.600 8.650 1.645 ;
       RECT 9.140 1.600 9.430 1.645 ;
@@ -205,7 +205,7 @@ MACRO sky130_gt_sc_gt12__dff_1
       RECT 7.390 2.775 7.680 2.820 ;
       RECT 8.720 2.775 9.010 2.820 ;
       RECT 0.115 2.820 7.250 2.960 ;
-      RECT 7.390 2.820 9.100 2.960 ;
+      RECT 7.390 2.820 9.010 2.960 ;
       RECT 0.115 2.960 0.405 3.005 ;
       RECT 0.895 2.960 1.185 3.005 ;
       RECT 3.280 2.960 3.570 3.005 ;

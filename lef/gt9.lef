@@ -160,7 +160,7 @@ MACRO sky130_gt_sc_gt9__dff_1
       RECT 7.225 0.765 7.395 1.165 ;
       RECT 8.085 0.765 8.255 1.275 ;
       RECT 3.800 0.825 4.130 1.105 ;
-      RECT 3.790 1.105 5.015 1.275 ;
+      RECT 3.800 1.105 5.015 1.275 ;
       RECT 4.845 1.275 5.015 2.420 ;
       RECT 0.875 1.420 1.205 1.630 ;
       RECT 3.340 1.445 3.510 1.910 ;
@@ -204,7 +204,7 @@ MACRO sky130_gt_sc_gt9__dff_1
       RECT 7.595 1.415 7.885 1.460 ;
       RECT 9.110 1.415 9.400 1.460 ;
       RECT 0.115 1.460 7.455 1.600 ;
-      RECT 7.595 1.460 9.490 1.600 ;
+      RECT 7.595 1.460 9.400 1.600 ;
       RECT 0.115 1.600 0.405 1.645 ;
       RECT 0.895 1.600 1.185 1.645 ;
       RECT 3.280 1.600 3.570 1.645 ;
