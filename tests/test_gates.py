@@ -1,11 +1,14 @@
 import dataclasses
 import math
+import subprocess
+import sys
 
 import klayout.db as db
 import pytest
 
-from glidetrack import cell, gates, netlist, order, rules, template
-from glidetrack.geometry import Shape
+from glidetrack import cell, compactor, gates, netlist, order, reader, rules, template
+from glidetrack.geometry import Item, Shape
+from glidetrack.router import RouteError
 
 from conftest import CASES, ROOT, cell_plan, table_without
 
@@ -103,6 +106,92 @@ def test_notches_nearer_than_psd_2_are_cut_as_one(table, gt9):
             found = gates._implant(band, licons, table, 4000)
             assert len(found) == pieces, gap
             assert region(found).bbox() == db.Box(0, band.bottom, 4000, band.top)
+
+
+def test_a_merged_notch_steps_with_its_notches_and_keeps_psdm_over_the_shallower_one(table, gt9):
+    band = Shape("psdm", 0, gt9.psdm_bottom, 4000, gt9.height + gt9.implant_overhang, None, "psdm")
+    space, size = rule(table, "licon.9"), rule(table, "licon.1")
+    low, high = gt9.psdm_bottom, gt9.psdm_bottom + 200
+
+    def licon(left, bottom):
+        return Shape("licon", left, bottom, left + size, bottom + size, "A", "pad", ("licon", "poly_licon"))
+
+    first, second = 1000, 1000 + size + 2 * space + 100
+    for deep, shallow in ((first, second), (second, first)):
+        licons = [licon(deep, high), licon(shallow, low)]
+        for given in (licons, licons[::-1]):
+            psdm = region(gates._implant(band, given, table, 4000))
+            # psdm from licon.9 above the shallower licon up, where a P diffusion may stand psd.5a above it
+            assert (db.Region(db.Box(shallow - space, low + size + space, shallow + size + space, band.top)) - psdm).is_empty()
+            assert (psdm & db.Region(db.Box(deep - space, band.bottom, deep + size + space, high + size + space))).is_empty()
+            assert psdm.width_check(rule(table, "psd.1")).is_empty() and psdm.space_check(rule(table, "psd.2")).is_empty()
+
+
+def pad_item(name, order_of, x, bottom, top, net="A"):
+    return Item(name, order_of, [Shape("li1", 0, bottom, 330, top, net, f"{name}.pad", joins=True)], x=x)
+
+
+@pytest.mark.parametrize("bottom, crowded", [(0, False), (270, True), (400, True)])
+def test_shapes_of_one_net_that_no_fill_can_join_are_spaced_with_the_later_column_right(table, bottom, crowded):
+    # the second pad faces the first across 300, 30 or nothing of its height, 0.1 um apart in x
+    first, second = pad_item("g1", 1, 0, 0, 300), pad_item("g3", 3, 430, bottom, bottom + 300)
+    for items in ([first, second], [second, first]):
+        found = gates._crowded(items, table)
+        assert found == ([("g1", "g3", 330 + rule(table, "li.3"))] if crowded else []), bottom
+
+
+def test_shapes_of_two_nets_or_far_apart_are_left_to_the_compactor(table):
+    assert gates._crowded([pad_item("g1", 1, 0, 0, 300), pad_item("g3", 3, 430, 270, 570, net="B")], table) == []
+    assert gates._crowded([pad_item("g1", 1, 0, 0, 300), pad_item("g3", 3, 330 + rule(table, "li.3"), 270, 570)], table) == []
+
+
+def li1(left, right, net="A", bottom=0, top=300):
+    return Shape("li1", left, bottom, right, top, net, f"{net}{left}", joins=True)
+
+
+def test_a_gap_of_one_net_is_filled_once_and_refused_beside_another_net(table):
+    pair = [li1(0, 200), li1(300, 500)]
+    (fill,) = gates._joined(table, pair, "case")
+    assert (fill.left, fill.right, fill.bottom, fill.top) == (200, 300, 0, 300)
+    assert gates._joined(table, pair + [li1(0, 500)], "case") == []
+    with pytest.raises(RouteError, match="li1 of A"):
+        gates._joined(table, pair + [li1(200, 300, net="B", bottom=400, top=600)], "case")
+
+
+def test_a_layer_with_no_spacing_row_is_not_joined(tmp_path):
+    assert gates._joined(table_without(tmp_path, "li.3"), [li1(0, 200), li1(300, 500)], "case") == []
+
+
+def test_a_track_wire_ends_at_its_columns_own_li1_or_at_the_columns_reach_where_it_has_none():
+    column = Item("g1", 1, [li1(90, 260, bottom=0, top=500)], x=1000)
+    assert gates._ends(column, "A", "li1", (100, 270)) == (1090, 1260)
+    assert gates._ends(column, "B", "li1", (100, 270)) == (-math.inf, math.inf)
+    assert gates._ends(column, "A", "li1", (400, 570)) == (-math.inf, math.inf)
+
+
+def test_a_gate_column_under_which_a_strip_passes_stays_between_that_strips_gates(tmp_path):
+    path = tmp_path / "sky130_gt_sc_gt9__foreign_offset_nand2.gds"
+    subprocess.run([sys.executable, str(CASES / "foreign_offset_nand2" / "draw.py"), str(path)], check=True, capture_output=True)
+    row = gates.columns(reader.recover(path).plan.arrangement)
+    names = {column.name: ("".join(finger.gate + finger.band for finger in (column.p, column.n) if finger)) for column in row
+             if column.kind == "gate"}
+    found = {(names[left], names[right]) for left, right, _ in gates._passing(row)}
+    assert {distance for _, _, distance in gates._passing(row)} == {0}
+    # VPWR passes in the P band under lone N B, and the uncontacted N node under lone P B and lone P A
+    assert found == {("BpBn", "Bn"), ("Bn", "Bp"), ("Bp", "An"), ("Bn", "Ap"), ("Ap", "An")}
+
+
+def test_the_row_is_refused_where_shapes_of_one_net_crowd_each_other_after_every_compaction(table, gt9, monkeypatch):
+    calls = []
+
+    def always(items, rules):
+        calls.append(1)
+        return [(items[0].name, items[-1].name, len(calls))]
+
+    monkeypatch.setattr(gates, "_crowded", always)
+    with pytest.raises(compactor.CompactionError, match="still crowd"):
+        cell.build(cell_plan("inv_1"), gt9, table)
+    assert len(calls) == gates.SPACING_LIMIT
 
 
 @pytest.mark.parametrize("offset", [0, 60])
