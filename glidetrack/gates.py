@@ -1,4 +1,5 @@
 import dataclasses
+import math
 
 from . import channel, compactor, order, primitives, template as templates
 from .geometry import Item, Label, Shape
@@ -10,8 +11,12 @@ from .rules import GRID
 
 # tries of the channel router: each dogleg and each track looked at for a net counts one
 ROUTE_LIMIT = 10000
+# compactions that may each space more shapes of one net that no fill can join
+SPACING_LIMIT = 20
 # the group of the psdm that columns carry for compaction, which is not drawn
 IMPLANT = "psdm_of_column"
+# layers whose shapes of one net are joined where they come nearer than their spacing
+JOINED = ("li1", "poly", "met1")
 # the group of every npc: pads' npc may overlap, and gaps under npc.2 between them are filled after placement
 NITRIDE = "npc"
 
@@ -322,17 +327,24 @@ def _draw(plan, arrangement, template, rules):
             raise RouteError(f"{plan.name}: pin {net} has no li1 in its column")
         # the label keeps one grid step inside its shape, so that no tool reads it as on the shape's edge
         items[index].snap = (*template.pin_x, shape.left + GRID, shape.right - GRID)
-    extra = _wider_neighbours(arrangement, row, rules)
+    extra = _wider_neighbours(arrangement, row, rules) + _passing(row)
     # psdm of a column reaches the cell edge as the drawn band does, so it asks no room there; npc keeps the whole
     # of npc.2 from the edge, since the kit's cells draw theirs up to their edge
     margins = {"psdm": 0, "npc": rules.need("spacing", "npc", "npc")}
-    width = compactor.compact(items, rules, template.site_width, extra, margins=margins)
+    for _ in range(SPACING_LIMIT):
+        width = compactor.compact(items, rules, template.site_width, extra, margins=margins)
+        crowded = [found for found in _crowded(items, rules) if found not in extra]
+        if not crowded:
+            break
+        extra += crowded
+    else:
+        raise compactor.CompactionError(f"{plan.name}: shapes of one net still crowd each other after {SPACING_LIMIT} compactions")
     problems = compactor.violations(items, rules)
     if problems:
         raise compactor.CompactionError(f"{plan.name}: " + "; ".join(problems))
     shapes = merge_diffusion([shape for item in items for shape in item.placed() if shape.group != IMPLANT])
     shapes += _segments(routing, ordered, items, rules)
-    shapes += fill_gaps(rules, shapes)
+    shapes += _joined(rules, shapes, plan.name)
     shapes += _nitride(shapes, rules)
     shapes += rails(rules, template, width)
     layers = wells(template, width)
@@ -345,6 +357,22 @@ def _draw(plan, arrangement, template, rules):
     labels += inner_labels(plan, shapes)
     return Drawn(full_name(template, plan.name), template, width, height, shapes, labels, plan.ports, plan.domain, "core",
                  arrangement)
+
+
+def _passing(row):
+    """Constraints that keep a gate column under which a strip only passes between that strip's gates on either side,
+    so that the passing diffusion, as narrow as the narrower of the two, reaches past neither gate's own."""
+    found = []
+    for column in row:
+        for band, (strip, _) in column.passing.items():
+            owners = [other for other in row if other.kind == "gate" and other.strips.get(band) == strip]
+            before = [other for other in owners if other.order < column.order]
+            after = [other for other in owners if other.order > column.order]
+            if before:
+                found.append((before[-1].name, column.name, 0))
+            if after:
+                found.append((column.name, after[0].name, 0))
+    return found
 
 
 def _wider_neighbours(arrangement, row, rules):
@@ -551,6 +579,58 @@ def _column_shapes(column, index, template, rules, extents, joins):
     return shapes
 
 
+def _crowded(items, rules):
+    """Constraints that keep two shapes of one net in different columns their spacing apart, where they come nearer
+    and a fill as wide as the layer's least width can't join them: they face each other across less than that
+    width, or only corner to corner. The column later in the row goes right, as every other constraint has it. A layer
+    with no spacing row in the table asks none."""
+    found = []
+    for layer in JOINED:
+        space, least = rules.get("spacing", layer, layer), rules.get("width", layer, default=GRID)
+        if space is None:
+            continue
+        placed = [(item, shape, shape.moved(item.x)) for item in items for shape in item.shapes if shape.layer == layer and shape.net]
+        for number, (first, a, a_at) in enumerate(placed):
+            for second, b, b_at in placed[number + 1:]:
+                if first is second or a.net != b.net:
+                    continue
+                apart_x = max(b_at.left - a_at.right, a_at.left - b_at.right, 0)
+                apart_y = max(b_at.bottom - a_at.top, a_at.bottom - b_at.top, 0)
+                if not 0 < math.hypot(apart_x, apart_y) < space:
+                    continue
+                facing_x = min(a_at.top, b_at.top) - max(a_at.bottom, b_at.bottom)
+                facing_y = min(a_at.right, b_at.right) - max(a_at.left, b_at.left)
+                if (apart_x and facing_x >= least) or (apart_y and facing_y >= least):
+                    continue
+                (left, one), (right, other) = sorted(((first, a), (second, b)), key=lambda pair: pair[0].order)
+                found.append((left.name, right.name, one.right + space - other.left))
+    return found
+
+
+def _joined(rules, shapes, cell_name):
+    """Fills that join shapes of one net on li1, poly and met1 which come nearer than their spacing, such as the pads
+    of one net in neighbouring columns and their mcon covers. A fill that one shape of its net holds already is left
+    out, and one too near another shape is refused, since its gap would stay open. A layer with no spacing row in
+    the table is left as it is."""
+    fills = []
+    for layer in (layer for layer in JOINED if rules.get("spacing", layer, layer) is not None):
+        for fill in fill_gaps(rules, shapes + fills, layer):
+            if any(shape.layer == layer and shape.net == fill.net and shape.left <= fill.left and shape.right >= fill.right
+                   and shape.bottom <= fill.bottom and shape.top >= fill.top for shape in shapes + fills):
+                continue
+            for shape in shapes + fills:
+                if shape.layer == layer and shape.net == fill.net:
+                    continue
+                needed = rules.spacing(fill.names, shape.names)
+                apart_x = max(shape.left - fill.right, fill.left - shape.right, 0)
+                apart_y = max(shape.bottom - fill.top, fill.bottom - shape.top, 0)
+                if needed is not None and math.hypot(apart_x, apart_y) < needed:
+                    raise RouteError(f"{cell_name}: {layer} of {fill.net} comes nearer than its spacing to itself at "
+                                     f"({fill.left / 1000:g}, {fill.bottom / 1000:g}), where a fill would come too near {shape.net or shape.layer}")
+            fills.append(fill)
+    return fills
+
+
 def _nitride(shapes, rules):
     """npc over each pair of pads' npc that come nearer than npc.2, as one rectangle across both."""
     space = rules.need("spacing", "npc", "npc")
@@ -567,32 +647,58 @@ def _nitride(shapes, rules):
 
 
 def _implant(band, shapes, rules, width):
-    """The psdm band with a notch under each poly licon that comes within licon.9 of it, notches nearer than psd.2
-    to each other or to a cell edge being drawn as one."""
+    """The psdm band with a notch under each poly licon that comes within licon.9 of it.
+
+    Notches nearer than psd.2 to each other or to a cell edge are drawn as one. Its top steps with the notches in
+    it and takes the lower top of two neighbours between them, so that psdm still encloses a P diffusion beside a
+    shallower notch by psd.5a and covers each of its contacts whole.
+    """
     space = rules.need("spacing", "poly_licon", "psdm")
     least = max(rules.need("width", "psdm"), rules.need("spacing", "psdm", "psdm"))
-    notches = sorted([shape.left - space, shape.right + space, shape.top + space] for shape in shapes
+    notches = sorted((shape.left - space, shape.right + space, shape.top + space) for shape in shapes
                      if "poly_licon" in shape.names and shape.top + space > band.bottom)
-    merged = []
+    groups = []
     for notch in notches:
-        if merged and notch[0] - merged[-1][1] < least:
-            merged[-1] = [merged[-1][0], max(merged[-1][1], notch[1]), max(merged[-1][2], notch[2])]
+        if groups and notch[0] - max(high for _, high, _ in groups[-1]) < least:
+            groups[-1].append(notch)
         else:
-            merged.append(notch)
-    if merged and merged[0][0] < least:
-        merged[0][0] = 0
-    if merged and width - merged[-1][1] < least:
-        merged[-1][1] = width
+            groups.append([notch])
     pieces, left = [], 0
-    for low, high, top in merged:
+    for number, group in enumerate(groups):
+        low, high = group[0][0], max(notch[1] for notch in group)
+        if number == 0 and low < least:
+            low = 0
+        if number == len(groups) - 1 and width - high < least:
+            high = width
         if low > left:
             pieces.append(dataclasses.replace(band, left=left, right=low))
-        if top < band.top:
-            pieces.append(dataclasses.replace(band, left=max(low, 0), right=min(high, width), bottom=top))
+        for step_left, step_right, top in _steps(group, low, high):
+            if top < band.top:
+                pieces.append(dataclasses.replace(band, left=max(step_left, 0), right=min(step_right, width), bottom=top))
         left = high
     if left < width:
         pieces.append(dataclasses.replace(band, left=left, right=width))
     return pieces
+
+
+def _steps(notches, low, high):
+    """(left, right, top) of the runs of one merged notch from low to high: under each notch the highest top over it,
+    in a gap between notches the lower of the two tops beside it, and past the first and last notch their tops."""
+    edges = sorted({low, high} | {x for notch in notches for x in notch[:2] if low < x < high})
+    runs = []
+    for left, right in zip(edges, edges[1:]):
+        over = [top for start, end, top in notches if start <= left and right <= end]
+        if over:
+            top = max(over)
+        else:
+            beside = [max((top for start, end, top in notches if end == left), default=None),
+                      max((top for start, end, top in notches if start == right), default=None)]
+            top = min(top for top in beside if top is not None)
+        if runs and runs[-1][2] == top and runs[-1][1] == left:
+            runs[-1] = (runs[-1][0], right, top)
+        else:
+            runs.append((left, right, top))
+    return runs
 
 
 def _gate(rules, *args):
@@ -603,19 +709,31 @@ def _gate(rules, *args):
 
 def _segments(routing, ordered, items, rules):
     """Track wires between the placed columns: li1 or met1 as the track's layer, as tall as an li1 wire or as the
-    least met1 width."""
+    least met1 width, each end inside its column's li1 or mcon cover of the net."""
     shapes = []
     for segment in (segment for found in routing.segments.values() for segment in found):
         track = ordered[segment.track]
-        left, right = items[segment.first].x, items[segment.last].x
         if track.layer == "li1":
             half = rules.need("width", "li1") // 2
-            shapes.append(Shape("li1", left - half, track.y - half, right + half, track.y + half, segment.net, f"track_{segment.net}"))
+            reach = half
         else:
             half = rules.need("width", "met1") // 2
-            cover = rules.need("width", "mcon") // 2 + rules.need("enclosure_end", "met1", "mcon")
-            shapes.append(Shape("met1", left - cover, track.y - half, right + cover, track.y + half, segment.net, f"track_{segment.net}"))
+            reach = rules.need("width", "mcon") // 2 + rules.need("enclosure_end", "met1", "mcon")
+        band = (track.y - half, track.y + half)
+        first, last = items[segment.first], items[segment.last]
+        left = max(first.x - reach, _ends(first, segment.net, track.layer, band)[0])
+        right = min(last.x + reach, _ends(last, segment.net, track.layer, band)[1])
+        shapes.append(Shape(track.layer, left, band[0], right, band[1], segment.net, f"track_{segment.net}"))
     return shapes
+
+
+def _ends(item, net, layer, band):
+    """(left, right) of the item's shapes of the net on the layer across band, which a pad's lean moves off the
+    column's centre, or no bound where the item has none."""
+    found = [shape for shape in item.placed() if shape.layer == layer and shape.net == net and shape.bottom <= band[0] and shape.top >= band[1]]
+    if not found:
+        return (-math.inf, math.inf)
+    return (min(shape.left for shape in found), max(shape.right for shape in found))
 
 
 def _pin_labels(plan, template, items, pin_columns):
