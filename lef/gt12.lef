@@ -16,7 +16,7 @@ MACRO sky130_gt_sc_gt12__inv_1
     ANTENNAGATEAREA 0.229800 ;
     PORT
       LAYER li1 ;
-        RECT 0.365 0.825 0.695 1.035 ;
+        RECT 0.365 1.520 0.695 1.730 ;
     END
   END A
   PIN VGND
@@ -59,14 +59,14 @@ MACRO sky130_gt_sc_gt12__inv_1
     ANTENNADIFFAREA 0.730000 ;
     PORT
       LAYER li1 ;
-        RECT 0.985 0.300 1.155 3.660 ;
+        RECT 0.985 0.630 1.155 2.950 ;
     END
   END Y
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 1.380 0.085 ;
-      RECT 0.175 0.085 0.345 0.610 ;
-      RECT 0.175 2.840 0.345 3.995 ;
+      RECT 0.175 0.085 0.345 0.960 ;
+      RECT 0.175 1.940 0.345 3.995 ;
       RECT 0.000 3.995 1.380 4.165 ;
   END
 END sky130_gt_sc_gt12__inv_1
@@ -84,7 +84,7 @@ MACRO sky130_gt_sc_gt12__dff_1
     ANTENNAGATEAREA 0.159000 ;
     PORT
       LAYER li1 ;
-        RECT 0.515 0.825 0.845 1.035 ;
+        RECT 0.515 1.175 0.845 1.385 ;
     END
   END CLK
   PIN D
@@ -93,7 +93,7 @@ MACRO sky130_gt_sc_gt12__dff_1
     ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 1.950 0.825 2.280 1.035 ;
+        RECT 2.205 1.175 2.535 1.385 ;
     END
   END D
   PIN VGND
@@ -136,96 +136,99 @@ MACRO sky130_gt_sc_gt12__dff_1
     ANTENNADIFFAREA 0.495000 ;
     PORT
       LAYER li1 ;
-        RECT 5.585 0.415 5.755 3.660 ;
+        RECT 5.620 0.575 5.790 2.950 ;
     END
   END Q
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 9.660 0.085 ;
-      RECT 0.720 0.085 0.890 0.610 ;
-      RECT 1.905 0.085 2.075 0.610 ;
-      RECT 4.005 0.085 4.175 0.610 ;
-      RECT 6.050 0.085 6.220 0.610 ;
-      RECT 8.545 0.085 8.715 0.610 ;
-      RECT 0.175 0.300 0.345 3.670 ;
-      RECT 1.385 0.300 1.555 3.670 ;
-      RECT 3.000 0.300 3.170 3.780 ;
-      RECT 4.845 0.300 5.015 1.105 ;
-      RECT 7.450 0.300 7.620 3.780 ;
-      RECT 9.200 0.300 9.370 3.780 ;
-      RECT 2.570 0.765 2.740 1.275 ;
-      RECT 3.340 0.765 3.510 1.165 ;
-      RECT 7.020 0.765 7.190 1.165 ;
-      RECT 7.880 0.765 8.050 1.275 ;
-      RECT 3.800 0.825 4.130 1.105 ;
-      RECT 8.340 0.825 8.670 1.615 ;
-      RECT 5.925 0.960 6.095 1.615 ;
-      RECT 3.800 1.105 5.015 1.275 ;
-      RECT 4.845 1.275 5.015 3.780 ;
-      RECT 0.875 2.780 1.205 2.990 ;
-      RECT 3.340 2.805 3.510 3.270 ;
-      RECT 7.020 2.805 7.190 3.270 ;
-      RECT 8.700 2.805 9.030 3.210 ;
-      RECT 2.570 2.870 2.740 3.315 ;
-      RECT 7.880 2.870 8.050 3.315 ;
-      RECT 4.345 3.000 4.675 3.655 ;
-      RECT 6.400 3.000 6.730 3.655 ;
-      RECT 0.720 3.190 0.890 3.995 ;
-      RECT 1.905 3.470 2.075 3.995 ;
-      RECT 4.005 3.470 4.175 3.995 ;
-      RECT 6.050 3.470 6.220 3.995 ;
-      RECT 8.545 3.470 8.715 3.995 ;
+      RECT 0.720 0.085 0.890 0.960 ;
+      RECT 2.090 0.085 2.260 0.960 ;
+      RECT 4.260 0.085 4.430 0.960 ;
+      RECT 6.085 0.085 6.255 0.960 ;
+      RECT 8.580 0.085 8.750 0.960 ;
+      RECT 0.175 0.630 0.345 2.960 ;
+      RECT 1.570 0.630 1.740 2.960 ;
+      RECT 3.165 0.630 3.335 2.900 ;
+      RECT 5.100 0.630 5.270 2.900 ;
+      RECT 7.485 0.630 7.655 2.900 ;
+      RECT 9.235 0.630 9.405 2.900 ;
+      RECT 2.825 0.765 2.995 1.515 ;
+      RECT 7.915 0.765 8.085 1.515 ;
+      RECT 3.595 1.105 3.765 1.515 ;
+      RECT 7.055 1.105 7.225 1.515 ;
+      RECT 4.055 1.175 4.385 1.615 ;
+      RECT 8.375 1.175 8.705 1.615 ;
+      RECT 5.960 1.310 6.130 1.710 ;
+      RECT 2.825 1.785 2.995 2.370 ;
+      RECT 7.915 1.785 8.085 2.370 ;
+      RECT 1.060 1.880 1.390 2.295 ;
+      RECT 3.595 1.970 3.765 2.370 ;
+      RECT 7.055 1.970 7.225 2.370 ;
+      RECT 4.600 2.100 4.930 2.635 ;
+      RECT 6.435 2.100 6.765 2.635 ;
+      RECT 8.735 2.100 9.065 2.310 ;
+      RECT 0.720 2.290 0.890 3.995 ;
+      RECT 2.090 2.570 2.260 3.995 ;
+      RECT 4.260 2.570 4.430 3.995 ;
+      RECT 6.085 2.570 6.255 3.995 ;
+      RECT 8.580 2.570 8.750 3.995 ;
       RECT 0.000 3.995 9.660 4.165 ;
     LAYER met1 ;
-      RECT 1.325 0.735 1.615 0.780 ;
-      RECT 3.280 0.735 3.570 0.780 ;
-      RECT 6.960 0.735 7.250 0.780 ;
-      RECT 1.325 0.780 7.250 0.920 ;
-      RECT 1.325 0.920 1.615 0.965 ;
-      RECT 3.280 0.920 3.570 0.965 ;
-      RECT 6.960 0.920 7.250 0.965 ;
-      RECT 0.115 1.075 0.405 1.120 ;
-      RECT 2.510 1.075 2.800 1.120 ;
-      RECT 7.820 1.075 8.110 1.120 ;
-      RECT 0.115 1.120 8.110 1.260 ;
-      RECT 0.115 1.260 0.405 1.305 ;
-      RECT 2.510 1.260 2.800 1.305 ;
-      RECT 7.820 1.260 8.110 1.305 ;
-      RECT 5.865 1.415 6.155 1.460 ;
-      RECT 8.360 1.415 8.650 1.460 ;
-      RECT 9.140 1.415 9.430 1.460 ;
-      RECT 5.865 1.460 9.430 1.600 ;
-      RECT 5.865 1.600 6.155 1.645 ;
-      RECT 8.360 1.600 8.650 1.645 ;
-      RECT 9.140 1.600 9.430 1.645 ;
-      RECT 0.115 2.775 0.405 2.820 ;
-      RECT 0.895 2.775 1.185 2.820 ;
-      RECT 3.280 2.775 3.570 2.820 ;
-      RECT 6.960 2.775 7.250 2.820 ;
-      RECT 7.390 2.775 7.680 2.820 ;
-      RECT 8.720 2.775 9.010 2.820 ;
-      RECT 0.115 2.820 7.250 2.960 ;
-      RECT 7.390 2.820 9.010 2.960 ;
-      RECT 0.115 2.960 0.405 3.005 ;
-      RECT 0.895 2.960 1.185 3.005 ;
-      RECT 3.280 2.960 3.570 3.005 ;
-      RECT 6.960 2.960 7.250 3.005 ;
-      RECT 7.390 2.960 7.680 3.005 ;
-      RECT 8.720 2.960 9.010 3.005 ;
-      RECT 1.325 3.115 1.615 3.160 ;
-      RECT 2.510 3.115 2.800 3.160 ;
-      RECT 7.820 3.115 8.110 3.160 ;
-      RECT 1.325 3.160 8.110 3.300 ;
-      RECT 1.325 3.300 1.615 3.345 ;
-      RECT 2.510 3.300 2.800 3.345 ;
-      RECT 7.820 3.300 8.110 3.345 ;
-      RECT 2.940 3.455 3.230 3.500 ;
-      RECT 4.365 3.455 4.655 3.500 ;
-      RECT 6.420 3.455 6.710 3.500 ;
-      RECT 2.940 3.500 6.710 3.640 ;
-      RECT 2.940 3.640 3.230 3.685 ;
-      RECT 4.365 3.640 4.655 3.685 ;
-      RECT 6.420 3.640 6.710 3.685 ;
+      RECT 0.115 0.735 0.405 0.780 ;
+      RECT 2.765 0.735 3.055 0.780 ;
+      RECT 7.855 0.735 8.145 0.780 ;
+      RECT 0.115 0.780 8.145 0.920 ;
+      RECT 0.115 0.920 0.405 0.965 ;
+      RECT 2.765 0.920 3.055 0.965 ;
+      RECT 7.855 0.920 8.145 0.965 ;
+      RECT 1.510 1.075 1.800 1.120 ;
+      RECT 3.535 1.075 3.825 1.120 ;
+      RECT 6.995 1.075 7.285 1.120 ;
+      RECT 1.510 1.120 7.285 1.260 ;
+      RECT 1.510 1.260 1.800 1.305 ;
+      RECT 3.535 1.260 3.825 1.305 ;
+      RECT 6.995 1.260 7.285 1.305 ;
+      RECT 4.075 1.415 4.365 1.460 ;
+      RECT 5.040 1.415 5.330 1.460 ;
+      RECT 5.900 1.415 6.190 1.460 ;
+      RECT 8.395 1.415 8.685 1.460 ;
+      RECT 9.175 1.415 9.465 1.460 ;
+      RECT 4.075 1.460 5.330 1.600 ;
+      RECT 5.900 1.460 9.465 1.600 ;
+      RECT 4.075 1.600 4.365 1.645 ;
+      RECT 5.040 1.600 5.330 1.645 ;
+      RECT 5.900 1.600 6.190 1.645 ;
+      RECT 8.395 1.600 8.685 1.645 ;
+      RECT 9.175 1.600 9.465 1.645 ;
+      RECT 1.510 1.755 1.800 1.800 ;
+      RECT 2.765 1.755 3.055 1.800 ;
+      RECT 7.855 1.755 8.145 1.800 ;
+      RECT 1.510 1.800 8.145 1.940 ;
+      RECT 1.510 1.940 1.800 1.985 ;
+      RECT 2.765 1.940 3.055 1.985 ;
+      RECT 7.855 1.940 8.145 1.985 ;
+      RECT 0.115 2.095 0.405 2.140 ;
+      RECT 1.080 2.095 1.370 2.140 ;
+      RECT 3.535 2.095 3.825 2.140 ;
+      RECT 6.995 2.095 7.285 2.140 ;
+      RECT 7.425 2.095 7.715 2.140 ;
+      RECT 8.755 2.095 9.045 2.140 ;
+      RECT 0.115 2.140 7.285 2.280 ;
+      RECT 7.425 2.140 9.045 2.280 ;
+      RECT 0.115 2.280 0.405 2.325 ;
+      RECT 1.080 2.280 1.370 2.325 ;
+      RECT 3.535 2.280 3.825 2.325 ;
+      RECT 6.995 2.280 7.285 2.325 ;
+      RECT 7.425 2.280 7.715 2.325 ;
+      RECT 8.755 2.280 9.045 2.325 ;
+      RECT 3.105 2.435 3.395 2.480 ;
+      RECT 4.620 2.435 4.910 2.480 ;
+      RECT 6.455 2.435 6.745 2.480 ;
+      RECT 3.105 2.480 6.745 2.620 ;
+      RECT 3.105 2.620 3.395 2.665 ;
+      RECT 4.620 2.620 4.910 2.665 ;
+      RECT 6.455 2.620 6.745 2.665 ;
   END
 END sky130_gt_sc_gt12__dff_1
 
