@@ -263,9 +263,10 @@ of its own.
 sites) wide, in the kit's manner of offset gates. The first fingers of A and B are straight poly lines
 through both bands. The second B finger of the N band stands left of the second B finger of the P band, and
 the second A finger of the P band left of that of the N band, each pair joined by a poly jog in the channel.
-The reader takes it as the columns A, B, lone N B, lone P B, lone P A and lone N A. Its check draws it,
-retargets it to gt12, and runs ``signoff run --only drc,lvs`` on scratch configurations of both layouts
-under ``build/foreign_offset/``.
+The reader takes it as the columns A, B, lone N B, lone P B, lone P A and lone N A. The runs below were
+made by a script of the case, which drew it, retargeted it to gt12 and ran ``signoff run --only drc,lvs``
+on scratch configurations of both layouts. That script was replaced by the check of the drawn cases, which
+judges the case in drc, lvs and abutment in both libraries in CI.
 
 .. list-table::
    :header-rows: 1
@@ -284,7 +285,7 @@ under ``build/foreign_offset/``.
 The gt12 retarget is 3.68 um wide in both runs, one site wider than the gt9 layout. The gt9 layout joins
 each offset pair by a jog with one pad, where the retarget draws each gate as a lone column with a pad of
 its own, but which of these costs the site has not been measured. The width report lists the case as a
-miss. The check is not part of CI.
+miss.
 
 ``tests/test_foreign.py`` requires of the gt12 retarget of both foreign cases that no two
 shapes of one net on poly, li1, met1 or met2 leave a gap or notch narrower than the layer's spacing row in
