@@ -18,7 +18,8 @@ marked in both tables. Unless a row says otherwise, its figures come from ``sign
 extracted netlists at commit ca7c9de (Datasheet, Measured figures). Issue 8 builds the gate generator
 of one-row cells with split gates and the channel router with tracks, draws dff_1 in both libraries and
 runs the retention bench, and its part is marked in rows 6, 11, 13 and 14. The findings of the cell-model review (13 to 17) and the defects of the first review
-follow in tables of their own, and so do the three cases of a second review of the plan.
+follow in tables of their own, and so do the three cases of a second review of the plan and the defects
+that a third review found in the landed tool, which issue 13 repairs.
 
 Findings of the design review
 -----------------------------
@@ -173,8 +174,8 @@ Findings of the design review
      - The fo4 rows at tt and ss.
      - Partly built in issues 2 and 6. inv_1 has one 1.0 um PMOS finger over 0.42 um of NMOS at
        0.19 um, the fastest of 14 extracted sizings with a skew of at most 0.18, and its FO4 skew
-       after extraction is 0.176 at tt and 0.132 at ss (Studies, FO4 of inv_1). The fo4 bench and
-       aonbuf_2 are not built yet.
+       after extraction is 0.178 at tt and 0.134 at ss in both libraries (Studies, FO4 of inv_1, run
+       of commit 60854d8). The fo4 bench and aonbuf_2 are not built yet.
 
 Findings of the cell-model review
 ---------------------------------
@@ -255,7 +256,8 @@ channel router with tracks and dff_1 follow in issue 8, and the two-row always-o
      - Built in issues 6 and 8. inv_1 is one 1.0 um PMOS finger over 0.42 um of NMOS at 0.19 um. The
        gate generator of issue 8 draws it three sites wide, as wide as the kit's inv_1, whatever its
        NMOS length (Row templates, inv_1 width in gt9). The sweep of issue 6 chose the sizing when it
-       was four sites wide (Studies, FO4 of inv_1).
+       was four sites wide, and the sweep of issue 13 chose the same sizing at three sites (Studies,
+       FO4 of inv_1).
 
 Defects found by the first review
 ---------------------------------
@@ -345,3 +347,76 @@ for the plan. The studies, their figures and the rules they give are in Studies.
      - Studies, isolation load, proposes the cell aoniso_2 for the library table. The pending rows
        ``glidetrack:cell:aoniso_2``, ``glidetrack:bench:drowsy_receivers`` and
        ``glidetrack:block:johnson_isolation`` hold it.
+
+Defects found by the third review
+---------------------------------
+
+The third review measured the tool at commit cbebbbd against gates that the project had never drawn,
+against the kit's own cells and against bad input. Issue 13 repairs what it found. Each repair has a test
+or a run that failed before the fix, and its commit says which.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 7 26 25 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test
+     - Status
+   * - Where a band holds two strips under one strip of the other band, the contact columns of the gap
+       between the two strips were sorted so that the second strip's first contact could stand left of
+       the first strip's last. The two diffusions overlapped and joined two nets. The case
+       ``strips_o2bb2ai``, an o2bb2ai whose N band is two strips under one P strip, passed drc and
+       failed lvs in gt9 with VGND shorted to Y, and its gt12 retarget was refused by the reader.
+     - high
+     - The contact columns of a gap keep each band's strip end left of its next strip's start, and a
+       P and an N node share a column only where that order holds in both bands. The compactor keeps
+       the diffusions of two strips difftap.3 apart over each strip's whole run.
+     - ``tests/test_diffusion.py`` requires of every case under ``tests/cases`` and every library cell,
+       drawn in gt9 and retargeted to gt12, that no two strips overlap, touch or come nearer than
+       difftap.3. The check of the drawn cases judges ``strips_o2bb2ai`` in signoff's drc, lvs and
+       abutment in both libraries.
+     - Built. No library cell changed.
+   * - The npc of a gate pad ended 0.20 um from the side of the cell in pads_oai211 (gt9) and
+       router_interleaved (gt9 and gt12). The kit's hd cells draw npc up to their sides at the same
+       height, so abutment beside nand2_1 or dfxtp_1 broke npc.2 (0.27 um). signoff's abutment check
+       places only the library's cells, so the cases were never abutted.
+     - medium
+     - npc keeps the whole of npc.2 from either side of a one-row cell. pads_oai211 grows in gt9 by one
+       site to 3.68 um, and no library cell changes.
+     - ``tests/test_npc_edge.py``, and ``tests/cases/router_signoff/check``, which judges every drawn
+       case under ``tests/cases`` in signoff's drc, lvs and abutment in both libraries in ``make check``.
+       Before the fix it failed abutment:rows_2.72um/npc.2 in gt9.
+     - Built. The two always-on cases miss the abutment item nwell.4 as the headers do, a listed
+       ``tool:`` miss with the placement between tap_1 stacks standing in.
+   * - A P-only and an N-only gate column of one net side by side, as the kit draws some gates,
+       retargeted to gt12 with shapes of one net nearer than their spacing and not merged. The case
+       ``foreign_offset_nand2`` failed poly.2, li.3 and m1.2 in gt12, and of the kit's cells einvp_1
+       failed poly.2 and mux2i_1 met1.2. mux4_2 retargeted with P contacts narrower than licon.1,
+       cut by a merged psdm notch.
+     - high
+     - Shapes of one net on li1, poly and met1 that come nearer than their spacing are joined where
+       they face each other, and otherwise spaced and the row compacted again. Track wires end inside
+       their end columns, and merged psdm notches are stepped so that psdm covers every P contact.
+     - ``tests/test_foreign.py``, ``tests/test_kit_cells.py`` and the rule checks of
+       ``tests/drawn_rules.py``. The check of the drawn cases judges ``foreign_offset_nand2`` in
+       both libraries.
+     - Built. The offset NAND2 is one site wider in gt12, a listed miss of the width report.
+   * - Nothing judged the gt12 layouts of the nineteen kit cells that ``tests/test_kit_cells.py``
+       retargets.
+     - medium
+     - ``tests/cases/kit_cells/check`` runs signoff's drc and lvs on each gt12 layout in a scratch
+       configuration in ``make check``, against a list of expected misses.
+     - The check itself. At commit e8adf75 it found einvp_1 and mux2i_1 failing drc, which the repair
+       of the row above mends.
+     - Built. KIT_ROW_STATUS
+   * - retention_vpwr_error was 11.89 mV (gt9) and 11.46 mV (gt12) at tt against 10 mV, because the
+       retention bench's hold ended at a fixed 6 ms while VPWR still settled.
+     - medium
+     - The hold is 10.75 ms, the time for VPWR to come within 10 mV of its drowsy point and three
+       time constants more of the rail at tt, the slower corner (Studies, retention entry).
+     - The spec row retention_vpwr_error of both configurations, and ``studies/retention_hold/run``,
+       which holds the bench's hold to its rule.
+     - Built. retention_vpwr_error is at most 0.67 mV in both libraries at both corners, and the
+       planted upset still gives retained = 0.

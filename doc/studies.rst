@@ -366,7 +366,8 @@ Every row is from ``studies/retention_hold/run tt`` and ``studies/retention_hold
 8c6c933, which the target ``retention_hold`` of ``studies/Makefile`` runs, after ``signoff run`` of
 both configurations had extracted the cells.
 
-By hand, in gt9 at tt, the rail's time constant is 0.461 pF over 0.287 + 0.073 nS, which is 1.28 ms.
+In gt9 at tt, the rail's time constant worked from the small-signal figures is 0.461 pF over
+0.287 + 0.073 nS, which is 1.28 ms.
 The rated rail capacitor gives 0.25 pF of the 0.461 pF, and the devices and wiring of the block, the
 flops and the header the rest. I over g_MS is 47.5 mV at tt and 42.7 mV at ss, the step in VPWR that
 changes MS's current by a factor of e.
@@ -880,7 +881,7 @@ are summed below.
      - 0.286
      - 0.286
      - 0.319
-   * - input by hand, gate oxide and wiring on A (fF)
+   * - input from the gate oxide and the wiring on A (fF)
      - 2.36
      - 2.17
      - 2.17
@@ -910,7 +911,7 @@ The wiring comes from the netlists of ``signoff extract signoff/gt12.toml`` at e
 ``signoff extract signoff/gt9.toml`` and of ``signoff extract signoff/gt9.toml
 sky130_fd_sc_hd__inv_1``. The delays at cbebbbd come from ``make -C studies fo4`` at that commit, set
 against the kit's figures of the run at 60854d8, and the other delays from the run at 60854d8. The
-input by hand is that of ``studies/fo4_inv_1/input_capacitance.awk``, and the input in the deck at
+input from the gate oxide and wiring is that of ``studies/fo4_inv_1/input_capacitance.awk``, and the input in the deck at
 cbebbbd a quarter of that run's fanout_ff. At cbebbbd, fo4_skew of gt12 was 0.172 at tt and 0.128 at
 ss, and the energy 36.75 and 28.95 fJ. The gt12 wiring on Y fell with the channel too, from 0.388 to
 0.263 fF.
@@ -919,7 +920,7 @@ Second estimate
 ~~~~~~~~~~~~~~~
 
 ``studies/fo4_inv_1/lumped.sp`` runs the same stage with each inv_1 load replaced by a capacitor of
-the input worked out by hand, the gate oxide of both devices at the tt models' oxide thickness
+the input worked out from the netlist, the gate oxide of both devices at the tt models' oxide thickness
 (4.148 nm for nfet_01v8 and 4.23 nm for pfet_01v8_hvt, so 8.325 and 8.163 fF/um2) and the extracted
 wiring on A. The run script takes that input from each extracted netlist with
 ``input_capacitance.awk`` and runs the deck after ``fo4.sp``. The device under test keeps its

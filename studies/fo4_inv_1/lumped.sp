@@ -1,4 +1,4 @@
-* the stage of fo4.sp with each inv_1 load replaced by a capacitor worked out by hand
+* the stage of fo4.sp with each inv_1 load replaced by a capacitor of its gate oxide and wiring
 .include kit.spice
 .include inv_1.spice
 .include load.spice
