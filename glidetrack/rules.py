@@ -10,7 +10,7 @@ GRID = 5  # nm, the manufacturing grid
 KINDS = ("width", "spacing", "enclosure", "enclosure_end", "extension", "area")
 LAYERS = frozenset({"diff", "ndiff", "pdiff", "tap", "ntap", "ptap", "gate_diff", "poly", "gate", "pgate", "licon", "npc",
                     "li1", "mcon", "met1", "via", "met2", "nwell", "nsdm", "psdm", "hvtp",
-                    "poly_licon"})
+                    "poly_licon", "difftap_licon"})
 
 # rule names of the SkyWater SKY130 design rule manual, section "Periphery Rules", for the layers above
 KNOWN = frozenset("""

@@ -44,6 +44,25 @@ def cut_contacts(shapes, table):
     return found
 
 
+def layers_of(shapes, names=("licon", "diff", "tap", "npc")):
+    """Merged regions of the shapes by layer name, as reader.Layout holds a cell read back."""
+    return {name: region(shape for shape in shapes if shape.layer == name) for name in names}
+
+
+def licons_near_npc(layers, table):
+    """(x, y) in nm of each licon on diffusion or tap that npc overlaps or comes nearer to than licon.4, measured
+    corner to corner as the kit's deck measures it. layers holds merged regions by layer name, such as those of
+    layers_of or of a reader.Layout."""
+    space = table.need("spacing", "difftap_licon", "npc")
+    npc = layers["npc"]
+    found = []
+    for polygon in (layers["licon"] & (layers["diff"] + layers["tap"])).each():
+        cut = db.Region(polygon)
+        if not (cut & npc).is_empty() or not cut.separation_check(npc, space).is_empty():
+            found.append((polygon.bbox().left, polygon.bbox().bottom))
+    return found
+
+
 def loose_track_ends(shapes):
     """(layer, net, x, y) in nm of each end of a channel track wire that no other shape of its net on its layer covers,
     so that the wire reaches past its column's own li1 or mcon cover."""

@@ -4,7 +4,7 @@ from glidetrack.geometry import Shape
 from glidetrack.rules import RuleError
 
 from conftest import table_without
-from drawn_rules import crowded, cut_contacts, loose_track_ends
+from drawn_rules import crowded, cut_contacts, layers_of, licons_near_npc, loose_track_ends
 
 
 def li1(left, right, net="A", bottom=0, top=500, group=""):
@@ -70,3 +70,31 @@ def test_a_track_end_past_its_columns_li1_is_loose():
     assert loose_track_ends([column, other_end, inside]) == []
     assert loose_track_ends([column, other_end, past]) == [("li1", "A", -10, 400)]
     assert loose_track_ends([column, past, other_end]) == [("li1", "A", -10, 400)]
+
+
+def diffusion_licon(under="diff"):
+    return [Shape("licon", 0, 100, 170, 270, "Y"), Shape(under, -100, 0, 400, 500, "Y")]
+
+
+def npc_at(dx, dy, left_side=False):
+    """A pad's npc whose nearest corner is dx right of and dy above the licon of diffusion_licon, or as far left of it."""
+    if left_side:
+        return Shape("npc", -dx - 370, 270 + dy, -dx, 640 + dy)
+    return Shape("npc", 170 + dx, 270 + dy, 540 + dx, 640 + dy)
+
+
+@pytest.mark.parametrize("left_side", [False, True])
+@pytest.mark.parametrize("dx, dy, found", [(90, -300, 0), (85, -300, 1), (70, 55, 1), (65, 65, 0), (-50, -300, 1)])
+def test_npc_nearer_than_licon_4_to_a_diffusion_licon_is_found(table, left_side, dx, dy, found):
+    shapes = diffusion_licon() + [npc_at(dx, dy, left_side)]
+    assert len(licons_near_npc(layers_of(shapes), table)) == found
+
+
+def test_npc_near_a_tap_licon_is_found_and_near_a_poly_licon_is_not(table):
+    assert licons_near_npc(layers_of(diffusion_licon("tap") + [npc_at(50, -300)]), table)
+    assert licons_near_npc(layers_of(diffusion_licon("poly") + [npc_at(50, -300)]), table) == []
+
+
+def test_licon_near_npc_needs_the_licon_4_row(tmp_path):
+    with pytest.raises(RuleError):
+        licons_near_npc(layers_of(diffusion_licon() + [npc_at(50, -300)]), table_without(tmp_path, "licon.4"))
