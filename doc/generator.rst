@@ -98,8 +98,14 @@ it. Notches nearer than psd.2 to each other or to a cell edge are drawn as one, 
 notches in it and takes the lower of two neighbouring tops between them. A notch under a pad beside a
 narrow device therefore never reaches into the wider diffusion next to it, and psdm covers every P
 contact whole. For the compactor, each
-column carries psdm around its own P diffusion, so a pad of another column keeps licon.9 from it. The npc
-of two pads nearer than npc.2 is drawn as one rectangle across both, so pads are not spaced for npc.
+column carries psdm around its own P diffusion, so a pad of another column keeps licon.9 from it. A pad's
+npc keeps licon.4 (0.09 um) from every licon on diffusion or tap of another column. The npc of two pads
+nearer than npc.2 is drawn as one rectangle across both, so pads are not spaced for npc. The compactor
+places the columns by each pad's own npc and does not see this rectangle, which covers the whole width of
+both pads and the height between them. Where it would come nearer than licon.4 to a licon on diffusion,
+the row is compacted again with the two pads npc.2 apart, so that no rectangle is needed. In the kit's
+mux4_2 retargeted to gt12, the rectangle of two pads set corner to corner came 0.089 um from the P
+contact beside the lower pad, and the cell keeps its width of 11.5 um with the pads spaced.
 
 Every other layer keeps half its spacing from the sides of the cell, so that two cells of the library
 abut cleanly. npc keeps the whole of npc.2 (0.27 um) from either side instead, because the kit's cells

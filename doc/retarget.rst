@@ -299,7 +299,8 @@ each cell that is read, the recovered devices are compared with the kit's CDL by
 and gate net, one entry per finger. The CDL's special_nfet_01v8 is drawn as a plain nfet_01v8 and is
 compared as one. The test then retargets each cell to gt12, and requires of the gt12 layout that every
 licon is a whole square of licon.1's width, wholly on its diffusion, tap or poly and wholly in one implant,
-and that no two shapes of one net come nearer than their spacing.
+that no two shapes of one net come nearer than their spacing, and that npc keeps licon.4 from every licon
+on diffusion or tap, measured corner to corner as the kit's deck measures it.
 
 .. list-table::
    :header-rows: 1

@@ -333,7 +333,7 @@ def _draw(plan, arrangement, template, rules):
     margins = {"psdm": 0, "npc": rules.need("spacing", "npc", "npc")}
     for _ in range(SPACING_LIMIT):
         width = compactor.compact(items, rules, template.site_width, extra, margins=margins)
-        crowded = [found for found in _crowded(items, rules) if found not in extra]
+        crowded = [found for found in _crowded(items, rules) + _nitride_crowded(items, rules) if found not in extra]
         if not crowded:
             break
         extra += crowded
@@ -632,18 +632,52 @@ def _joined(rules, shapes, cell_name):
 
 
 def _nitride(shapes, rules):
-    """npc over each pair of pads' npc that come nearer than npc.2, as one rectangle across both."""
-    space = rules.need("spacing", "npc", "npc")
+    """npc over each pair of pads' npc that come nearer than npc.2."""
     found = [shape for shape in shapes if shape.layer == "npc"]
-    fills = []
-    for number, a in enumerate(found):
-        for b in found[number + 1:]:
-            apart_x = max(a.left, b.left) - min(a.right, b.right)
-            apart_y = max(a.bottom, b.bottom) - min(a.top, b.top)
-            if (apart_x > 0 or apart_y > 0) and max(apart_x, 0) ** 2 + max(apart_y, 0) ** 2 < space ** 2:
-                fills.append(Shape("npc", min(a.left, b.left), max(min(a.bottom, b.bottom), max(a.bottom, b.bottom) - space),
-                                   max(a.right, b.right), min(max(a.top, b.top), min(a.top, b.top) + space), None, NITRIDE))
-    return fills
+    fills = [_nitride_fill(a, b, rules) for number, a in enumerate(found) for b in found[number + 1:]]
+    return [fill for fill in fills if fill is not None]
+
+
+def _nitride_fill(a, b, rules):
+    """The npc that joins two pads' npc nearer than npc.2, as one rectangle across both, or None where they overlap,
+    touch or keep npc.2 apart."""
+    space = rules.need("spacing", "npc", "npc")
+    apart_x = max(a.left, b.left) - min(a.right, b.right)
+    apart_y = max(a.bottom, b.bottom) - min(a.top, b.top)
+    if apart_x <= 0 and apart_y <= 0 or max(apart_x, 0) ** 2 + max(apart_y, 0) ** 2 >= space ** 2:
+        return None
+    return Shape("npc", min(a.left, b.left), max(min(a.bottom, b.bottom), max(a.bottom, b.bottom) - space), max(a.right, b.right),
+                 min(max(a.top, b.top), min(a.top, b.top) + space), None, NITRIDE)
+
+
+def _nitride_crowded(items, rules):
+    """Constraints that keep two pads' npc npc.2 apart, so that they need no fill, where the fill that would join
+    them comes nearer than the table allows to another shape, such as a diffusion licon under licon.4. The compactor
+    places the columns by each pad's own npc and never sees the fill, which reaches over both pads' columns."""
+    space = rules.need("spacing", "npc", "npc")
+    placed = [(item, shape, shape.moved(item.x)) for item in items for shape in item.shapes]
+    npcs = [entry for entry in placed if entry[1].layer == "npc"]
+    found = []
+    for number, (first, a, a_at) in enumerate(npcs):
+        for second, b, b_at in npcs[number + 1:]:
+            fill = _nitride_fill(a_at, b_at, rules)
+            if fill is None:
+                continue
+            for _, shape, at in placed:
+                needed = rules.spacing(fill.names, shape.names)
+                if shape.layer == "npc" or needed is None:
+                    continue
+                apart_x = max(at.left - fill.right, fill.left - at.right, 0)
+                apart_y = max(at.bottom - fill.top, fill.bottom - at.top, 0)
+                if math.hypot(apart_x, apart_y) < needed:
+                    break
+            else:
+                continue
+            if first is second:
+                raise compactor.CompactionError(f"the npc that joins two pads of {first.name} comes too near {shape.layer} of {shape.group}")
+            (left, one), (right, other) = sorted(((first, a), (second, b)), key=lambda pair: (pair[0].order, pair[0].name))
+            found.append((left.name, right.name, one.right + space - other.left))
+    return found
 
 
 def _implant(band, shapes, rules, width):

@@ -28,7 +28,8 @@ def diffusion_contact(rules, column, band, strip, net, diff, span, reach):
     if reach:
         low, high = min(low, reach[0]), max(high, reach[1])
     side = rules.need("enclosure", "diff", "licon")
-    shapes = [Shape("licon", -half, bottom, half, bottom + size, net, f"{column}.{band}.licon{n}", exempt=frozenset({strip}))
+    shapes = [Shape("licon", -half, bottom, half, bottom + size, net, f"{column}.{band}.licon{n}", ("licon", "difftap_licon"),
+                    exempt=frozenset({strip}))
               for n, bottom in enumerate(bottoms)]
     shapes.append(Shape("li1", -half, low, half, high, net, f"{column}.{band}.li1"))
     kind = "pdiff" if band == "p" else "ndiff"
@@ -61,7 +62,8 @@ def well_tap(rules, column, band, net, tap, reach):
     li_end = rules.need("enclosure_end", "li1", "licon")
     low, high = min(bottoms[0] - li_end, reach[0]), max(bottoms[-1] + size + li_end, reach[1])
     kind = "ptap" if band == "n" else "ntap"
-    shapes = [Shape("licon", -half, bottom, half, bottom + size, net, f"{column}.licon{n}", exempt=frozenset({f"{column}.tap"}))
+    shapes = [Shape("licon", -half, bottom, half, bottom + size, net, f"{column}.licon{n}", ("licon", "difftap_licon"),
+                    exempt=frozenset({f"{column}.tap"}))
               for n, bottom in enumerate(bottoms)]
     shapes.append(Shape("li1", -half, low, half, high, net, f"{column}.li1"))
     shapes.append(Shape("tap", -half, tap[0], half, tap[1], net, f"{column}.tap", ("diff", "tap", kind)))

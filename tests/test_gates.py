@@ -259,6 +259,56 @@ def test_two_pads_npc_nearer_than_npc_2_are_drawn_as_one(table, axis, offset):
                 assert all(polygon.is_box() for polygon in drawn.each())
 
 
+@pytest.mark.parametrize("dx, dy", [(185, 105), (100, 100), (0, 200), (200, 0), (150, -200), (-150, 200), (260, 60)])
+def test_the_fill_of_two_pads_npc_side_by_side_or_corner_to_corner_leaves_no_gap_notch_or_neck(table, dx, dy):
+    space, side = rule(table, "npc.2"), 370
+    # the second pad's lower left corner stands dx right of the first's right edge and dy over the first's top
+    first = Shape("npc", 0, 0, side, side, None, "npc")
+    second = Shape("npc", side + dx, side + dy, 2 * side + dx, 2 * side + dy, None, "npc")
+    for pair in ([first, second], [second, first]):
+        drawn = region(pair + gates._nitride(pair, table))
+        assert drawn.count() == 1
+        assert drawn.space_check(space).is_empty() and drawn.width_check(rule(table, "npc.1")).is_empty()
+
+
+def npc_pad(name, order_of, x, bottom):
+    return Item(name, order_of, [Shape("npc", -185, bottom, 185, bottom + 370, None, "npc")], x=x)
+
+
+def diffusion_licon(name, order_of, x, bottom):
+    return Item(name, order_of, [Shape("licon", -85, bottom, 85, bottom + 170, "Y", f"{name}.licon", ("licon", "difftap_licon"))], x=x)
+
+
+@pytest.mark.parametrize("dx, dy, respaced", [(85, -100, True), (90, -100, False), (70, 55, True), (65, 65, False)])
+@pytest.mark.parametrize("licon_right", [True, False])
+def test_pads_whose_npc_fill_comes_within_licon_4_of_a_diffusion_licon_are_spaced_npc_2_apart(table, dx, dy, respaced, licon_right):
+    space = rule(table, "npc.2")
+    # two pads 0.185 um apart in x and 0.105 in y, the later one lower, as in the kit's mux4_2 retargeted to gt12; the
+    # licon's nearest corner stands dx beside the fill and dy over its top, or as far under its bottom on the left
+    pads = [npc_pad("g1", 1, 0, 475), npc_pad("g2", 2, 555, 0)]
+    fill = gates._nitride_fill(*(shape.moved(item.x) for item in pads for shape in item.shapes), table)
+    if licon_right:
+        licon = diffusion_licon("c3", 3, fill.right + dx + 85, fill.top + dy)
+    else:
+        licon = diffusion_licon("c0", 0, fill.left - dx - 85, fill.bottom - dy - 170)
+    for items in (pads + [licon], [licon] + pads[::-1]):
+        found = gates._nitride_crowded(items, table)
+        assert found == ([("g1", "g2", 185 + space + 185)] if respaced else []), (dx, dy)
+
+
+def test_two_npc_of_one_column_whose_fill_crowds_a_diffusion_licon_are_refused(table):
+    column = Item("g1", 1, [Shape("npc", -185, 0, 185, 370, None, "npc"), Shape("npc", -185, 470, 185, 840, None, "npc")])
+    licon = diffusion_licon("c2", 2, 185 + 50 + 85, 400)
+    with pytest.raises(compactor.CompactionError, match="g1 comes too near licon of c2.licon"):
+        gates._nitride_crowded([column, licon], table)
+
+
+def test_a_poly_licon_beside_an_npc_fill_asks_no_spacing(table):
+    pads = [npc_pad("g1", 1, 0, 475), npc_pad("g2", 2, 555, 0)]
+    pad_licon = Item("g3", 3, [Shape("licon", -85, 500, 85, 670, "B", "g3.licon", ("licon", "poly_licon"))], x=1000)
+    assert gates._nitride_crowded(pads + [pad_licon], table) == []
+
+
 def test_the_npc_of_dff_1_leaves_no_gap_or_notch_under_npc_2(table, dff_1):
     npc = region(shape for shape in dff_1.shapes if shape.layer == "npc")
     assert npc.count() < len([shape for shape in dff_1.shapes if "poly_licon" in shape.names])

@@ -8,7 +8,7 @@ import pytest
 
 from glidetrack import reader, retarget, router, writers
 
-from drawn_rules import crowded, cut_contacts
+from drawn_rules import crowded, cut_contacts, layers_of, licons_near_npc
 
 HD = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A", "libs.ref", "sky130_fd_sc_hd")
 
@@ -126,3 +126,8 @@ def test_every_licon_of_a_kit_cell_retargeted_to_gt12_is_whole(table, gt12_retar
 @pytest.mark.parametrize("name", DRAWN)
 def test_no_two_shapes_of_one_net_in_a_kit_cell_retargeted_to_gt12_come_nearer_than_their_spacing(table, gt12_retargets, name):
     assert crowded(gt12_retargets(name).shapes, table) == []
+
+
+@pytest.mark.parametrize("name", DRAWN)
+def test_npc_keeps_licon_4_from_every_diffusion_licon_of_a_kit_cell_retargeted_to_gt12(table, gt12_retargets, name):
+    assert licons_near_npc(layers_of(gt12_retargets(name).shapes), table) == []

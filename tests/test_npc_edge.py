@@ -7,6 +7,7 @@ from glidetrack import cell, plan, reader, retarget, row, rules, writers
 from glidetrack.geometry import Shape
 
 from conftest import CASES, cell_plan
+from drawn_rules import licons_near_npc
 
 sys.path.insert(0, str(CASES))
 from verdicts import CASE_FILES, discover  # noqa: E402
@@ -58,6 +59,11 @@ def test_every_cell_and_case_keeps_npc_off_its_sides_or_carries_it_to_them(table
     faults = [fault for gds in drawn.values() for fault in npc_edge_faults(reader.Layout(gds), table)]
     assert len(drawn) == 2 * (len(CELLS) + len(discover(CASES)))
     assert faults == []
+
+
+def test_every_cell_and_case_keeps_npc_licon_4_from_its_diffusion_licons(table, drawn):
+    faults = {key: found for key, gds in drawn.items() if (found := licons_near_npc(reader.Layout(gds).layers, table))}
+    assert faults == {}
 
 
 @pytest.mark.parametrize("side", ["left", "right"])
