@@ -333,7 +333,8 @@ def _draw(plan, arrangement, template, rules):
     margins = {"psdm": 0, "npc": rules.need("spacing", "npc", "npc")}
     for _ in range(SPACING_LIMIT):
         width = compactor.compact(items, rules, template.site_width, extra, margins=margins)
-        crowded = [found for found in _crowded(items, rules) + _nitride_crowded(items, rules) if found not in extra]
+        crowded = [found for found in _crowded(items, rules) + _nitride_crowded(items, rules) + _shared_mcons(items, rules)[1]
+                   if found not in extra]
         if not crowded:
             break
         extra += crowded
@@ -342,7 +343,9 @@ def _draw(plan, arrangement, template, rules):
     problems = compactor.violations(items, rules)
     if problems:
         raise compactor.CompactionError(f"{plan.name}: " + "; ".join(problems))
-    shapes = merge_diffusion([shape for item in items for shape in item.placed() if shape.group != IMPLANT])
+    left_out = set(_shared_mcons(items, rules)[0])
+    shapes = merge_diffusion([shape for item in items for shape in item.placed()
+                              if shape.group != IMPLANT and (item.name, shape.group) not in left_out])
     shapes += _segments(routing, ordered, items, rules)
     shapes += _joined(rules, shapes, plan.name)
     shapes += _nitride(shapes, rules)
@@ -572,11 +575,55 @@ def _column_shapes(column, index, template, rules, extents, joins):
             near[1].top = y + (near[1].top - near[0])
             continue
         for shape in primitives.mcon(rules, net, x, y, f"{group}.m{y}"):
+            # an mcon may come near one of its net in another column, which _shared_mcons then leaves out or spaces
+            shape.joins = True
             if shape.layer == "met1":
-                shape.joins = True
                 last[net] = (y, shape)
             shapes.append(shape)
     return shapes
+
+
+def _shared_mcons(items, rules):
+    """Two mcons of one net in different columns that come nearer than ct.2, as (left out, constraints).
+
+    Where the two stand on one track and the li1 under them overlaps by at least the least li1 width, the later one
+    is left out, given as (item name, group), and the earlier joins both columns to the track. Any other pair is kept
+    ct.2 apart by a constraint, with the later column right.
+    """
+    space = rules.need("spacing", "mcon", "mcon")
+    least = rules.need("width", "li1")
+    placed = [(item, shape, shape.moved(item.x)) for item in items for shape in item.shapes if shape.layer == "mcon" and shape.net]
+    left_out, found = [], []
+    for number, (first, a, a_at) in enumerate(placed):
+        for second, b, b_at in placed[number + 1:]:
+            if first is second or a.net != b.net:
+                continue
+            apart_x = max(b_at.left - a_at.right, a_at.left - b_at.right, 0)
+            apart_y = max(b_at.bottom - a_at.top, a_at.bottom - b_at.top, 0)
+            if math.hypot(apart_x, apart_y) >= space:
+                continue
+            (left, one, one_at), (right, other, other_at) = sorted(((first, a, a_at), (second, b, b_at)),
+                                                                   key=lambda entry: (entry[0].order, entry[0].name))
+            if (one_at.bottom, one_at.top) == (other_at.bottom, other_at.top) and _li1_overlap(left, one_at, right, other_at, least):
+                left_out.append((right.name, other.group))
+            else:
+                found.append((left.name, right.name, one.right + space - other.left))
+    return left_out, found
+
+
+def _li1_overlap(left, left_mcon, right, right_mcon, least):
+    """Whether li1 of the mcons' net under the left mcon overlaps li1 under the right one by at least least along
+    one axis, so that the two are one piece of li1 with no neck narrower than the least li1 width."""
+    def under(item, mcon):
+        return [shape for shape in item.placed() if shape.layer == "li1" and shape.net == mcon.net and shape.left <= mcon.left
+                and shape.right >= mcon.right and shape.bottom <= mcon.bottom and shape.top >= mcon.top]
+    for a in under(left, left_mcon):
+        for b in under(right, right_mcon):
+            across = min(a.right, b.right) - max(a.left, b.left)
+            along = min(a.top, b.top) - max(a.bottom, b.bottom)
+            if across > 0 and along > 0 and max(across, along) >= least:
+                return True
+    return False
 
 
 def _crowded(items, rules):

@@ -112,3 +112,8 @@ def test_every_licon_of_a_foreign_retarget_is_whole(retargets, table, case):
 @pytest.mark.parametrize("case", ["foreign_nand2", "foreign_offset_nand2"])
 def test_each_track_wire_of_a_foreign_retarget_ends_inside_its_columns(retargets, case):
     assert loose_track_ends(retargets[case][2].shapes) == []
+
+
+def test_the_offset_nand2_retargets_to_gt12_no_wider_than_its_gt9_layout(retargets):
+    source, _, drawn = retargets["foreign_offset_nand2"]
+    assert drawn.width <= reader.Layout(source).width

@@ -309,6 +309,52 @@ def test_a_poly_licon_beside_an_npc_fill_asks_no_spacing(table):
     assert gates._nitride_crowded(pads + [pad_licon], table) == []
 
 
+def mcon_column(name, order_of, x, mcon_left, li1=(-85, 85, 0, 1000), y=400, net="A"):
+    """A column with li1 of the net and an mcon on it at y, its left edge mcon_left from the column's x."""
+    left, right, bottom, top = li1
+    return Item(name, order_of, [Shape("li1", left, bottom, right, top, net, f"{name}.li1", joins=True),
+                                 Shape("mcon", mcon_left, y, mcon_left + 170, y + 170, net, f"{name}.m{y}.mcon", joins=True)], x=x)
+
+
+@pytest.mark.parametrize("apart", [0, 10, 185])
+def test_a_later_mcon_of_one_net_on_one_track_over_joined_li1_is_left_out(table, apart):
+    # li1 of the second column reaches left under the first mcon, as a leaned pad does
+    first = mcon_column("g1", 1, 0, -85)
+    second = mcon_column("g3", 3, 170 + apart, -85, li1=(-85 - 170 - apart, 85, 300, 700))
+    for items in ([first, second], [second, first]):
+        assert gates._shared_mcons(items, table) == ([("g3", "g3.m400.mcon")], [])
+
+
+def test_mcons_of_one_net_ct_2_apart_are_both_kept(table):
+    space = rule(table, "ct.2")
+    first = mcon_column("g1", 1, 0, -85)
+    second = mcon_column("g3", 3, 170 + space, -85, li1=(-85 - 170 - space, 85, 300, 700))
+    assert gates._shared_mcons([first, second], table) == ([], [])
+
+
+@pytest.mark.parametrize("overlap, shared", [(5, True), (0, False), (-5, False)])
+def test_mcons_of_one_net_are_shared_only_where_their_li1_overlaps(table, overlap, shared):
+    # the mcons stand 10 nm apart, and the second column's li1 reaches overlap past the first column's li1
+    space = rule(table, "ct.2")
+    first = mcon_column("g1", 1, 0, -85)
+    second = mcon_column("g3", 3, 180, -85, li1=(-95 - overlap, 85, 300, 700))
+    for items in ([first, second], [second, first]):
+        found = gates._shared_mcons(items, table)
+        assert found == (([("g3", "g3.m400.mcon")], []) if shared else ([], [("g1", "g3", 85 + space + 85)])), overlap
+
+
+def test_mcons_of_one_net_on_two_tracks_or_over_li1_apart_are_spaced_ct_2(table):
+    space = rule(table, "ct.2")
+    first = mcon_column("g1", 1, 0, -85)
+    for second in (mcon_column("g3", 3, 100, -85, y=500), mcon_column("g3", 3, 300, -85, li1=(-85, 85, 0, 1000))):
+        for items in ([first, second], [second, first]):
+            assert gates._shared_mcons(items, table) == ([], [("g1", "g3", 85 + space + 85)])
+
+
+def test_mcons_of_two_nets_are_left_to_the_compactor(table):
+    assert gates._shared_mcons([mcon_column("g1", 1, 0, -85), mcon_column("g3", 3, 100, -85, net="B")], table) == ([], [])
+
+
 def test_the_npc_of_dff_1_leaves_no_gap_or_notch_under_npc_2(table, dff_1):
     npc = region(shape for shape in dff_1.shapes if shape.layer == "npc")
     assert npc.count() < len([shape for shape in dff_1.shapes if "poly_licon" in shape.names])
