@@ -137,6 +137,11 @@ The router keeps li.3 between strips of different nets in a column and between a
 strip in its span, and keeps mcons of two nets in one column 0.37 um apart. Two tracks of one net nearer
 than that share one mcon under a met1 bar. The compactor keeps every other distance along x.
 
+mcons of one net in different columns may come near each other. Where two of them on one track come nearer
+than ct.2 (0.19 um) and the li1 under them overlaps, the later one is left out and the earlier joins both
+columns to the track, as beside a lone P gate and a lone N gate of one input whose pads lean toward each
+other. Any other two are kept ct.2 apart, and the row is compacted again.
+
 Floorplan of dff_1
 ------------------
 

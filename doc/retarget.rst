@@ -280,15 +280,24 @@ under ``build/foreign_offset/``.
    * - at 1a81372
      - drc and lvs clean
      - drc and lvs clean
+   * - at b6cd857
+     - drc and lvs clean
+     - drc and lvs clean
 
-The gt12 retarget is 3.68 um wide in both runs, one site wider than the gt9 layout. The gt9 layout joins
-each offset pair by a jog with one pad, where the retarget draws each gate as a lone column with a pad of
-its own, but which of these costs the site has not been measured. The width report lists the case as a
-miss. The check is not part of CI.
+The gt12 retarget was 3.68 um wide in the first two runs, one site wider than the gt9 layout. The gt9
+layout joins each offset pair by a jog with one pad, where the retarget draws each gate as a lone column
+with a pad of its own. The compactor's longest path ran through the pads of A. Both of them join the met1
+track of A at y = 1.19 um by an mcon, and two mcons in neighbouring columns were kept ct.2 apart whatever
+their net, so the lone N gate of A stood 0.54 um right of the lone P gate. The li1 of the two pads
+overlaps, so one mcon joins both to the track, and the generator now leaves out the second (Gate
+generator and channel router, Channel router). At b6cd857 the retarget is 3.22 um wide, as wide as the gt9
+layout, and the width report no longer lists the case as a miss. The check is not part of CI, and
+``tests/cases/router_signoff/check`` judges the case in both libraries.
 
 ``tests/test_foreign.py`` requires of the gt12 retarget of both foreign cases that no two
 shapes of one net on poly, li1, met1 or met2 leave a gap or notch narrower than the layer's spacing row in
 ``rules/sky130.toml``, that every licon is whole, and that every track wire ends inside its end columns.
+It requires of the offset NAND2 that its gt12 retarget is no wider than its gt9 layout.
 
 The kit's own cells
 -------------------

@@ -120,8 +120,8 @@ The plans under ``tests/cases`` are cells that the library does not hold, and ar
      - 1.00
    * - foreign_offset_nand2
      - 3.22
-     - 3.68
-     - 1.14
+     - 3.22
+     - 1.00
    * - pads_aoi211
      - 3.68
      - 3.22
@@ -177,4 +177,4 @@ The plans under ``tests/cases`` are cells that the library does not hold, and ar
 
 Misses among the test cases:
 
-- foreign_offset_nand2 the target is 0.46 um wider than the source.
+None of these cells is a miss.
