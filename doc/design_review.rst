@@ -402,7 +402,8 @@ or a run that failed before the fix, and its commit says which.
      - ``tests/test_foreign.py``, ``tests/test_kit_cells.py`` and the rule checks of
        ``tests/drawn_rules.py``. The check of the drawn cases judges ``foreign_offset_nand2`` in
        both libraries.
-     - Built. The offset NAND2 is one site wider in gt12, a listed miss of the width report.
+     - Built. The offset NAND2 is 3.22 um wide in both libraries, since two pads of one net on one
+       track now share one mcon.
    * - Nothing judged the gt12 layouts of the nineteen kit cells that ``tests/test_kit_cells.py``
        retargets.
      - medium
@@ -410,7 +411,9 @@ or a run that failed before the fix, and its commit says which.
        configuration in ``make check``, against a list of expected misses.
      - The check itself. At commit e8adf75 it found einvp_1 and mux2i_1 failing drc, which the repair
        of the row above mends.
-     - Built. KIT_ROW_STATUS
+     - Built. All twenty cells of the list, mux4_2 added, pass drc and lvs in gt12. mux4_2 first
+       failed licon.4 at a joining rectangle of two pads' npc, which the compactor now keeps licon.4
+       from diffusion contacts.
    * - retention_vpwr_error was 11.89 mV (gt9) and 11.46 mV (gt12) at tt against 10 mV, because the
        retention bench's hold ended at a fixed 6 ms while VPWR still settled.
      - medium

@@ -281,15 +281,23 @@ judges the case in drc, lvs and abutment in both libraries in CI.
    * - at 1a81372
      - drc and lvs clean
      - drc and lvs clean
+   * - at b6cd857
+     - drc and lvs clean
+     - drc and lvs clean
 
-The gt12 retarget is 3.68 um wide in both runs, one site wider than the gt9 layout. The gt9 layout joins
-each offset pair by a jog with one pad, where the retarget draws each gate as a lone column with a pad of
-its own, but which of these costs the site has not been measured. The width report lists the case as a
-miss.
+The gt12 retarget was 3.68 um wide in the first two runs, one site wider than the gt9 layout. The gt9
+layout joins each offset pair by a jog with one pad, where the retarget draws each gate as a lone column
+with a pad of its own. The compactor's longest path ran through the pads of A. Both of them join the met1
+track of A at y = 1.19 um by an mcon, and two mcons in neighbouring columns were kept ct.2 apart whatever
+their net, so the lone N gate of A stood 0.54 um right of the lone P gate. The li1 of the two pads
+overlaps, so one mcon joins both to the track, and the generator now leaves out the second (Gate
+generator and channel router, Channel router). At b6cd857 the retarget is 3.22 um wide, as wide as the gt9
+layout, and the width report no longer lists the case as a miss.
 
 ``tests/test_foreign.py`` requires of the gt12 retarget of both foreign cases that no two
 shapes of one net on poly, li1, met1 or met2 leave a gap or notch narrower than the layer's spacing row in
 ``rules/sky130.toml``, that every licon is whole, and that every track wire ends inside its end columns.
+It requires of the offset NAND2 that its gt12 retarget is no wider than its gt9 layout.
 
 The kit's own cells
 -------------------
@@ -300,7 +308,8 @@ each cell that is read, the recovered devices are compared with the kit's CDL by
 and gate net, one entry per finger. The CDL's special_nfet_01v8 is drawn as a plain nfet_01v8 and is
 compared as one. The test then retargets each cell to gt12, and requires of the gt12 layout that every
 licon is a whole square of licon.1's width, wholly on its diffusion, tap or poly and wholly in one implant,
-and that no two shapes of one net come nearer than their spacing.
+that no two shapes of one net come nearer than their spacing, and that npc keeps licon.4 from every licon
+on diffusion or tap, measured corner to corner as the kit's deck measures it.
 
 .. list-table::
    :header-rows: 1
@@ -325,4 +334,17 @@ beside tap_1, in a scratch configuration of kind cells. The schematic of each is
 cell under its gt12 name, with its devices as they are, since none is a sleep device. ``make check``
 runs it, and ``tests/cases/verdicts.py`` judges its report against the expected misses of
 ``tests/cases/kit_cells/misses.toml``.
-KIT_RESULTS_PLACEHOLDER
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run of the check
+     - Result
+   * - at commit e8adf75, nineteen cells
+     - All pass lvs. einvp_1 fails drc poly.2, its two pads of TE 0.18 um apart and not merged, and
+       mux2i_1 fails m1.2 and met1.2, a notch of 0.07 um in the met1 of one inner net.
+   * - after the joining of shapes of one net and the logic part of the bands, twenty cells with mux4_2
+     - All pass lvs. mux4_2 fails drc licon.4, a joining rectangle of two pads' npc 0.089 um from a P
+       contact.
+   * - at commit 40f4fde and later
+     - All twenty pass drc and lvs, and the list of expected misses is empty.
