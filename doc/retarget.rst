@@ -346,5 +346,5 @@ runs it, and ``tests/cases/verdicts.py`` judges its report against the expected 
    * - after the joining of shapes of one net and the logic part of the bands, twenty cells with mux4_2
      - All pass lvs. mux4_2 fails drc licon.4, a joining rectangle of two pads' npc 0.089 um from a P
        contact.
-   * - at commit 40f4fde and later
+   * - at commit b6cd857
      - All twenty pass drc and lvs, and the list of expected misses is empty.
