@@ -434,6 +434,27 @@ retention_vpwr_error within 0.1 mV of signoff's. At ss the hold lasts more than 
 so the 0.4 mV that remains there is a standing difference between the end of the transient and the
 DC point, not settling.
 
+The gt12 cells changed after that run, when one-row logic devices moved into the logic part of each
+band (Studies, FO4 of inv_1). The clean-clone CI run of commit 58b1201 on two cores then printed the
+figures below, and ``benches/upset`` in the same run gave retained = 0 at both corners in both
+libraries.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Library
+     - retention_vpwr_error at tt, mV
+     - retention_vpwr_error at ss, mV
+     - retained
+   * - gt9
+     - 0.44
+     - 0.45
+     - 1 at both corners
+   * - gt12
+     - 0.40
+     - 0.46
+     - 1 at both corners
+
 The decks that signoff ran at cbebbbd and 8c6c933 were copied and timed in ngspice on one thread,
 one after another, in two passes on the eight-core machine with other work running on it. One run of
 the bench took 3.3 to 6.1 s with the 6 ms hold, of which the analyses took 1.6 to 3.0 s, and 4.3 to
