@@ -61,7 +61,8 @@ Findings of the design review
        and voids its run otherwise. Both wake rows have a crossing at both corners. The retention
        bench runs as one transient (Studies, retention entry). Issue 13 lengthens its hold from 6 ms
        to 10.75 ms, the settling of VPWR and three time constants of the rail at tt, and
-       retention_vpwr_error is then at most 0.67 mV in both libraries at both corners.
+       retention_vpwr_error is then at most 0.46 mV in both libraries at both corners (CI run of
+       58b1201, Studies, retention entry).
    * - 3
      - The drowsy window held the sleep level and the level with MD1's contact missing, so it told
        neither fault apart.
@@ -421,5 +422,5 @@ or a run that failed before the fix, and its commit says which.
        time constants more of the rail at tt, the slower corner (Studies, retention entry).
      - The spec row retention_vpwr_error of both configurations, and ``studies/retention_hold/run``,
        which holds the bench's hold to its rule.
-     - Built. retention_vpwr_error is at most 0.67 mV in both libraries at both corners, and the
-       planted upset still gives retained = 0.
+     - Built. retention_vpwr_error is at most 0.46 mV in both libraries at both corners in the CI run
+       of 58b1201, and the planted upset still gives retained = 0.
