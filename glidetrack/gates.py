@@ -592,23 +592,29 @@ def _shared_mcons(items, rules):
     """
     space = rules.need("spacing", "mcon", "mcon")
     least = rules.need("width", "li1")
-    placed = [(item, shape, shape.moved(item.x)) for item in items for shape in item.shapes if shape.layer == "mcon" and shape.net]
     left_out, found = [], []
+    for (first, a, a_at), (second, b, b_at), apart_x, apart_y in _same_net_pairs(items, "mcon"):
+        if math.hypot(apart_x, apart_y) >= space:
+            continue
+        (left, one, one_at), (right, other, other_at) = sorted(((first, a, a_at), (second, b, b_at)),
+                                                               key=lambda entry: (entry[0].order, entry[0].name))
+        if (one_at.bottom, one_at.top) == (other_at.bottom, other_at.top) and _li1_overlap(left, one_at, right, other_at, least):
+            left_out.append((right.name, other.group))
+        else:
+            found.append((left.name, right.name, one.right + space - other.left))
+    return left_out, found
+
+
+def _same_net_pairs(items, layer):
+    """Each two shapes of one net on the layer in different columns, placed, with their gaps along x and y."""
+    placed = [(item, shape, shape.moved(item.x)) for item in items for shape in item.shapes if shape.layer == layer and shape.net]
     for number, (first, a, a_at) in enumerate(placed):
         for second, b, b_at in placed[number + 1:]:
             if first is second or a.net != b.net:
                 continue
             apart_x = max(b_at.left - a_at.right, a_at.left - b_at.right, 0)
             apart_y = max(b_at.bottom - a_at.top, a_at.bottom - b_at.top, 0)
-            if math.hypot(apart_x, apart_y) >= space:
-                continue
-            (left, one, one_at), (right, other, other_at) = sorted(((first, a, a_at), (second, b, b_at)),
-                                                                   key=lambda entry: (entry[0].order, entry[0].name))
-            if (one_at.bottom, one_at.top) == (other_at.bottom, other_at.top) and _li1_overlap(left, one_at, right, other_at, least):
-                left_out.append((right.name, other.group))
-            else:
-                found.append((left.name, right.name, one.right + space - other.left))
-    return left_out, found
+            yield (first, a, a_at), (second, b, b_at), apart_x, apart_y
 
 
 def _li1_overlap(left, left_mcon, right, right_mcon, least):
@@ -636,21 +642,15 @@ def _crowded(items, rules):
         space, least = rules.get("spacing", layer, layer), rules.get("width", layer, default=GRID)
         if space is None:
             continue
-        placed = [(item, shape, shape.moved(item.x)) for item in items for shape in item.shapes if shape.layer == layer and shape.net]
-        for number, (first, a, a_at) in enumerate(placed):
-            for second, b, b_at in placed[number + 1:]:
-                if first is second or a.net != b.net:
-                    continue
-                apart_x = max(b_at.left - a_at.right, a_at.left - b_at.right, 0)
-                apart_y = max(b_at.bottom - a_at.top, a_at.bottom - b_at.top, 0)
-                if not 0 < math.hypot(apart_x, apart_y) < space:
-                    continue
-                facing_x = min(a_at.top, b_at.top) - max(a_at.bottom, b_at.bottom)
-                facing_y = min(a_at.right, b_at.right) - max(a_at.left, b_at.left)
-                if (apart_x and facing_x >= least) or (apart_y and facing_y >= least):
-                    continue
-                (left, one), (right, other) = sorted(((first, a), (second, b)), key=lambda pair: pair[0].order)
-                found.append((left.name, right.name, one.right + space - other.left))
+        for (first, a, a_at), (second, b, b_at), apart_x, apart_y in _same_net_pairs(items, layer):
+            if not 0 < math.hypot(apart_x, apart_y) < space:
+                continue
+            facing_x = min(a_at.top, b_at.top) - max(a_at.bottom, b_at.bottom)
+            facing_y = min(a_at.right, b_at.right) - max(a_at.left, b_at.left)
+            if (apart_x and facing_x >= least) or (apart_y and facing_y >= least):
+                continue
+            (left, one), (right, other) = sorted(((first, a), (second, b)), key=lambda pair: pair[0].order)
+            found.append((left.name, right.name, one.right + space - other.left))
     return found
 
 
