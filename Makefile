@@ -5,7 +5,7 @@ HEADERS := trimode_hdr_1 trimode_hdr_4
 ONE_ROW := inv_1 dff_1 tap_1
 # the cells of the retention bench, whose extracted netlists the planted upset runs on
 UPSET_CELLS := dff_1 trimode_hdr_1 inv_1
-CELLS := inv_1 dff_1 tap_1 $(HEADERS)
+CELLS := $(ONE_ROW) $(HEADERS)
 LIBRARIES := gt9 gt12
 
 VENV := build/venv
