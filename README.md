@@ -43,7 +43,7 @@ make check
 | `make check` | runs the unit tests, both sign-off runs and the checks of the test cases |
 | `make clean` | removes `build/` |
 
-The cell list is the variable `CELLS` in the Makefile. A new cell is added there and in both configurations under `signoff/`.
+The cell list is the variable `CELLS` in the Makefile, which joins the one-row cells of `ONE_ROW` and the two-row cells of `HEADERS`. A new cell is added to one of them and to both configurations under `signoff/`.
 
 ## Running the tool
 
