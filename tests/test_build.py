@@ -14,13 +14,17 @@ LIBRARIES = ("gt9", "gt12")
 
 
 def made_cells():
-    """The cells that the Makefile draws, from its CELLS and HEADERS lists."""
+    """The cells that the Makefile draws, from its CELLS list and the lists that it names."""
     lists = {}
     for line in (ROOT / "Makefile").read_text().splitlines():
         name, _, value = line.partition(" := ")
-        if name in ("CELLS", "HEADERS"):
+        if value and name.isupper():
             lists[name] = value.split()
-    cells = [word for name in lists["CELLS"] for word in (lists["HEADERS"] if name == "$(HEADERS)" else [name])]
+
+    def expand(words):
+        return [cell for word in words for cell in (expand(lists[word[2:-1]]) if word.startswith("$(") else [word])]
+
+    cells = expand(lists["CELLS"])
     assert "inv_1" in cells and "trimode_hdr_1" in cells
     return cells
 
