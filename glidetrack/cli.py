@@ -48,7 +48,10 @@ def widths(args):
         circuit = ROOT / "cells" / name / f"{source.name}.spice"
         library.append(report.measure(name, gds, target, table, circuit if circuit.is_file() else None))
     cases = []
-    for folder in sorted(path for path in (ROOT / "tests" / "cases").iterdir() if path.is_dir()):
+    folders = ROOT / "tests" / "cases"
+    if not folders.is_dir():
+        raise reader.ReadError(f"{folders}: no such folder of test cases, whose widths the report gives")
+    for folder in sorted(path for path in folders.iterdir() if path.is_dir()):
         if (folder / "plan.toml").is_file():
             cases.append(report.measure_plan(folder.name, folder / "plan.toml", source, target, table))
         elif (folder / "draw.py").is_file():

@@ -72,12 +72,18 @@ def mag(drawn, gds_path, path):
 def views(drawn, gds_path, mag_path=None):
     """The GDS and, where mag_path is given, the .mag, moved into place together once both are written."""
     targets = [Path(gds_path)] + ([Path(mag_path)] if mag_path else [])
+    for target in targets:
+        if target.is_dir():
+            raise OutputError(f"{target}: is a folder, where a file is to be written")
     folders = []
     try:
         # write beside each target, so that the move is a rename on one file system
         for target in targets:
-            target.parent.mkdir(parents=True, exist_ok=True)
-            folders.append(Path(tempfile.mkdtemp(prefix=f".{target.name}.", dir=target.parent)))
+            try:
+                target.parent.mkdir(parents=True, exist_ok=True)
+                folders.append(Path(tempfile.mkdtemp(prefix=f".{target.name}.", dir=target.parent)))
+            except OSError as problem:
+                raise OutputError(f"{target}: can't be written: {problem.strerror or problem}") from None
         written = [gds(drawn, folders[0] / targets[0].name)]
         if mag_path:
             written.append(mag(drawn, written[0], folders[1] / targets[1].name))

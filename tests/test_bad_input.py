@@ -181,3 +181,19 @@ def test_output_into_a_new_folder_is_written(built, capsys, command):
     path = built / "reports" / "out.txt"
     assert cli.main([*command, "--output", str(path)]) == 0
     assert path.read_text().strip()
+
+
+def test_a_layout_path_that_is_a_folder_is_refused(root, capsys):
+    (root / "cells" / "tap_1").symlink_to(ROOT / "cells" / "tap_1")
+    folder = root / "build" / "gds" / "gt9" / "sky130_gt_sc_gt9__tap_1.gds"
+    folder.mkdir(parents=True)
+    error = refusal(capsys, "build", "tap_1", "--template", "gt9", "--no-mag")
+    assert error == f"glidetrack: {folder}: is a folder, where a file is to be written\n"
+    assert list(folder.iterdir()) == []
+
+
+def test_widths_without_the_cases_folder_is_refused(built, capsys):
+    (built / "tests" / "cases").rmdir()
+    capsys.readouterr()
+    error = refusal(capsys, "widths", "tap_1")
+    assert error == f"glidetrack: {built / 'tests' / 'cases'}: no such folder of test cases, whose widths the report gives\n"
