@@ -74,7 +74,7 @@ views: $(LEFS)
 	cp $(LEFS) lef/
 
 # the width report of retargeting; signoff's rebuilt check compares it with the committed doc/width_report.rst
-build/width_report.rst: $(LAYOUTS) $(wildcard tests/cases/*/plan.toml tests/cases/*/gt9.spice tests/cases/*/draw.py)
+build/width_report.rst: $(LAYOUTS) $(wildcard tests/cases/*/plan.toml tests/cases/*/gt9.spice tests/cases/*/draw.py) tests/cases/foreign_layout.py
 	$(GLIDETRACK) widths $(CELLS) --output $@
 
 report: build/width_report.rst

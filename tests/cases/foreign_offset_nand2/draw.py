@@ -1,16 +1,15 @@
 import sys
+from pathlib import Path
 
 import gdstk
+
+# the layer numbers and shape helpers that the foreign cases share
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from foreign_layout import pin, rectangle  # noqa: E402
 
 NAME = "sky130_gt_sc_gt9__foreign_offset_nand2"
 WIDTH = 3220
 HEIGHT = 2720
-
-LAYERS = {"nwell": (64, 20), "diff": (65, 20), "poly": (66, 20), "licon": (66, 44), "li1": (67, 20),
-          "mcon": (67, 44), "met1": (68, 20), "hvtp": (78, 44), "areaid_sc": (81, 4), "nsdm": (93, 44),
-          "psdm": (94, 20), "npc": (95, 20), "boundary": (235, 4)}
-LABELS = {"li1": (67, 5), "met1": (68, 5), "nwell": (64, 5), "pwell": (64, 59)}
-PINS = {"li1": (67, 16), "met1": (68, 16), "nwell": (64, 16), "pwell": (122, 16)}
 
 N_BAND = (235, 885)
 P_BAND = (1485, 2485)
@@ -36,16 +35,6 @@ N_LOW_ROW = (335,)
 Y_LOW = 415
 Y_HIGH = 1915
 
-
-def rectangle(cell, layer, left, bottom, right, top, table=LAYERS):
-    number, datatype = table[layer]
-    cell.add(gdstk.rectangle((left / 1000, bottom / 1000), (right / 1000, top / 1000), layer=number, datatype=datatype))
-
-
-def pin(cell, net, layer, x, y, box):
-    number, texttype = LABELS[layer]
-    cell.add(gdstk.Label(net, (x / 1000, y / 1000), layer=number, texttype=texttype))
-    rectangle(cell, layer, *box, table=PINS)
 
 
 def contact(cell, name, rows, li1_bottom, li1_top):
