@@ -18,3 +18,26 @@ def pin(cell, net, layer, x, y, box):
     number, texttype = LABELS[layer]
     cell.add(gdstk.Label(net, (x / 1000, y / 1000), layer=number, texttype=texttype))
     rectangle(cell, layer, *box, table=PINS)
+
+
+def supply_pins(cell, width, height):
+    """The pins of the gt9 row's rails and wells, for a cell of this width and height in nm."""
+    pin(cell, "VGND", "met1", 230, 0, (0, -240, width, 240))
+    pin(cell, "VPWR", "met1", 230, height, (0, height - 240, width, height + 240))
+    pin(cell, "VPB", "nwell", 230, height, (-190, 1305, width + 190, 2910))
+    pin(cell, "VNB", "pwell", 230, 0, (0, -190, width, 190))
+
+
+def row_frame(cell, width, height):
+    """The gt9 row of a cell of this width and height in nm: its boundary, wells, implants and rails."""
+    rectangle(cell, "boundary", 0, 0, width, height)
+    rectangle(cell, "areaid_sc", 0, 0, width, height)
+    rectangle(cell, "nwell", -190, 1305, width + 190, 2910)
+    rectangle(cell, "nsdm", 0, -190, width, 1015)
+    rectangle(cell, "psdm", 0, 1355, width, 2910)
+    rectangle(cell, "hvtp", 0, 1250, width, height)
+    for y in (0, height):
+        rectangle(cell, "met1", 0, y - 240, width, y + 240)
+        rectangle(cell, "li1", 0, y - 85, width, y + 85)
+        for x in range(230, width, 460):
+            rectangle(cell, "mcon", x - 85, y - 85, x + 85, y + 85)

@@ -5,7 +5,7 @@ import gdstk
 
 # the layer numbers and shape helpers that the foreign cases share
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from foreign_layout import pin, rectangle  # noqa: E402
+from foreign_layout import pin, rectangle, row_frame, supply_pins  # noqa: E402
 
 NAME = "sky130_gt_sc_gt9__foreign_nand2"
 WIDTH = 1840
@@ -38,20 +38,8 @@ def draw(path):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = library.new_cell(NAME)
 
-    # row
-    rectangle(cell, "boundary", 0, 0, WIDTH, HEIGHT)
-    rectangle(cell, "areaid_sc", 0, 0, WIDTH, HEIGHT)
-    rectangle(cell, "nwell", -190, 1305, WIDTH + 190, 2910)
-    rectangle(cell, "nsdm", 0, -190, WIDTH, 1015)
-    rectangle(cell, "psdm", 0, 1355, WIDTH, 2910)
-    rectangle(cell, "hvtp", 0, 1250, WIDTH, HEIGHT)
-
-    # rails
-    for y in (0, HEIGHT):
-        rectangle(cell, "met1", 0, y - 240, WIDTH, y + 240)
-        rectangle(cell, "li1", 0, y - 85, WIDTH, y + 85)
-        for x in range(230, WIDTH, 460):
-            rectangle(cell, "mcon", x - 85, y - 85, x + 85, y + 85)
+    # row and rails
+    row_frame(cell, WIDTH, HEIGHT)
 
     # diffusion
     rectangle(cell, "diff", DIFFUSION[0], N_BAND[0], DIFFUSION[1], N_BAND[1])
@@ -86,10 +74,7 @@ def draw(path):
     pin(cell, "A", "li1", 1150, 1190, (1010, 995, 1210, 1325))
     pin(cell, "B", "li1", 230, 1190, (140, 995, 340, 1325))
     pin(cell, "Y", "li1", 1610, 1190, (CONTACT_RIGHT[0], 255, CONTACT_RIGHT[1], 2465))
-    pin(cell, "VGND", "met1", 230, 0, (0, -240, WIDTH, 240))
-    pin(cell, "VPWR", "met1", 230, HEIGHT, (0, HEIGHT - 240, WIDTH, HEIGHT + 240))
-    pin(cell, "VPB", "nwell", 230, HEIGHT, (-190, 1305, WIDTH + 190, 2910))
-    pin(cell, "VNB", "pwell", 230, 0, (0, -190, WIDTH, 190))
+    supply_pins(cell, WIDTH, HEIGHT)
 
     library.write_gds(path)
 

@@ -5,7 +5,7 @@ import gdstk
 
 # the layer numbers and shape helpers that the foreign cases share
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from foreign_layout import pin, rectangle  # noqa: E402
+from foreign_layout import pin, rectangle, row_frame, supply_pins  # noqa: E402
 
 NAME = "sky130_gt_sc_gt9__foreign_offset_nand2"
 WIDTH = 3220
@@ -66,21 +66,9 @@ def draw(path):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = library.new_cell(NAME)
 
-    # row
-    rectangle(cell, "boundary", 0, 0, WIDTH, HEIGHT)
-    rectangle(cell, "areaid_sc", 0, 0, WIDTH, HEIGHT)
-    rectangle(cell, "nwell", -190, 1305, WIDTH + 190, 2910)
-    rectangle(cell, "nsdm", 0, -190, WIDTH, 1015)
-    rectangle(cell, "psdm", 0, 1355, WIDTH, 2910)
-    rectangle(cell, "hvtp", 0, 1250, WIDTH, HEIGHT)
+    # row and rails
+    row_frame(cell, WIDTH, HEIGHT)
     rectangle(cell, "npc", 0, 975, WIDTH, 1345)
-
-    # rails
-    for y in (0, HEIGHT):
-        rectangle(cell, "met1", 0, y - 240, WIDTH, y + 240)
-        rectangle(cell, "li1", 0, y - 85, WIDTH, y + 85)
-        for x in range(230, WIDTH, 460):
-            rectangle(cell, "mcon", x - 85, y - 85, x + 85, y + 85)
 
     # diffusion, 40 nm past the outer licons, and 60 nm at the N band's right end, where its top licon is 40 nm in
     rectangle(cell, "diff", CONTACTS["c0"] - 40, P_BAND[0], CONTACTS["c4"] + 210, P_BAND[1])
@@ -128,10 +116,7 @@ def draw(path):
     pin(cell, "B", "li1", PAD_B + 85, PAD_Y + 85, (PAD_B, PAD_Y - 80, PAD_B + 170, PAD_Y + 250))
     c1 = CONTACTS["c1"]
     pin(cell, "Y", "li1", c1 + 85, PAD_Y + 85, (c1, Y_LOW - 80, c1 + 170, P_ROWS[-1] + 250))
-    pin(cell, "VGND", "met1", 230, 0, (0, -240, WIDTH, 240))
-    pin(cell, "VPWR", "met1", 230, HEIGHT, (0, HEIGHT - 240, WIDTH, HEIGHT + 240))
-    pin(cell, "VPB", "nwell", 230, HEIGHT, (-190, 1305, WIDTH + 190, 2910))
-    pin(cell, "VNB", "pwell", 230, 0, (0, -190, WIDTH, 190))
+    supply_pins(cell, WIDTH, HEIGHT)
 
     library.write_gds(path)
 
