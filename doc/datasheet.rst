@@ -92,7 +92,9 @@ Table I of the reference paper gives the mode map, which the header keeps with a
 In drowsy the block keeps its state at a lowered rail, and a wake from drowsy is shorter than a wake
 from sleep because the rail has less to rise. The Verilog models in ``verilog/gt9.v`` and
 ``verilog/gt12.v`` drive VPWR to 1 while SLEEP is 0, to 0 in sleep, and to x in drowsy, where the rail
-holds state but is no logic level.
+holds state but is no logic level and dff_1 keeps its bit. While VDD is off or unknown, while SLEEP is
+unknown, and while DROWSY is unknown with SLEEP at 1, they drive VPWR to 0 as in sleep. dff_1 then loses
+its bit, and its Q stays unknown until a clock edge writes it again.
 
 Rating
 ------

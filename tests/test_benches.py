@@ -311,5 +311,6 @@ def test_verilog_mode_map(tmp_path, library, cell):
     subprocess.run(["iverilog", "-DUSE_POWER_PINS", f"-DHEADER=sky130_gt_sc_{library}__{cell}", "-o", str(binary),
                     str(ROOT / "verilog" / f"{library}.v"), str(CASES / "benches" / "header_model_tb.v")], check=True)
     shown = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True).stdout
-    assert re.findall(r"(?m)^(state \w\w|vdd off) (\w)$", shown) == [
-        ("state 00", "1"), ("state 01", "1"), ("state 10", "0"), ("state 11", "x"), ("state x0", "x"), ("vdd off", "x")]
+    assert re.findall(r"(?m)^(state \w\w|vdd off|vdd off in drowsy) (\w)$", shown) == [
+        ("state 00", "1"), ("state 01", "1"), ("state 10", "0"), ("state 11", "x"), ("state x0", "0"), ("state 1x", "0"),
+        ("state 0x", "1"), ("vdd off", "0"), ("vdd off in drowsy", "0")]

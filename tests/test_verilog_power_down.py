@@ -47,7 +47,7 @@ def wrong_phases(model, library, header, tmp_path):
 
 def header_driving_x_when_off(library, tmp_path):
     text = (ROOT / "verilog" / f"{library}.v").read_text()
-    blocks = re.findall(r"(?m)^    assign VPWR = .*\n(?:^ {18}.*\n)*", text)
+    blocks = re.findall(r"(?s)(?<=    output VPWR;\n\n).*?assign VPWR = [^;]*;\n", text)
     assert len(blocks) == len(HEADERS)
     for block in blocks:
         text = text.replace(block, HEADER_BEFORE)

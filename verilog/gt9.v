@@ -28,7 +28,8 @@ module sky130_gt_sc_gt9__dff_1 (
 
 `ifdef USE_POWER_PINS
     wire powered = VPWR === 1'b1 && VGND === 1'b0;
-    // x on VPWR is the header's drowsy rail, which keeps the state, while a rail at 0 or left open loses it
+    // x on VPWR is the drowsy rail, the only x that the header models drive, and keeps the state,
+    // while a rail at 0 or left open loses it
     wire kept = (VPWR === 1'b1 || VPWR === 1'bx) && VGND === 1'b0;
     always @(kept)
         if (!kept)
@@ -112,10 +113,22 @@ module sky130_gt_sc_gt9__trimode_hdr_1 (
     input  VGND;
     output VPWR;
 
-    // the drowsy rail holds state but is no logic level
-    assign VPWR = (VDD !== 1'b1 || VGND !== 1'b0) ? 1'bx :
-                  (SLEEP === 1'b0) ? 1'b1 :
-                  (SLEEP === 1'b1 && DROWSY === 1'b0) ? 1'b0 : 1'bx;
+    // x is the drowsy rail alone, on which dff_1 keeps its bit, so every state that
+    // may lose the bit drives 0, as sleep does
+    function rail(input vdd, input vgnd, input sleep, input drowsy);
+        if (vdd !== 1'b1 || vgnd !== 1'b0)
+            rail = 1'b0;
+        else if (sleep === 1'b0)
+            rail = 1'b1;
+        else if (sleep === 1'b1 && drowsy === 1'b1)
+            rail = 1'bx;
+        else
+            rail = 1'b0;
+    endfunction
+
+    // compute the rail in one call, since Icarus passes a chain of ?: through 0 for a
+    // delta cycle as SLEEP rises into drowsy, which loses dff_1's bit
+    assign VPWR = rail(VDD, VGND, SLEEP, DROWSY);
 `endif
 endmodule
 `endcelldefine
@@ -139,10 +152,22 @@ module sky130_gt_sc_gt9__trimode_hdr_4 (
     input  VGND;
     output VPWR;
 
-    // the drowsy rail holds state but is no logic level
-    assign VPWR = (VDD !== 1'b1 || VGND !== 1'b0) ? 1'bx :
-                  (SLEEP === 1'b0) ? 1'b1 :
-                  (SLEEP === 1'b1 && DROWSY === 1'b0) ? 1'b0 : 1'bx;
+    // x is the drowsy rail alone, on which dff_1 keeps its bit, so every state that
+    // may lose the bit drives 0, as sleep does
+    function rail(input vdd, input vgnd, input sleep, input drowsy);
+        if (vdd !== 1'b1 || vgnd !== 1'b0)
+            rail = 1'b0;
+        else if (sleep === 1'b0)
+            rail = 1'b1;
+        else if (sleep === 1'b1 && drowsy === 1'b1)
+            rail = 1'bx;
+        else
+            rail = 1'b0;
+    endfunction
+
+    // compute the rail in one call, since Icarus passes a chain of ?: through 0 for a
+    // delta cycle as SLEEP rises into drowsy, which loses dff_1's bit
+    assign VPWR = rail(VDD, VGND, SLEEP, DROWSY);
 `endif
 endmodule
 `endcelldefine
