@@ -160,10 +160,10 @@ and 1.433 V, still above the sleep level of 0.80 V and below 0.95 VDD, 1.52 V, s
 Measured figures
 ----------------
 
-The figures below come from ``signoff run signoff/LIB.toml --only spec`` at commit ca7c9de, on the
+The figures below come from ``signoff run signoff/LIB.toml --only spec`` at commit 390a827, on the
 extracted netlists of the headers and of inv_1. Each bench runs one ngspice session for each corner.
 Every mode starts from its own DC point and is held for 1 ms at a maximum step of 20 us, and VPWR
-ended every hold within 0.8 mV of its DC point. Limits are those of the specification.
+ended every hold within 0.25 mV of its DC point. Limits are those of the specification.
 
 .. list-table:: mode_map
    :header-rows: 1
@@ -192,31 +192,31 @@ ended every hold within 0.8 mV of its DC point. Limits are those of the specific
    * - sleep_ratio
      - at most 0.2
      - trimode_hdr_1
-     - 0.050
-     - 0.064
-     - 0.050
-     - 0.069
+     - 0.049
+     - 0.076
+     - 0.049
+     - 0.081
    * - sleep_ratio
      - at most 0.2
      - trimode_hdr_4
      - 0.016
-     - 0.040
+     - 0.047
      - 0.016
-     - 0.044
+     - 0.052
    * - VPWR in sleep, V
      -
      - trimode_hdr_1
-     - 0.428
-     - 0.0039
-     - 0.423
-     - 0.0044
+     - 0.434
+     - 0.0049
+     - 0.429
+     - 0.0055
    * - VPWR in sleep, V
      -
      - trimode_hdr_4
-     - 0.394
-     - 0.0032
-     - 0.385
-     - 0.0037
+     - 0.402
+     - 0.0040
+     - 0.393
+     - 0.0046
 
 .. list-table:: drowsy
    :header-rows: 1
@@ -231,38 +231,38 @@ ended every hold within 0.8 mV of its DC point. Limits are those of the specific
    * - VPWR in drowsy, V
      -
      - trimode_hdr_1
-     - 1.5431
-     - 1.3794
-     - 1.5513
-     - 1.3944
+     - 1.54316
+     - 1.38706
+     - 1.55138
+     - 1.40215
    * - VPWR in drowsy, V
      -
      - trimode_hdr_4
-     - 1.5428
-     - 1.3785
-     - 1.5510
-     - 1.3936
+     - 1.54300
+     - 1.38603
+     - 1.55129
+     - 1.40113
    * - drowsy_error, mV
      - at most 25
      - trimode_hdr_1
-     - 0.29
-     - 1.49
-     - 0.26
-     - 1.53
+     - 0.24
+     - 9.16
+     - 0.22
+     - 9.25
    * - drowsy_error, mV
      - at most 25
      - trimode_hdr_4
-     - 0.18
-     - 0.63
-     - 0.16
-     - 0.68
+     - 3.5e-5
+     - 8.13
+     - 0.09
+     - 8.23
    * - drowsy_gs_offset, mV
      - at most 10
      - both
-     - 6.4e-7
-     - 8.0e-5
-     - 6.4e-7
-     - 7.7e-5
+     - 6.46e-7
+     - 7.85e-5
+     - 6.42e-7
+     - 7.58e-5
 
 .. list-table:: wakeup
    :header-rows: 1
@@ -277,31 +277,31 @@ ended every hold within 0.8 mV of its DC point. Limits are those of the specific
    * - wake_sleep_ns
      - at most 10
      - trimode_hdr_1
-     - 0.94
-     - 1.50
-     - 0.73
-     - 1.13
+     - 0.91
+     - 1.45
+     - 0.71
+     - 1.11
    * - wake_sleep_ns
      - at most 10
      - trimode_hdr_4
-     - 1.24
-     - 2.01
-     - 1.20
-     - 1.96
+     - 1.21
+     - 1.98
+     - 1.18
+     - 1.91
    * - wake_drowsy_ns
      - at most 10
      - trimode_hdr_1
-     - 0.43
-     - 0.63
-     - 0.39
-     - 0.59
+     - 0.42
+     - 0.62
+     - 0.38
+     - 0.57
    * - wake_drowsy_ns
      - at most 10
      - trimode_hdr_4
-     - 0.64
-     - 0.99
-     - 0.69
-     - 1.07
+     - 0.63
+     - 0.97
+     - 0.68
+     - 1.05
    * - wake_order
      - at least 1
      - both
@@ -313,20 +313,23 @@ ended every hold within 0.8 mV of its DC point. Limits are those of the specific
 A second simulation checks the wake times of gt9 at ss. The deck that ``signoff sim signoff/gt9.toml
 wakeup --corner ss_100C_1v60`` wrote at commit ca7c9de was run by ngspice with a hold of 10 ns in
 place of 1 ms and a maximum step of 20 ps through the wake, and gave 1.47 and 1.94 ns from sleep
-and 0.59 and 0.93 ns from drowsy, 0.03 to 0.07 ns under the bench's figures. Its judging lines
-reported the shortened holds, as they must.
+and 0.59 and 0.93 ns from drowsy, 0.03 to 0.07 ns under the bench's figures at that commit, 1.50
+and 2.01 ns from sleep and 0.63 and 0.99 ns from drowsy. Its judging lines reported the shortened
+holds, as they must.
 
 Every row that the benches measure is met at both corners in both libraries. The drowsy level
-differs from its target by at most 1.5 mV, at ss. The target solves the header's schematic, while
-the benches carry the header as drawn, and on the schematics the two differed by about 0.5 mV at ss
-(``signoff sim signoff/LIB.toml drowsy --schematic``, commit 9b14f72), a difference whose cause was
-not traced. Against the targets of the study on inv_1's schematic, 1.4606 and 1.4605 V for gt9 at
-ss, the same levels miss by 81 and 82 mV, past the limit of 25 mV (Studies, drowsy target).
+differs from its target by at most 0.25 mV at tt and by 8.1 to 9.3 mV at ss. The targets were taken
+with the earlier inv_1 of four sites, and the pending list holds them as a study to run again. The
+target solves the header's schematic, while the benches carry the header as drawn, and on the
+schematics the two differed by about 0.5 mV at ss (``signoff sim signoff/LIB.toml drowsy
+--schematic``, commit 9b14f72), a difference whose cause was not traced. Against the targets of the
+study on inv_1's schematic, 1.4606 and 1.4605 V for gt9 at ss, the same levels each miss by 74 mV,
+past the limit of 25 mV (Studies, drowsy target).
 
 The row drowsy_saving is not measured, because its definition needs the block's high outputs to
 drive always-on receivers through aoniso_2, which is not drawn. The drowsy bench prints the saving of
 the bare block and the saving with one unclamped always-on receiver instead, under names of their
-own, and Studies, drowsy target gives both. At ss the bare block saves only 0.046 to 0.051, far under
+own, and Studies, drowsy target gives both. At ss the bare block saves only 0.053 to 0.059, far under
 the limit of 0.3, since the block's leakage falls little from active standby to the drowsy level.
 
 The paper's figures are for 90 nm at 1.2 V and serve as context only.

@@ -15,9 +15,8 @@ the retargeter for one-row cells, and resizes inv_1. Its part in findings 1 to 1
 first table. Issue 7 builds the two-row always-on cells, both tri-modal headers in both libraries,
 their mode_map, drowsy and wakeup benches and the three faults that concern them, and its part is
 marked in both tables. Unless a row says otherwise, its figures come from ``signoff run`` on the
-extracted netlists at commit ca7c9de (Datasheet, Measured figures). Issue 8 builds the gate generator
-of one-row cells with split gates and the channel router with tracks, draws dff_1 in both libraries and
-runs the retention bench, and its part is marked in rows 6, 11, 13 and 14. The findings of the cell-model review (13 to 17) and the defects of the first review
+extracted netlists at commit ca7c9de. Issue 8 builds the gate generator of one-row cells with split
+gates and the channel router with tracks, draws dff_1 in both libraries and runs the retention bench, and its part is marked in rows 6, 11, 13 and 14. The findings of the cell-model review (13 to 17) and the defects of the first review
 follow in tables of their own, and so do the three cases of a second review of the plan and the defects
 that a third review found in the landed tool, which issue 13 repairs.
 
@@ -45,9 +44,9 @@ Findings of the design review
        touches a VDD shape.
      - Built in issues 2 and 7 but for the drowsy saving. inv_1 and tap_1 have their n-well on VPWR,
        and the unit test checks them. Both headers are two rows high with every PMOS in a VDD island
-       1.46 um inside each side (``tests/test_always_on.py``). sleep_ratio is at most 0.069 at ss and
-       0.050 at tt. drowsy_saving stays on the pending list, since its definition needs aoniso_2, and
-       the bare block saves only 0.046 to 0.051 at ss.
+       1.46 um inside each side (``tests/test_always_on.py``). sleep_ratio is at most 0.081 at ss and
+       0.049 at tt (Datasheet, Measured figures, run at 390a827). drowsy_saving stays on the pending
+       list, since its definition needs aoniso_2, and the bare block saves only 0.053 to 0.059 at ss.
    * - 2
      - The drowsy and sleep benches left each mode 2 us after entry, while VPWR still sat
        near the full supply, so retention was read at the wrong level and a wake-up from 1 pF had no
@@ -72,8 +71,9 @@ Findings of the design review
      - The MD1 fault with ``fails = "spec:drowsy_gs_offset"``.
      - Built in issue 7. The datasheet states a drowsy target for each header and corner, from the
        DC solution of the header's schematic with its rated block, and drowsy_error is at most
-       1.53 mV. drowsy_gs_offset is under 1e-4 mV on the clean headers and 1,588 mV with MD1's
-       contact removed, so the md1_contact fault is caught in both configurations. GS and N are
+       0.25 mV at tt and 9.25 mV at ss, where the targets predate the inv_1 of three sites (Datasheet,
+       Measured figures, run at 390a827). drowsy_gs_offset is under 1e-4 mV on the clean headers and
+       1,588 mV with MD1's contact removed, so the md1_contact fault is caught in both configurations. GS and N are
        labelled in the top cell and survive retargeting.
    * - 4
      - With no defined load, the sleep ratio allowed an MS far narrower than the wake-up bound
@@ -83,9 +83,10 @@ Findings of the design review
      - The mode_map, drowsy and wakeup rows with the rated load, and a hand calculation of MS's
        on-resistance against the bench's active drop.
      - Built in issue 7. MS is four 2.47 um fingers in trimode_hdr_1 and sixteen in trimode_hdr_4 in
-       gt9, 4.27 um each in gt12. active_vpwr is at least 0.965 at ss, sleep_ratio at most 0.069 and
-       both wake rows at most 2.01 ns. The hand calculation of MS's drop at the rated current is
-       within 4% of the simulated drop (Studies, drowsy target).
+       gt9, 4.27 um each in gt12. active_vpwr is at least 0.965 at ss, sleep_ratio at most 0.081 and
+       both wake rows at most 1.98 ns (Datasheet, Measured figures, run at 390a827). The hand
+       calculation of MS's drop at the rated current is within 4% of the simulated drop (Studies,
+       drowsy target).
    * - 5
      - Two planted faults could not be caught, because their build extracted a layout that no
        longer matched its schematic, and one named no spec row.
@@ -175,8 +176,9 @@ Findings of the design review
      - The fo4 rows at tt and ss.
      - Partly built in issues 2 and 6. inv_1 has one 1.0 um PMOS finger over 0.42 um of NMOS at
        0.19 um, the fastest of 14 extracted sizings with a skew of at most 0.18, and its FO4 skew
-       after extraction is 0.178 at tt and 0.134 at ss in both libraries (Studies, FO4 of inv_1, run
-       of commit 60854d8). The fo4 bench and aonbuf_2 are not built yet.
+       after extraction is 0.178 at tt and 0.134 at ss with a ramp-driven input edge, in both
+       libraries (Studies, FO4 of inv_1, run of commit 60854d8). With a steady FO4 edge it fails 0.20
+       at tt. The fo4 bench and aonbuf_2 are not built yet.
 
 Findings of the cell-model review
 ---------------------------------

@@ -758,15 +758,14 @@ finding 17). It has one pfet_01v8_hvt finger of 1.0 um at 0.15 um length over on
 inv_1. The fo4 bench covers inv_1 and aonbuf_2 together and waits for aonbuf_2, so this study shows
 inv_1 alone.
 
-``studies/fo4_inv_1/fo4.sp`` has an inv_1 drive four inv_1 inputs. Its input comes from an inv_1
-fed by a 100 ps ramp, which also drives three more inputs, so the input edge is that of an FO4 stage
-too, and every inverter of the chain is of the kind under test. Delays are taken at 50% of VDD and
-slews from 20% to 80%. Rise is the delay to the rising output and fall to the falling one, the FO4
-delay is their mean, and fo4_skew is abs(rise - fall) over the mean. The switching energy is the
-energy drawn from the supply of the device under test over one rise and one fall of its output,
-from 0.9 to 4.9 ns, so the charge that its input's coupling returns during the fall is netted out.
-The input capacitance is a quarter of the charge per volt that the four loads draw while the output
-rises.
+``studies/fo4_inv_1/fo4.sp`` has an inv_1 drive four inv_1 inputs. Its input edge comes from one inv_1
+driven by a 100 ps ramp, which also drives three more inputs, and every inverter of the chain is of
+the kind under test. Delays are taken at 50% of VDD and slews from 20% to 80%. Rise is the delay to
+the rising output and fall to the falling one, the FO4 delay is their mean, and fo4_skew is
+abs(rise - fall) over the mean. The switching energy is the energy drawn from the supply of the device
+under test over one rise and one fall of its output, from 0.9 to 4.9 ns, so the charge that its
+input's coupling returns during the fall is netted out. The input capacitance is a quarter of the
+charge per volt that the four loads draw while the output rises.
 
 Figures
 ~~~~~~~
@@ -868,6 +867,9 @@ wiring on A. inv_1 is 1.15 times slower than the kit's at tt and 1.20 at ss, and
 energy. The kit's inv_1 exceeds the bound itself. The schematic gives no diffusion areas and so
 carries no junction capacitance. It reads 21% to 22% fast, and its skew at tt, 0.209, is past the
 bound, so the margin rests on the extracted drains. The extracted rows are the ones that stand.
+
+These figures hold for the input edge of the ramp-driven inv_1. With the edge of a steady FO4 chain,
+inv_1 fails the bound of 0.20 at tt in both libraries.
 
 Input wiring in gt12
 ~~~~~~~~~~~~~~~~~~~~
@@ -1227,13 +1229,14 @@ The figures are from the same sweep. At tt inv_1 is 35% faster than the first si
 draws a third of its energy, and takes five sites less. The pin tracks of A and Y set its width, not
 the longer N gate (Row templates, inv_1 width in gt9).
 
-The skew margin of the chosen sizing is 0.002 under 0.18 at tt. Its neighbours in length, 0.17 and
-0.21 um, and in width, 0.90 um, give 0.182 to 0.195 at tt, past the margin but inside the bound. The
-deck's on-current of the 0.42 um NMOS is 185.4, 171.1, 165.1, 164.8 and 164.0 uA at lengths of 0.15,
-0.17, 0.19, 0.21 and 0.22 um at tt, and 99.6, 89.5, 91.6, 92.7 and 92.7 uA at ss, where it rises
-again past 0.18 um, the edge of two of the models' length bins. Past 0.19 um a longer NMOS therefore
-slows the fall mostly through its own gate load, which slows the rise of the stage before as well,
-and the skew grows again.
+The skew margin of the chosen sizing is 0.002 under 0.18 at tt, with the input edge of the ramp-driven
+inv_1 of ``fo4.sp``. With the edge of a steady FO4 chain it fails the bound of 0.20 at tt. Its
+neighbours in length, 0.17 and 0.21 um, and in width, 0.90 um, give 0.182 to 0.195 at tt, past the
+margin but inside the bound. The deck's on-current of the 0.42 um NMOS is 185.4, 171.1, 165.1, 164.8
+and 164.0 uA at lengths of 0.15, 0.17, 0.19, 0.21 and 0.22 um at tt, and 99.6, 89.5, 91.6, 92.7 and
+92.7 uA at ss, where it rises again past 0.18 um, the edge of two of the models' length bins. Past
+0.19 um a longer NMOS therefore slows the fall mostly through its own gate load, which slows the rise
+of the stage before as well, and the skew grows again.
 
 Effect on the other studies
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1336,17 +1339,17 @@ reaches 1% of the charge. It reaches 0.7% at ss from drowsy and 0.1% at tt, so l
 capacitance by less than that. The deck also fails when a level lies outside 0 V to 95% of VDD or the
 block draws no charge, and device.sp fails when a block capacitance is zero or there is no block.
 
-The block was first built from inv_1's schematic, which gives its devices no diffusion areas. With
-the targets of that study (commit f061173), the drowsy and mode_map benches failed at ss on the
-extracted netlists. ``signoff sim signoff/gt9.toml drowsy --corner ss_100C_1v60`` with the decks of
-commit f5e71bc gave VPWR in drowsy of 1.3794 and 1.3785 V, so drowsy_error was 81 and 82 mV against
-the limit of 25 mV, and ``signoff sim signoff/gt9.toml mode_map`` at the same corner and commit gave
-a mode_map_ok of 0. At tt the same netlists lie within 1.7 mV of the former targets (Datasheet,
-measured figures). The extracted inv_1 differs from its schematic at DC only in the ad, pd, as and
-ps of its two devices. With them the block leaks 170 pA at the drowsy level at ss in place of
-21.6 pA, and the level falls to 1.378 V, so the junctions of the block's drains set the drowsy level
-at ss. The header stays at its schematic, since the target is the level that its schematic gives.
-The benches, which carry the header as drawn, meet the new targets within 1.5 mV.
+The block was first built from inv_1's schematic, which gives its devices no diffusion areas. With the
+targets of that study (commit f061173), the drowsy and mode_map benches failed at ss on the extracted
+netlists. ``signoff sim signoff/gt9.toml drowsy --corner ss_100C_1v60`` with the decks of commit
+f5e71bc gave VPWR in drowsy of 1.3794 and 1.3785 V, so drowsy_error was 81 and 82 mV against the limit
+of 25 mV, and ``signoff sim signoff/gt9.toml mode_map`` at the same corner and commit gave a
+mode_map_ok of 0. At tt the same netlists lie within 1.7 mV of the former targets. The extracted inv_1
+differs from its schematic at DC only in the ad, pd, as and ps of its two devices. With them the block
+leaks 170 pA at the drowsy level at ss in place of 21.6 pA, and the level falls to 1.378 V, so the
+junctions of the block's drains set the drowsy level at ss. The header stays at its schematic, since
+the target is the level that its schematic gives. Datasheet, Measured figures gives how near the
+benches, which carry the header as drawn, come to the targets.
 
 ``studies/drowsy_target/run CORNER`` runs both libraries. Each figure below is from that run at commit
 f504b40, gt9 before gt12, trimode_hdr_1 before trimode_hdr_4, except the last eleven rows. Of those,
